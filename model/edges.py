@@ -1,0 +1,56 @@
+import numpy as np
+
+from model.errors import MeasurementError
+from model.waveforms import checked
+
+
+def crossings(t, v, level, edge):
+    """Times of every crossing of level in direction edge, by linear interpolation."""
+    t, v = checked(t, v)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is 'rise' or 'fall', not {edge!r}")
+    if not np.isfinite(level):
+        raise MeasurementError(f"level {level} is not finite")
+
+    # segments that cross
+    before, after = v[:-1], v[1:]
+    if edge == "rise":
+        index = np.flatnonzero((before < level) & (after >= level))
+    else:
+        index = np.flatnonzero((before > level) & (after <= level))
+
+    # interpolate
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def crossing(t, v, level, edge, start=None, stop=None):
+    """Time of the first crossing of level in direction edge within [start, stop]."""
+    times = crossings(t, v, level, edge)
+    if start is not None:
+        times = times[times >= start]
+    if stop is not None:
+        times = times[times <= stop]
+    if len(times) == 0:
+        after = "" if start is None else f" after {start:g} s"
+        before = "" if stop is None else f" before {stop:g} s"
+        raise MeasurementError(f"no {edge} through {level:g} V{after}{before}")
+    return float(times[0])
+
+
+def slope_instant(t, latch, vdd, start=None):
+    """The fixed slope instant, latch rising through 0.9 vdd."""
+    return crossing(t, latch, 0.9 * vdd, "rise", start=start)
+
+
+def average_slope(t, v, t0, window=50e-12):
+    """Slope of v averaged over window from t0, in V/s."""
+    t, v = checked(t, v)
+    if not window > 0:
+        raise ValueError(f"window {window} is not positive")
+    if not (t[0] <= t0 and t0 + window <= t[-1]):
+        raise MeasurementError(
+            f"slope window {t0:g} to {t0 + window:g} s leaves the data "
+            f"({t[0]:g} to {t[-1]:g} s)")
+    v0, v1 = np.interp([t0, t0 + window], t, v)
+    return float((v1 - v0) / window)
