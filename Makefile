@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIG = signoff/slicer.toml
+
+.PHONY: all sim test pytest signoff stimulus clean
+
+all: test
+
+# PAM4 pattern at the typical corner
+sim: stimulus
+	signoff sim $(CONFIG) pam4 --corner tt
+
+# known-answer tests, then the whole sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: stimulus
+	signoff run $(CONFIG)
+
+# the committed stimulus must be the generator's output
+stimulus:
+	$(PYTHON) benches/pam4_pattern.py
+	git diff --exit-code -- benches/pam4_stimulus.spice
+
+clean:
+	rm -rf build
