@@ -1,0 +1,29 @@
+Design notes
+============
+
+Each note records a design failure met on the schematic, its cause and the fix. Figures name the bench and corner that made them. Every one comes from the schematic, run with ``signoff sim``.
+
+Reset residual at ss_cold
+-------------------------
+
+The first cut had reset switches M9 and M12 of 1.5/0.15 um. At ss_cold the output that fell in the previous evaluation was still 6.6 mV short of vdd at the next clock edge, because each output carries about 95 fF once the gates of M5, M10 and M11 are counted. That residual outweighed a 5 mV overdrive, so every slice repeated its previous decision and the delay bench at ss_cold gave no figure. The switches are now 4.5/0.15 um. The delay bench then gives 1.82 ns at most at ss_cold.
+
+Hysteresis from the hold latch
+------------------------------
+
+The first cut drove the vss-side NMOS of each NAND2 straight from the comparator outputs. The channel of that NMOS is inverted whatever the held state, but the PMOS of the same input and the drain of the stacked NMOS are not. Both outputs dip towards 0.9 V during an evaluation, so the load seen by a regenerating node still depended on the held decision. The contribution bench at tt found the middle threshold at +2.0 mV after a held 0 and -2.0 mV after a held 1, against a budget of 1 mV. Each latch input now passes through two inverters. The first is the only load on the comparator output, and its output starts low in every reset phase, so its load no longer depends on history. With the buffers the offset bench reports no hysteresis at the resolution of its bisection (29 uV) in all 30 samples at tt.
+
+Triode headroom of the quad
+---------------------------
+
+With the quad at 8/0.8 um, node A reached 143 mV at the slope instant at ss_cold, 1.10 times half the smallest quad overdrive (headroom bench, ss_cold). Widening the quad to 10/0.8 um lowers node A to 123 mV, a ratio of 0.94. The note on the quad device gives the figures at every corner.
+
+Balanced-mode model against the transistors
+-------------------------------------------
+
+The capmodel bench at tt gives 77.8 mV from the model and 59.4 mV from the transistors for 2 fF on one output, an error of 31% against the specification's 25%. Equation 20 gives 216 mV. Its ratio Csum/Cgs5 treats node A as capacitive, which the slope window does not see, so the design uses the resistive form of the same KCL, in which the quad's Gm2 divides between G_A and the conductance of the M5 and M7 stack. That ratio is 1.75 at tt. We have not found the cause of the remaining error. A likely one is that every quantity is read at one instant, while the outputs and node A keep moving until the decision is made. With the first-cut quad (8/0.8 um) the same bench gave 71.5 mV against 46.9 mV, 53%, so the error depends on the sizing. The slope rule and the form were fixed before the first comparison and are not tuned. The row is in the pending list.
+
+Offset far above the specification
+----------------------------------
+
+The offset bench gives an offset sigma of 13.3 mV (upper), 14.4 mV (middle) and 13.3 mV (lower) over 30 samples at tt, against the specification's 7 mV. The contribution table shows the cause. The latch NMOS M5 and M6 refer to the input with 4.45 mV per mV and the switches M7 and M8 with 2.7 mV per mV, because the triode quad's Gm2 is small against its conductance G_A. The latch PMOS M10 and M11 follow with 0.84 mV per mV, on the poor matching of pfet_01v8_lvt. Larger latch devices cost output capacitance, which raises the comparator's charge per decision and slows it, so the fix must be chosen together with the power and delay rows. The rows are in the pending list.
