@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/slicer.toml
 
-.PHONY: all sim test pytest signoff stimulus clean
+.PHONY: all sim test pytest signoff stimulus contributions clean
 
 all: test
 
@@ -22,6 +22,10 @@ signoff: stimulus
 stimulus:
 	$(PYTHON) benches/pam4_pattern.py
 	git diff --exit-code -- benches/pam4_stimulus.spice
+
+# threshold shift per device of the middle slice, not part of CI
+contributions:
+	signoff sim benches/sweeps.toml contributions --corner tt
 
 clean:
 	rm -rf build

@@ -17,11 +17,7 @@
 .ic v(q_middle)={held_middle*vdd} v(q_n_middle)={vdd-held_middle*vdd}
 .ic v(q_lower)={held_lower*vdd} v(q_n_lower)={vdd-held_lower*vdd}
 
-* held output load
-.subckt load_inverter in vdd vss
-XN out in vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 AD=0.189 AS=0.189 PD=1.88 PS=1.88
-XP out in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-.ends load_inverter
+.include benches/output_load.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -41,24 +37,12 @@ rinn inn_source inn 50
 x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer
 
 * held output loads
-xload1 q_upper vdd 0 load_inverter
-xload2 q_upper vdd 0 load_inverter
-xload3 q_n_upper vdd 0 load_inverter
-xload4 q_n_upper vdd 0 load_inverter
-xload5 q_middle vdd 0 load_inverter
-xload6 q_middle vdd 0 load_inverter
-xload7 q_n_middle vdd 0 load_inverter
-xload8 q_n_middle vdd 0 load_inverter
-xload9 q_lower vdd 0 load_inverter
-xload10 q_lower vdd 0 load_inverter
-xload11 q_n_lower vdd 0 load_inverter
-xload12 q_n_lower vdd 0 load_inverter
-cq1 q_upper 0 5f
-cq2 q_n_upper 0 5f
-cq3 q_middle 0 5f
-cq4 q_n_middle 0 5f
-cq5 q_lower 0 5f
-cq6 q_n_lower 0 5f
+xload1 q_upper vdd 0 output_load
+xload2 q_n_upper vdd 0 output_load
+xload3 q_middle vdd 0 output_load
+xload4 q_n_middle vdd 0 output_load
+xload5 q_lower vdd 0 output_load
+xload6 q_n_lower vdd 0 output_load
 
 .save v(vdd) v(x1.latch) v(q_upper) v(q_middle) v(q_lower)
 .save v(x1.outp_upper) v(x1.outn_upper) v(x1.outp_middle) v(x1.outn_middle)

@@ -21,7 +21,17 @@ With the quad at 8/0.8 um, node A reached 143 mV at the slope instant at ss_cold
 Balanced-mode model against the transistors
 -------------------------------------------
 
-The capmodel bench at tt gives 77.8 mV from the model and 59.4 mV from the transistors for 2 fF on one output, an error of 31% against the specification's 25%. Equation 20 gives 216 mV. Its ratio Csum/Cgs5 treats node A as capacitive, which the slope window does not see, so the design uses the resistive form of the same KCL, in which the quad's Gm2 divides between G_A and the conductance of the M5 and M7 stack. That ratio is 1.75 at tt. We have not found the cause of the remaining error. A likely one is that every quantity is read at one instant, while the outputs and node A keep moving until the decision is made. With the first-cut quad (8/0.8 um) the same bench gave 71.5 mV against 46.9 mV, 53%, so the error depends on the sizing. The slope rule and the form were fixed before the first comparison and are not tuned. The row is in the pending list.
+Equation 20 passes the output imbalance to node A through Csum/Cgs5, which treats node A as capacitive. The slope window does not see that, because node A settles in a few picoseconds, so the model solves the same KCL with conductances: the quad's Gm2 divides between its own conductance G_A and the conductance of the M5 and M7 stack. The capmodel bench of one ``signoff run`` gives these figures for 2 fF on one output.
+
+=========  ============  ===============  ==================  =================  =========
+Corner     Equation 20   Model            Resistive ratio     Transistors        Error
+=========  ============  ===============  ==================  =================  =========
+tt         215.6 mV      77.8 mV          1.75                59.4 mV            30.9%
+ss_cold    161.5 mV      57.2 mV          1.82                51.7 mV            10.6%
+ff_hot     248.1 mV      93.4 mV          1.71                61.2 mV            52.6%
+=========  ============  ===============  ==================  =================  =========
+
+The model is met at ss_cold and misses the specification's 25% at tt and ff_hot, always on the high side. We have not found the cause. A likely one is that every quantity is read at one instant, while the outputs and node A keep moving until the decision is made, and the error grows with the output slope. With the first-cut quad (8/0.8 um) the bench gave 53% at tt, so the error also depends on the sizing. The slope rule and the form were fixed before the first comparison and are not tuned. The row is in the pending list.
 
 Offset far above the specification
 ----------------------------------

@@ -50,7 +50,7 @@ The plan was read against the specification before any design work, by reading a
    * - R8
      - The CI time estimate left out the ripple search's 11 periods a trial, capnodes and the faults.
      - minor
-     - Estimate redone for the benches as built.
+     - The benches as built took 508 s of wall time on 8 cores in one run of ``.ci/run`` on a fresh clone. capnodes is not built yet.
      - CI wall time, printed by ``.ci/run``.
    * - R9
      - The mismatch coefficients need the kit's geometry factor, about 1.11 at 12.6/0.5 um.
@@ -75,5 +75,5 @@ The plan was read against the specification before any design work, by reading a
    * - R13
      - For an 8 um^2 switch, sigma(Vt) of the pair is 1.85 mV, which is 4.6 to 10.3 mV at the input. At tt the switches alone give 7.4 mV against the 7 mV row, and about 19 um^2 a switch would be needed, which raises the clock buffer and total power to about 1.1 mW.
      - serious
-     - See the offset contribution note for the figures measured on this design and the choice of switch area, node A voltage and buffer.
+     - Open. The contribution table measures the switches at 2.7 mV per mV, 5.4 mV for the pair, and the latch NMOS M5 and M6 above them at 12 mV, so switch area alone cannot reach 7 mV. The joint choice with the latch devices and the clock buffer is in the pending list.
      - offset rows, power row, contribution table.

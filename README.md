@@ -28,7 +28,7 @@ q of a slice is high when inp - inn is above its threshold. The comparator bank 
 
 ## Results
 
-Figures from `signoff run signoff/slicer.toml` on the schematic, at the worst of the three corners (tt, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C) unless a corner is named. Mismatch rows use 30 fixed-seed samples at tt.
+Figures from one `signoff run signoff/slicer.toml` (the run that `.ci/run` makes) on the schematic, at the worst of the three corners (tt, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C) unless a corner is named. Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Specification | Figure | Bench | Status |
 | --- | --- | --- | --- | --- |
@@ -41,7 +41,7 @@ Figures from `signoff run signoff/slicer.toml` on the schematic, at the worst of
 | ripple | at most 4 mV | 0.375 mV (ff_hot) | ripple | met |
 | power | at most 1.0 mW at tt | 0.735 mW | pam4 | met |
 | ladder_current | at most 50 uA | 42.3 uA (ff_hot) | pam4 | met |
-| capmodel | within 25% | 30.9% at tt | capmodel | pending |
+| capmodel | within 25% | 52.6% (ff_hot), 30.9% at tt | capmodel | pending |
 | node_ranking (stretch) | same order | not built | capnodes | pending |
 
 The offset and capmodel misses are explained in the design notes.
