@@ -12,7 +12,7 @@ XM3 a_right inn vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=1 AD=2.9 AS=2.9 PD
 XM4 a_right refp vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 
 * cross-coupled NMOS
-* Same width as a quad device so Csum/Cgs5 stays near the resistive ratio at node A.
+* Close to a quad device in size, so Csum/Cgs5 stays near the resistive ratio at node A.
 * L = 0.5 um gives the regeneration speed for 2 ns at ss_cold.
 XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XM6 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
