@@ -11,7 +11,7 @@ The first cut had reset switches M9 and M12 of 1.5/0.15 um. At ss_cold the outpu
 Hysteresis from the hold latch
 ------------------------------
 
-The first cut drove the vss-side NMOS of each NAND2 straight from the comparator outputs. The channel of that NMOS is inverted whatever the held state, but the PMOS of the same input and the drain of the stacked NMOS are not. Both outputs dip towards 0.9 V during an evaluation, so the load seen by a regenerating node still depended on the held decision. The contribution bench at tt found the middle threshold at +2.0 mV after a held 0 and -2.0 mV after a held 1, against a budget of 1 mV. Each latch input now passes through two inverters. The first is the only load on the comparator output, and its output starts low in every reset phase, so its load no longer depends on history. With the buffers the offset bench reports no hysteresis at the resolution of its bisection (29 uV) in all 30 samples at tt.
+The first cut drove the vss-side NMOS of each NAND2 straight from the comparator outputs. The channel of that NMOS is inverted whatever the held state, but the PMOS of the same input and the drain of the stacked NMOS are not. Both outputs dip towards 0.9 V during an evaluation, so the load seen by a regenerating node still depended on the held decision. On the first cut the offset bench gave a hysteresis of -4.5 mV on the middle slice at tt, against a budget of 1 mV, and -21 mV at ss_cold, where the reset residual above added to it. Each latch input now passes through two inverters. The first is the only load on the comparator output, and its output starts low in every reset phase, so its load no longer depends on history. With the buffers the offset bench reports no hysteresis at the resolution of its bisection (29 uV) in all 30 samples at tt.
 
 Triode headroom of the quad
 ---------------------------
