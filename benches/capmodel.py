@@ -1,5 +1,6 @@
 """capmodel bench: balanced-mode offset for a 2 fF output imbalance against the transistors."""
 
+import itertools
 import os
 import pathlib
 import subprocess
@@ -101,14 +102,9 @@ def balanced_point(folder, vdd):
     data = simulate(folder, deck(vdd, 0.0, None, vectors, "3n"), vectors)
     t = data["time"]
     instant = edges.slope_instant(t, data["v(x1.latch)"], vdd)
-    point = {name: float(abs(_at(t, data[probe], instant))) for name, probe in probes.items()}
+    point = {name: float(abs(np.interp(instant, t, data[probe]))) for name, probe in probes.items()}
     point["slope"] = edges.average_slope(t, data["v(x1.outp_middle)"], instant)
-    point["instant"] = instant
     return point
-
-
-def _at(t, v, instant):
-    return np.interp(instant, t, v)
 
 
 def decision(folder, vdd, vd, extra):
@@ -134,7 +130,7 @@ def main():
 
     # transistors, 2 fF on outp then on outn
     window = WINDOW_FACTOR * model
-    count = iter(range(1000))
+    count = itertools.count()
     thresholds = {}
     for side in ("outp", "outn"):
         thresholds[side] = trial.bisect(

@@ -5,7 +5,8 @@
 * set input buffer
 * The first inverter is the only load on the comparator output. Its output starts low
 * in every reset phase, so that load does not depend on the held state. The weak PMOS
-* puts its trip point near 0.65 V, below the dip of the output that stays high.
+* lowers its trip point to 0.70 to 0.84 V over the corners, below the dip of the output
+* that stays high.
 XNS1 set_middle set_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XPS1 set_middle set_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 XNS2 set_buffered set_middle vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 AD=0.189 AS=0.189 PD=1.88 PS=1.88
