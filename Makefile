@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG = signoff/slicer.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test pytest signoff stimulus contributions clean
 
@@ -9,14 +10,14 @@ all: test
 sim: stimulus
 	signoff sim $(CONFIG) pam4 --corner tt
 
-# known-answer tests, then the whole sign-off
+# known-answer tests, then the whole sign-off of every configuration
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: stimulus
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the committed stimulus must be the generator's output
 stimulus:
