@@ -1,0 +1,141 @@
+"""Runs of the whole slicer for the command benches, through signoff's header and netlist."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from model import replica, waveforms  # noqa: E402
+from model.errors import MeasurementError  # noqa: E402
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+# the slicer's instance line, read by the probe resolver too
+INSTANCE = "x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer"
+SCHEMATIC = ["circuits/pam4_slicer.spice", "circuits/comparator_bank.spice",
+             "circuits/lg_comparator.spice"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this bench from signoff")
+    return value
+
+
+def deck(vdd, vd, extra, vectors, stop):
+    """A run of the whole slicer at a fixed input, common mode 1.0 V.
+
+    extra is None or a (node, farads) pair for an added load.
+    """
+    lines = [
+        "* whole slicer at a fixed input",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'circuits/pam4_slicer.spice'}",
+        f".include {ROOT / 'benches/output_load.spice'}",
+        f"vdd_source vdd 0 {vdd}",
+        "vref_source vref_source 0 1.2",
+        "rref vref_source vref 50",
+        f"vinp_source inp_source 0 {1.0 + vd / 2:.9f}",
+        f"vinn_source inn_source 0 {1.0 - vd / 2:.9f}",
+        "rinp inp_source inp 50",
+        "rinn inn_source inn 50",
+        f"vclk_source clk_source 0 pulse(0 {vdd} 1n 200p 200p 2.3n 5n)",
+        "rclk clk_source clk 50",
+        INSTANCE,
+    ]
+    lines += [f"xload{k} {node} vdd 0 output_load" for k, node in enumerate(
+        ["q_upper", "q_n_upper", "q_middle", "q_n_middle", "q_lower", "q_n_lower"])]
+    if extra:
+        node, farads = extra
+        lines.append(f"cextra {node} 0 {farads}")
+    lines += [
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran 2p {stop}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata run.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, text):
+    """ngspice on text in folder, failing on any error; returns its output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line for line in output.splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise MeasurementError(f"ngspice failed in {folder}: {errors[:3]}")
+    return output
+
+
+def simulate(folder, text, names):
+    """A transient of text in folder, returning the vectors that it wrote."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.txt").unlink(missing_ok=True)
+    run(folder, text)
+    return waveforms.read_wrdata(folder / "run.txt", names)
+
+
+def schematic_cells():
+    """The schematic hierarchy of the slicer, with its instance at the top level."""
+    schematic = "\n".join((ROOT / path).read_text() for path in SCHEMATIC)
+    return replica.read_subcircuits(schematic + "\n" + INSTANCE + "\n")
+
+
+def slice_nodes(cells, chain, nets):
+    """The top-level node of each net inside a slice of the configured bank.
+
+    Once extraction has flattened the bank, a slice's inner net a_left of xmiddle
+    is the bank's net xmiddle_a_left, which must then exist in the netlist.
+    """
+    netlist = replica.read_subcircuits(pathlib.Path(environment("SIGNOFF_NETLIST")).read_text())
+    bank = netlist.get("comparator_bank")
+    if bank is None:
+        raise MeasurementError("the configured netlist has no comparator_bank")
+    flat = None if any(tokens[0] == chain[-1] for tokens in bank.elements) else chain[1]
+    nodes = {}
+    for net in nets:
+        node = replica.probe(cells, chain, net, flat)
+        inner = node.split(".")[-1]
+        if flat and node.startswith(f"{chain[0]}.{chain[1]}.") and not any(
+                inner in tokens[1:] for tokens in bank.elements):
+            raise MeasurementError(f"the extracted bank has no net {inner}")
+        nodes[net] = node
+    return nodes
+
+
+def voltages_at(data, instant, nodes):
+    """Each net's voltage at instant, from vectors saved as v(node)."""
+    t = data["time"]
+    return {net: 0.0 if node == "0" else float(np.interp(instant, t, data[f"v({node})"]))
+            for net, node in nodes.items()}
+
+
+def device_figures(folder, devices, voltage, quantities):
+    """Quantities of schematic devices alone at the terminal voltages of their nets."""
+    bias = {item.name: [voltage[node] for node in item.nodes] for item in devices}
+    text = replica.deck(environment("SIGNOFF_HEADER"), devices, bias, quantities)
+    output = run(folder, text)
+    names = {(item.name, quantity): replica.parameter(item, quantity)
+             for item in devices for quantity in quantities}
+    values = replica.read_printed(output, list(names.values()))
+    return {key: values[name] for key, name in names.items()}
