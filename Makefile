@@ -32,5 +32,15 @@ contributions:
 overdrive:
 	signoff sim benches/overdrive.toml overdrive --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/overdrive
 
+# shortest bench of each block at the crossings of the specification's ranges, not part of CI
+CROSSINGS = ff_hot_low_supply,ff_cold_high_passives,ss_cold_low_passives
+CROSSING_BENCHES = pam4 delay threshold headroom capmodel
+
+.PHONY: crossings
+crossings: stimulus
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
+	done; exit $$status
+
 clean:
 	rm -rf build
