@@ -107,7 +107,7 @@ def slice_nodes(cells, chain, nets):
     Once extraction has flattened the bank, a slice's inner net a_left of xmiddle
     is the bank's net xmiddle_a_left, which must then exist in the netlist.
     """
-    netlist = replica.read_subcircuits(pathlib.Path(environment("SIGNOFF_NETLIST")).read_text())
+    netlist = replica.read_subcircuits(replica.read_netlist(environment("SIGNOFF_NETLIST")))
     bank = netlist.get("comparator_bank")
     if bank is None:
         raise MeasurementError("the configured netlist has no comparator_bank")

@@ -7,6 +7,7 @@ held at the terminal voltages that the bank's nets show, gives the same figures.
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from model.errors import MeasurementError
 
@@ -49,6 +50,25 @@ def read_subcircuits(text):
     if current != "":
         raise MeasurementError(f"subcircuit {current} has no .ends")
     return cells
+
+
+def read_netlist(path, depth=0):
+    """A netlist file's text with its .include files inlined."""
+    path = Path(path)
+    if depth > 8:
+        raise MeasurementError(f"{path}: includes nested too deeply")
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() in (".include", ".inc") and len(words) == 2:
+            name = Path(words[1].strip().strip("'\""))
+            lines.append(read_netlist(name if name.is_absolute() else path.parent / name,
+                                      depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def _logical_lines(text):

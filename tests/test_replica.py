@@ -143,3 +143,25 @@ def test_read_printed():
 def test_read_printed_garbled(text, message):
     with pytest.raises(MeasurementError, match=message):
         replica.read_printed(text, ["gm"])
+
+
+# included netlists
+def test_read_netlist_inlines_includes(tmp_path):
+    (tmp_path / "inner").mkdir()
+    (tmp_path / "inner" / "bank.spice").write_text(".subckt bank a b\nr1 a b 1k\n.ends\n")
+    (tmp_path / "cells.spice").write_text('* cells\n.include "inner/bank.spice"\n.subckt top a\n.ends\n')
+    cells = replica.read_subcircuits(replica.read_netlist(tmp_path / "cells.spice"))
+    assert cells["bank"].ports == ["a", "b"]
+    assert "top" in cells
+
+
+def test_read_netlist_missing_include(tmp_path):
+    (tmp_path / "cells.spice").write_text(".include missing.spice\n")
+    with pytest.raises(MeasurementError, match="no such netlist"):
+        replica.read_netlist(tmp_path / "cells.spice")
+
+
+def test_read_netlist_include_loop(tmp_path):
+    (tmp_path / "cells.spice").write_text(".include cells.spice\n")
+    with pytest.raises(MeasurementError, match="nested too deeply"):
+        replica.read_netlist(tmp_path / "cells.spice")
