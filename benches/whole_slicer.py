@@ -5,10 +5,10 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-
-import numpy as np  # noqa: E402
 
 from model import replica, waveforms  # noqa: E402
 from model.errors import MeasurementError  # noqa: E402

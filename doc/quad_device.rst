@@ -20,7 +20,7 @@ ss_hot     121.8 / 121.5 mV            374.7 / 441.2 mV            0.325 / 0.275
 ff_hot     195.6 / 195.0 mV            407.5 / 474.0 mV            0.480 / 0.411
 =========  ==========================  ==========================  ============================
 
-The upper and lower slices give the same figures to the printed precision. A copy of the bench's tt run for the upper slice that also saved the bank devices' own thresholds showed M1 and M2 alone 0.23 and 0.28 mV above their values inside the bank at the same instant, under 0.1% of the smallest overdrive.
+The upper and lower slices give the same figures to the printed precision. A copy of the bench's tt run for the upper slice that also saved the bank devices' own thresholds showed M1 and M2 alone 0.23 and 0.28 mV above their values inside the bank at the same instant, under 0.1% of the smallest overdrive. A flattened copy of the schematic bank, whose inner nets carry the names that extraction gives them (xupper_a_left), gave the same headroom and capmodel figures at tt through a scratch configuration that named it as the bank's netlist.
 
 Threshold accuracy
 ------------------
