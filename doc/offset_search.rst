@@ -24,6 +24,11 @@ ff_hot     0.744 ns  0.846 ns  1.062 ns  1.277 ns  1.390 ns  2.443 ns
 
 At ss_hot, the slowest corner, each tenfold fall of the overdrive costs about 0.16 ns. A 0.1 mV overdrive decides 0.82 ns before the window closes, so the resolution holds for any resizing that keeps that decision under 1.5 times its present time. The earlier search took 12 steps, so its last trial could fall within 0.03 mV of the threshold, which a slower latch could not resolve.
 
+A slower latch
+--------------
+
+We repeated the runs on a scratch copy of the project with the quad at 5/0.8 um, M5 and M6 at 17/0.5 um and M10 and M11 at 14.5/0.5 um, the slowest candidate met so far, which never landed. ``signoff sim benches/overdrive.toml overdrive --corner tt,ss_hot -j 2`` gave 2.250 ns for 0.1 mV at ss_hot against a 2.414 ns window, and left 30 uV undecided there. ``signoff sim signoff/slicer.toml offset --corner tt -j 2`` gave a value for every one of the 30 samples, with no undecided trial. ``signoff sim signoff/slicer.toml threshold --corner ss_hot -j 1`` met undecided trials and gave every figure, the middle slice ending at its first bisection trial, 10 uV above zero. The resolution therefore still holds at those sizes, with 0.16 ns to spare at ss_hot, and a latch much slower than that would fail the run with a message rather than lose a sample.
+
 Tests
 -----
 
