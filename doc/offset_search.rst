@@ -22,7 +22,7 @@ ss_hot     1.124 ns  1.277 ns  1.597 ns  1.918 ns  2.086 ns  2.415 ns
 ff_hot     0.744 ns  0.846 ns  1.062 ns  1.277 ns  1.390 ns  2.443 ns
 =========  ========  ========  ========  ========  ========  ==========
 
-At ss_hot, the slowest corner, each tenfold fall of the overdrive costs about 0.16 ns. A 0.1 mV overdrive decides 0.82 ns before the window closes, so the resolution holds for any resizing that keeps that decision under 1.5 times its present time. The earlier search took 12 steps, so its last trial could fall within 0.03 mV of the threshold, which a slower latch could not resolve.
+At ss_hot, the slowest corner, each tenfold fall of the overdrive costs about 0.32 ns. A 0.1 mV overdrive decides 0.82 ns before the window closes, so the resolution holds for any resizing that keeps that decision under 1.5 times its present time. The earlier search took 12 steps, so its last trial could fall within 0.03 mV of the threshold, which a slower latch could not resolve.
 
 A slower latch
 --------------
