@@ -30,10 +30,10 @@ Threshold accuracy
 =========  ================================  ==========================  ==========================
 Corner     Error, upper / middle / lower     Upper move                  Lower move
 =========  ================================  ==========================  ==========================
-tt         -0.166 / -0.049 / 0.186 mV        -3.40 / 3.75 mV             -3.75 / 3.40 mV
-ss_cold    -0.049 / -0.049 / 0.069 mV        -2.11 / 3.05 mV             -3.05 / 2.11 mV
-ss_hot     -0.049 / -0.049 / 0.069 mV        -4.10 / 3.98 mV             -4.10 / 4.10 mV
-ff_hot     -0.283 / -0.049 / 0.303 mV        -4.22 / 4.34 mV             -4.34 / 4.22 mV
+tt         -0.166 / -0.049 / 0.186 mV        -3.40 / 3.75 mV             3.40 / -3.75 mV
+ss_cold    -0.049 / -0.049 / 0.069 mV        -2.11 / 3.05 mV             2.11 / -3.05 mV
+ss_hot     -0.049 / -0.049 / 0.069 mV        -4.10 / 3.98 mV             4.10 / -4.10 mV
+ff_hot     -0.283 / -0.049 / 0.303 mV        -4.22 / 4.34 mV             4.22 / -4.34 mV
 =========  ================================  ==========================  ==========================
 
 The search's resolution is 0.1 mV, so errors under that are not resolved. The middle slice reads -0.049 mV at every corner because the bracket sits 10 uV off centre and its last interval straddles zero. The common-mode move is largest at ff_hot, which also has the highest triode_ratio.
