@@ -57,6 +57,11 @@ rinn inn_source inn 50
 
 x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer
 
+* copy of the hold latch for its trip point
+* Swept alone in a DC analysis, so the comparators' outputs need not be held.
+vtrip trip_input 0 {vdd}
+xtrip trip_input trip_input trip_q trip_q_n vdd 0 sr_latch
+
 * held output loads
 xload1 q_upper vdd 0 output_load
 xload2 q_n_upper vdd 0 output_load
@@ -66,6 +71,26 @@ xload5 q_lower vdd 0 output_load
 xload6 q_n_lower vdd 0 output_load
 
 .control
+* trip point of the input stage
+* The input at which the first inverter's output crosses vdd/2, where the second one turns.
+* Vectors made before the first analysis live in the constants plot and survive destroy.
+let trip_set = -1
+let trip_reset = -1
+let half_supply = 0
+dc vtrip 0 2.0 1m
+let half_supply = v(vdd)[0]/2
+let set_found = -1
+let reset_found = -1
+meas dc set_found when v(xtrip.set_middle)=$&half_supply cross=1 > /dev/null
+meas dc reset_found when v(xtrip.reset_middle)=$&half_supply cross=1 > /dev/null
+let trip_set = set_found
+let trip_reset = reset_found
+if trip_set <= 0 or trip_reset <= 0
+  echo "error: no trip point of the hold latch's input stage"
+  quit 1
+end
+destroy all
+
 save v(vdd) v(clk) v(inp) v(inn) v(x1.latch)
 save v(q_upper) v(q_middle) v(q_lower)
 save v(x1.outp_upper) v(x1.outn_upper) v(x1.outp_middle) v(x1.outn_middle)
@@ -73,7 +98,9 @@ save v(x1.outp_lower) v(x1.outn_lower)
 tran 5p 46n
 
 let failed = 0
-let half_supply = v(vdd)[0]/2
+let supply = v(vdd)[0]
+let half_supply = supply/2
+let period_ns = 5
 
 * clock edges and evaluation windows
 * Each evaluation runs from the bench clock's rising 50% point to the latch line's fall.
@@ -112,10 +139,14 @@ while k < symbols
   let difference[k] = v_plus - v_minus
   let k = k + 1
 end
+if failed = 1
+  quit 1
+end
 
 * per slice
 let nominal = 2*1.2/18
 let margin = 1e3
+let residual = 0
 let delays = vector(6)
 let rise_ns = 0
 let fall_ns = 0
@@ -131,7 +162,8 @@ foreach slice upper middle lower
     let slice_threshold = -nominal
   end
 
-  * stay-high minimum over every evaluation
+  * stay-high minimum less the trip point
+  * outn drives the set input stage and outp the reset input stage.
   let k = 0
   while k < symbols
     let t_edge = clock_rise[k]
@@ -139,56 +171,97 @@ foreach slice upper middle lower
     let v_found = -1e3
     if difference[k] > slice_threshold
       meas tran v_found min v(x1.outp_$slice) from=$&t_edge to=$&t_end > /dev/null
+      let trip = trip_reset
     else
       meas tran v_found min v(x1.outn_$slice) from=$&t_edge to=$&t_end > /dev/null
+      let trip = trip_set
     end
     if v_found < -100
       echo "error: no stay-high minimum for slice $slice, symbol $&k"
       let failed = 1
     else
-      if v_found - half_supply < margin
-        let margin = v_found - half_supply
+      if v_found - trip < margin
+        let margin = v_found - trip
+      end
+    end
+    let k = k + 1
+  end
+
+  * reset residual
+  * Read at the bench clock's rising 50% point, which precedes the latch line's rise by
+  * the clock buffer's delay. Later readings carry the common kick of the latch edge
+  * through the switches' gate overlap, which is millivolts and hides the residual.
+  let k = 1
+  while k < symbols
+    let t_edge = clock_rise[k]
+    let v_found = -1e3
+    meas tran v_found find v(x1.latch) at=$&t_edge > /dev/null
+    if v_found < -100 or v_found > 0.01*supply
+      echo "error: latch line not low at the clock edge of symbol $&k"
+      let failed = 1
+    end
+    foreach side outp outn
+      let v_found = -1e3
+      meas tran v_found find v(x1.{$side}_$slice) at=$&t_edge > /dev/null
+      if v_found < -100
+        echo "error: no reset reading of $side for slice $slice, symbol $&k"
+        let failed = 1
+      else
+        let distance = abs(supply - v_found)*1e3
+        if distance > residual
+          let residual = distance
+        end
       end
     end
     let k = k + 1
   end
 
   * rise after a held 0
+  * A q that is not held at 0 before the edge or does not rise within the symbol counts
+  * as a full period, 5 ns, so that the delay row fails and the run still gives figures.
   let k = 3*s + 1
   let t_edge = clock_rise[k]
   let t_next = t_edge + 5n
+  let rise_ns = period_ns
   let v_found = -1e3
   meas tran v_found find v(q_$slice) at=$&t_edge > /dev/null
-  if v_found < -100 or v_found > half_supply
-    echo "error: q_$slice not held at 0 before its rise"
+  if v_found < -100
+    echo "error: no reading of q_$slice before its rise"
     let failed = 1
   end
-  let t_found = -1
-  meas tran t_found when v(q_$slice)=$&half_supply rise=1 td=$&t_edge > /dev/null
-  if t_found < t_edge or t_found > t_next
-    echo "error: q_$slice does not rise within the symbol"
-    let failed = 1
+  if v_found > half_supply
+    echo "note: q_$slice not held at 0 before its rise, counted as one period"
   else
-    let rise_ns = (t_found - t_edge)*1e9
+    let t_found = -1
+    meas tran t_found when v(q_$slice)=$&half_supply rise=1 td=$&t_edge > /dev/null
+    if t_found < t_edge or t_found > t_next
+      echo "note: q_$slice does not rise within the symbol, counted as one period"
+    else
+      let rise_ns = (t_found - t_edge)*1e9
+    end
   end
 
   * fall after a held 1
   let k = 3*s + 2
   let t_edge = clock_rise[k]
   let t_next = t_edge + 5n
+  let fall_ns = period_ns
   let v_found = -1e3
   meas tran v_found find v(q_$slice) at=$&t_edge > /dev/null
-  if v_found < half_supply
-    echo "error: q_$slice not held at 1 before its fall"
+  if v_found < -100
+    echo "error: no reading of q_$slice before its fall"
     let failed = 1
   end
-  let t_found = -1
-  meas tran t_found when v(q_$slice)=$&half_supply fall=1 td=$&t_edge > /dev/null
-  if t_found < t_edge or t_found > t_next
-    echo "error: q_$slice does not fall within the symbol"
-    let failed = 1
+  if v_found < half_supply
+    echo "note: q_$slice not held at 1 before its fall, counted as one period"
   else
-    let fall_ns = (t_found - t_edge)*1e9
+    let t_found = -1
+    meas tran t_found when v(q_$slice)=$&half_supply fall=1 td=$&t_edge > /dev/null
+    if t_found < t_edge or t_found > t_next
+      echo "note: q_$slice does not fall within the symbol, counted as one period"
+    else
+      let fall_ns = (t_found - t_edge)*1e9
+    end
   end
 
   let position = 2*s
@@ -208,7 +281,13 @@ while k < 6
   echo "delay_ns = $&value"
   let k = k + 1
 end
-echo "stay_high_margin_v = $&margin"
+let trip_point = trip_set
+if trip_reset > trip_point
+  let trip_point = trip_reset
+end
+echo "trip_point_v = $&trip_point"
+echo "glitch_margin_v = $&margin"
+echo "reset_residual_mv = $&residual"
 .endc
 
 .end

@@ -1,0 +1,292 @@
+"""Sizing sweep on scratch copies of the project, one copy a candidate.
+
+Each candidate is a set of device sizes over BASE. The copy's circuits are
+rewritten with those sizes and each bench runs through `signoff sim` with its
+own --out, so the product's files never change.
+"""
+
+import argparse
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COPIED = ["circuits", "benches", "signoff", "model"]
+DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+SLICES = ["upper", "middle", "lower"]
+POWER_BLOCKS = ["bank", "clock", "hold", "load", "ladder", "total"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Device (file, instance) to (W, L) in um. nf=1 devices only.
+COMPARATOR = "circuits/lg_comparator.spice"
+LATCH = "circuits/sr_latch.spice"
+NAND = "circuits/nand2.spice"
+
+# Reference point: the landed design with the quad at 5/0.8 um.
+BASE = {
+    (COMPARATOR, "XM1"): (5, 0.8),
+    (COMPARATOR, "XM2"): (5, 0.8),
+    (COMPARATOR, "XM3"): (5, 0.8),
+    (COMPARATOR, "XM4"): (5, 0.8),
+    (COMPARATOR, "XM5"): (8, 0.5),
+    (COMPARATOR, "XM6"): (8, 0.5),
+    (COMPARATOR, "XM7"): (14, 0.5),
+    (COMPARATOR, "XM8"): (14, 0.5),
+    (COMPARATOR, "XM9"): (4.5, 0.15),
+    (COMPARATOR, "XM12"): (4.5, 0.15),
+    (COMPARATOR, "XM10"): (8, 0.35),
+    (COMPARATOR, "XM11"): (8, 0.35),
+    (LATCH, "XNS1"): (1, 0.15),
+    (LATCH, "XPS1"): (0.42, 0.15),
+    (LATCH, "XNR1"): (1, 0.15),
+    (LATCH, "XPR1"): (0.42, 0.15),
+    (LATCH, "XNS2"): (0.65, 0.15),
+    (LATCH, "XPS2"): (1.3, 0.15),
+    (LATCH, "XNR2"): (0.65, 0.15),
+    (LATCH, "XPR2"): (1.3, 0.15),
+    (NAND, "XMA"): (1, 0.15),
+    (NAND, "XMB"): (1, 0.15),
+    (NAND, "XPA"): (1, 0.15),
+    (NAND, "XPB"): (1, 0.15),
+}
+
+
+def pair(first, second, size):
+    return {(COMPARATOR, first): size, (COMPARATOR, second): size}
+
+
+def quad(size):
+    return {(COMPARATOR, name): size for name in ("XM1", "XM2", "XM3", "XM4")}
+
+
+def hold_latch(first_n, first_p, second_n, second_p, nand):
+    sizes = {}
+    for side in ("S", "R"):
+        sizes[(LATCH, f"XN{side}1")] = first_n
+        sizes[(LATCH, f"XP{side}1")] = first_p
+        sizes[(LATCH, f"XN{side}2")] = second_n
+        sizes[(LATCH, f"XP{side}2")] = second_p
+    for name in ("XMA", "XMB", "XPA", "XPB"):
+        sizes[(NAND, name)] = nand
+    return sizes
+
+
+# hold latch with its first inverter tripled, the rest doubled
+HOLD_FAST = hold_latch((3, 0.15), (1.26, 0.15), (1.3, 0.15), (2.6, 0.15), (2, 0.15))
+WIDE_LATCH = {**pair("XM5", "XM6", (17, 0.5)), **pair("XM10", "XM11", (14.5, 0.35))}
+
+CANDIDATES = [
+    ("base", "quad 5/0.8, everything else as landed", {}),
+    ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, fast hold latch", {**WIDE_LATCH, **HOLD_FAST}),
+]
+
+
+def device_line(line, width, length):
+    """Rewrite W, L and the junction geometry of one nf=1 device line."""
+    if " nf=1 " not in line + " ":
+        raise ValueError(f"not a single-finger device: {line.strip()}")
+    area = round(0.29 * width, 4)
+    perimeter = round(2 * width + 0.58, 4)
+    values = {"W": width, "L": length, "AD": area, "AS": area, "PD": perimeter, "PS": perimeter}
+    for key, value in values.items():
+        line, count = re.subn(rf"\b{key}=[0-9.]+", f"{key}={value:g}", line)
+        if count != 1:
+            raise ValueError(f"{key} appears {count} times in: {line.strip()}")
+    return line
+
+
+def apply_sizes(project, sizes):
+    by_file = {}
+    for (name, device), size in sizes.items():
+        by_file.setdefault(name, {})[device] = size
+    for name, devices in by_file.items():
+        path = project / name
+        lines = path.read_text().splitlines(keepends=True)
+        seen = set()
+        for index, line in enumerate(lines):
+            first = line.split(None, 1)[0] if line.strip() else ""
+            if first in devices:
+                lines[index] = device_line(line, *devices[first])
+                seen.add(first)
+        missing = set(devices) - seen
+        if missing:
+            raise ValueError(f"{name} has no {sorted(missing)}")
+        path.write_text("".join(lines))
+
+
+def figures(log_text):
+    """Every `name = number` line of a run log, as name to list of floats."""
+    found = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unparsed figure line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite figure: {line.strip()}")
+        found.setdefault(match.group(1), []).append(value)
+    return found
+
+
+def one(found, name, source):
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise ValueError(f"{source}: {len(values)} values of {name}, expected one")
+    return values[0]
+
+
+def sigma(values):
+    """Sample standard deviation, as signoff's sigma statistic."""
+    if len(values) < 2:
+        raise ValueError("a sigma needs two values or more")
+    return statistics.stdev(values)
+
+
+def worst(readings, pick):
+    """Worst (corner, value) of a corner to value map; pick is min or max."""
+    if not readings:
+        raise ValueError("no readings")
+    corner = pick(readings, key=lambda key: readings[key])
+    return corner, readings[corner]
+
+
+def offset_summary(run_folder, samples):
+    """Sigma of each slice over the sample logs, and how many samples gave it."""
+    summary = {}
+    for slice_name in SLICES:
+        values = []
+        for number in range(1, samples + 1):
+            log = run_folder / f"tt_sample_{number}" / "run.log"
+            if not log.exists():
+                continue
+            found = figures(log.read_text())
+            values.extend(found.get(f"vos_{slice_name}_mv", []))
+        summary[slice_name] = (sigma(values) if len(values) > 1 else math.nan, len(values))
+    return summary
+
+
+def run(command, cwd, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def bench_log(out, bench, where):
+    return out / "spec" / bench / where / "run.log"
+
+
+def evaluate(name, sizes, scratch, cores, samples):
+    folder = scratch / name
+    project = folder / "project"
+    if folder.exists():
+        shutil.rmtree(folder)
+    project.mkdir(parents=True)
+    for item in COPIED:
+        shutil.copytree(ROOT / item, project / item)
+    apply_sizes(project, {**BASE, **sizes})
+
+    def sim(config, bench, corner, extra=()):
+        out = folder / f"{bench}_{corner}"
+        command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra]
+        code = run(command, project, folder / f"{bench}_{corner}.log")
+        return out, code
+
+    problems = []
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        delay_jobs = {c: pool.submit(sim, "signoff/slicer.toml", "delay", c) for c in DELAY_CORNERS}
+        power_job = pool.submit(sim, "benches/sweeps.toml", "power_split", "tt")
+        delay = {}
+        for corner, job in delay_jobs.items():
+            out, _ = job.result()
+            log = bench_log(out, "delay", corner)
+            if not log.exists():
+                problems.append(f"delay at {corner} gave no log")
+                continue
+            found = figures(log.read_text())
+            try:
+                delay[corner] = {
+                    "delay": max(found["delay_ns"]),
+                    "glitch": one(found, "glitch_margin_v", f"delay {corner}"),
+                    "residual": one(found, "reset_residual_mv", f"delay {corner}"),
+                    "trip": one(found, "trip_point_v", f"delay {corner}"),
+                }
+            except (KeyError, ValueError) as error:
+                problems.append(f"delay at {corner}: {error}")
+        out, _ = power_job.result()
+        power = {}
+        log = bench_log(out, "power_split", "tt")
+        if log.exists():
+            found = figures(log.read_text())
+            for block in POWER_BLOCKS:
+                try:
+                    power[block] = one(found, f"{block}_mw", "power_split")
+                except ValueError as error:
+                    problems.append(str(error))
+        else:
+            problems.append("power split gave no log")
+
+    out, _ = sim("signoff/slicer.toml", "offset", "tt", ("--samples", str(samples), "-j", str(cores)))
+    offset = offset_summary(out / "spec" / "offset", samples)
+    return {"delay": delay, "power": power, "offset": offset, "problems": problems}
+
+
+def row(name, result, samples):
+    cells = [name]
+    for slice_name in SLICES:
+        value, count = result["offset"][slice_name]
+        text = f"{value:.2f}" if count > 1 else "none"
+        cells.append(text if count == samples else f"{text} ({count})")
+    delay = result["delay"]
+    for corner in ("ss_cold", "ss_hot"):
+        cells.append(f"{delay[corner]['delay']:.3f}" if corner in delay else "none")
+    power = result["power"]
+    for block in ("total", "bank", "clock", "hold", "ladder"):
+        cells.append(f"{power[block]:.3f}" if block in power else "none")
+    if delay:
+        corner, value = worst({c: d["glitch"] for c, d in delay.items()}, min)
+        cells.append(f"{value:.3f} {corner}")
+        corner, value = worst({c: d["residual"] for c, d in delay.items()}, max)
+        cells.append(f"{value:.3g} {corner}")
+    else:
+        cells += ["none", "none"]
+    return cells
+
+
+HEADER = ["Candidate", "Upper mV", "Middle mV", "Lower mV", "ss_cold ns", "ss_hot ns",
+          "Total mW", "Bank", "Clock", "Hold", "Ladder", "Glitch V", "Residual mV"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--scratch", type=Path, default=Path("/tmp/runs/sizing/sweep"))
+    parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--only", nargs="*", help="candidate names to run")
+    arguments = parser.parse_args()
+
+    chosen = [c for c in CANDIDATES if not arguments.only or c[0] in arguments.only]
+    if arguments.only and len(chosen) != len(arguments.only):
+        parser.error("unknown candidate name")
+    failed = False
+    print(" | ".join(HEADER), flush=True)
+    for name, description, sizes in chosen:
+        result = evaluate(name, sizes, arguments.scratch, arguments.cores, arguments.samples)
+        print(" | ".join(row(name, result, arguments.samples)), flush=True)
+        for problem in result["problems"]:
+            print(f"  {name}: {problem}", flush=True)
+            failed = True
+    for name, description, _ in chosen:
+        print(f"{name}: {description}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
