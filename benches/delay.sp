@@ -72,7 +72,8 @@ xload6 q_n_lower vdd 0 output_load
 
 .control
 * trip point of the input stage
-* The input at which the first inverter's output crosses vdd/2, where the second one turns.
+* The input at which the buffer's second inverter crosses vdd/2, so that a skewed
+* second inverter is counted with the first.
 * Vectors made before the first analysis live in the constants plot and survive destroy.
 let trip_set = -1
 let trip_reset = -1
@@ -81,8 +82,8 @@ dc vtrip 0 2.0 1m
 let half_supply = v(vdd)[0]/2
 let set_found = -1
 let reset_found = -1
-meas dc set_found when v(xtrip.set_middle)=$&half_supply cross=1 > /dev/null
-meas dc reset_found when v(xtrip.reset_middle)=$&half_supply cross=1 > /dev/null
+meas dc set_found when v(xtrip.set_buffered)=$&half_supply cross=1 > /dev/null
+meas dc reset_found when v(xtrip.reset_buffered)=$&half_supply cross=1 > /dev/null
 let trip_set = set_found
 let trip_reset = reset_found
 if trip_set <= 0 or trip_reset <= 0

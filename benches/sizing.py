@@ -22,10 +22,11 @@ SLICES = ["upper", "middle", "lower"]
 POWER_BLOCKS = ["bank", "clock", "hold", "load", "ladder", "total"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-# Device (file, instance) to (W, L) in um. nf=1 devices only.
+# Device (file, instance) to (W, L) in um, or (W, L, model).
 COMPARATOR = "circuits/lg_comparator.spice"
 LATCH = "circuits/sr_latch.spice"
 NAND = "circuits/nand2.spice"
+CLOCK = "circuits/clock_buffer.spice"
 
 # Reference point: the landed design with the quad at 5/0.8 um.
 BASE = {
@@ -86,13 +87,39 @@ CANDIDATES = [
 ]
 
 
-def device_line(line, width, length):
-    """Rewrite W, L and the junction geometry of one nf=1 device line."""
-    if " nf=1 " not in line + " ":
-        raise ValueError(f"not a single-finger device: {line.strip()}")
-    area = round(0.29 * width, 4)
-    perimeter = round(2 * width + 0.58, 4)
-    values = {"W": width, "L": length, "AD": area, "AS": area, "PD": perimeter, "PS": perimeter}
+def device_line(line, width, length, model=None):
+    """Rewrite W, L, the junction geometry and optionally the model of one device line.
+
+    W is the total width. The line's nf is kept: one finger, or an even number with
+    every drain inside, as the clock buffer's devices are drawn.
+    """
+    match = re.search(r"\bnf=(\d+)\b", line)
+    if not match:
+        raise ValueError(f"no nf in: {line.strip()}")
+    fingers = int(match.group(1))
+    if fingers != 1 and fingers % 2:
+        raise ValueError(f"odd finger count: {line.strip()}")
+    if model is not None:
+        line, count = re.subn(r"\bsky130_fd_pr__\w+", f"sky130_fd_pr__{model}", line)
+        if count != 1:
+            raise ValueError(f"no single model name in: {line.strip()}")
+    finger = width / fingers
+    if fingers == 1:
+        drains, sources = 1, 1
+        drain_perimeter = source_perimeter = 2 * finger + 0.58
+    else:
+        drains, sources = fingers // 2, fingers // 2 + 1
+        drain_perimeter = drains * 0.58
+        source_perimeter = 2 * (finger + 0.58) + (sources - 2) * 0.58
+    # 0.29 um of diffusion beyond the gate on each side
+    values = {
+        "W": width,
+        "L": length,
+        "AD": round(drains * finger * 0.29, 4),
+        "AS": round(sources * finger * 0.29, 4),
+        "PD": round(drain_perimeter, 4),
+        "PS": round(source_perimeter, 4),
+    }
     for key, value in values.items():
         line, count = re.subn(rf"\b{key}=[0-9.]+", f"{key}={value:g}", line)
         if count != 1:

@@ -1,4 +1,4 @@
-* trip: input at which the hold latch's first inverter turns the second, set and reset sides
+* trip: input at which the hold latch's input buffer switches, set and reset sides
 
 .include circuits/sr_latch.spice
 .include circuits/nand2.spice
@@ -15,8 +15,8 @@ dc vinput 0 2.0 1m
 let half_supply = v(vdd)[0]/2
 let set_found = -1
 let reset_found = -1
-meas dc set_found when v(xlatch.set_middle)=$&half_supply cross=1 > /dev/null
-meas dc reset_found when v(xlatch.reset_middle)=$&half_supply cross=1 > /dev/null
+meas dc set_found when v(xlatch.set_buffered)=$&half_supply cross=1 > /dev/null
+meas dc reset_found when v(xlatch.reset_buffered)=$&half_supply cross=1 > /dev/null
 let trip_set = set_found
 let trip_reset = reset_found
 if trip_set <= 0 or trip_reset <= 0

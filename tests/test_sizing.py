@@ -1,0 +1,106 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from benches import sizing
+
+CASES = Path(__file__).parent / "cases" / "sizing"
+LINE = "XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58\n"
+
+
+def test_device_line_sets_geometry():
+    line = sizing.device_line(LINE, 17, 0.5)
+    assert "W=17 L=0.5 " in line
+    # 0.29 um of diffusion beyond the gate on each side
+    assert "AD=4.93 AS=4.93 PD=34.58 PS=34.58" in line
+    assert line.startswith("XM5 b_left outp a_left vss ")
+
+
+def test_device_line_keeps_width_and_length_apart():
+    line = sizing.device_line(LINE, 0.5, 17)
+    assert "W=0.5 L=17 " in line
+    assert "AD=0.145 " in line
+
+
+def test_device_line_refuses_odd_fingers():
+    with pytest.raises(ValueError):
+        sizing.device_line(LINE.replace("nf=1", "nf=3"), 17, 0.5)
+
+
+def test_device_line_shares_drains_of_fingers():
+    # four fingers of 3.75 um: two inner drains, two outer and one inner source
+    line = "XP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=0.15 nf=4 AD=1 AS=1 PD=1 PS=1\n"
+    line = sizing.device_line(line, 15, 0.15)
+    assert "AD=2.175 AS=3.2625 PD=1.16 PS=9.24" in line
+
+
+def test_apply_sizes_refuses_missing_device(tmp_path):
+    folder = tmp_path / "circuits"
+    folder.mkdir()
+    (folder / "lg_comparator.spice").write_text(LINE)
+    with pytest.raises(ValueError):
+        sizing.apply_sizes(tmp_path, {(sizing.COMPARATOR, "XM6"): (17, 0.5)})
+    sizing.apply_sizes(tmp_path, {(sizing.COMPARATOR, "XM5"): (17, 0.5)})
+    assert "W=17 " in (folder / "lg_comparator.spice").read_text()
+
+
+def test_figures_read_every_value():
+    found = sizing.figures((CASES / "delay_run.log").read_text())
+    assert found["delay_ns"] == [1.5, 1.9, 1.7]
+    assert found["glitch_margin_v"] == [0.21]
+    assert sizing.one(found, "reset_residual_mv", "case") == pytest.approx(0.002)
+
+
+def test_figures_refuse_garbled_and_nan():
+    with pytest.raises(ValueError):
+        sizing.figures((CASES / "garbled_run.log").read_text())
+    with pytest.raises(ValueError):
+        sizing.figures((CASES / "nan_run.log").read_text())
+
+
+def test_one_refuses_missing_and_repeated():
+    found = sizing.figures((CASES / "delay_run.log").read_text())
+    with pytest.raises(ValueError):
+        sizing.one(found, "delay_ns", "case")
+    with pytest.raises(ValueError):
+        sizing.one(found, "power_mw", "case")
+
+
+def test_sigma_is_sample_sigma():
+    # deviations -2, 0, +2 over n - 1 = 2 gives 2, not the population 1.63
+    assert sizing.sigma([1.0, 3.0, 5.0]) == pytest.approx(2.0)
+    assert sizing.sigma([-1.0, -3.0, -5.0]) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        sizing.sigma([1.0])
+
+
+@pytest.mark.parametrize("readings", [{"tt": 0.3, "ss_hot": 0.1}, {"ss_hot": 0.1, "tt": 0.3}])
+def test_worst_in_both_orders(readings):
+    assert sizing.worst(readings, min) == ("ss_hot", 0.1)
+    assert sizing.worst(readings, max) == ("tt", 0.3)
+
+
+def test_worst_refuses_nothing():
+    with pytest.raises(ValueError):
+        sizing.worst({}, min)
+
+
+def test_offset_summary_counts_missing_samples():
+    summary = sizing.offset_summary(CASES / "offset", 3)
+    # upper has all three samples, 1, 3 and 5 mV
+    assert summary["upper"] == (pytest.approx(2.0), 3)
+    # middle misses the undecided third sample, -2 and +2 mV
+    assert summary["middle"][1] == 2
+    assert summary["middle"][0] == pytest.approx(math.sqrt(8))
+    assert summary["lower"] == (pytest.approx(math.sqrt(8)), 2)
+
+
+def test_offset_summary_of_no_samples_is_not_a_number(tmp_path):
+    summary = sizing.offset_summary(tmp_path, 3)
+    assert math.isnan(summary["upper"][0]) and summary["upper"][1] == 0
+
+
+def test_device_line_changes_model():
+    line = sizing.device_line(LINE, 3, 0.15, "nfet_01v8_lvt")
+    assert " sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 " in line
