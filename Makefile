@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG = signoff/slicer.toml
+RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners clean
 
 all: test
 
@@ -25,7 +26,17 @@ stimulus:
 
 # threshold shift per device of the middle slice, not part of CI
 contributions:
-	signoff sim benches/sweeps.toml contributions --corner tt
+	signoff sim benches/sweeps.toml contributions --corner tt --schematic --out $(RUNS)/contributions
+
+# sizing candidates on scratch copies, not part of CI
+sizing:
+	$(PYTHON) benches/sizing.py --scratch $(RUNS)/sizing --cores 4
+
+# 30-sample offset at the other corners, not part of CI
+offset_corners:
+	for corner in ss_cold ss_hot ff_hot; do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 4 --out $(RUNS)/offset_$$corner || exit 1; \
+	done
 
 # decision time against overdrive behind the search resolution, not part of CI
 .PHONY: overdrive

@@ -63,6 +63,7 @@ let number = 0
 let partner_before = 0
 let partner_after = 0
 let partner_step = 0
+let undecided = 0
 set partners = ( xm4 xm3 xm2 xm1 xm6 xm5 xm8 xm7 xm12 xm11 xm10 xm9 )
 
 op
@@ -147,9 +148,19 @@ foreach device none xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12
       echo "error: trial at $&middle V for $device has no reading before the latch falls"
       quit 1
     end
+    * An undecided trial inside a bracket narrower than 0.1 mV sits on the threshold,
+    * where the latch cannot resolve the overdrive before the latch line falls. The
+    * search ends there. Farther out it is a fault.
     if abs(out_plus - out_minus) < v_half
-      echo "error: trial at $&middle V for $device is undecided"
-      quit 1
+      destroy all
+      if upper_end - lower_end > 0.1m
+        echo "error: trial at $&middle V for $device is undecided"
+        quit 1
+      end
+      let lower_end = middle
+      let upper_end = middle
+      let undecided = undecided + 1
+      break
     end
     * outn falls when the input is above the threshold
     let decision = out_minus lt out_plus
@@ -180,6 +191,7 @@ foreach device none xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12
     alter {$instance}[delvto] = $&original
   end
 end
+echo "undecided_ends = $&undecided"
 .endc
 
 .end

@@ -40,11 +40,11 @@ BASE = {
     (COMPARATOR, "XM8"): (14, 0.5),
     (COMPARATOR, "XM9"): (4.5, 0.15),
     (COMPARATOR, "XM12"): (4.5, 0.15),
-    (COMPARATOR, "XM10"): (8, 0.35),
-    (COMPARATOR, "XM11"): (8, 0.35),
-    (LATCH, "XNS1"): (1, 0.15),
+    (COMPARATOR, "XM10"): (8, 0.35, "pfet_01v8_lvt"),
+    (COMPARATOR, "XM11"): (8, 0.35, "pfet_01v8_lvt"),
+    (LATCH, "XNS1"): (1, 0.15, "nfet_01v8"),
     (LATCH, "XPS1"): (0.42, 0.15),
-    (LATCH, "XNR1"): (1, 0.15),
+    (LATCH, "XNR1"): (1, 0.15, "nfet_01v8"),
     (LATCH, "XPR1"): (0.42, 0.15),
     (LATCH, "XNS2"): (0.65, 0.15),
     (LATCH, "XPS2"): (1.3, 0.15),
@@ -54,6 +54,14 @@ BASE = {
     (NAND, "XMB"): (1, 0.15),
     (NAND, "XPA"): (1, 0.15),
     (NAND, "XPB"): (1, 0.15),
+    (CLOCK, "XN1"): (0.65, 0.15),
+    (CLOCK, "XP1"): (1.6, 0.15),
+    (CLOCK, "XN2"): (2, 0.15),
+    (CLOCK, "XP2"): (5, 0.15),
+    (CLOCK, "XN3"): (6, 0.15),
+    (CLOCK, "XP3"): (15, 0.15),
+    (CLOCK, "XN4"): (20, 0.15),
+    (CLOCK, "XP4"): (50, 0.15),
 }
 
 
@@ -65,25 +73,63 @@ def quad(size):
     return {(COMPARATOR, name): size for name in ("XM1", "XM2", "XM3", "XM4")}
 
 
-def hold_latch(first_n, first_p, second_n, second_p, nand):
+def pmos_pair(width, length):
+    return pair("XM10", "XM11", (width, length, "pfet_01v8_lvt"))
+
+
+def hold_latch(first_n, first_p, second_n, second_p, nand, nand_feedback_p=None):
     sizes = {}
     for side in ("S", "R"):
         sizes[(LATCH, f"XN{side}1")] = first_n
         sizes[(LATCH, f"XP{side}1")] = first_p
         sizes[(LATCH, f"XN{side}2")] = second_n
         sizes[(LATCH, f"XP{side}2")] = second_p
-    for name in ("XMA", "XMB", "XPA", "XPB"):
+    for name in ("XMA", "XMB", "XPA"):
         sizes[(NAND, name)] = nand
+    sizes[(NAND, "XPB")] = nand_feedback_p or nand
     return sizes
 
 
-# hold latch with its first inverter tripled, the rest doubled
-HOLD_FAST = hold_latch((3, 0.15), (1.26, 0.15), (1.3, 0.15), (2.6, 0.15), (2, 0.15))
-WIDE_LATCH = {**pair("XM5", "XM6", (17, 0.5)), **pair("XM10", "XM11", (14.5, 0.35))}
+def clock_buffer(*stages):
+    sizes = {}
+    for number, (n_width, p_width) in enumerate(stages, start=1):
+        sizes[(CLOCK, f"XN{number}")] = (n_width, 0.15)
+        sizes[(CLOCK, f"XP{number}")] = (p_width, 0.15)
+    return sizes
+
+
+# hold latch with its first inverter tripled and the rest doubled
+HOLD_TRIPLED = hold_latch((3, 0.15), (1.26, 0.15), (1.3, 0.15), (2.6, 0.15), (2, 0.15))
+# hold latch skewed for the comparator output's fall: LVT pull-down in the first inverter,
+# weak pull-up in the second, weak feedback pull-up in the NANDs
+HOLD_SKEWED = hold_latch(
+    (5, 0.15, "nfet_01v8_lvt"), (1.68, 0.15), (1.3, 0.15), (0.42, 0.15), (2, 0.15), (0.42, 0.15)
+)
+# clock buffer skewed for the latch line's rise
+CLOCK_SKEWED = clock_buffer((1, 1), (1.2, 6), (9, 8), (16, 60))
+WIDE_LATCH = {**pair("XM5", "XM6", (17, 0.5)), **pmos_pair(14.5, 0.35)}
+CHOSEN = {
+    **WIDE_LATCH,
+    **pmos_pair(14.5, 0.38),
+    **pair("XM9", "XM12", (11, 0.15)),
+    **HOLD_SKEWED,
+    **CLOCK_SKEWED,
+}
 
 CANDIDATES = [
     ("base", "quad 5/0.8, everything else as landed", {}),
-    ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, fast hold latch", {**WIDE_LATCH, **HOLD_FAST}),
+    ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, hold latch tripled", {**WIDE_LATCH, **HOLD_TRIPLED}),
+    ("chosen", "wide with M10, M11 14.5/0.38, M9, M12 11/0.15, skewed hold latch and clock buffer",
+     CHOSEN),
+    ("switches_12", "chosen with M7, M8 12/0.5", {**CHOSEN, **pair("XM7", "XM8", (12, 0.5))}),
+    ("switches_7", "chosen with M7, M8 7/0.5", {**CHOSEN, **pair("XM7", "XM8", (7, 0.5))}),
+    ("pmos_040", "chosen with M10, M11 14.5/0.40", {**CHOSEN, **pmos_pair(14.5, 0.40)}),
+    ("pmos_050", "chosen with M10, M11 14.5/0.50", {**CHOSEN, **pmos_pair(14.5, 0.50)}),
+    ("quad_area", "chosen with the quad at 10/1.6", {**CHOSEN, **quad((10, 1.6))}),
+    ("hold_skewed", "wide with the skewed hold latch and M9, M12 11/0.15",
+     {**WIDE_LATCH, **HOLD_SKEWED, **pair("XM9", "XM12", (11, 0.15))}),
+    ("clock_landed", "chosen with the landed clock buffer",
+     {**CHOSEN, **clock_buffer((0.65, 1.6), (2, 5), (6, 15), (20, 50))}),
 ]
 
 
