@@ -105,10 +105,14 @@ HOLD_TRIPLED = hold_latch((3, 0.15), (1.26, 0.15), (1.3, 0.15), (2.6, 0.15), (2,
 HOLD_SKEWED = hold_latch(
     (5, 0.15, "nfet_01v8_lvt"), (1.68, 0.15), (1.3, 0.15), (0.42, 0.15), (2, 0.15), (0.42, 0.15)
 )
+# skewed hold latch with a lower trip point and stronger NANDs
+TRIP_LOW = hold_latch(
+    (7, 0.15, "nfet_01v8_lvt"), (1.68, 0.15), (1.3, 0.15), (0.42, 0.15), (3, 0.15), (0.42, 0.15)
+)
 # clock buffer skewed for the latch line's rise
 CLOCK_SKEWED = clock_buffer((1, 1), (1.2, 6), (9, 8), (16, 60))
 WIDE_LATCH = {**pair("XM5", "XM6", (17, 0.5)), **pmos_pair(14.5, 0.35)}
-CHOSEN = {
+SKEWED = {
     **WIDE_LATCH,
     **pmos_pair(14.5, 0.38),
     **pair("XM9", "XM12", (11, 0.15)),
@@ -119,17 +123,21 @@ CHOSEN = {
 CANDIDATES = [
     ("base", "quad 5/0.8, everything else as landed", {}),
     ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, hold latch tripled", {**WIDE_LATCH, **HOLD_TRIPLED}),
-    ("chosen", "wide with M10, M11 14.5/0.38, M9, M12 11/0.15, skewed hold latch and clock buffer",
-     CHOSEN),
-    ("switches_12", "chosen with M7, M8 12/0.5", {**CHOSEN, **pair("XM7", "XM8", (12, 0.5))}),
-    ("switches_7", "chosen with M7, M8 7/0.5", {**CHOSEN, **pair("XM7", "XM8", (7, 0.5))}),
-    ("pmos_040", "chosen with M10, M11 14.5/0.40", {**CHOSEN, **pmos_pair(14.5, 0.40)}),
-    ("pmos_050", "chosen with M10, M11 14.5/0.50", {**CHOSEN, **pmos_pair(14.5, 0.50)}),
-    ("quad_area", "chosen with the quad at 10/1.6", {**CHOSEN, **quad((10, 1.6))}),
+    ("pmos_038", "wide with M10, M11 14.5/0.38, M9, M12 11/0.15, skewed hold latch and clock buffer",
+     SKEWED),
+    ("switches_12", "pmos_038 with M7, M8 12/0.5", {**SKEWED, **pair("XM7", "XM8", (12, 0.5))}),
+    ("switches_7", "pmos_038 with M7, M8 7/0.5", {**SKEWED, **pair("XM7", "XM8", (7, 0.5))}),
+    ("pmos_040", "pmos_038 with M10, M11 14.5/0.40", {**SKEWED, **pmos_pair(14.5, 0.40)}),
+    ("pmos_050", "pmos_038 with M10, M11 14.5/0.50", {**SKEWED, **pmos_pair(14.5, 0.50)}),
+    ("quad_area", "pmos_038 with the quad at 10/1.6", {**SKEWED, **quad((10, 1.6))}),
     ("hold_skewed", "wide with the skewed hold latch and M9, M12 11/0.15",
      {**WIDE_LATCH, **HOLD_SKEWED, **pair("XM9", "XM12", (11, 0.15))}),
-    ("clock_landed", "chosen with the landed clock buffer",
-     {**CHOSEN, **clock_buffer((0.65, 1.6), (2, 5), (6, 15), (20, 50))}),
+    ("clock_landed", "pmos_038 with the landed clock buffer",
+     {**SKEWED, **clock_buffer((0.65, 1.6), (2, 5), (6, 15), (20, 50))}),
+    ("trip_low", "pmos_040 with M7, M8 12/0.5, the first inverter's pull-down 7 um, NANDs 3 um",
+     {**SKEWED, **pmos_pair(14.5, 0.40), **pair("XM7", "XM8", (12, 0.5)), **TRIP_LOW}),
+    ("trip_low_14", "trip_low with M7, M8 14/0.5",
+     {**SKEWED, **pmos_pair(14.5, 0.40), **TRIP_LOW}),
 ]
 
 

@@ -4,34 +4,44 @@
 .subckt lg_comparator inp inn refp refn latch outp outn vdd vss
 
 * input quad
-* One size for all four keeps the threshold at refp - refn in triode. W = 10 um holds
-* node A below half the smallest overdrive at ss_cold, and 8 um^2 gives 1.3 mV of Vt sigma.
-XM1 a_left refn vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-XM2 a_left inp vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-XM3 a_right inn vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-XM4 a_right refp vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.8 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+* One size for all four keeps the threshold at refp - refn in triode. 5/0.8 um lets node A
+* rise towards the triode edge, which lowers the gain from M5 to M8, M10 and M11 to the
+* input (M5 4.45 mV per mV at 10/0.8 um, 2.0 here). 10/1.6 um, twice the area at the same
+* W/L, loads node A and gave 10.3 to 12.4 mV of offset sigma in the sizing sweep.
+XM1 a_left refn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+XM2 a_left inp vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+XM3 a_right inn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
+XM4 a_right refp vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
 
 * cross-coupled NMOS
-* Close to a quad device in size, so Csum/Cgs5 stays near the resistive ratio at node A.
-* L = 0.5 um gives the regeneration speed for 2 ns at ss_cold.
-XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XM6 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* Grown in width at L = 0.5 um, so gm rises with the capacitance. With the PMOS pair
+* widened and the hold latch tripled alongside, 8 to 17 um took the offset sigma from
+* 7.6, 7.3, 8.3 mV to 7.2, 7.3, 8.0 mV and delay at ss_hot from 2.07 to 1.93 ns (sweep,
+* base and wide).
+XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=17 L=0.5 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
+XM6 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=17 L=0.5 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
 
 * latch switches
-* Saturated at the latch edge, so their Vt mismatch reaches the input amplified. 7 um^2 each.
+* Saturated at the latch edge, so their Vt mismatch reaches the input amplified. Their
+* gates are most of the clock power. 7/0.5 um saved 0.093 mW but raised the middle
+* slice's sigma by 1.9 mV, and 12/0.5 um saved 0.03 mW for 0.1 to 0.2 mV (sweep).
 XM7 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=1 AD=4.06 AS=4.06 PD=28.58 PS=28.58
 XM8 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=1 AD=4.06 AS=4.06 PD=28.58 PS=28.58
 
 * reset switches
-* Minimum length. 4.5 um settles about 95 fF of output to well under 1 mV of vdd
-* in the reset phase at ss_cold, so no residual reaches the next decision.
-XM9 outn latch vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 nf=1 AD=1.305 AS=1.305 PD=9.58 PS=9.58
-XM12 outp latch vdd vdd sky130_fd_pr__pfet_01v8 W=4.5 L=0.15 nf=1 AD=1.305 AS=1.305 PD=9.58 PS=9.58
+* Minimum length, sized with the output load. 4.5 um left 0.385 mV at the next clock
+* edge at ss_hot once M5, M6, M10 and M11 were widened. 11 um leaves 0.075 mV against
+* the 0.1 mV row.
+XM9 outn latch vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 nf=1 AD=3.19 AS=3.19 PD=22.58 PS=22.58
+XM12 outp latch vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 nf=1 AD=3.19 AS=3.19 PD=22.58 PS=22.58
 
 * cross-coupled PMOS
-* LVT for gate drive at 1.62 V and -40 C. Minimum LVT length for speed, width for gm.
-XM10 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XM11 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* LVT for gate drive at 1.62 V and -40 C. Length is the strongest offset lever and costs
+* delay and glitch margin: 0.38, 0.40 and 0.50 um gave a lower-slice sigma of 7.12, 6.94
+* and 6.45 mV, 1.88, 1.91 and 2.09 ns at ss_hot, 0.212, 0.201 and 0.165 V of glitch margin
+* at ss_cold (sweep).
+XM10 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=14.5 L=0.4 nf=1 AD=4.205 AS=4.205 PD=29.58 PS=29.58
+XM11 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=14.5 L=0.4 nf=1 AD=4.205 AS=4.205 PD=29.58 PS=29.58
 
 * matched output loads
 * 3 x 3 um gives 19.8 fF with the kit's edge growth. Top plate on the output.

@@ -5,13 +5,14 @@
 .subckt nand2 a b y vdd vss
 
 * pull-down stack
-XMA stack a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMB y b stack vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMA stack a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMB y b stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * pull-up pair
-* Half the stacked NMOS strength, so the trip point sits near vdd/2.
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* Input a raises y on a set or reset, and the stack lowers it on the second NAND delay,
+* so both are twice the first cut. Input b only holds y high between decisions.
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * estimated wire loads
 CWS stack vss 0.2f
