@@ -57,6 +57,11 @@ rinn inn_source inn 50
 
 x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer
 
+* copy of the hold latch for its trip point
+* Swept alone in a DC analysis, so the comparators' outputs need not be held.
+vtrip trip_input 0 {vdd}
+xtrip trip_input trip_input trip_q trip_q_n vdd 0 sr_latch
+
 * held output loads
 xload1 q_upper vdd 0 output_load
 xload2 q_n_upper vdd 0 output_load
@@ -66,149 +71,34 @@ xload5 q_lower vdd 0 output_load
 xload6 q_n_lower vdd 0 output_load
 
 .control
+* trip point of the input stage
+* The input at which the buffer's second inverter crosses vdd/2, so that a skewed
+* second inverter is counted with the first.
+* Vectors made before the first analysis live in the constants plot and survive destroy.
+let trip_set = -1
+let trip_reset = -1
+let half_supply = 0
+dc vtrip 0 2.0 1m
+let half_supply = v(vdd)[0]/2
+let set_found = -1
+let reset_found = -1
+meas dc set_found when v(xtrip.set_buffered)=$&half_supply cross=1 > /dev/null
+meas dc reset_found when v(xtrip.reset_buffered)=$&half_supply cross=1 > /dev/null
+let trip_set = set_found
+let trip_reset = reset_found
+if trip_set <= 0 or trip_reset <= 0
+  echo "error: no trip point of the hold latch's input stage"
+  quit 1
+end
+destroy all
+
 save v(vdd) v(clk) v(inp) v(inn) v(x1.latch)
 save v(q_upper) v(q_middle) v(q_lower)
 save v(x1.outp_upper) v(x1.outn_upper) v(x1.outp_middle) v(x1.outn_middle)
 save v(x1.outp_lower) v(x1.outn_lower)
 tran 5p 46n
 
-let failed = 0
-let half_supply = v(vdd)[0]/2
-
-* clock edges and evaluation windows
-* Each evaluation runs from the bench clock's rising 50% point to the latch line's fall.
-let symbols = 9
-let clock_rise = vector(symbols)
-let latch_fall = vector(symbols)
-let difference = vector(symbols)
-let v_plus = 0
-let v_minus = 0
-let k = 0
-while k < symbols
-  let count = k + 1
-  let t_found = -1
-  meas tran t_found when v(clk)=$&half_supply rise=$&count > /dev/null
-  let t_edge = t_found
-  let t_found = -1
-  meas tran t_found when v(x1.latch)=$&half_supply fall=$&count > /dev/null
-  let t_end = t_found
-  if t_edge < 0 or t_end <= t_edge
-    echo "error: no evaluation window for symbol $&k"
-    let failed = 1
-  else
-    let v_found = -1e3
-    meas tran v_found find v(inp) at=$&t_edge > /dev/null
-    let v_plus = v_found
-    let v_found = -1e3
-    meas tran v_found find v(inn) at=$&t_edge > /dev/null
-    let v_minus = v_found
-    if v_plus < -100 or v_minus < -100
-      echo "error: no input reading for symbol $&k"
-      let failed = 1
-    end
-  end
-  let clock_rise[k] = t_edge
-  let latch_fall[k] = t_end
-  let difference[k] = v_plus - v_minus
-  let k = k + 1
-end
-
-* per slice
-let nominal = 2*1.2/18
-let margin = 1e3
-let delays = vector(6)
-let rise_ns = 0
-let fall_ns = 0
-let s = 0
-foreach slice upper middle lower
-  if s = 0
-    let slice_threshold = nominal
-  end
-  if s = 1
-    let slice_threshold = 0
-  end
-  if s = 2
-    let slice_threshold = -nominal
-  end
-
-  * stay-high minimum over every evaluation
-  let k = 0
-  while k < symbols
-    let t_edge = clock_rise[k]
-    let t_end = latch_fall[k]
-    let v_found = -1e3
-    if difference[k] > slice_threshold
-      meas tran v_found min v(x1.outp_$slice) from=$&t_edge to=$&t_end > /dev/null
-    else
-      meas tran v_found min v(x1.outn_$slice) from=$&t_edge to=$&t_end > /dev/null
-    end
-    if v_found < -100
-      echo "error: no stay-high minimum for slice $slice, symbol $&k"
-      let failed = 1
-    else
-      if v_found - half_supply < margin
-        let margin = v_found - half_supply
-      end
-    end
-    let k = k + 1
-  end
-
-  * rise after a held 0
-  let k = 3*s + 1
-  let t_edge = clock_rise[k]
-  let t_next = t_edge + 5n
-  let v_found = -1e3
-  meas tran v_found find v(q_$slice) at=$&t_edge > /dev/null
-  if v_found < -100 or v_found > half_supply
-    echo "error: q_$slice not held at 0 before its rise"
-    let failed = 1
-  end
-  let t_found = -1
-  meas tran t_found when v(q_$slice)=$&half_supply rise=1 td=$&t_edge > /dev/null
-  if t_found < t_edge or t_found > t_next
-    echo "error: q_$slice does not rise within the symbol"
-    let failed = 1
-  else
-    let rise_ns = (t_found - t_edge)*1e9
-  end
-
-  * fall after a held 1
-  let k = 3*s + 2
-  let t_edge = clock_rise[k]
-  let t_next = t_edge + 5n
-  let v_found = -1e3
-  meas tran v_found find v(q_$slice) at=$&t_edge > /dev/null
-  if v_found < half_supply
-    echo "error: q_$slice not held at 1 before its fall"
-    let failed = 1
-  end
-  let t_found = -1
-  meas tran t_found when v(q_$slice)=$&half_supply fall=1 td=$&t_edge > /dev/null
-  if t_found < t_edge or t_found > t_next
-    echo "error: q_$slice does not fall within the symbol"
-    let failed = 1
-  else
-    let fall_ns = (t_found - t_edge)*1e9
-  end
-
-  let position = 2*s
-  let delays[position] = rise_ns
-  let position = 2*s + 1
-  let delays[position] = fall_ns
-  let s = s + 1
-end
-
-* figures only from a complete run
-if failed = 1
-  quit 1
-end
-let k = 0
-while k < 6
-  let value = delays[k]
-  echo "delay_ns = $&value"
-  let k = k + 1
-end
-echo "stay_high_margin_v = $&margin"
+.include benches/delay_measure.inc
 .endc
 
 .end

@@ -1,0 +1,373 @@
+"""Sizing sweep on scratch copies of the project, one copy a candidate.
+
+Each candidate is a set of device sizes over BASE. The copy's circuits are
+rewritten with those sizes and each bench runs through `signoff sim` with its
+own --out, so the product's files never change.
+"""
+
+import argparse
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COPIED = ["circuits", "benches", "signoff", "model"]
+DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+SLICES = ["upper", "middle", "lower"]
+POWER_BLOCKS = ["bank", "clock", "hold", "load", "ladder", "total"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# Device (file, instance) to (W, L) in um, or (W, L, model).
+COMPARATOR = "circuits/lg_comparator.spice"
+LATCH = "circuits/sr_latch.spice"
+NAND = "circuits/nand2.spice"
+CLOCK = "circuits/clock_buffer.spice"
+
+# Reference point: the landed design with the quad at 5/0.8 um.
+BASE = {
+    (COMPARATOR, "XM1"): (5, 0.8),
+    (COMPARATOR, "XM2"): (5, 0.8),
+    (COMPARATOR, "XM3"): (5, 0.8),
+    (COMPARATOR, "XM4"): (5, 0.8),
+    (COMPARATOR, "XM5"): (8, 0.5),
+    (COMPARATOR, "XM6"): (8, 0.5),
+    (COMPARATOR, "XM7"): (14, 0.5),
+    (COMPARATOR, "XM8"): (14, 0.5),
+    (COMPARATOR, "XM9"): (4.5, 0.15),
+    (COMPARATOR, "XM12"): (4.5, 0.15),
+    (COMPARATOR, "XM10"): (8, 0.35, "pfet_01v8_lvt"),
+    (COMPARATOR, "XM11"): (8, 0.35, "pfet_01v8_lvt"),
+    (LATCH, "XNS1"): (1, 0.15, "nfet_01v8"),
+    (LATCH, "XPS1"): (0.42, 0.15),
+    (LATCH, "XNR1"): (1, 0.15, "nfet_01v8"),
+    (LATCH, "XPR1"): (0.42, 0.15),
+    (LATCH, "XNS2"): (0.65, 0.15),
+    (LATCH, "XPS2"): (1.3, 0.15),
+    (LATCH, "XNR2"): (0.65, 0.15),
+    (LATCH, "XPR2"): (1.3, 0.15),
+    (NAND, "XMA"): (1, 0.15),
+    (NAND, "XMB"): (1, 0.15),
+    (NAND, "XPA"): (1, 0.15),
+    (NAND, "XPB"): (1, 0.15),
+    (CLOCK, "XN1"): (0.65, 0.15),
+    (CLOCK, "XP1"): (1.6, 0.15),
+    (CLOCK, "XN2"): (2, 0.15),
+    (CLOCK, "XP2"): (5, 0.15),
+    (CLOCK, "XN3"): (6, 0.15),
+    (CLOCK, "XP3"): (15, 0.15),
+    (CLOCK, "XN4"): (20, 0.15),
+    (CLOCK, "XP4"): (50, 0.15),
+}
+
+
+def pair(first, second, size):
+    return {(COMPARATOR, first): size, (COMPARATOR, second): size}
+
+
+def quad(size):
+    return {(COMPARATOR, name): size for name in ("XM1", "XM2", "XM3", "XM4")}
+
+
+def pmos_pair(width, length):
+    return pair("XM10", "XM11", (width, length, "pfet_01v8_lvt"))
+
+
+def hold_latch(first_n, first_p, second_n, second_p, nand, nand_feedback_p=None):
+    sizes = {}
+    for side in ("S", "R"):
+        sizes[(LATCH, f"XN{side}1")] = first_n
+        sizes[(LATCH, f"XP{side}1")] = first_p
+        sizes[(LATCH, f"XN{side}2")] = second_n
+        sizes[(LATCH, f"XP{side}2")] = second_p
+    for name in ("XMA", "XMB", "XPA"):
+        sizes[(NAND, name)] = nand
+    sizes[(NAND, "XPB")] = nand_feedback_p or nand
+    return sizes
+
+
+def clock_buffer(*stages):
+    sizes = {}
+    for number, (n_width, p_width) in enumerate(stages, start=1):
+        sizes[(CLOCK, f"XN{number}")] = (n_width, 0.15)
+        sizes[(CLOCK, f"XP{number}")] = (p_width, 0.15)
+    return sizes
+
+
+# hold latch with its first inverter tripled and the rest doubled
+HOLD_TRIPLED = hold_latch((3, 0.15), (1.26, 0.15), (1.3, 0.15), (2.6, 0.15), (2, 0.15))
+# hold latch skewed for the comparator output's fall: LVT pull-down in the first inverter,
+# weak pull-up in the second, weak feedback pull-up in the NANDs
+HOLD_SKEWED = hold_latch(
+    (5, 0.15, "nfet_01v8_lvt"), (1.68, 0.15), (1.3, 0.15), (0.42, 0.15), (2, 0.15), (0.42, 0.15)
+)
+# skewed hold latch with a lower trip point and stronger NANDs
+TRIP_LOW = hold_latch(
+    (7, 0.15, "nfet_01v8_lvt"), (1.68, 0.15), (1.3, 0.15), (0.42, 0.15), (3, 0.15), (0.42, 0.15)
+)
+# clock buffer skewed for the latch line's rise
+CLOCK_SKEWED = clock_buffer((1, 1), (1.2, 6), (9, 8), (16, 60))
+WIDE_LATCH = {**pair("XM5", "XM6", (17, 0.5)), **pmos_pair(14.5, 0.35)}
+SKEWED = {
+    **WIDE_LATCH,
+    **pmos_pair(14.5, 0.38),
+    **pair("XM9", "XM12", (11, 0.15)),
+    **HOLD_SKEWED,
+    **CLOCK_SKEWED,
+}
+
+CANDIDATES = [
+    ("base", "quad 5/0.8, everything else as landed", {}),
+    ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, hold latch tripled", {**WIDE_LATCH, **HOLD_TRIPLED}),
+    ("pmos_038", "wide with M10, M11 14.5/0.38, M9, M12 11/0.15, skewed hold latch and clock buffer",
+     SKEWED),
+    ("switches_12", "pmos_038 with M7, M8 12/0.5", {**SKEWED, **pair("XM7", "XM8", (12, 0.5))}),
+    ("switches_7", "pmos_038 with M7, M8 7/0.5", {**SKEWED, **pair("XM7", "XM8", (7, 0.5))}),
+    ("pmos_040", "pmos_038 with M10, M11 14.5/0.40", {**SKEWED, **pmos_pair(14.5, 0.40)}),
+    ("pmos_050", "pmos_038 with M10, M11 14.5/0.50", {**SKEWED, **pmos_pair(14.5, 0.50)}),
+    ("quad_area", "pmos_038 with the quad at 10/1.6", {**SKEWED, **quad((10, 1.6))}),
+    ("hold_skewed", "wide with the skewed hold latch and M9, M12 11/0.15",
+     {**WIDE_LATCH, **HOLD_SKEWED, **pair("XM9", "XM12", (11, 0.15))}),
+    ("clock_landed", "pmos_038 with the landed clock buffer",
+     {**SKEWED, **clock_buffer((0.65, 1.6), (2, 5), (6, 15), (20, 50))}),
+    ("trip_low", "pmos_040 with M7, M8 12/0.5, the first inverter's pull-down 7 um, NANDs 3 um",
+     {**SKEWED, **pmos_pair(14.5, 0.40), **pair("XM7", "XM8", (12, 0.5)), **TRIP_LOW}),
+    ("trip_low_14", "trip_low with M7, M8 14/0.5",
+     {**SKEWED, **pmos_pair(14.5, 0.40), **TRIP_LOW}),
+]
+
+
+def device_line(line, width, length, model=None):
+    """Rewrite W, L, the junction geometry and optionally the model of one device line.
+
+    W is the total width. The line's nf is kept: one finger, or an even number with
+    every drain inside, as the clock buffer's devices are drawn.
+    """
+    match = re.search(r"\bnf=(\d+)\b", line)
+    if not match:
+        raise ValueError(f"no nf in: {line.strip()}")
+    fingers = int(match.group(1))
+    if fingers != 1 and fingers % 2:
+        raise ValueError(f"odd finger count: {line.strip()}")
+    if model is not None:
+        line, count = re.subn(r"\bsky130_fd_pr__\w+", f"sky130_fd_pr__{model}", line)
+        if count != 1:
+            raise ValueError(f"no single model name in: {line.strip()}")
+    finger = width / fingers
+    if fingers == 1:
+        drains, sources = 1, 1
+        drain_perimeter = source_perimeter = 2 * finger + 0.58
+    else:
+        drains, sources = fingers // 2, fingers // 2 + 1
+        drain_perimeter = drains * 0.58
+        source_perimeter = 2 * (finger + 0.58) + (sources - 2) * 0.58
+    # 0.29 um of diffusion beyond the gate on each side
+    values = {
+        "W": width,
+        "L": length,
+        "AD": round(drains * finger * 0.29, 4),
+        "AS": round(sources * finger * 0.29, 4),
+        "PD": round(drain_perimeter, 4),
+        "PS": round(source_perimeter, 4),
+    }
+    for key, value in values.items():
+        line, count = re.subn(rf"\b{key}=[0-9.]+", f"{key}={value:g}", line)
+        if count != 1:
+            raise ValueError(f"{key} appears {count} times in: {line.strip()}")
+    return line
+
+
+def apply_sizes(project, sizes):
+    by_file = {}
+    for (name, device), size in sizes.items():
+        by_file.setdefault(name, {})[device] = size
+    for name, devices in by_file.items():
+        path = project / name
+        lines = path.read_text().splitlines(keepends=True)
+        seen = set()
+        for index, line in enumerate(lines):
+            first = line.split(None, 1)[0] if line.strip() else ""
+            if first in devices:
+                lines[index] = device_line(line, *devices[first])
+                seen.add(first)
+        missing = set(devices) - seen
+        if missing:
+            raise ValueError(f"{name} has no {sorted(missing)}")
+        path.write_text("".join(lines))
+
+
+def figures(log_text):
+    """Every `name = number` line of a run log, as name to list of floats."""
+    found = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unparsed figure line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite figure: {line.strip()}")
+        found.setdefault(match.group(1), []).append(value)
+    return found
+
+
+def one(found, name, source):
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise ValueError(f"{source}: {len(values)} values of {name}, expected one")
+    return values[0]
+
+
+def sigma(values):
+    """Sample standard deviation, as signoff's sigma statistic."""
+    if len(values) < 2:
+        raise ValueError("a sigma needs two values or more")
+    return statistics.stdev(values)
+
+
+def worst(readings, pick):
+    """Worst (corner, value) of a corner to value map; pick is min or max."""
+    if not readings:
+        raise ValueError("no readings")
+    corner = pick(readings, key=lambda key: readings[key])
+    return corner, readings[corner]
+
+
+def offset_summary(run_folder, samples):
+    """Sigma of each slice over the sample logs, and how many samples gave it."""
+    summary = {}
+    for slice_name in SLICES:
+        values = []
+        for number in range(1, samples + 1):
+            log = run_folder / f"tt_sample_{number}" / "run.log"
+            if not log.exists():
+                continue
+            found = figures(log.read_text())
+            values.extend(found.get(f"vos_{slice_name}_mv", []))
+        summary[slice_name] = (sigma(values) if len(values) > 1 else math.nan, len(values))
+    return summary
+
+
+def run(command, cwd, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def bench_log(out, bench, where):
+    return out / "spec" / bench / where / "run.log"
+
+
+def evaluate(name, sizes, scratch, cores, samples):
+    folder = scratch / name
+    project = folder / "project"
+    if folder.exists():
+        shutil.rmtree(folder)
+    project.mkdir(parents=True)
+    for item in COPIED:
+        shutil.copytree(ROOT / item, project / item)
+    apply_sizes(project, {**BASE, **sizes})
+
+    def sim(config, bench, corner, extra=()):
+        out = folder / f"{bench}_{corner}"
+        command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra]
+        code = run(command, project, folder / f"{bench}_{corner}.log")
+        return out, code
+
+    problems = []
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        delay_jobs = {c: pool.submit(sim, "signoff/slicer.toml", "delay", c) for c in DELAY_CORNERS}
+        power_job = pool.submit(sim, "benches/sweeps.toml", "power_split", "tt")
+        delay = {}
+        for corner, job in delay_jobs.items():
+            out, _ = job.result()
+            log = bench_log(out, "delay", corner)
+            if not log.exists():
+                problems.append(f"delay at {corner} gave no log")
+                continue
+            found = figures(log.read_text())
+            try:
+                delay[corner] = {
+                    "delay": max(found["delay_ns"]),
+                    "glitch": one(found, "glitch_margin_v", f"delay {corner}"),
+                    "residual": one(found, "reset_residual_mv", f"delay {corner}"),
+                    "trip": one(found, "trip_point_v", f"delay {corner}"),
+                }
+            except (KeyError, ValueError) as error:
+                problems.append(f"delay at {corner}: {error}")
+        out, _ = power_job.result()
+        power = {}
+        log = bench_log(out, "power_split", "tt")
+        if log.exists():
+            found = figures(log.read_text())
+            for block in POWER_BLOCKS:
+                try:
+                    power[block] = one(found, f"{block}_mw", "power_split")
+                except ValueError as error:
+                    problems.append(str(error))
+        else:
+            problems.append("power split gave no log")
+
+    out, _ = sim("signoff/slicer.toml", "offset", "tt", ("--samples", str(samples), "-j", str(cores)))
+    offset = offset_summary(out / "spec" / "offset", samples)
+    return {"delay": delay, "power": power, "offset": offset, "problems": problems}
+
+
+def row(name, result, samples):
+    cells = [name]
+    for slice_name in SLICES:
+        value, count = result["offset"][slice_name]
+        text = f"{value:.2f}" if count > 1 else "none"
+        cells.append(text if count == samples else f"{text} ({count})")
+    delay = result["delay"]
+    for corner in ("ss_cold", "ss_hot"):
+        cells.append(f"{delay[corner]['delay']:.3f}" if corner in delay else "none")
+    power = result["power"]
+    for block in ("total", "bank", "clock", "hold", "ladder"):
+        cells.append(f"{power[block]:.3f}" if block in power else "none")
+    if delay:
+        corner, value = worst({c: d["glitch"] for c, d in delay.items()}, min)
+        cells.append(f"{value:.3f} {corner}")
+        corner, value = worst({c: d["residual"] for c, d in delay.items()}, max)
+        cells.append(f"{value:.3g} {corner}")
+    else:
+        cells += ["none", "none"]
+    return cells
+
+
+HEADER = ["Candidate", "Upper mV", "Middle mV", "Lower mV", "ss_cold ns", "ss_hot ns",
+          "Total mW", "Bank", "Clock", "Hold", "Ladder", "Glitch V", "Residual mV"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--scratch", type=Path, default=Path("/tmp/runs/sizing/sweep"))
+    parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--only", nargs="*", help="candidate names to run")
+    arguments = parser.parse_args()
+
+    chosen = [c for c in CANDIDATES if not arguments.only or c[0] in arguments.only]
+    if arguments.only and len(chosen) != len(arguments.only):
+        parser.error("unknown candidate name")
+    failed = False
+    print(" | ".join(HEADER), flush=True)
+    for name, description, sizes in chosen:
+        result = evaluate(name, sizes, arguments.scratch, arguments.cores, arguments.samples)
+        print(" | ".join(row(name, result, arguments.samples)), flush=True)
+        for problem in result["problems"]:
+            print(f"  {name}: {problem}", flush=True)
+            failed = True
+    for name, description, _ in chosen:
+        print(f"{name}: {description}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
