@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/slicer.toml
 
-.PHONY: all sim test pytest signoff stimulus contributions clean
+.PHONY: all sim test pytest signoff stimulus contributions layout clean
 
 all: test
 
@@ -26,6 +26,11 @@ stimulus:
 # threshold shift per device of the middle slice, not part of CI
 contributions:
 	signoff sim benches/sweeps.toml contributions --corner tt
+
+# drawn comparator bank
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/draw_bank.py --output build/gds/comparator_bank.gds
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 * Lewis-Gray dynamic comparator slice
-* Wire loads below are estimates for the schematic and go once the bank is drawn.
 
 .subckt lg_comparator inp inn refp refn latch outp outn vdd vss
 
@@ -37,13 +36,5 @@ XM11 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 AD=2.32 AS=2.
 * 3 x 3 um gives 19.8 fF with the kit's edge growth. Top plate on the output.
 XC1 outp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XC2 outn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-
-* estimated wire loads
-CWA1 a_left vss 0.5f
-CWA2 a_right vss 0.5f
-CWB1 b_left vss 0.5f
-CWB2 b_right vss 0.5f
-CWO1 outp vss 1.5f
-CWO2 outn vss 1.5f
 
 .ends lg_comparator
