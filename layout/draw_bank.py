@@ -174,14 +174,14 @@ class Row:
                 if index % 2 == 0:
                     centre = x + SOURCE_DRAIN / 2
                     strip_low, strip_high = d.contact_column(centre, y0, y1, 0.1)
-                    d.rect("met1", centre - STRIP / 2, sd_tracks[net] - TRACK / 2,
-                           centre + STRIP / 2, strip_high)
-                    d.square("via1", centre, sd_tracks[net], VIA1)
+                    track = sd_tracks(net, centre - x_centre)
+                    d.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
+                    d.square("via1", centre, track, VIA1)
                     x += SOURCE_DRAIN
                 else:
                     centre = x + device.length / 2
                     gate_x.append(centre)
-                    self.gate(d, centre, y0, y1, net, gate_tracks,
+                    self.gate(d, centre, y0, y1, net, gate_tracks, centre - x_centre,
                               tied=(net == self.rail and island[index - 1] == self.rail
                                     and island[index + 1] == self.rail))
                     x += device.length
@@ -201,11 +201,11 @@ class Row:
                 d.rect(tap_implant, centre - TAP_WIDTH / 2 - 0.125, y0 - 0.125,
                        centre + TAP_WIDTH / 2 + 0.125, y1 + 0.125)
                 strip_low, strip_high = d.contact_column(centre, y0, y1, 0.1)
-                d.rect("met1", centre - STRIP / 2, sd_tracks[self.rail] - TRACK / 2,
-                       centre + STRIP / 2, strip_high)
-                d.square("via1", centre, sd_tracks[self.rail], VIA1)
+                track = sd_tracks(self.rail, centre - x_centre)
+                d.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
+                d.square("via1", centre, track, VIA1)
 
-    def gate(self, d, centre, y0, y1, net, gate_tracks, tied):
+    def gate(self, d, centre, y0, y1, net, gate_tracks, offset, tied):
         length = self.device.length
         pad = max(length, CONTACT + 0.1)
         d.rect("poly", centre - length / 2, y0 - 0.13, centre + length / 2, y1 + PAD_BOTTOM)
@@ -221,9 +221,9 @@ class Row:
             d.rect("li", source - CONTACT / 2, y1 + PAD_BOTTOM, centre, y1 + PAD_TOP)
             return
         d.square("mcon", centre, contact_y, CONTACT)
-        d.rect("met1", centre - STRIP / 2, contact_y - CONTACT / 2 - 0.06,
-               centre + STRIP / 2, gate_tracks[net] + TRACK / 2)
-        d.square("via1", centre, gate_tracks[net], VIA1)
+        track = gate_tracks(net, offset)
+        d.rect("met1", centre - STRIP / 2, contact_y - CONTACT / 2 - 0.06, centre + STRIP / 2, track + TRACK / 2)
+        d.square("via1", centre, track, VIA1)
 
 
 def rows_of(devices):
@@ -271,130 +271,178 @@ def rows_of(devices):
     return rows
 
 
-RISERS = {
-    "latch": [0.0], "inp": [-0.8], "inn": [0.8], "refn": [-1.6], "refp": [1.6],
-    "a_left": [-2.4], "a_right": [2.4], "b_left": [-3.2], "b_right": [3.2],
-    "outn": [-4.0], "outp": [4.0], "vdd": [-4.8, 4.8],
+MIRROR = {"a_left": "a_right", "b_left": "b_right", "outn": "outp", "inp": "inn", "refn": "refp"}
+MIRROR.update({value: key for key, value in list(MIRROR.items())})
+
+# Riser columns of the left half, from the centre out. The right half mirrors
+# them with each net swapped for its partner. Nets in one column never share
+# a height.
+COLUMNS = [
+    ["inp", "b_left"], ["inn", "b_right"], ["refn", "outn"],
+    ["refp", "outp"], ["a_left", "latch"], ["a_right", "vdd"],
+]
+FIRST_COLUMN = 1.3      # clear of the link jumpers on the centre line
+JUMP = 0.55
+RISERS = {}
+for column, nets in enumerate(COLUMNS):
+    for net in nets:
+        x = FIRST_COLUMN + column * RISER_PITCH
+        RISERS.setdefault(net, []).append(round(-x, 3))
+        RISERS.setdefault(MIRROR.get(net, net), []).append(round(x, 3))
+
+# Each pair of mirrored nets crosses the centre in link channels of two
+# tracks above the named rows. One net of the pair jumps the other in met3, so
+# every pair gets two links in which the jumping net alternates. Both links of
+# node A sit above the quad, where no input riser passes their jumpers.
+LINKS = {
+    "quad_top": [("a_right", "a_left"), ("a_left", "a_right")],
+    "latch_bottom": [("b_right", "b_left")], "latch_top": [("b_left", "b_right")],
+    "switch_top": [("outn", "outp")], "load_top": [("outp", "outn")],
 }
 RAILS = ("vss", "vdd")
 MARGIN = 0.2            # track beyond its last via
 
 
+def mirror(net):
+    return MIRROR.get(net, net)
+
+
 def segments(pins, shield):
-    """Track spans of each net in one channel; a rail is split at the centre."""
-    by_net = {}
+    """Track spans of one channel, each pin joined to the nearest riser of its net on its side.
+
+    A rail with a pin on the centre line gets one span reaching both sides.
+    """
+    groups = {}
     for net, x in pins:
-        by_net.setdefault(net, []).append(x)
+        ends = []
+        for side in (-1, 1):
+            if net in RAILS and abs(x) < 1e-6 or (x < 0) == (side < 0):
+                if net == "vss":
+                    ends.append(side * shield)
+                else:
+                    risers = [riser for riser in RISERS[net] if (riser < 0) == (side < 0)]
+                    ends.append(min(risers, key=lambda riser: abs(riser - x)))
+        groups.setdefault((net, tuple(ends)), []).append(x)
+    merged = {}
+    for (net, ends), xs in groups.items():
+        if len(ends) == 2:
+            for key in list(groups):
+                if key[0] == net:
+                    merged.setdefault((net, (-shield, shield) if net == "vss" else
+                                       tuple(sorted(set(ends)))), []).extend(groups[key])
+    whole = {net for net, _ in merged}
+    for key, xs in groups.items():
+        if key[0] not in whole:
+            merged[key] = xs
     spans = []
-    for net, xs in by_net.items():
-        if net == "vss":
-            ends = [[-shield], [shield]]
-        else:
-            ends = [RISERS[net]]
-        if net in RAILS:
-            left = [x for x in xs if x <= 0] + [e for e in ends[0] if e < 0]
-            right = [x for x in xs if x > 0] + [e for e in ends[-1] if e > 0]
-            groups = [group for group in (left, right) if len(group) > 1 or
-                      (group and group[0] not in (-shield, shield))]
-        else:
-            groups = [xs + ends[0]]
-        for group in groups:
-            spans.append((net, min(group) - MARGIN, max(group) + MARGIN))
+    for (net, ends), xs in merged.items():
+        xs = sorted(set(xs))
+        spans.append((net, round(min(xs + list(ends)) - MARGIN, 3),
+                      round(max(xs + list(ends)) + MARGIN, 3), ends))
     return spans
 
 
-def assign(spans, order):
-    """Greedy slots, nets taken in the given order, slot 0 nearest the row."""
+def assign(spans):
+    """Slots for mirrored pairs of spans together, slot 0 nearest the row."""
+    spans = sorted(spans, key=lambda span: (span[0] not in RAILS, span[0], span[1]))
     slots = []
-    result = {}
-    rank = {net: index for index, net in enumerate(order)}
-    for net, low, high in sorted(spans, key=lambda span: (rank.get(span[0], len(order)), span[1])):
-        for index, slot in enumerate(slots):
-            clear = all(other == net or high + 0.14 < other_low or low - 0.14 > other_high
-                        for other, other_low, other_high in slot)
-            if clear and (net not in result or result[net] == index):
-                slot.append((net, low, high))
-                result[net] = index
+    placed = {}
+    for span in spans:
+        if span in placed:
+            continue
+        net, low, high, ends = span
+        partner = (mirror(net), round(-high, 3), round(-low, 3), tuple(sorted(-end for end in ends)))
+        if partner not in spans:
+            raise SystemExit(f"track of {net} from {low} to {high} um has no mirror image")
+        group = [span] if partner == span else [span, partner]
+        for index in range(len(slots) + 1):
+            if index == len(slots):
+                slots.append([])
+            if all(high_ + 0.14 < other[1] or low_ - 0.14 > other[2]
+                   for _, low_, high_, _ in group for other in slots[index]):
+                slots[index].extend(group)
+                for member in group:
+                    placed[member] = index
                 break
-        else:
-            if net in result:
-                raise SystemExit(f"net {net} split over two slots")
-            slots.append([(net, low, high)])
-            result[net] = len(slots) - 1
-    return result, slots
-
-
-# Slot order of each channel. Where two mirrored nets cross, the one taken
-# first lies nearer the row; the order alternates between the two rows of a
-# pair so that each net of the pair sees both positions once.
-SOURCE_ORDER = {
-    "quad_bottom": ["vss", "a_left", "a_right"],
-    "quad_top": ["vss", "a_right", "a_left"],
-    "latch_bottom": ["vss", "a_right", "a_left", "b_left", "b_right"],
-    "latch_top": ["vss", "a_left", "a_right", "b_right", "b_left"],
-    "switch_bottom": ["vss", "b_right", "b_left", "outn", "outp"],
-    "switch_top": ["vss", "b_left", "b_right", "outp", "outn"],
-    "load_bottom": ["vdd", "outp", "outn"],
-    "load_top": ["vdd", "outn", "outp"],
-    "reset": ["vdd", "outp", "outn"],
-}
-GATE_ORDER = {
-    "quad_bottom": ["inp", "inn", "refn", "refp"],
-    "quad_top": ["inn", "inp", "refp", "refn"],
-    "latch_bottom": ["outp", "outn"],
-    "latch_top": ["outn", "outp"],
-    "switch_bottom": ["latch"],
-    "switch_top": ["latch"],
-    "load_bottom": ["outn", "outp"],
-    "load_top": ["outp", "outn"],
-    "reset": ["latch"],
-}
+    return placed, len(slots)
 
 
 class Slice:
     def __init__(self, devices):
-        self.devices = devices
         self.rows = rows_of(devices)
         widest = max(row.half_width for row in self.rows)
-        self.shield = snap(max(widest, max(x for xs in RISERS.values() for x in xs) + RISER / 2) + 0.8)
+        outermost = max(abs(x) for xs in RISERS.values() for x in xs) + RISER / 2
+        self.shield = snap(max(widest, outermost) + 0.8)
         self.plan = []
         for row in self.rows:
             sources, gates = row.pins()
             gates = [(net, x) for net, x in gates if net != row.rail]
-            sd_slot, sd_slots = assign(segments(sources, self.shield), SOURCE_ORDER[row.name])
-            gate_slot, gate_slots = assign(segments(gates, self.shield), GATE_ORDER[row.name])
-            self.plan.append((row, sd_slot, sd_slots, gate_slot, gate_slots))
+            source_slots = assign(segments(sources, self.shield))
+            gate_slots = assign(segments(gates, self.shield))
+            self.plan.append((row, source_slots, gate_slots))
 
-    def height(self):
-        total = 0.0
-        for row, sd_slot, sd_slots, gate_slot, gate_slots in self.plan:
-            total += len(sd_slots) * SLOT + 0.3 + row.finger_width + FIRST_GATE_TRACK \
-                + (len(gate_slots) - 1) * SLOT + SLOT / 2
-        return total
-
-    def draw(self, d, x_centre, y_bottom, nets):
-        """Draw the rows from y_bottom; nets maps slice nets to bank nets. Returns track y per net."""
-        tracks = {}
+    def draw(self, d, x_centre, y_bottom):
+        """Rows, tracks and links from y_bottom. Returns the track heights on each riser."""
+        attached = {}
         y = y_bottom
-        for row, sd_slot, sd_slots, gate_slot, gate_slots in self.plan:
-            count = len(sd_slots)
-            sd_y = {net: y + (count - 1 - slot) * SLOT + SLOT / 2 for net, slot in sd_slot.items()}
-            y0 = y + count * SLOT + 0.3
+        for row, (source_slot, source_count), (gate_slot, gate_count) in self.plan:
+            source_y = {span: y + (source_count - 1 - slot) * SLOT + SLOT / 2
+                        for span, slot in source_slot.items()}
+            y0 = y + source_count * SLOT + 0.3
             y1 = y0 + row.finger_width
-            gate_y = {net: y1 + FIRST_GATE_TRACK + slot * SLOT for net, slot in gate_slot.items()}
-            row.draw(d, x_centre, y0, sd_y, gate_y)
-            for slots, track_y in ((sd_slots, sd_y), (gate_slots, gate_y)):
-                for slot in slots:
-                    for net, low, high in slot:
-                        d.rect("met2", x_centre + low, track_y[net] - TRACK / 2,
-                               x_centre + high, track_y[net] + TRACK / 2)
-                        tracks.setdefault(net, []).append(track_y[net])
-            y = y1 + FIRST_GATE_TRACK + (len(gate_slots) - 1) * SLOT + SLOT / 2
-            row.top = y
-            row.bottom_diffusion = y0
-            row.top_diffusion = y1
+            gate_y = {span: y1 + FIRST_GATE_TRACK + slot * SLOT for span, slot in gate_slot.items()}
+            row.draw(d, x_centre, y0, nearest(source_y), nearest(gate_y))
+            for track_y in (source_y, gate_y):
+                for (net, low, high, ends), height in track_y.items():
+                    d.rect("met2", x_centre + low, height - TRACK / 2, x_centre + high, height + TRACK / 2)
+                    for end in ends:
+                        attached.setdefault((net, end), []).append(height)
+            y = y1 + FIRST_GATE_TRACK + (gate_count - 1) * SLOT + SLOT / 2
+            row.bottom_diffusion, row.top_diffusion = y0, y1
+            for nets in LINKS.get(row.name, []):
+                link(d, x_centre, y, nets, attached)
+                y += 2.5 * SLOT
         self.top = y
-        return tracks
+        return attached
+
+
+def nearest(track_y):
+    """Height of the track that each pin of a row lands on."""
+    def lookup(net, x):
+        for (name, low, high, ends), height in track_y.items():
+            if name == net and low <= x <= high:
+                return height
+        raise SystemExit(f"no track for {net} at {x:.3f} um")
+    return lookup
+
+
+def link(d, x_centre, y, nets, attached):
+    """Join the left and right risers of a mirrored pair across the centre.
+
+    The first net runs on the lower track left of the centre and the upper one
+    right of it; its partner does the opposite and jumps the first in met3, so
+    only the short jumper differs between the two.
+    """
+    first, second = nets
+    lower, upper = y + SLOT / 2, y + 1.5 * SLOT
+    first_left = min(RISERS[first])
+    first_right = max(RISERS[first])
+    second_left = min(RISERS[second])
+    second_right = max(RISERS[second])
+    jump = JUMP
+    d.rect("met2", x_centre + first_left - MARGIN, lower - TRACK / 2, x_centre + TRACK / 2, lower + TRACK / 2)
+    d.rect("met2", x_centre - TRACK / 2, lower - TRACK / 2, x_centre + TRACK / 2, upper + TRACK / 2)
+    d.rect("met2", x_centre - TRACK / 2, upper - TRACK / 2, x_centre + first_right + MARGIN, upper + TRACK / 2)
+    d.rect("met2", x_centre + second_left - MARGIN, upper - TRACK / 2, x_centre - jump + MARGIN, upper + TRACK / 2)
+    d.rect("met2", x_centre + jump - MARGIN, lower - TRACK / 2, x_centre + second_right + MARGIN, lower + TRACK / 2)
+    d.square("via2", x_centre - jump, upper, VIA2)
+    d.square("via2", x_centre + jump, lower, VIA2)
+    d.rect("met3", x_centre - jump - RISER / 2, upper - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
+    d.rect("met3", x_centre + jump - RISER / 2, lower - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
+    attached.setdefault((first, first_left), []).append(lower)
+    attached.setdefault((first, first_right), []).append(upper)
+    attached.setdefault((second, second_left), []).append(upper)
+    attached.setdefault((second, second_right), []).append(lower)
 
 
 def riser(d, x, y_low, y_high, vias):
@@ -404,7 +452,7 @@ def riser(d, x, y_low, y_high, vias):
 
 
 def mim(d, x_centre, y_bottom, width, length, plate_low, plate_high):
-    """cap_mim_m3_1 with its capm centred on x_centre; returns the met4 top plate box."""
+    """cap_mim_m3_1 with its capm centred on x_centre; returns the capm's bottom and top."""
     x0 = x_centre - width / 2
     x1 = x_centre + width / 2
     y0 = y_bottom + 0.2
@@ -434,63 +482,72 @@ SHIELD = 0.6
 MIM_CLEARANCE = 1.8
 
 
-def draw_bank(devices, stub=0.0):
+def draw_bank(devices):
     d = Drawing("comparator_bank")
     slice_ = Slice(devices)
     pitch = 2 * slice_.shield
     centres = [(index - 1) * pitch for index in range(len(SLICES))]
     left = centres[0] - slice_.shield
     right = centres[-1] + slice_.shield
-
-    # buses below and above the slices
-    bus_y = {net: -(index + 0.5) * SLOT - 0.3 for index, net in enumerate(BOTTOM_BUSES)}
-    height = slice_.height()
-    bus_y.update({net: height + (index + 0.5) * SLOT + 0.3 for index, net in enumerate(TOP_BUSES)})
-    for net, y in bus_y.items():
-        d.rect("met2", left - 1.0, y - TRACK / 2, right + 1.0, y + TRACK / 2)
-        d.label("met2", net, left - 0.5, y)
-    mim_bottom = bus_y[TOP_BUSES[-1]] + SLOT + MIM_CLEARANCE
     capacitor = devices["C1"]
 
     for (name, references), centre in zip(SLICES, centres):
-        tracks = slice_.draw(d, centre, 0.0, references)
+        attached = slice_.draw(d, centre, 0.0)
+        if name == SLICES[0][0]:
+            bus_y = {net: -(index + 0.5) * SLOT - 0.3 for index, net in enumerate(BOTTOM_BUSES)}
+            bus_y.update({net: slice_.top + (index + 0.5) * SLOT + 0.3
+                          for index, net in enumerate(TOP_BUSES)})
+            mim_bottom = bus_y[TOP_BUSES[-1]] + SLOT + MIM_CLEARANCE
 
         # risers, extended to their bus or load
-        for net, xs in RISERS.items():
-            ys = sorted(set(tracks[net]))
+        for (net, x), heights in attached.items():
+            if net == "vss":
+                continue
+            heights = sorted(set(heights))
             bus = references.get(net, net)
-            low, high = ys[0], ys[-1]
             if bus in bus_y:
-                ys.append(bus_y[bus])
-                low, high = min(low, bus_y[bus]), max(high, bus_y[bus])
-            if net in ("outp", "outn"):
+                heights.append(bus_y[bus])
+            low, high = min(heights), max(heights)
+            if (net, x) in (("outn", min(RISERS["outn"])), ("outp", max(RISERS["outp"]))):
                 high = mim_bottom - MIM_CLEARANCE
-            for x in xs:
-                riser(d, centre + x, low, high, ys)
+            riser(d, centre + x, low, high, heights)
 
         # matched loads, top plate to the output riser through met4
         for net, side in (("outn", -1), ("outp", 1)):
-            x = centre + RISERS[net][0]
-            plate = (centre + side * slice_.shield, x - side * (capacitor.width / 2 + 0.2))
-            y0, y1 = mim(d, x, mim_bottom, capacitor.width, capacitor.length, min(plate), max(plate))
+            x = min(RISERS[net]) if side < 0 else max(RISERS[net])
+            middle = side * max(abs(x), capacitor.width / 2 + 0.7)
+            if abs(middle - x) > capacitor.width / 2 - 0.4:
+                raise SystemExit("the output riser misses its capacitor's top plate")
+            plate = (side * slice_.shield, middle - side * (capacitor.width / 2 + 0.2))
+            y0, y1 = mim(d, centre + middle, mim_bottom, capacitor.width, capacitor.length,
+                         centre + min(plate), centre + max(plate))
             top = mim_bottom - MIM_CLEARANCE
-            d.square("via3", x, top, VIA3)
-            d.rect("met4", x - 0.3, top - VIA3 / 2 - 0.1, x + 0.3, y0 + 0.5)
-            d.label("met4", f"{net}_{name}", x, (y0 + y1) / 2)
+            d.square("via3", centre + x, top, VIA3)
+            d.rect("met4", centre + x - 0.3, top - VIA3 / 2 - 0.1, centre + x + 0.3, y0 + 0.5)
+            d.label("met4", f"{net}_{name}", centre + middle, (y0 + y1) / 2)
         slice_top = y1 + 0.2
 
+    # buses below and above the slices
+    for net, y in bus_y.items():
+        d.rect("met2", left - 1.0, y - TRACK / 2, right + 1.0, y + TRACK / 2)
+        d.label("met2", net, left - 0.5, y)
+
     # shields between and beside the slices
-    shield_top = slice_.top
     for index in range(len(SLICES) + 1):
         x = left + index * pitch
-        d.rect("met1", x - SHIELD / 2, 0.0, x + SHIELD / 2, shield_top)
-        d.rect("met2", x - SHIELD / 2, 0.0, x + SHIELD / 2, shield_top)
+        d.rect("met1", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
+        d.rect("met2", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
         d.rect("met3", x - SHIELD / 2, bus_y["vss"] - TRACK / 2 - 0.1, x + SHIELD / 2, slice_top)
+        d.rect("met4", x - SHIELD / 2, mim_bottom - MIM_CLEARANCE, x + SHIELD / 2, slice_top)
         d.square("via2", x, bus_y["vss"], VIA2)
         y = 0.4
-        while y < shield_top - 0.4:
+        while y < slice_.top - 0.4:
             d.square("via1", x, y, VIA1)
             d.square("via2", x, y, VIA2)
+            y += 1.2
+        y = mim_bottom - MIM_CLEARANCE + 0.4
+        while y < slice_top - 0.4:
+            d.square("via3", x, y, VIA3)
             y += 1.2
 
     # one n-well under the PMOS rows of all slices
