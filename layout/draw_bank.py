@@ -276,17 +276,21 @@ MIRROR.update({value: key for key, value in list(MIRROR.items())})
 
 # Riser columns of the left half, from the centre out. The right half mirrors
 # them with each net swapped for its partner. Nets in one column never share
-# a height.
+# a height. The screen is a vss riser between the two outputs' risers, which
+# would otherwise couple by several fF along their length.
 COLUMNS = [
-    ["inp", "b_left"], ["inn", "b_right"], ["refn", "outn"],
+    ["inp", "b_left"], ["inn", "b_right"], ["refn", "outn"], ["screen"],
     ["refp", "outp"], ["a_left", "latch"], ["a_right", "vdd"],
 ]
 FIRST_COLUMN = 1.3      # clear of the link jumpers on the centre line
 JUMP = 0.55
 RISERS = {}
 for column, nets in enumerate(COLUMNS):
+    x = FIRST_COLUMN + column * RISER_PITCH
+    if nets == ["screen"]:
+        SCREEN = round(x, 3)
+        continue
     for net in nets:
-        x = FIRST_COLUMN + column * RISER_PITCH
         RISERS.setdefault(net, []).append(round(-x, 3))
         RISERS.setdefault(MIRROR.get(net, net), []).append(round(x, 3))
 
@@ -384,6 +388,7 @@ class Slice:
     def draw(self, d, x_centre, y_bottom):
         """Rows, tracks and links from y_bottom. Returns the track heights on each riser."""
         attached = {}
+        self.vss_tracks = []
         y = y_bottom
         for row, (source_slot, source_count), (gate_slot, gate_count) in self.plan:
             source_y = {span: y + (source_count - 1 - slot) * SLOT + SLOT / 2
@@ -395,6 +400,8 @@ class Slice:
             for track_y in (source_y, gate_y):
                 for (net, low, high, ends), height in track_y.items():
                     d.rect("met2", x_centre + low, height - TRACK / 2, x_centre + high, height + TRACK / 2)
+                    if net == "vss":
+                        self.vss_tracks.append((low, high, height))
                     for end in ends:
                         attached.setdefault((net, end), []).append(height)
             y = y1 + FIRST_GATE_TRACK + (gate_count - 1) * SLOT + SLOT / 2
@@ -511,6 +518,13 @@ def draw_bank(devices):
             if (net, x) in (("outn", min(RISERS["outn"])), ("outp", max(RISERS["outp"]))):
                 high = mim_bottom - MIM_CLEARANCE
             riser(d, centre + x, low, high, heights)
+
+        # screens between the output risers
+        for side in (-1, 1):
+            x = side * SCREEN
+            heights = [bus_y["vss"]] + [height for low, high, height in slice_.vss_tracks
+                                        if low + MARGIN <= x <= high - MARGIN]
+            riser(d, centre + x, min(heights), mim_bottom - MIM_CLEARANCE, heights)
 
         # matched loads, top plate to the output riser through met4
         for net, side in (("outn", -1), ("outp", 1)):
