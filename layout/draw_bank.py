@@ -214,11 +214,13 @@ class Row:
         d.square("licon", centre, contact_y, CONTACT)
         d.rect("li", centre - CONTACT / 2, y1 + PAD_BOTTOM, centre + CONTACT / 2, y1 + PAD_TOP)
         if tied:
-            # A dummy's gate joins its left source through li, so the dummy is a
+            # A dummy's gate joins its outer source through li, so the dummy is a
             # device with all terminals on the rail, which LVS drops.
-            source = centre - length / 2 - SOURCE_DRAIN / 2
+            side = -1 if offset < 0 else 1
+            source = centre + side * (length / 2 + SOURCE_DRAIN / 2)
             d.rect("li", source - CONTACT / 2, y1 - 0.2, source + CONTACT / 2, y1 + PAD_TOP)
-            d.rect("li", source - CONTACT / 2, y1 + PAD_BOTTOM, centre, y1 + PAD_TOP)
+            d.rect("li", min(source - CONTACT / 2, centre), y1 + PAD_BOTTOM,
+                   max(source + CONTACT / 2, centre), y1 + PAD_TOP)
             return
         d.square("mcon", centre, contact_y, CONTACT)
         track = gate_tracks(net, offset)
@@ -296,12 +298,12 @@ for column, nets in enumerate(COLUMNS):
 
 # Each pair of mirrored nets crosses the centre in link channels of two
 # tracks above the named rows. One net of the pair jumps the other in met3, so
-# every pair gets two links in which the jumping net alternates. Both links of
-# node A sit above the quad, where no input riser passes their jumpers.
+# every pair gets two links in which the jumping net alternates, stacked so
+# that both see the same neighbours.
 LINKS = {
     "quad_top": [("a_right", "a_left"), ("a_left", "a_right")],
-    "latch_bottom": [("b_right", "b_left")], "latch_top": [("b_left", "b_right")],
-    "switch_top": [("outn", "outp")], "load_top": [("outp", "outn")],
+    "latch_top": [("b_right", "b_left"), ("b_left", "b_right")],
+    "switch_top": [("outp", "outn"), ("outn", "outp")],
 }
 RAILS = ("vss", "vdd")
 MARGIN = 0.2            # track beyond its last via
@@ -385,6 +387,10 @@ class Slice:
             gate_slots = assign(segments(gates, self.shield))
             self.plan.append((row, source_slots, gate_slots))
 
+    def screen_track(self, d, x_centre, height):
+        d.rect("met2", x_centre - self.shield, height - TRACK / 2, x_centre + self.shield, height + TRACK / 2)
+        self.vss_tracks.append((-self.shield, self.shield, height))
+
     def draw(self, d, x_centre, y_bottom):
         """Rows, tracks and links from y_bottom. Returns the track heights on each riser."""
         attached = {}
@@ -406,9 +412,16 @@ class Slice:
                         attached.setdefault((net, end), []).append(height)
             y = y1 + FIRST_GATE_TRACK + (gate_count - 1) * SLOT + SLOT / 2
             row.bottom_diffusion, row.top_diffusion = y0, y1
-            for nets in LINKS.get(row.name, []):
-                link(d, x_centre, y, nets, attached)
-                y += 2.5 * SLOT
+            if row.name in LINKS:
+                # vss tracks above and below the stack, so both links see the same
+                for index, nets in enumerate(LINKS[row.name]):
+                    if index == 0:
+                        self.screen_track(d, x_centre, y + SLOT / 2)
+                        y += SLOT
+                    link(d, x_centre, y, nets, attached)
+                    y += 2.5 * SLOT
+                self.screen_track(d, x_centre, y)
+                y += SLOT / 2
         self.top = y
         return attached
 
