@@ -102,6 +102,8 @@ class Drawing:
         self.cell.shapes(self.index[layer]).insert(box)
 
     def square(self, layer, x, y, size):
+        # centre on the grid first, so a cut keeps its exact size
+        x, y = snap(x), snap(y)
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
@@ -113,7 +115,7 @@ class Drawing:
         if count < 1:
             raise SystemExit(f"no room for a contact between {y0:.3f} and {y1:.3f} um")
         span = (count - 1) * CONTACT_PITCH
-        first = (y0 + y1) / 2 - span / 2
+        first = snap((y0 + y1) / 2 - span / 2)
         for index in range(count):
             y = first + index * CONTACT_PITCH
             self.square("licon", x, y, CONTACT)

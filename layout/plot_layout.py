@@ -17,7 +17,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gds", default="build/gds/comparator_bank.gds")
     parser.add_argument("--output", default="doc/layout.png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=600)
     arguments = parser.parse_args()
 
     view = lay.LayoutView()
@@ -35,8 +35,8 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0)
+    view.zoom_box(box)
     height = int(arguments.width * box.height() / box.width())
     view.save_image(arguments.output, arguments.width, height)
 
