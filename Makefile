@@ -27,6 +27,11 @@ stimulus:
 contributions:
 	signoff sim benches/sweeps.toml contributions --corner tt
 
+# decision time against overdrive behind the search resolution, not part of CI
+.PHONY: overdrive
+overdrive:
+	signoff sim benches/overdrive.toml overdrive --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/overdrive
+
 # drawn comparator bank
 layout:
 	mkdir -p build/gds

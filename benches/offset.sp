@@ -59,14 +59,21 @@ let lo = 0
 let hi = 0
 let vtest = 0
 let decision = 0
-let step = 0
 let threshold = 0
+let search_phase = 0
+let search_state = 0
+let search_undecided = 0
 let threshold_one = 0
 let threshold_zero = 0
 let vos = 0
 let hysteresis = 0
 let search = 0
 set time_step = 10p
+
+* search resolution
+* The slowest corner, ss_hot, decides a 0.1 mV overdrive 0.8 ns before the
+* window closes (doc/offset_search.rst).
+let resolution = 1e-4
 
 * supply from the operating point
 op
@@ -117,19 +124,10 @@ while search < 4
   * of a mismatch-free middle slice, where nothing but numerical noise would decide.
   let lo = nominal - 0.06 + 1e-5
   let hi = nominal + 0.06 + 1e-5
+  let vtest = lo
+  let search_phase = 0
 
-  * two bracket trials, then 12 bisection steps
-  let step = -2
-  while step < 12
-    if step = -2
-      let vtest = lo
-    end
-    if step = -1
-      let vtest = hi
-    end
-    if step >= 0
-      let vtest = (lo + hi) / 2
-    end
+  while search_phase < 5
     set vtest_value = "$&vtest"
     alterparam vd = $vtest_value
     if preset = 0
@@ -177,6 +175,7 @@ while search < 4
     end
 
     * test evaluation
+    * Outputs less than vdd/2 apart when latch falls leave the trial undecided.
     let dp = 999
     let dn = 999
     meas tran dp find v($outp_node) when v(x1.latch)=$&latch_level fall=$evaluation > /dev/null
@@ -192,33 +191,9 @@ while search < 4
     if dn - dp > supply / 2
       let decision = -1
     end
-    if decision = 0
-      echo "offset: undecided trial"
-      quit 1
-    end
-
-    * bracket check and bisection
-    if step = -2
-      if decision <> -1
-        echo "offset: low end of the bracket does not decide -1"
-        quit 1
-      end
-    end
-    if step = -1
-      if decision <> 1
-        echo "offset: high end of the bracket does not decide +1"
-        quit 1
-      end
-    end
-    if step >= 0
-      if decision = 1
-        let hi = vtest
-      else
-        let lo = vtest
-      end
-    end
     destroy all
-    let step = step + 1
+
+.include benches/threshold_search.inc
   end
 
   * results

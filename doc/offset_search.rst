@@ -1,0 +1,30 @@
+Threshold search
+================
+
+The offset bench finds each slice's threshold by bisection in a .control loop, and the search itself lives in ``benches/threshold_search.inc``, which the bench includes inside its loop. The bracket is plus or minus 60 mV around the nominal threshold. The search halves it until the threshold is known to within the resolution of 0.1 mV, which takes ten steps after the two bracket trials.
+
+Undecided trials
+----------------
+
+A trial counts only when the outputs have parted by vdd/2 as latch falls back through 90% of vdd. Close to the threshold the latch cannot resolve the overdrive inside that window, so a trial there is undecided. The search then tries one resolution below and one above the undecided trial. When these decide -1 and +1, the threshold lies between them and the search ends at the undecided trial. When either does not, the first trial was undecided further than the resolution from the threshold, and the run fails, as does a bracket end that does not decide as it should.
+
+Choice of resolution
+--------------------
+
+The resolution must be an overdrive that the comparator decides well inside the window at every corner. ``benches/overdrive.sp`` holds the middle slice without mismatch at a fixed input and prints the time from latch rising through 90% of vdd until the outputs part by vdd/2. Both signs of each overdrive give the same time to within 0.01 ps. The table comes from ``make overdrive`` on the schematic, with the sizes in ``circuits/`` at the commit that adds this note.
+
+=========  ========  ========  ========  ========  ========  ==========
+Corner     3 mV      1 mV      0.1 mV    10 uV     3 uV      Window
+=========  ========  ========  ========  ========  ========  ==========
+tt         0.766 ns  0.875 ns  1.104 ns  1.334 ns  1.454 ns  2.441 ns
+ss_cold    0.936 ns  1.078 ns  1.375 ns  1.673 ns  1.829 ns  2.435 ns
+ss_hot     1.124 ns  1.277 ns  1.597 ns  1.918 ns  2.086 ns  2.415 ns
+ff_hot     0.744 ns  0.846 ns  1.062 ns  1.277 ns  1.390 ns  2.443 ns
+=========  ========  ========  ========  ========  ========  ==========
+
+At ss_hot, the slowest corner, each tenfold fall of the overdrive costs about 0.16 ns. A 0.1 mV overdrive decides 0.82 ns before the window closes, so the resolution holds for any resizing that keeps that decision under 1.5 times its present time. The earlier search took 12 steps, so its last trial could fall within 0.03 mV of the threshold, which a slower latch could not resolve.
+
+Tests
+-----
+
+``tests/test_threshold_search.py`` runs the search file in ngspice against a behavioural stand-in comparator, ``tests/cases/search_stand_in.sp``, which decides ideally outside a dead zone around its threshold and leaves the outputs high inside it. The cases cover a threshold found to the resolution on both sides of zero, an undecided trial in the last step and in an early step, which end at that trial, an undecided trial 0.5 mV from the threshold, a latch that never decides, a bracket that misses the threshold on either side, garbled search state and a missing search file, all of which must fail.
