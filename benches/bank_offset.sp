@@ -51,9 +51,15 @@ let lo = 0
 let hi = 0
 let vtest = 0
 let decision = 0
-let step = 0
+let threshold = 0
+let search_phase = 0
+let search_state = 0
+let search_undecided = 0
 let vos = 0
 set time_step = 10p
+
+* search resolution, as in the offset bench
+let resolution = 1e-4
 
 * supply from the operating point
 op
@@ -65,25 +71,17 @@ destroy all
 * of a mismatch-free slice, where nothing but numerical noise would decide.
 let lo = -0.06 + 1e-5
 let hi = 0.06 + 1e-5
+let vtest = lo
+let search_phase = 0
 
-* two bracket trials, then 12 bisection steps
-let step = -2
-while step < 12
-  if step = -2
-    let vtest = lo
-  end
-  if step = -1
-    let vtest = hi
-  end
-  if step >= 0
-    let vtest = (lo + hi) / 2
-  end
+while search_phase < 5
   set vtest_value = "$&vtest"
   alterparam vd = $vtest_value
   reset
   tran $time_step 5.4n
 
   * trial decision when latch falls
+  * Outputs less than vdd/2 apart when latch falls leave the trial undecided.
   let dp = 999
   let dn = 999
   meas tran dp find v(outp_middle) when v(latch)=$&latch_level fall=1 > /dev/null
@@ -99,33 +97,9 @@ while step < 12
   if dn - dp > supply / 2
     let decision = -1
   end
-  if decision = 0
-    echo "bank_offset: undecided trial"
-    quit 1
-  end
-
-  * bracket check and bisection
-  if step = -2
-    if decision <> -1
-      echo "bank_offset: low end of the bracket does not decide -1"
-      quit 1
-    end
-  end
-  if step = -1
-    if decision <> 1
-      echo "bank_offset: high end of the bracket does not decide +1"
-      quit 1
-    end
-  end
-  if step >= 0
-    if decision = 1
-      let hi = vtest
-    else
-      let lo = vtest
-    end
-  end
   destroy all
-  let step = step + 1
+
+.include benches/threshold_search.inc
 end
 
 let vos = (lo + hi) / 2 * 1000
