@@ -1,9 +1,6 @@
 """Draw comparator_bank from the device sizes in circuits/lg_comparator.spice."""
 
 import argparse
-import math
-import re
-import sys
 
 import klayout.db as db
 
@@ -43,12 +40,11 @@ def snap(value):
 
 
 class Device:
-    def __init__(self, name, model, width, length, fingers):
+    def __init__(self, name, model, width, length):
         self.name = name
         self.model = model
         self.width = width
         self.length = length
-        self.fingers = fingers
 
     @property
     def lvt(self):
@@ -73,9 +69,12 @@ def read_devices(path):
             if "=" in field:
                 key, value = field.split("=", 1)
                 values[key.lower()] = float(value)
+        # W is the total width, which nf only divides in the model, so the
+        # drawing chooses its own fingers and reads nf only to check it.
+        if values.get("nf", 1) < 1:
+            raise SystemExit(f"{path}: nf below 1 in '{line.strip()}'")
         name = fields[0][1:].upper()
-        devices[name] = Device(name, models[0][len("sky130_fd_pr__"):],
-                               values["w"], values["l"], int(values.get("nf", 1)))
+        devices[name] = Device(name, models[0][len("sky130_fd_pr__"):], values["w"], values["l"])
     needed = [f"M{index}" for index in range(1, 13)] + ["C1", "C2"]
     missing = [name for name in needed if name not in devices]
     if missing:
@@ -131,13 +130,13 @@ class Drawing:
 class Row:
     """One row of transistor islands, gates up, sources and drains down to met2 tracks."""
 
-    def __init__(self, name, islands, device, rail, taps=True):
+    def __init__(self, name, islands, device, fingers, rail, taps=True):
         self.name = name
         self.islands = islands
         self.device = device
         self.rail = rail
         self.taps = taps
-        self.finger_width = snap(device.width / device.split)
+        self.finger_width = snap(device.width / fingers)
         self.pitch = device.length + SOURCE_DRAIN
         widths = [len(island) // 2 * self.pitch + SOURCE_DRAIN for island in islands]
         self.diffusion_width = sum(widths) + ISLAND_GAP * (len(islands) - 1)
@@ -161,9 +160,8 @@ class Row:
             sources = [(self.rail, -edge)] + sources + [(self.rail, edge)]
         return sources, gates
 
-    def draw(self, drawing, x_centre, y_bottom, sd_tracks, gate_tracks):
+    def draw(self, drawing, x_centre, y_bottom, source_tracks, gate_tracks):
         device = self.device
-        d = drawing
         y0 = y_bottom
         y1 = y_bottom + self.finger_width
         x = x_centre - self.diffusion_width / 2
@@ -175,104 +173,101 @@ class Row:
             for index, net in enumerate(island):
                 if index % 2 == 0:
                     centre = x + SOURCE_DRAIN / 2
-                    strip_low, strip_high = d.contact_column(centre, y0, y1, 0.1)
-                    track = sd_tracks(net, centre - x_centre)
-                    d.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
-                    d.square("via1", centre, track, VIA1)
+                    _, strip_high = drawing.contact_column(centre, y0, y1, 0.1)
+                    track = source_tracks(net, centre - x_centre)
+                    drawing.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
+                    drawing.square("via1", centre, track, VIA1)
                     x += SOURCE_DRAIN
                 else:
                     centre = x + device.length / 2
                     gate_x.append(centre)
-                    self.gate(d, centre, y0, y1, net, gate_tracks, centre - x_centre,
+                    self.gate(drawing, centre, y0, y1, net, gate_tracks, centre - x_centre,
                               tied=(net == self.rail and island[index - 1] == self.rail
                                     and island[index + 1] == self.rail))
                     x += device.length
-            d.rect("diff", island_start, y0, x, y1)
+            drawing.rect("diff", island_start, y0, x, y1)
             x += ISLAND_GAP
         left = x_centre - self.diffusion_width / 2
         right = x_centre + self.diffusion_width / 2
-        d.rect(implant, left - 0.125, y0 - 0.125, right + 0.125, y1 + 0.125)
-        d.rect("npc", min(gate_x) - 0.3, y1 + CONTACT_BOTTOM - 0.1,
+        drawing.rect(implant, left - 0.125, y0 - 0.125, right + 0.125, y1 + 0.125)
+        drawing.rect("npc", min(gate_x) - 0.3, y1 + CONTACT_BOTTOM - 0.1,
                max(gate_x) + 0.3, y1 + CONTACT_BOTTOM + CONTACT + 0.1)
         if device.lvt:
-            d.rect("lvtn", left - 0.18, y0 - 0.18, right + 0.18, y1 + 0.18)
+            drawing.rect("lvtn", left - 0.18, y0 - 0.18, right + 0.18, y1 + 0.18)
         if self.taps:
             for side in (-1, 1):
                 centre = x_centre + side * (self.diffusion_width / 2 + ISLAND_GAP + TAP_WIDTH / 2)
-                d.rect("tap", centre - TAP_WIDTH / 2, y0, centre + TAP_WIDTH / 2, y1)
-                d.rect(tap_implant, centre - TAP_WIDTH / 2 - 0.125, y0 - 0.125,
+                drawing.rect("tap", centre - TAP_WIDTH / 2, y0, centre + TAP_WIDTH / 2, y1)
+                drawing.rect(tap_implant, centre - TAP_WIDTH / 2 - 0.125, y0 - 0.125,
                        centre + TAP_WIDTH / 2 + 0.125, y1 + 0.125)
-                strip_low, strip_high = d.contact_column(centre, y0, y1, 0.1)
-                track = sd_tracks(self.rail, centre - x_centre)
-                d.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
-                d.square("via1", centre, track, VIA1)
+                _, strip_high = drawing.contact_column(centre, y0, y1, 0.1)
+                track = source_tracks(self.rail, centre - x_centre)
+                drawing.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
+                drawing.square("via1", centre, track, VIA1)
 
-    def gate(self, d, centre, y0, y1, net, gate_tracks, offset, tied):
+    def gate(self, drawing, centre, y0, y1, net, gate_tracks, offset, tied):
         length = self.device.length
         pad = max(length, CONTACT + 0.1)
-        d.rect("poly", centre - length / 2, y0 - 0.13, centre + length / 2, y1 + PAD_BOTTOM)
-        d.rect("poly", centre - pad / 2, y1 + PAD_BOTTOM, centre + pad / 2, y1 + PAD_TOP)
+        drawing.rect("poly", centre - length / 2, y0 - 0.13, centre + length / 2, y1 + PAD_BOTTOM)
+        drawing.rect("poly", centre - pad / 2, y1 + PAD_BOTTOM, centre + pad / 2, y1 + PAD_TOP)
         contact_y = y1 + CONTACT_BOTTOM + CONTACT / 2
-        d.square("licon", centre, contact_y, CONTACT)
-        d.rect("li", centre - CONTACT / 2, y1 + PAD_BOTTOM, centre + CONTACT / 2, y1 + PAD_TOP)
+        drawing.square("licon", centre, contact_y, CONTACT)
+        drawing.rect("li", centre - CONTACT / 2, y1 + PAD_BOTTOM, centre + CONTACT / 2, y1 + PAD_TOP)
         if tied:
             # A dummy's gate joins its outer source through li, so the dummy is a
             # device with all terminals on the rail, which LVS drops.
             side = -1 if offset < 0 else 1
             source = centre + side * (length / 2 + SOURCE_DRAIN / 2)
-            d.rect("li", source - CONTACT / 2, y1 - 0.2, source + CONTACT / 2, y1 + PAD_TOP)
-            d.rect("li", min(source - CONTACT / 2, centre), y1 + PAD_BOTTOM,
+            drawing.rect("li", source - CONTACT / 2, y1 - 0.2, source + CONTACT / 2, y1 + PAD_TOP)
+            drawing.rect("li", min(source - CONTACT / 2, centre), y1 + PAD_BOTTOM,
                    max(source + CONTACT / 2, centre), y1 + PAD_TOP)
             return
-        d.square("mcon", centre, contact_y, CONTACT)
+        drawing.square("mcon", centre, contact_y, CONTACT)
         track = gate_tracks(net, offset)
-        d.rect("met1", centre - STRIP / 2, contact_y - CONTACT / 2 - 0.06, centre + STRIP / 2, track + TRACK / 2)
-        d.square("via1", centre, track, VIA1)
+        drawing.rect("met1", centre - STRIP / 2, contact_y - CONTACT / 2 - 0.06, centre + STRIP / 2, track + TRACK / 2)
+        drawing.square("via1", centre, track, VIA1)
+
+
+def dummy(rail):
+    return [rail, rail, rail]
 
 
 def rows_of(devices):
-    """Rows of one slice from the bottom, left half mirrored to the right."""
-    dummy = lambda rail: [rail, rail, rail]
-    quad = devices["M1"]
-    quad.split = 2
-    for name in ("M5", "M7", "M10"):
-        devices[name].split = 4
-    devices["M9"].split = 2
-    pair = lambda unit_a, unit_b: [unit_a, unit_b]
-    rows = [
+    """Rows of one slice from the bottom, each its own mirror image once left and right swap."""
+    quad, latch, switch, load, reset = (devices[name] for name in ("M1", "M5", "M7", "M10", "M9"))
+    return [
         Row("quad_bottom", [dummy("vss"),
                             ["vss", "refp", "a_right", "inn", "vss", "inp", "a_left", "refn", "vss"],
-                            dummy("vss")], quad, "vss"),
+                            dummy("vss")], quad, 2, "vss"),
         Row("quad_top", [dummy("vss"),
                          ["vss", "refn", "a_left", "inp", "vss", "inn", "a_right", "refp", "vss"],
-                         dummy("vss")], quad, "vss"),
+                         dummy("vss")], quad, 2, "vss"),
         Row("latch_bottom", [dummy("vss"),
                              ["a_right", "outn", "b_right", "outn", "a_right"],
                              ["a_left", "outp", "b_left", "outp", "a_left"],
-                             dummy("vss")], devices["M5"], "vss"),
+                             dummy("vss")], latch, 4, "vss"),
         Row("latch_top", [dummy("vss"),
                           ["a_left", "outp", "b_left", "outp", "a_left"],
                           ["a_right", "outn", "b_right", "outn", "a_right"],
-                          dummy("vss")], devices["M5"], "vss"),
+                          dummy("vss")], latch, 4, "vss"),
         Row("switch_bottom", [dummy("vss"),
                               ["b_right", "latch", "outp", "latch", "b_right"],
                               ["b_left", "latch", "outn", "latch", "b_left"],
-                              dummy("vss")], devices["M7"], "vss"),
+                              dummy("vss")], switch, 4, "vss"),
         Row("switch_top", [dummy("vss"),
                            ["b_left", "latch", "outn", "latch", "b_left"],
                            ["b_right", "latch", "outp", "latch", "b_right"],
-                           dummy("vss")], devices["M7"], "vss"),
+                           dummy("vss")], switch, 4, "vss"),
         Row("load_bottom", [dummy("vdd"),
                             ["vdd", "outn", "outp", "outn", "vdd", "outp", "outn", "outp", "vdd"],
-                            dummy("vdd")], devices["M10"], "vdd"),
+                            dummy("vdd")], load, 4, "vdd"),
         Row("load_top", [dummy("vdd"),
                          ["vdd", "outp", "outn", "outp", "vdd", "outn", "outp", "outn", "vdd"],
-                         dummy("vdd")], devices["M10"], "vdd"),
+                         dummy("vdd")], load, 4, "vdd"),
         Row("reset", [dummy("vdd"),
                       ["vdd", "latch", "outn", "latch", "vdd", "latch", "outp", "latch", "vdd"],
-                      dummy("vdd")], devices["M9"], "vdd"),
+                      dummy("vdd")], reset, 2, "vdd"),
     ]
-    return rows
 
 
 MIRROR = {"a_left": "a_right", "b_left": "b_right", "outn": "outp", "inp": "inn", "refn": "refp"}
@@ -389,11 +384,11 @@ class Slice:
             gate_slots = assign(segments(gates, self.shield))
             self.plan.append((row, source_slots, gate_slots))
 
-    def screen_track(self, d, x_centre, height):
-        d.rect("met2", x_centre - self.shield, height - TRACK / 2, x_centre + self.shield, height + TRACK / 2)
+    def screen_track(self, drawing, x_centre, height):
+        drawing.rect("met2", x_centre - self.shield, height - TRACK / 2, x_centre + self.shield, height + TRACK / 2)
         self.vss_tracks.append((-self.shield, self.shield, height))
 
-    def draw(self, d, x_centre, y_bottom):
+    def draw(self, drawing, x_centre, y_bottom):
         """Rows, tracks and links from y_bottom. Returns the track heights on each riser."""
         attached = {}
         self.vss_tracks = []
@@ -404,10 +399,10 @@ class Slice:
             y0 = y + source_count * SLOT + 0.3
             y1 = y0 + row.finger_width
             gate_y = {span: y1 + FIRST_GATE_TRACK + slot * SLOT for span, slot in gate_slot.items()}
-            row.draw(d, x_centre, y0, nearest(source_y), nearest(gate_y))
+            row.draw(drawing, x_centre, y0, nearest(source_y), nearest(gate_y))
             for track_y in (source_y, gate_y):
                 for (net, low, high, ends), height in track_y.items():
-                    d.rect("met2", x_centre + low, height - TRACK / 2, x_centre + high, height + TRACK / 2)
+                    drawing.rect("met2", x_centre + low, height - TRACK / 2, x_centre + high, height + TRACK / 2)
                     if net == "vss":
                         self.vss_tracks.append((low, high, height))
                     for end in ends:
@@ -418,11 +413,11 @@ class Slice:
                 # vss tracks above and below the stack, so both links see the same
                 for index, nets in enumerate(LINKS[row.name]):
                     if index == 0:
-                        self.screen_track(d, x_centre, y + SLOT / 2)
+                        self.screen_track(drawing, x_centre, y + SLOT / 2)
                         y += SLOT
-                    link(d, x_centre, y, nets, attached)
+                    link(drawing, x_centre, y, nets, attached)
                     y += 2.5 * SLOT
-                self.screen_track(d, x_centre, y)
+                self.screen_track(drawing, x_centre, y)
                 y += SLOT / 2
         self.top = y
         return attached
@@ -438,7 +433,7 @@ def nearest(track_y):
     return lookup
 
 
-def link(d, x_centre, y, nets, attached):
+def link(drawing, x_centre, y, nets, attached):
     """Join the left and right risers of a mirrored pair across the centre.
 
     The first net runs on the lower track left of the centre and the upper one
@@ -452,43 +447,43 @@ def link(d, x_centre, y, nets, attached):
     second_left = min(RISERS[second])
     second_right = max(RISERS[second])
     jump = JUMP
-    d.rect("met2", x_centre + first_left - MARGIN, lower - TRACK / 2, x_centre + TRACK / 2, lower + TRACK / 2)
-    d.rect("met2", x_centre - TRACK / 2, lower - TRACK / 2, x_centre + TRACK / 2, upper + TRACK / 2)
-    d.rect("met2", x_centre - TRACK / 2, upper - TRACK / 2, x_centre + first_right + MARGIN, upper + TRACK / 2)
-    d.rect("met2", x_centre + second_left - MARGIN, upper - TRACK / 2, x_centre - jump + MARGIN, upper + TRACK / 2)
-    d.rect("met2", x_centre + jump - MARGIN, lower - TRACK / 2, x_centre + second_right + MARGIN, lower + TRACK / 2)
-    d.square("via2", x_centre - jump, upper, VIA2)
-    d.square("via2", x_centre + jump, lower, VIA2)
-    d.rect("met3", x_centre - jump - RISER / 2, upper - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
-    d.rect("met3", x_centre + jump - RISER / 2, lower - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
+    drawing.rect("met2", x_centre + first_left - MARGIN, lower - TRACK / 2, x_centre + TRACK / 2, lower + TRACK / 2)
+    drawing.rect("met2", x_centre - TRACK / 2, lower - TRACK / 2, x_centre + TRACK / 2, upper + TRACK / 2)
+    drawing.rect("met2", x_centre - TRACK / 2, upper - TRACK / 2, x_centre + first_right + MARGIN, upper + TRACK / 2)
+    drawing.rect("met2", x_centre + second_left - MARGIN, upper - TRACK / 2, x_centre - jump + MARGIN, upper + TRACK / 2)
+    drawing.rect("met2", x_centre + jump - MARGIN, lower - TRACK / 2, x_centre + second_right + MARGIN, lower + TRACK / 2)
+    drawing.square("via2", x_centre - jump, upper, VIA2)
+    drawing.square("via2", x_centre + jump, lower, VIA2)
+    drawing.rect("met3", x_centre - jump - RISER / 2, upper - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
+    drawing.rect("met3", x_centre + jump - RISER / 2, lower - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
     attached.setdefault((first, first_left), []).append(lower)
     attached.setdefault((first, first_right), []).append(upper)
     attached.setdefault((second, second_left), []).append(upper)
     attached.setdefault((second, second_right), []).append(lower)
 
 
-def riser(d, x, y_low, y_high, vias):
-    d.rect("met3", x - RISER / 2, y_low - VIA2 / 2 - 0.1, x + RISER / 2, y_high + VIA2 / 2 + 0.1)
+def riser(drawing, x, y_low, y_high, vias):
+    drawing.rect("met3", x - RISER / 2, y_low - VIA2 / 2 - 0.1, x + RISER / 2, y_high + VIA2 / 2 + 0.1)
     for y in vias:
-        d.square("via2", x, y, VIA2)
+        drawing.square("via2", x, y, VIA2)
 
 
-def mim(d, x_centre, y_bottom, width, length, plate_low, plate_high):
+def mim(drawing, x_centre, y_bottom, width, length, plate_low, plate_high):
     """cap_mim_m3_1 with its capm centred on x_centre; returns the capm's bottom and top."""
     x0 = x_centre - width / 2
     x1 = x_centre + width / 2
     y0 = y_bottom + 0.2
     y1 = y0 + length
-    d.rect("met3", plate_low, y_bottom, plate_high, y1 + 0.2)
-    d.rect("capm", x0, y0, x1, y1)
-    d.rect("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+    drawing.rect("met3", plate_low, y_bottom, plate_high, y1 + 0.2)
+    drawing.rect("capm", x0, y0, x1, y1)
+    drawing.rect("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
     columns = int((width - 0.4 - VIA3) / 0.4 + 1e-9) + 1
     rows = int((length - 0.4 - VIA3) / 0.4 + 1e-9) + 1
     x_first = x_centre - (columns - 1) * 0.2
     y_first = (y0 + y1) / 2 - (rows - 1) * 0.2
     for column in range(columns):
         for row in range(rows):
-            d.square("via3", x_first + column * 0.4, y_first + row * 0.4, VIA3)
+            drawing.square("via3", x_first + column * 0.4, y_first + row * 0.4, VIA3)
     return y0, y1
 
 
@@ -505,7 +500,7 @@ MIM_CLEARANCE = 1.8
 
 
 def draw_bank(devices):
-    d = Drawing("comparator_bank")
+    drawing = Drawing("comparator_bank")
     slice_ = Slice(devices)
     pitch = 2 * slice_.shield
     centres = [(index - 1) * pitch for index in range(len(SLICES))]
@@ -514,7 +509,7 @@ def draw_bank(devices):
     capacitor = devices["C1"]
 
     for (name, references), centre in zip(SLICES, centres):
-        attached = slice_.draw(d, centre, 0.0)
+        attached = slice_.draw(drawing, centre, 0.0)
         if name == SLICES[0][0]:
             bus_y = {net: -(index + 0.5) * SLOT - 0.3 for index, net in enumerate(BOTTOM_BUSES)}
             bus_y.update({net: slice_.top + (index + 0.5) * SLOT + 0.3
@@ -532,14 +527,14 @@ def draw_bank(devices):
             low, high = min(heights), max(heights)
             if (net, x) in (("outn", min(RISERS["outn"])), ("outp", max(RISERS["outp"]))):
                 high = mim_bottom - MIM_CLEARANCE
-            riser(d, centre + x, low, high, heights)
+            riser(drawing, centre + x, low, high, heights)
 
         # screens between the output risers
         for side in (-1, 1):
             x = side * SCREEN
             heights = [bus_y["vss"]] + [height for low, high, height in slice_.vss_tracks
                                         if low + MARGIN <= x <= high - MARGIN]
-            riser(d, centre + x, min(heights), mim_bottom - MIM_CLEARANCE, heights)
+            riser(drawing, centre + x, min(heights), mim_bottom - MIM_CLEARANCE, heights)
 
         # matched loads, top plate to the output riser through met4
         for net, side in (("outn", -1), ("outp", 1)):
@@ -548,42 +543,42 @@ def draw_bank(devices):
             if abs(middle - x) > capacitor.width / 2 - 0.4:
                 raise SystemExit("the output riser misses its capacitor's top plate")
             plate = (side * slice_.shield, middle - side * (capacitor.width / 2 + 0.2))
-            y0, y1 = mim(d, centre + middle, mim_bottom, capacitor.width, capacitor.length,
+            y0, y1 = mim(drawing, centre + middle, mim_bottom, capacitor.width, capacitor.length,
                          centre + min(plate), centre + max(plate))
             top = mim_bottom - MIM_CLEARANCE
-            d.square("via3", centre + x, top, VIA3)
-            d.rect("met4", centre + x - 0.3, top - VIA3 / 2 - 0.1, centre + x + 0.3, y0 + 0.5)
-            d.label("met4", f"{net}_{name}", centre + middle, (y0 + y1) / 2)
+            drawing.square("via3", centre + x, top, VIA3)
+            drawing.rect("met4", centre + x - 0.3, top - VIA3 / 2 - 0.1, centre + x + 0.3, y0 + 0.5)
+            drawing.label("met4", f"{net}_{name}", centre + middle, (y0 + y1) / 2)
         slice_top = y1 + 0.2
 
     # buses below and above the slices
     for net, y in bus_y.items():
-        d.rect("met2", left - 1.0, y - TRACK / 2, right + 1.0, y + TRACK / 2)
-        d.label("met2", net, left - 0.5, y)
+        drawing.rect("met2", left - 1.0, y - TRACK / 2, right + 1.0, y + TRACK / 2)
+        drawing.label("met2", net, left - 0.5, y)
 
     # shields between and beside the slices
     for index in range(len(SLICES) + 1):
         x = left + index * pitch
-        d.rect("met1", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
-        d.rect("met2", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
-        d.rect("met3", x - SHIELD / 2, bus_y["vss"] - TRACK / 2 - 0.1, x + SHIELD / 2, slice_top)
-        d.rect("met4", x - SHIELD / 2, mim_bottom - MIM_CLEARANCE, x + SHIELD / 2, slice_top)
-        d.square("via2", x, bus_y["vss"], VIA2)
+        drawing.rect("met1", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
+        drawing.rect("met2", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
+        drawing.rect("met3", x - SHIELD / 2, bus_y["vss"] - TRACK / 2 - 0.1, x + SHIELD / 2, slice_top)
+        drawing.rect("met4", x - SHIELD / 2, mim_bottom - MIM_CLEARANCE, x + SHIELD / 2, slice_top)
+        drawing.square("via2", x, bus_y["vss"], VIA2)
         y = 0.4
         while y < slice_.top - 0.4:
-            d.square("via1", x, y, VIA1)
-            d.square("via2", x, y, VIA2)
+            drawing.square("via1", x, y, VIA1)
+            drawing.square("via2", x, y, VIA2)
             y += 1.2
         y = mim_bottom - MIM_CLEARANCE + 0.4
         while y < slice_top - 0.4:
-            d.square("via3", x, y, VIA3)
+            drawing.square("via3", x, y, VIA3)
             y += 1.2
 
     # one n-well under the PMOS rows of all slices
     pmos = [row for row in slice_.rows if row.device.pmos]
-    d.rect("nwell", left - 1.0, min(row.bottom_diffusion for row in pmos) - 0.4,
+    drawing.rect("nwell", left - 1.0, min(row.bottom_diffusion for row in pmos) - 0.4,
            right + 1.0, max(row.top_diffusion for row in pmos) + 0.4)
-    return d
+    return drawing
 
 
 def main():
