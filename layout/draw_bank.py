@@ -326,17 +326,10 @@ def segments(pins, shield):
                     risers = [riser for riser in RISERS[net] if (riser < 0) == (side < 0)]
                     ends.append(min(risers, key=lambda riser: abs(riser - x)))
         groups.setdefault((net, tuple(ends)), []).append(x)
+    whole = {net: ends for net, ends in groups if len(ends) == 2}
     merged = {}
     for (net, ends), xs in groups.items():
-        if len(ends) == 2:
-            for key in list(groups):
-                if key[0] == net:
-                    merged.setdefault((net, (-shield, shield) if net == "vss" else
-                                       tuple(sorted(set(ends)))), []).extend(groups[key])
-    whole = {net for net, _ in merged}
-    for key, xs in groups.items():
-        if key[0] not in whole:
-            merged[key] = xs
+        merged.setdefault((net, whole.get(net, ends)), []).extend(xs)
     spans = []
     for (net, ends), xs in merged.items():
         xs = sorted(set(xs))
@@ -410,7 +403,7 @@ class Slice:
             y = y1 + FIRST_GATE_TRACK + (gate_count - 1) * SLOT + SLOT / 2
             row.bottom_diffusion, row.top_diffusion = y0, y1
             if row.name in LINKS:
-                # vss tracks above and below the stack, so both links see the same
+                # vss tracks above and below the stack, so both links see the same neighbours
                 for index, nets in enumerate(LINKS[row.name]):
                     if index == 0:
                         self.screen_track(drawing, x_centre, y + SLOT / 2)
@@ -447,9 +440,11 @@ def link(drawing, x_centre, y, nets, attached):
     second_left = min(RISERS[second])
     second_right = max(RISERS[second])
     jump = JUMP
+    # first net, under the jumper
     drawing.rect("met2", x_centre + first_left - MARGIN, lower - TRACK / 2, x_centre + TRACK / 2, lower + TRACK / 2)
     drawing.rect("met2", x_centre - TRACK / 2, lower - TRACK / 2, x_centre + TRACK / 2, upper + TRACK / 2)
     drawing.rect("met2", x_centre - TRACK / 2, upper - TRACK / 2, x_centre + first_right + MARGIN, upper + TRACK / 2)
+    # second net, over it in met3
     drawing.rect("met2", x_centre + second_left - MARGIN, upper - TRACK / 2, x_centre - jump + MARGIN, upper + TRACK / 2)
     drawing.rect("met2", x_centre + jump - MARGIN, lower - TRACK / 2, x_centre + second_right + MARGIN, lower + TRACK / 2)
     drawing.square("via2", x_centre - jump, upper, VIA2)
