@@ -51,7 +51,7 @@ middle   31.117 fF       0.0010 fF        20.564 fF       0.0184 fF             
 lower    31.118 fF       0.0034 fF        20.555 fF       0.0105 fF              12.666 fF       0.0042 fF
 =======  ==============  ===============  ==============  =====================  ==============  =====================
 
-The outputs of every slice match well inside the plan's 0.03 fF. With no mismatch the bank_offset bench puts the middle slice's threshold at 0.069 mV on the extracted bank and at -0.049 mV on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --samples 0``, with and without ``--schematic``). Over the 30 fixed-seed samples at tt the offset sigma is 14.55 mV extracted (``signoff run signoff/bank.toml -j 2``) against 14.47 mV on the schematic, so the drawing adds almost nothing to the offset, which stays over the specification's 7 mV for the reasons of the note above.
+The outputs of every slice match well inside the plan's 0.03 fF. With no mismatch the bank_offset bench puts the middle slice's threshold at 0.069 mV on the extracted bank and at -0.049 mV on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --samples 0``, with and without ``--schematic``). Over the 30 fixed-seed samples at tt the offset sigma is 14.55 mV extracted (``signoff run signoff/bank.toml -j 2``) against 14.47 mV on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --schematic -j 2``), so the drawing adds almost nothing to the offset, which stays over the specification's 7 mV for the reasons of the note above.
 
 Crossing tracks unbalanced the outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
