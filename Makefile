@@ -3,7 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners layout clean
 
 all: test
 
@@ -17,7 +17,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # the committed stimulus must be the generator's output
@@ -53,6 +53,11 @@ crossings: stimulus
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# drawn comparator bank
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/draw_bank.py --output build/gds/comparator_bank.gds
 
 clean:
 	rm -rf build
