@@ -111,6 +111,9 @@ TRIP_LOW = hold_latch(
 )
 # clock buffer skewed for the latch line's rise
 CLOCK_SKEWED = clock_buffer((1, 1), (1.2, 6), (9, 8), (16, 60))
+# the same with the devices of the latch line's falling path as landed, so that the
+# latch line falls as fast as in the first cut
+CLOCK_RISE = clock_buffer((1, 1.6), (2, 6), (9, 15), (20, 60))
 WIDE_LATCH = {**pair("XM5", "XM6", (17, 0.5)), **pmos_pair(14.5, 0.35)}
 SKEWED = {
     **WIDE_LATCH,
@@ -134,6 +137,8 @@ CANDIDATES = [
      {**WIDE_LATCH, **HOLD_SKEWED, **pair("XM9", "XM12", (11, 0.15))}),
     ("clock_landed", "pmos_038 with the landed clock buffer",
      {**SKEWED, **clock_buffer((0.65, 1.6), (2, 5), (6, 15), (20, 50))}),
+    ("latch_fall", "pmos_040 with the clock buffer's falling path as landed and M9, M12 9/0.15",
+     {**SKEWED, **pmos_pair(14.5, 0.40), **CLOCK_RISE, **pair("XM9", "XM12", (9, 0.15))}),
     ("trip_low", "pmos_040 with M7, M8 12/0.5, the first inverter's pull-down 7 um, NANDs 3 um",
      {**SKEWED, **pmos_pair(14.5, 0.40), **pair("XM7", "XM8", (12, 0.5)), **TRIP_LOW}),
     ("trip_low_14", "trip_low with M7, M8 14/0.5",

@@ -30,10 +30,10 @@ XM8 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=1 AD=4.06 AS=4.
 
 * reset switches
 * Minimum length, sized with the output load. 4.5 um left 0.385 mV at the next clock
-* edge at ss_hot once M5, M6, M10 and M11 were widened. 11 um leaves 0.075 mV against
-* the 0.1 mV row.
-XM9 outn latch vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 nf=1 AD=3.19 AS=3.19 PD=22.58 PS=22.58
-XM12 outp latch vdd vdd sky130_fd_pr__pfet_01v8 W=11 L=0.15 nf=1 AD=3.19 AS=3.19 PD=22.58 PS=22.58
+* edge at ss_hot once M5, M6, M10 and M11 were widened (sweep, wide). 9 um leaves
+* 0.058 mV at ss_hot against the 0.1 mV row (sweep, latch_fall).
+XM9 outn latch vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 AD=2.61 AS=2.61 PD=18.58 PS=18.58
+XM12 outp latch vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 AD=2.61 AS=2.61 PD=18.58 PS=18.58
 
 * cross-coupled PMOS
 * LVT for gate drive at 1.62 V and -40 C. Length is the strongest offset lever and costs

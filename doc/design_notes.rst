@@ -6,7 +6,7 @@ Each note records a design failure met on the schematic, its cause and the fix. 
 Reset residual at ss_cold
 -------------------------
 
-The first cut had reset switches M9 and M12 of 1.5/0.15 um. At ss_cold the output that fell in the previous evaluation was still 6.6 mV short of vdd at the next clock edge, because each output carries about 95 fF once the gates of M5, M10 and M11 are counted. That residual outweighed a 5 mV overdrive, so every slice repeated its previous decision and the delay bench at ss_cold gave no figure. The switches are now 4.5/0.15 um. The delay bench then gives 1.82 ns at most at ss_cold.
+The first cut had reset switches M9 and M12 of 1.5/0.15 um. At ss_cold the output that fell in the previous evaluation was still 6.6 mV short of vdd at the next clock edge, because each output carries about 95 fF once the gates of M5, M10 and M11 are counted. That residual outweighed a 5 mV overdrive, so every slice repeated its previous decision and the delay bench at ss_cold gave no figure. The switches went to 4.5/0.15 um, which held until the resize below widened M5, M6, M10 and M11 and left 0.385 mV at ss_hot (sweep candidate wide). The skewed clock buffer also shortens the reset phase. The switches are now 11/0.15 um, and the ``reset_residual`` row holds the residual at 0.1 mV at every corner.
 
 Hysteresis from the hold latch
 ------------------------------
@@ -16,7 +16,7 @@ The first cut drove the vss-side NMOS of each NAND2 straight from the comparator
 Triode headroom of the quad
 ---------------------------
 
-With the quad at 8/0.8 um, node A reached 143 mV at the slope instant at ss_cold, 1.10 times half the smallest quad overdrive (headroom bench, ss_cold). Widening the quad to 10/0.8 um lowers node A to 123 mV, a ratio of 0.94. The note on the quad device gives the figures at every corner.
+With the quad at 8/0.8 um, node A reached 143 mV at the slope instant at ss_cold, 1.10 times half the smallest quad overdrive (headroom bench, ss_cold). Widening the quad to 10/0.8 um lowered node A to 123 mV, a ratio of 0.94. That rule held node A low, which raised the gain from the latch devices to the input, and it has been withdrawn. The quad is now 5/0.8 um (Sizing, below), so the figures of this note and of the note on the quad device describe the 10/0.8 um quad.
 
 Balanced-mode model against the transistors
 -------------------------------------------
@@ -36,4 +36,70 @@ The model is met at ss_cold and misses the specification's 25% at tt and ff_hot,
 Offset far above the specification
 ----------------------------------
 
-The offset bench gives an offset sigma of 13.3 mV (upper), 14.4 mV (middle) and 13.3 mV (lower) over 30 samples at tt, against the specification's 7 mV. The contribution table shows the cause. The latch NMOS M5 and M6 refer to the input with 4.45 mV per mV and the switches M7 and M8 with 2.7 mV per mV, because the triode quad's Gm2 is small against its conductance G_A. The latch PMOS M10 and M11 follow with 0.84 mV per mV, on the poor matching of pfet_01v8_lvt. Larger latch devices cost output capacitance, which raises the comparator's charge per decision and slows it, so the fix must be chosen together with the power and delay rows. The rows are in the pending list.
+With the first cut's sizes the offset bench gave an offset sigma of 13.3 mV (upper), 14.4 mV (middle) and 13.3 mV (lower) over 30 samples at tt, against the specification's 7 mV. The contribution table shows the cause. The latch NMOS M5 and M6 refer to the input with 4.45 mV per mV and the switches M7 and M8 with 2.7 mV per mV, because the triode quad's Gm2 is small against its conductance G_A. The latch PMOS M10 and M11 follow with 0.84 mV per mV, on the poor matching of pfet_01v8_lvt. Larger latch devices cost output capacitance, which raises the comparator's charge per decision and slows it, so the fix was chosen together with the power and delay rows in the sizing sweep below.
+
+Sizing
+------
+
+The offset rows missed by twice with the first cut, because the wide quad made the latch devices' gain to the input large. We sized the slicer on scratch copies, one copy a candidate, with ``benches/sizing.py``. Each candidate is a set of device sizes over the landed design with the quad at 5/0.8 um, the reference of the sweep. For each one the driver runs the offset bench over 30 samples at tt, the delay bench at all four corners and the power split at tt. The table below comes from ``make sizing RUNS=/tmp/runs/sizing/sweep`` for the first ten rows and from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/sweep/sizing --cores 4 --only trip_low trip_low_14`` for the last two, all on the schematic. Offset is sigma in mV, delay the worst of six edges in ns, power in mW at tt, and the glitch margin (V) and reset residual (mV) are the worst of the four corners, all at ss_cold and ss_hot respectively. The total includes 0.002 mW drawn by the bench's output loads.
+
+==============  =====  ======  =====  =======  ======  =====  =====  =====  =====  ======  ======  ========
+Candidate       Upper  Middle  Lower  ss_cold  ss_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
+==============  =====  ======  =====  =======  ======  =====  =====  =====  =====  ======  ======  ========
+base            7.60   7.32    8.25   1.979    2.074   0.706  0.347  0.282  0.029  0.045   0.159   0.002
+wide            7.20   7.30    8.02   1.815    1.931   0.930  0.541  0.283  0.059  0.045   0.175   0.385
+pmos_038        6.33   6.14    7.12   1.736    1.875   0.978  0.561  0.306  0.064  0.045   0.212   0.074
+switches_12     6.42   6.37    7.24   1.710    1.856   0.949  0.551  0.287  0.064  0.045   0.211   0.066
+switches_7      7.05   8.04    8.16   1.666    1.848   0.885  0.532  0.243  0.064  0.045   0.209   0.047
+pmos_040        6.19   5.94    6.94   1.775    1.906   0.980  0.563  0.306  0.065  0.045   0.201   0.075
+pmos_050        5.80   5.38    6.45   1.986    2.093   0.999  0.578  0.306  0.068  0.045   0.165   0.077
+quad_area       10.34  12.39   10.88  1.665    1.911   1.003  0.588  0.307  0.062  0.045   0.207   0.127
+hold_skewed     6.70   6.68    7.55   1.766    1.921   0.984  0.561  0.311  0.064  0.045   0.230   0.031
+clock_landed    6.43   6.28    7.20   1.821    1.962   0.987  0.564  0.311  0.065  0.045   0.211   0.032
+trip_low        6.17   6.01    6.95   1.788    1.937   0.973  0.560  0.287  0.079  0.045   0.211   0.067
+trip_low_14     none   none    none   1.817    1.958   1.002  0.570  0.306  0.079  0.045   0.211   0.076
+==============  =====  ======  =====  =======  ======  =====  =====  =====  =====  ======  ======  ========
+
+The candidates are these.
+
+==============  =====================================================================================
+Candidate       Sizes
+==============  =====================================================================================
+base            quad 5/0.8 um, everything else as landed
+wide            M5 and M6 17/0.5 um, M10 and M11 14.5/0.35 um, hold latch's first inverter tripled
+                and the rest doubled
+hold_skewed     wide with the skewed hold latch (below) and M9 and M12 at 11/0.15 um
+pmos_038        hold_skewed with the skewed clock buffer and M10 and M11 at 14.5/0.38 um
+switches_12     pmos_038 with M7 and M8 at 12/0.5 um
+switches_7      pmos_038 with M7 and M8 at 7/0.5 um
+pmos_040        pmos_038 with M10 and M11 at 14.5/0.40 um
+pmos_050        pmos_038 with M10 and M11 at 14.5/0.50 um
+quad_area       pmos_038 with the quad at 10/1.6 um
+clock_landed    pmos_038 with the landed clock buffer
+trip_low        pmos_040 with M7 and M8 at 12/0.5 um, the first inverter's pull-down at 7 um and the
+                NANDs at 3 um
+trip_low_14     trip_low with M7 and M8 at 14/0.5 um
+==============  =====================================================================================
+
+We chose pmos_040, and its sizes are in ``circuits/`` with the reason beside each device. It is the only candidate that meets every row on the schematic, with thin margins: the lower slice's 6.94 mV against 7.0 mV, 1.906 ns against 2.0 ns at ss_hot, 0.201 V of glitch margin against 0.2 V at ss_cold and 0.980 mW against 1.0 mW at tt. The extracted bank will add output capacitance, which moves offset, delay and power in the same direction as a longer PMOS pair, so the layout has little room.
+
+What the sweep shows:
+
+* The PMOS pair's length is the strongest lever. From 0.38 to 0.50 um the lower slice falls from 7.12 to 6.45 mV while delay at ss_hot grows from 1.875 to 2.093 ns and the glitch margin shrinks from 0.212 to 0.165 V, since a weaker pair lets the output that should stay high dip further.
+* The switches carry most of the clock power, but their gain to the input rises as they shrink. At 7/0.5 um they save 0.093 mW and cost 1.9 mV on the middle slice.
+* Twice the quad's area at the same W/L (quad_area) loads node A, which keeps it low at the slope instant, and the offset doubles.
+* Every candidate is bound by output capacitance. Each device that lowers offset adds to it, and with it to delay, power and the reset residual.
+* The hold latch's first inverter cannot lower its trip point by its ratio at ss_cold, where the PMOS threshold holds it up. An LVT pull-down does (hold_skewed against wide, 0.175 to 0.230 V). Skewing the second inverter and the NANDs towards the decision's edges, and the clock buffer towards the latch line's rise (clock_landed against pmos_038, 0.087 ns), buys back the delay.
+* A lower trip point and stronger NANDs (trip_low) cost delay at ss_hot rather than saving it, and with 14/0.5 um switches (trip_low_14) power reached 1.002 mW. We stopped that candidate's offset run once its power row had failed, so it has no offset figures.
+
+The split of pmos_040 at tt comes from the power split bench, ``signoff sim benches/sweeps.toml power_split --corner tt``, which meters the bank, the clock buffer, the hold latches, the output loads and the ladder separately.
+
+Glitch margin at ss_cold
+------------------------
+
+The widened design with the hold latch's first inverter tripled (sweep candidate wide) kept only 0.175 V between the lowest dip of the output that should stay high and the trip point of the latch's input buffer at ss_cold, against the 0.2 V row. At ss_cold the first inverter's PMOS barely conducts near its trip point, so its ratio hardly moves that point, and every step that lengthens the PMOS pair deepens the dip. The first inverter now has an LVT pull-down of 5/0.15 um against a 1.68/0.15 um pull-up. The delay bench gives 0.201 V at ss_cold with the chosen sizes, the least of the four corners.
+
+Undecided trials in the contribution search
+-------------------------------------------
+
+With the resized latch the contribution bench stopped on an undecided trial, since its bisection runs to 10 uV and the slower latch cannot resolve a trial that close to the threshold before the latch line falls. An undecided trial inside a bracket narrower than 0.1 mV now ends that device's search at the trial, and the bench prints how many searches ended so. An undecided trial in a wider bracket still fails the run.
