@@ -41,7 +41,7 @@ With the first cut's sizes the offset bench gave an offset sigma of 13.3 mV (upp
 Sizing
 ------
 
-The offset rows missed by twice with the first cut, because the wide quad made the latch devices' gain to the input large. We sized the slicer on scratch copies, one copy a candidate, with ``benches/sizing.py``. Each candidate is a set of device sizes over the landed design with the quad at 5/0.8 um, the reference of the sweep. For each one the driver runs the offset bench over 30 samples at tt, the delay bench at all four corners and the power split at tt. The table below comes from ``make sizing RUNS=/tmp/runs/sizing/sweep`` for the first ten rows and from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/sweep/sizing --cores 4 --only trip_low trip_low_14`` for the last two, all on the schematic. Offset is sigma in mV, delay the worst of six edges in ns, power in mW at tt, and the glitch margin (V) and reset residual (mV) are the worst of the four corners, all at ss_cold and ss_hot respectively. The total includes 0.002 mW drawn by the bench's output loads.
+The offset rows missed by twice with the first cut, because the wide quad made the latch devices' gain to the input large. We sized the slicer on scratch copies, one copy a candidate, with ``benches/sizing.py``. Each candidate is a set of device sizes over the landed design with the quad at 5/0.8 um, the reference of the sweep. For each one the driver runs the offset bench over 30 samples at tt, the delay bench at all four corners and the power split at tt. The table below comes from ``make sizing RUNS=/tmp/runs/sizing/sweep`` for the first ten rows, from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/sweep/sizing --cores 4 --only trip_low trip_low_14`` for the next two and from the same command with ``--only latch_fall`` for the last, all on the schematic. The PMOS-length candidate pmos_038 was named ``chosen`` when the sweep ran. Offset is sigma in mV, delay the worst of six edges in ns, power in mW at tt, and the glitch margin (V) and reset residual (mV) are the worst of the four corners, all at ss_cold and ss_hot respectively. The total includes 0.002 mW drawn by the bench's output loads.
 
 ==============  =====  ======  =====  =======  ======  =====  =====  =====  =====  ======  ======  ========
 Candidate       Upper  Middle  Lower  ss_cold  ss_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
@@ -58,6 +58,7 @@ hold_skewed     6.70   6.68    7.55   1.766    1.921   0.984  0.561  0.311  0.06
 clock_landed    6.43   6.28    7.20   1.821    1.962   0.987  0.564  0.311  0.065  0.045   0.211   0.032
 trip_low        6.17   6.01    6.95   1.788    1.937   0.973  0.560  0.287  0.079  0.045   0.211   0.067
 trip_low_14     none   none    none   1.817    1.958   1.002  0.570  0.306  0.079  0.045   0.211   0.076
+latch_fall      6.27   6.05    7.04   1.799    1.926   0.990  0.564  0.313  0.066  0.045   0.201   0.058
 ==============  =====  ======  =====  =======  ======  =====  =====  =====  =====  ======  ======  ========
 
 The candidates are these.
@@ -79,9 +80,10 @@ clock_landed    pmos_038 with the landed clock buffer
 trip_low        pmos_040 with M7 and M8 at 12/0.5 um, the first inverter's pull-down at 7 um and the
                 NANDs at 3 um
 trip_low_14     trip_low with M7 and M8 at 14/0.5 um
+latch_fall      pmos_040 with the clock buffer's falling path as landed and M9 and M12 at 9/0.15 um
 ==============  =====================================================================================
 
-We chose pmos_040, and its sizes are in ``circuits/`` with the reason beside each device. It is the only candidate that meets every row on the schematic, with thin margins: the lower slice's 6.94 mV against 7.0 mV, 1.906 ns against 2.0 ns at ss_hot, 0.201 V of glitch margin against 0.2 V at ss_cold and 0.980 mW against 1.0 mW at tt. The extracted bank will add output capacitance, which moves offset, delay and power in the same direction as a longer PMOS pair, so the layout has little room.
+pmos_040 is the only candidate that met every row on the schematic at tt, with thin margins: the lower slice's 6.94 mV against 7.0 mV, 1.906 ns against 2.0 ns at ss_hot, 0.201 V of glitch margin against 0.2 V at ss_cold and 0.980 mW against 1.0 mW. Its fully skewed clock buffer, however, lets the latch line fall after the offset bench's trial has ended at the slow corners (note below). We therefore chose latch_fall, whose sizes are in ``circuits/`` with the reason beside each device. Its lower slice misses 7.0 mV by 0.04 mV, and that row stays on the pending list. The extracted bank will add output capacitance, which moves offset, delay and power in the same direction as a longer PMOS pair, so the layout has little room.
 
 What the sweep shows:
 
@@ -92,7 +94,7 @@ What the sweep shows:
 * The hold latch's first inverter cannot lower its trip point by its ratio at ss_cold, where the PMOS threshold holds it up. An LVT pull-down does (hold_skewed against wide, 0.175 to 0.230 V). Skewing the second inverter and the NANDs towards the decision's edges, and the clock buffer towards the latch line's rise (clock_landed against pmos_038, 0.087 ns), buys back the delay.
 * A lower trip point and stronger NANDs (trip_low) cost delay at ss_hot rather than saving it, and with 14/0.5 um switches (trip_low_14) power reached 1.002 mW. We stopped that candidate's offset run once its power row had failed, so it has no offset figures.
 
-The split of pmos_040 at tt comes from the power split bench, ``signoff sim benches/sweeps.toml power_split --corner tt``, which meters the bank, the clock buffer, the hold latches, the output loads and the ladder separately.
+The power split of every candidate comes from the power split bench, ``signoff sim benches/sweeps.toml power_split --corner tt``, which meters the bank, the clock buffer, the hold latches, the output loads and the ladder separately.
 
 Glitch margin at ss_cold
 ------------------------
@@ -103,3 +105,8 @@ Undecided trials in the contribution search
 -------------------------------------------
 
 With the resized latch the contribution bench stopped on an undecided trial, since its bisection runs to 10 uV and the slower latch cannot resolve a trial that close to the threshold before the latch line falls. An undecided trial inside a bracket narrower than 0.1 mV now ends that device's search at the trial, and the bench prints how many searches ended so. An undecided trial in a wider bracket still fails the run.
+
+Latch line past the offset trial
+--------------------------------
+
+With pmos_040's sizes, ``make offset_corners RUNS=/tmp/runs/sizing/final`` failed all 30 samples at ss_cold with 'offset: trial measure failed'. The offset bench ends each trial at a fixed time and reads the outputs where the latch line falls through 90% of vdd. The fully skewed clock buffer made that fall slow enough at ss_cold to come after the trial's end. The devices of the buffer's falling path are back at their first-cut sizes (latch_fall in the sweep), which costs 0.02 ns of delay at ss_hot and 0.01 mW, and raises the lower slice from 6.94 to 7.04 mV.
