@@ -6,7 +6,7 @@ Each note records a design failure met on the schematic, its cause and the fix. 
 Reset residual at ss_cold
 -------------------------
 
-The first cut had reset switches M9 and M12 of 1.5/0.15 um. At ss_cold the output that fell in the previous evaluation was still 6.6 mV short of vdd at the next clock edge, because each output carries about 95 fF once the gates of M5, M10 and M11 are counted. That residual outweighed a 5 mV overdrive, so every slice repeated its previous decision and the delay bench at ss_cold gave no figure. The switches went to 4.5/0.15 um, which held until the resize below widened M5, M6, M10 and M11 and left 0.385 mV at ss_hot (sweep candidate wide). The skewed clock buffer also shortens the reset phase. The switches are now 11/0.15 um, and the ``reset_residual`` row holds the residual at 0.1 mV at every corner.
+The first cut had reset switches M9 and M12 of 1.5/0.15 um. At ss_cold the output that fell in the previous evaluation was still 6.6 mV short of vdd at the next clock edge, because each output carries about 95 fF once the gates of M5, M10 and M11 are counted. That residual outweighed a 5 mV overdrive, so every slice repeated its previous decision and the delay bench at ss_cold gave no figure. The switches went to 4.5/0.15 um, which held until the resize below widened M5, M6, M10 and M11 and left 0.385 mV at ss_hot (sweep candidate wide). The switches are now 9/0.15 um, and the ``reset_residual`` row holds the residual at 0.1 mV at every corner.
 
 Hysteresis from the hold latch
 ------------------------------
@@ -109,4 +109,4 @@ With the resized latch the contribution bench stopped on an undecided trial, sin
 Latch line past the offset trial
 --------------------------------
 
-With pmos_040's sizes, ``make offset_corners RUNS=/tmp/runs/sizing/final`` failed all 30 samples at ss_cold with 'offset: trial measure failed'. The offset bench ends each trial at a fixed time and reads the outputs where the latch line falls through 90% of vdd. The fully skewed clock buffer made that fall slow enough at ss_cold to come after the trial's end. The devices of the buffer's falling path are back at their first-cut sizes (latch_fall in the sweep), which costs 0.02 ns of delay at ss_hot and 0.01 mW, and raises the lower slice from 6.94 to 7.04 mV.
+With pmos_040's sizes, ``make offset_corners RUNS=/tmp/runs/sizing/final`` failed all 30 samples at ss_cold with 'offset: trial measure failed'. The offset bench ends each trial at a fixed time and reads the outputs where the latch line falls through 90% of vdd. The fully skewed clock buffer made that fall slow enough at ss_cold to come after the trial's end. The devices of the buffer's falling path are back at their first-cut sizes and the reset switches, which now have a longer reset phase, at 9/0.15 um (latch_fall in the sweep). Together this costs 0.02 ns of delay at ss_hot and 0.01 mW, and raises the lower slice from 6.94 to 7.04 mV.
