@@ -34,9 +34,9 @@ sizing:
 
 # 30-sample offset at the other corners, not part of CI
 offset_corners:
-	for corner in ss_cold ss_hot ff_hot; do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 4 --out $(RUNS)/offset_$$corner || exit 1; \
-	done
+	status=0; for corner in ss_cold ss_hot ff_hot; do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 -j 4 --out $(RUNS)/offset_$$corner || status=1; \
+	done; exit $$status
 
 # decision time against overdrive behind the search resolution, not part of CI
 .PHONY: overdrive

@@ -69,8 +69,12 @@ Candidate       Sizes
 base            quad 5/0.8 um, everything else as landed
 wide            M5 and M6 17/0.5 um, M10 and M11 14.5/0.35 um, hold latch's first inverter tripled
                 and the rest doubled
-hold_skewed     wide with the skewed hold latch (below) and M9 and M12 at 11/0.15 um
-pmos_038        hold_skewed with the skewed clock buffer and M10 and M11 at 14.5/0.38 um
+hold_skewed     wide with the skewed hold latch and M9 and M12 at 11/0.15 um. The first inverter has
+                an LVT 5 um pull-down and a 1.68 um pull-up, the second inverter 1.3 and 0.42 um,
+                the NANDs 2 um with a 0.42 um feedback pull-up, all at L = 0.15 um
+pmos_038        hold_skewed with the skewed clock buffer and M10 and M11 at 14.5/0.38 um. The
+                buffer's stages have NMOS and PMOS widths of 1 and 1, 1.2 and 6, 9 and 8, 16 and
+                60 um
 switches_12     pmos_038 with M7 and M8 at 12/0.5 um
 switches_7      pmos_038 with M7 and M8 at 7/0.5 um
 pmos_040        pmos_038 with M10 and M11 at 14.5/0.40 um
