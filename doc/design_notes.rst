@@ -114,3 +114,19 @@ Latch line past the offset trial
 --------------------------------
 
 With pmos_040's sizes, ``make offset_corners RUNS=/tmp/runs/sizing/final`` failed all 30 samples at ss_cold with 'offset: trial measure failed'. The offset bench ends each trial at a fixed time and reads the outputs where the latch line falls through 90% of vdd. The fully skewed clock buffer made that fall slow enough at ss_cold to come after the trial's end. The devices of the buffer's falling path are back at their first-cut sizes and the reset switches, which now have a longer reset phase, at 9/0.15 um (latch_fall in the sweep). Together this costs 0.02 ns of delay at ss_hot and 0.01 mW, and raises the lower slice from 6.94 to 7.04 mV.
+
+Offset at the other corners
+---------------------------
+
+The offset rows hold at tt, where the specification states them. We ran the same 30 samples at the other corners with the final sizes, on the schematic. The ss_cold run is from ``make offset_corners RUNS=/tmp/runs/sizing/final2``, which then stopped at the missed row because the target ended at the first failing corner (it now runs all three). The other two are ``signoff sim signoff/slicer.toml offset --corner ss_hot --samples 30 -j 4 --out /tmp/runs/sizing/final2/offset_ss_hot`` and the same with ff_hot. The tt column is the sweep's latch_fall candidate.
+
+=========  =========  ==========  =========  ==================
+Corner     Upper mV   Middle mV   Lower mV   Hysteresis mV
+=========  =========  ==========  =========  ==================
+tt         6.27       6.05        7.04       0
+ss_cold    6.31       5.99        7.06       0
+ss_hot     8.32       8.75        9.14       -0.23 to -0.12
+ff_hot     6.13       6.00        6.94       -0.12 to 0
+=========  =========  ==========  =========  ==================
+
+At ss_hot the latch devices' gain to the input is higher, and the offset is a third above its tt figure. Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
