@@ -129,4 +129,4 @@ ss_hot     8.32       8.75        9.14       -0.23 to -0.12
 ff_hot     6.13       6.00        6.94       -0.12 to 0
 =========  =========  ==========  =========  ==================
 
-At ss_hot the latch devices' gain to the input is higher, and the offset is a third above its tt figure. Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
+At ss_hot the offset is a third above its tt figure. We have not run the contribution table there, so the cause is not measured. Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
