@@ -89,6 +89,17 @@ latch_fall      pmos_040 with the clock buffer's falling path as landed and M9 a
 
 pmos_040 is the only candidate that met every row on the schematic at tt, with thin margins: the lower slice's 6.94 mV against 7.0 mV, 1.906 ns against 2.0 ns at ss_hot, 0.201 V of glitch margin against 0.2 V at ss_cold and 0.980 mW against 1.0 mW. Its fully skewed clock buffer, however, lets the latch line fall after the offset bench's trial has ended at the slow corners (note below). We therefore chose latch_fall, whose sizes are in ``circuits/`` with the reason beside each device. Its lower slice misses 7.0 mV by 0.04 mV, and that row stays on the pending list. The extracted bank will add output capacitance, which moves offset, delay and power in the same direction as a longer PMOS pair, so the layout has little room.
 
+At the final sizes the delay bench (``signoff sim signoff/slicer.toml delay --corner tt,ss_cold,ss_hot,ff_hot -j 3``), the trip bench (``signoff sim benches/sweeps.toml trip --corner tt,ss_cold,ss_hot,ff_hot -j 1``) and the PAM4 bench (``signoff sim signoff/slicer.toml pam4 --corner tt,ss_cold,ss_hot,ff_hot -j 3``) give these figures on the schematic. Power is judged at tt only, where it is 0.990 mW.
+
+=========  ========  ==========  ===============  ============  =========
+Corner     Delay ns  Trip V      Glitch margin V  Residual mV  Decisions
+=========  ========  ==========  ===============  ============  =========
+tt         1.491     0.677       0.373            0.005         300
+ss_cold    1.799     0.645       0.201            0.008         300
+ss_hot     1.926     0.655       0.276            0.058         300
+ff_hot     1.673     0.682       0.604            0.006         300
+=========  ========  ==========  ===============  ============  =========
+
 What the sweep shows:
 
 * The PMOS pair's length is the strongest lever. From 0.38 to 0.50 um the lower slice falls from 7.12 to 6.45 mV while delay at ss_hot grows from 1.875 to 2.093 ns and the glitch margin shrinks from 0.212 to 0.165 V, since a weaker pair lets the output that should stay high dip further.
