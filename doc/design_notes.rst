@@ -91,14 +91,14 @@ pmos_040 is the only candidate that met every row on the schematic at tt, with t
 
 At the final sizes the delay bench (``signoff sim signoff/slicer.toml delay --corner tt,ss_cold,ss_hot,ff_hot -j 3``), the trip bench (``signoff sim benches/sweeps.toml trip --corner tt,ss_cold,ss_hot,ff_hot -j 1``) and the PAM4 bench (``signoff sim signoff/slicer.toml pam4 --corner tt,ss_cold,ss_hot,ff_hot -j 3``) give these figures on the schematic. Power is judged at tt only, where it is 0.990 mW.
 
-=========  ========  ==========  ===============  ============  =========
-Corner     Delay ns  Trip V      Glitch margin V  Residual mV  Decisions
-=========  ========  ==========  ===============  ============  =========
-tt         1.491     0.677       0.373            0.005         300
-ss_cold    1.799     0.645       0.201            0.008         300
-ss_hot     1.926     0.655       0.276            0.058         300
-ff_hot     1.673     0.682       0.604            0.006         300
-=========  ========  ==========  ===============  ============  =========
+=======  ========  ======  ===============  ===========  =========
+Corner   Delay ns  Trip V  Glitch margin V  Residual mV  Decisions
+=======  ========  ======  ===============  ===========  =========
+tt       1.491     0.677   0.373            0.005        300
+ss_cold  1.799     0.645   0.201            0.008        300
+ss_hot   1.926     0.655   0.276            0.058        300
+ff_hot   1.673     0.682   0.604            0.006        300
+=======  ========  ======  ===============  ===========  =========
 
 What the sweep shows:
 
