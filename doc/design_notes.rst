@@ -141,3 +141,8 @@ ff_hot     6.13       6.00        6.94       -0.12 to 0
 =========  =========  ==========  =========  ==================
 
 At ss_hot the offset is a third above its tt figure. We have not run the contribution table there, so the cause is not measured. Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
+
+Undecided trials in the ripple search
+-------------------------------------
+
+At the final sizes ``signoff sim signoff/slicer.toml ripple --corner tt,ss_cold,ss_hot,ff_hot -j 3`` gives 0.125, 0.125 and 0.375 mV at tt, ss_cold and ff_hot, and stops at ss_hot with 'ripple: undecided evaluation'. Its bisection has the cause that the offset search had before it moved to the shared threshold search: the last steps come closer to the threshold than the slower latch can resolve inside its window. The ripple bench should use the same search. Until then the row is on the pending list.
