@@ -75,5 +75,80 @@ The plan was read against the specification before any design work, by reading a
    * - R13
      - For an 8 um^2 switch, sigma(Vt) of the pair is 1.85 mV, which is 4.6 to 10.3 mV at the input. At tt the switches alone give 7.4 mV against the 7 mV row, and about 19 um^2 a switch would be needed, which raises the clock buffer and total power to about 1.1 mW.
      - serious
-     - Open. The contribution table measures the switches at 2.7 mV per mV, 5.4 mV for the pair, and the latch NMOS M5 and M6 above them at 12 mV, so switch area alone cannot reach 7 mV. The joint choice with the latch devices and the clock buffer is in the pending list.
+     - Closed at the final sizes. With the 5/0.8 um quad the contribution table measures the 14/0.5 um switches at 0.63 mV per mV, 1.25 mV for the pair and 3.4% of the variance, while the quad, M5 and M6, and M10 and M11 share the rest about equally. At 7/0.5 um the sizing sweep put the middle slice 1.9 mV higher, so the switches keep their area.
      - offset rows, power row, contribution table.
+
+Second review
+-------------
+
+The first landing was run whole and bench by bench, and trials on scratch copies that never landed moved the quad, the latch devices, the hold latch and the input common mode. The rows below are what that review found. Figures in the failing case are the review's, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R14
+     - Holding node A under half the smallest quad overdrive needed a 10/0.8 um quad, so G_A/Gm2 was large. M5 and M6 reached the input with 4.45 mV per mV and M7 and M8 with 2.7, and the offset rows read 13.3, 14.4 and 13.3 mV. The rule bought no accuracy, since at each threshold both branches see the same pair of gate voltages.
+     - serious
+     - The half-overdrive rule is withdrawn. The quad is 5/0.8 um, so node A rises towards the triode edge and M5 reaches the input with 2.09 mV per mV (contribution table at the final sizes). The triode_edge row holds node A below the smallest quad overdrive at every slice's threshold, and the threshold error and the outer thresholds' common-mode move have rows of their own.
+     - the offset rows, the triode_edge row, the threshold_error and common_mode_move rows, the contribution table at the final sizes.
+   * - R15
+     - The resistive form of the capacitive model misses by 10.6% at ss_cold, 29.9% at ss_hot, 30.9% at tt and 52.6% at ff_hot, always high. The slope is read on the steep fall that follows the switches' kick, whose share of the decision differs by corner.
+     - serious
+     - Open. Up to three physical forms, each fixed before it is compared, are the model's next work. The capmodel row stays in the pending list.
+     - capmodel row at every corner, on the extracted bank.
+   * - R16
+     - At 5 mV overdrive the output that should stay high came within 0.14 V of the hold latch's trip point at ss_cold, and no bench measured the trip point.
+     - serious
+     - The delay bench finds the trip point of the hold latch's first inverter in its own deck, and the glitch_margin row holds the staying output 0.2 V above it at every corner. That inverter's pull-down is nfet_01v8_lvt, which lowers the trip point at ss_cold.
+     - the glitch_margin row at every corner, the trip bench, the pam4 bench.
+   * - R17
+     - Drawing the bank puts every locked row on extracted netlists and adds DRC, LVS, extraction, a mismatch run of the bank and a layout fault to CI, whose time was 545 s before.
+     - serious
+     - The layout fault is aimed at the short delay bench, the bank's own row searches one slice, and the GDS is built once by ``make layout``.
+     - the CI wall time printed by ``.ci/run``.
+   * - R18
+     - The waveform reader, edge and slope extractors, trial decisions and the PAM4 checker live in model/ beside the balanced-mode equations.
+     - minor
+     - Open. They move to a package of their own with the model's next work.
+     - the model's work.
+   * - R19
+     - The rising latch line couples through the switches' gate overlap and lifts both outputs 0.15 to 0.2 V above vdd before each decision.
+     - minor
+     - It is common mode and does not move the threshold. The switches are held to the area that the offset budget needs, and the kick is to be stated in the datasheet.
+     - the threshold_error rows, the offset rows.
+   * - R20
+     - Growing M5, M6, M10 and M11 at the same W/L for offset gave 2.55 ns at ss_cold, and the budget's split drew 1.31 mW.
+     - serious
+     - M5, M6, M10 and M11 grow in width at their lengths (17/0.5 and 14.5/0.40 um), and a recorded sweep of thirteen candidates on scratch copies chose the sizes within delay and power. The lower slice stays 0.04 mV over 7 mV on the schematic and is listed.
+     - the delay rows at ss_cold and ss_hot, the power row, the offset and hysteresis rows, the recorded sizing sweep.
+   * - R21
+     - ss, 1.62 V, 85 C with res and cap high is the slowest corner for delay (1.93 ns on the first cut against 1.82 ns at ss_cold), and CI did not run it.
+     - serious
+     - ss_hot is a locked corner, so every row runs there.
+     - every row at ss_hot in every CI run.
+   * - R22
+     - A reset rule of 6 kOhm at ss_cold accepted a 1.5/0.15 um switch that left a 6.6 mV residual with the enlarged loads.
+     - minor
+     - The reset_residual row holds each output within 0.1 mV of vdd at the next clock edge, every corner. M9 and M12 are 9/0.15 um.
+     - the reset_residual row at every corner.
+   * - R23
+     - The hold latch was budgeted 0.3 ns and took 0.58 to 0.73 ns at ss_cold, 0.34 ns of it in the first inverter.
+     - minor
+     - The hold latch's first inverter is four to five times the first cut with an LVT pull-down, the second inverter has a weak pull-up since only its falling edge is on the path, and the NANDs are 2 um wide. The delay row holds the whole path at every corner.
+     - the delay row at every corner.
+   * - R24
+     - The headroom bench read @m...[vth] of the bank's devices, which extraction renumbers, so the row would fail once the bank is drawn.
+     - minor
+     - Node A is read from the bank's nets and the thresholds from schematic devices at the same bias. The capmodel bench reads its device figures the same way.
+     - the triode_edge row on the extracted bank.
+   * - R25
+     - With a slower latch, three samples of the mismatch run stopped with an undecided trial at 0.03 mV of overdrive, so the offset rows were not measured.
+     - serious
+     - The search stops at 0.1 mV. An undecided trial below that step ends the search at its midpoint, and one at a larger overdrive still fails the run.
+     - the offset rows with all 30 values, and known-answer cases of the search against a stand-in comparator.
