@@ -58,16 +58,18 @@ let periods = 0
 let high_edge = 0
 let centre = 0
 let half_width = 0
-let steps = 0
 let lo = 0
 let hi = 0
 let vtest = 0
-let step = 0
+let decision = 0
+let search_phase = 0
+let search_state = 0
+let search_undecided = 0
 let period = 0
 let evaluation = 0
 let plus_count = 0
 let minus_count = 0
-let below = 0
+let undecided_count = 0
 let threshold = 0
 let threshold_zero = 0
 let threshold_one = 0
@@ -82,6 +84,10 @@ let stop = 0
 let slice = 0
 let search = 0
 set time_step = 10p
+
+* search resolution
+* The offset search's step, so each band edge takes seven steps of its 16 mV bracket.
+let resolution = 1e-4
 
 * supply from the operating point
 op
@@ -127,7 +133,6 @@ while slice < 3
       let periods = 1
       let centre = nominal + 1e-5
       let half_width = 0.06
-      let steps = 10
       let high_edge = 0
       alterparam ripple = 0
     end
@@ -139,7 +144,6 @@ while slice < 3
       let periods = 11
       let centre = threshold_zero
       let half_width = 0.008
-      let steps = 6
       alterparam ripple = 0.025
     end
     if search = 3
@@ -161,18 +165,11 @@ while slice < 3
     let lo = centre - half_width
     let hi = centre + half_width
 
-    * two bracket trials, then the bisection steps
-    let step = -2
-    while step < steps
-      if step = -2
-        let vtest = lo
-      end
-      if step = -1
-        let vtest = hi
-      end
-      if step >= 0
-        let vtest = (lo + hi) / 2
-      end
+    * threshold search
+    let vtest = lo
+    let search_phase = 0
+
+    while search_phase < 5
       set vtest_value = "$&vtest"
       alterparam vd = $vtest_value
       reset
@@ -206,8 +203,10 @@ while slice < 3
       end
 
       * test evaluations, each checked
+      * Outputs less than vdd/2 apart when latch falls leave a period undecided.
       let plus_count = 0
       let minus_count = 0
+      let undecided_count = 0
       let period = 0
       while period < periods
         let evaluation = period + 2
@@ -226,48 +225,15 @@ while slice < 3
           if dn - dp > supply / 2
             let minus_count = minus_count + 1
           else
-            echo "ripple: undecided evaluation"
-            quit 1
+            let undecided_count = undecided_count + 1
           end
         end
         let period = period + 1
       end
-
-      * below the edge searched
-      * Below the low edge every period decides -1, below the high edge at least one does.
-      let below = 0
-      if high_edge = 1
-        if minus_count > 0
-          let below = 1
-        end
-      else
-        if plus_count = 0
-          let below = 1
-        end
-      end
-
-      * bracket check and bisection
-      if step = -2
-        if below = 0
-          echo "ripple: low end of the bracket does not hold"
-          quit 1
-        end
-      end
-      if step = -1
-        if below = 1
-          echo "ripple: high end of the bracket does not hold"
-          quit 1
-        end
-      end
-      if step >= 0
-        if below = 1
-          let lo = vtest
-        else
-          let hi = vtest
-        end
-      end
       destroy all
-      let step = step + 1
+
+.include benches/ripple_decision.inc
+.include benches/threshold_search.inc
     end
 
     let threshold = (lo + hi) / 2
