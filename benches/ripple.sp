@@ -86,8 +86,10 @@ let search = 0
 set time_step = 10p
 
 * search resolution
-* The offset search's step, so each band edge takes seven steps of its 16 mV bracket.
-let resolution = 1e-4
+* On the extracted bank at ss_hot a trial 0.15 mV from the threshold barely decides
+* inside the window, so the checks around an undecided trial stand 0.4 mV off it.
+* Each band edge then takes five steps of its 16 mV bracket.
+let resolution = 4e-4
 
 * supply from the operating point
 op

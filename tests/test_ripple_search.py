@@ -12,15 +12,15 @@ STAND_IN = ROOT / "tests/cases/ripple_stand_in.sp"
 CENTRE = 0.0123
 LOW = CENTRE - 0.008
 HIGH = CENTRE + 0.008
-RESOLUTION = 1e-4
-# 16 mV halved seven times is the first interval under twice the resolution.
-STEPS = 7
+RESOLUTION = 4e-4
+# 16 mV halved five times is the first interval under twice the resolution.
+STEPS = 5
 
 # thresholds of the eleven periods around the centre, lowest at 6 and highest at 1
 # Each lies halfway between two of the bisection's possible trials, so none falls
 # inside a dead zone unless a test puts it there.
-OFFSETS = [1.69e-3, 3.06e-3, 2.19e-3, 0.81e-3, -0.94e-3, -2.06e-3, -2.44e-3,
-           -1.94e-3, -0.31e-3, 1.19e-3, 2.81e-3]
+OFFSETS = [1.74e-3, 3.27e-3, 2.23e-3, 0.76e-3, -0.73e-3, -2.22e-3, -2.77e-3,
+           -1.76e-3, -0.26e-3, 1.21e-3, 2.79e-3]
 
 
 def thresholds(edge=None, position=None):
@@ -90,16 +90,16 @@ def test_band_edge_found_to_resolution(edge, position, tmp_path):
 
 @pytest.mark.parametrize("edge", ["low", "high"])
 def test_decided_period_outweighs_an_undecided_one(edge, tmp_path):
-    # another period's threshold 5 uV from a trial on the far side of the edge
+    # another period's threshold 50 uV from a trial on the far side of the edge
     trips = thresholds()
     tried, _, _ = reference(edge_of(edge, trips), STEPS)
     if edge == "high":
         middle = next(value for value in tried if value < max(trips) - 1e-3)
-        trips[3] = middle - 5e-6
+        trips[3] = middle - 50e-6
     else:
         middle = next(value for value in tried if value > min(trips) + 1e-3)
-        trips[3] = middle + 5e-6
-    status, output = search(edge, trips, 20e-6, tmp_path)
+        trips[3] = middle + 50e-6
+    status, output = search(edge, trips, 150e-6, tmp_path)
     assert status == 0, output[-2000:]
     threshold, trials = found(output)
     _, low, high = reference(edge_of(edge, trips), STEPS)
@@ -110,27 +110,27 @@ def test_decided_period_outweighs_an_undecided_one(edge, tmp_path):
 @pytest.mark.parametrize("side", [+1, -1])
 @pytest.mark.parametrize("edge", ["low", "high"])
 def test_undecided_last_step_ends_at_its_midpoint(edge, side, tmp_path):
-    # a latch that cannot resolve 20 uV, the edge 5 uV from the last midpoint
+    # a latch that cannot resolve 150 uV, the edge 50 uV from the last midpoint
     trips = thresholds()
     extreme = trips.index(edge_of(edge, trips))
     last = reference(trips[extreme], STEPS)[0][-1]
-    trips[extreme] = last + side * 5e-6
+    trips[extreme] = last + side * 50e-6
     assert reference(edge_of(edge, trips), STEPS)[0][-1] == last
-    status, output = search(edge, trips, 20e-6, tmp_path)
+    status, output = search(edge, trips, 150e-6, tmp_path)
     assert status == 0, output[-2000:]
     threshold, trials = found(output)
     assert threshold == pytest.approx(last, abs=1e-9)
     assert trials == 2 + STEPS + 2
 
 
-@pytest.mark.parametrize("offset", [+0.5e-3, -0.5e-3])
+@pytest.mark.parametrize("offset", [+1e-3, -1e-3])
 @pytest.mark.parametrize("edge", ["low", "high"])
 def test_undecided_at_large_overdrive_fails(edge, offset, tmp_path):
-    # dead zone of 1 mV, the edge 0.5 mV from the fifth trial
+    # dead zone of 2 mV, the edge 1 mV from the third trial
     trips = thresholds()
     extreme = trips.index(edge_of(edge, trips))
-    trips[extreme] = reference(trips[extreme], 5)[0][-1] + offset
-    status, output = search(edge, trips, 1e-3, tmp_path)
+    trips[extreme] = reference(trips[extreme], 3)[0][-1] + offset
+    status, output = search(edge, trips, 2e-3, tmp_path)
     assert status != 0
     assert "undecided trial further than the resolution" in output
     assert "threshold =" not in output

@@ -47,7 +47,7 @@ let threshold = 0
 let search_phase = 0
 let search_state = 0
 let search_undecided = 0
-let resolution = 1e-4
+let resolution = 4e-4
 let trials = 0
 let period = 0
 let evaluation = 0
