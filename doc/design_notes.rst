@@ -145,7 +145,24 @@ At ss_hot the offset is a third above its tt figure. We have not run the contrib
 Undecided trials in the ripple search
 -------------------------------------
 
-At the final sizes ``signoff sim signoff/slicer.toml ripple --corner tt,ss_cold,ss_hot,ff_hot -j 3`` gives 0.125, 0.125 and 0.375 mV at tt, ss_cold and ff_hot, and stops at ss_hot with 'ripple: undecided evaluation'. Its bisection has the cause that the offset search had before it moved to the shared threshold search: the last steps come closer to the threshold than the slower latch can resolve inside its window. The ripple bench should use the same search. Until then the row is on the pending list.
+At the final sizes the ripple bench stopped at ss_hot on the schematic with 'ripple: undecided evaluation'. Its own bisection ran closer to the threshold than the slower latch resolves inside its window, the cause that the offset search had before it moved to the shared threshold search (doc/offset_search.rst).
+
+The ripple bench now uses that search. A trial there evaluates 11 periods, and ``benches/ripple_decision.inc`` turns them into one decision. For the low edge of the band the trial decides +1 when any period decides +1 and -1 when all decide -1. For the high edge it decides -1 when any period decides -1 and +1 when all decide +1. Otherwise an undecided period leaves the trial undecided, and the search checks one resolution either side of it. ``tests/test_ripple_search.py`` runs both files against ``tests/cases/ripple_stand_in.sp``, a behavioural comparator that gives each of its 11 periods its own threshold and a dead zone. Its cases cover each edge found to the resolution with the extreme period first or last, an undecided period outweighed by a decided one, an undecided last step on either side and every mix of period counts for both edges. An undecided trial 1 mV from the edge, a bracket that misses on either side, garbled counts and a missing decision file must fail.
+
+The threshold search's resolution of 0.1 mV, which the offset bench uses, is too fine for the extracted bank at ss_hot. With it, ``signoff sim signoff/slicer.toml ripple --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out /tmp/runs/ripple/all`` stopped in the upper slice's first search at ss_hot with 'search: undecided trial further than the resolution from the threshold'. A copy of that corner's deck that printed each trial showed two trials 0.1 mV apart, at 134.046 and 134.146 mV, both undecided, with the outputs 0.62 V and 0.14 V apart as latch fell against the 0.81 V that a decision needs. The trial at 134.281 mV decided with 0.84 V. The ripple bench therefore searches to 0.4 mV. It takes eight steps over the 120 mV bracket of a ripple-free threshold and five over the 16 mV bracket of a band edge, where it took ten and six before, so each threshold is known to within 0.25 mV. A band edge's bracket is centred on its ripple-free threshold, so the printed move is an odd multiple of 0.25 mV and cannot fall below it.
+
+After ``make layout``, the same command on the extracted bank gives these figures, the largest move of any band edge at each corner.
+
+=========  ============
+Corner     Largest move
+=========  ============
+tt         0.25 mV
+ss_cold    0.25 mV
+ss_hot     1.25 mV
+ff_hot     0.25 mV
+=========  ============
+
+At tt, ss_cold and ff_hot every band edge of every slice lies in the interval next to its ripple-free threshold, so the ripple moves it by less than the search resolves. At ss_hot the middle slice's edges move by 0.75 mV and the outer slices' by the table's figure, each edge as far out as the other, so the row is met at every corner. The comparator bank is the extracted one and the ladder, clock buffer and SR latches are simulated from their schematics. The run took 15.6 minutes on two cores, about 8 minutes a corner, where the same command with 0.1 mV had taken about 10 minutes a corner until it stopped.
 
 Drawn bank
 ----------
