@@ -86,9 +86,9 @@ let search = 0
 set time_step = 10p
 
 * search resolution
-* On the extracted bank at ss_hot a trial 0.15 mV from the threshold barely decides
-* inside the window, so the checks around an undecided trial stand 0.4 mV off it.
-* Each band edge then takes five steps of its 16 mV bracket.
+* On the extracted bank at ss_hot two trials 0.1 mV apart next to the threshold both
+* stay undecided, so the checks around an undecided trial stand 0.4 mV off it. Each
+* band edge then takes five steps of its 16 mV bracket (doc/design_notes.rst).
 let resolution = 4e-4
 
 * supply from the operating point
