@@ -149,7 +149,7 @@ At the final sizes the ripple bench stopped at ss_hot on the schematic with 'rip
 
 The ripple bench now uses that search. A trial there evaluates 11 periods, and ``benches/ripple_decision.inc`` turns them into one decision. For the low edge of the band the trial decides +1 when any period decides +1 and -1 when all decide -1. For the high edge it decides -1 when any period decides -1 and +1 when all decide +1. Otherwise an undecided period leaves the trial undecided, and the search checks one resolution either side of it. ``tests/test_ripple_search.py`` runs both files against ``tests/cases/ripple_stand_in.sp``, a behavioural comparator that gives each of its 11 periods its own threshold and a dead zone. Its cases cover each edge found to the resolution with the extreme period first or last, an undecided period outweighed by a decided one, an undecided last step on either side and every mix of period counts for both edges. An undecided trial 1 mV from the edge, a bracket that misses on either side, garbled counts and a missing decision file must fail.
 
-The threshold search's resolution of 0.1 mV, which the offset bench uses, is too fine for the extracted bank at ss_hot. With it, ``signoff sim signoff/slicer.toml ripple --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out /tmp/runs/ripple/all`` stopped in the upper slice's first search at ss_hot with 'search: undecided trial further than the resolution from the threshold'. A copy of that corner's deck that printed each trial showed two trials 0.1 mV apart, at 134.046 and 134.146 mV, both undecided, with the outputs 0.62 V and 0.14 V apart as latch fell against the 0.81 V that a decision needs. The trial at 134.281 mV decided with 0.84 V. The ripple bench therefore searches to 0.4 mV. It takes eight steps over the 120 mV bracket of a ripple-free threshold and five over the 16 mV bracket of a band edge, where it took ten and six before, so each threshold is known to within 0.25 mV. A band edge's bracket is centred on its ripple-free threshold, so the printed move is an odd multiple of 0.25 mV and cannot fall below it.
+The threshold search's resolution of 0.1 mV, which the offset bench uses, is too fine for the extracted bank at ss_hot. With it, ``signoff sim signoff/slicer.toml ripple --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out /tmp/runs/ripple/all`` stopped in the upper slice's first search at ss_hot with 'search: undecided trial further than the resolution from the threshold'. A copy of that corner's deck that printed each trial, run with the same ngspice settings, showed the trial at 134.281 mV undecided, with the outputs 0.79 V apart as latch fell against the 0.81 V that a decision needs, and the check 0.1 mV below it undecided too, at 0.22 V. The trial at 135.218 mV decided with 1.20 V. The ripple bench therefore searches to 0.4 mV. It takes eight steps over the 120 mV bracket of a ripple-free threshold and five over the 16 mV bracket of a band edge, where it took ten and six before, so each threshold is known to within 0.25 mV. A band edge's bracket is centred on its ripple-free threshold, so the printed move is an odd multiple of 0.25 mV and cannot fall below it.
 
 After ``make layout``, the same command on the extracted bank gives these figures, the largest move of any band edge at each corner.
 
