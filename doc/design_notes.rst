@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met on the schematic, its cause and the fix. Figures name the bench and corner that made them. Every one comes from the schematic, run with ``signoff sim``.
+Each note records a design failure, its cause and the fix. Figures name the run that made them. Those of the sections before Drawn bank come from the schematic, and each figure of the later sections says whether it comes from the schematic or the extracted bank.
 
 Reset residual at ss_cold
 -------------------------
@@ -192,14 +192,17 @@ With the risers of outp and outn in neighbouring columns, the extraction put 8.6
 Delay on the extracted bank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The drawn wiring is far larger than the schematic's former estimate of 1.5 fF an output and 0.5 fF at nodes A and B, and the delay row now misses at both slow corners. The delay bench (``signoff sim signoff/slicer.toml delay --corner CORNER``, and with ``--schematic``) gives these ranges over the six trials.
+The drawn wiring is far larger than the schematic's former estimate of 1.5 fF an output and 0.5 fF at nodes A and B, and the delay row misses at ss_cold, ss_hot and ff_hot on the extracted bank at the final sizes. The extracted ranges over the six trials come from the spec check of one ``signoff run signoff/slicer.toml`` on a fresh clone, the schematic ones from ``signoff sim signoff/slicer.toml delay --corner tt,ss_hot --schematic`` and, for ss_cold, from the sizing sweep's latch_fall candidate.
 
 =========  ==================  ==================
 Corner     Schematic           Extracted bank
 =========  ==================  ==================
-tt         1.22 to 1.32 ns     1.51 to 1.62 ns
-ss_cold    1.66 to 1.81 ns     2.10 to 2.24 ns
-ss_hot     1.75 to 1.91 ns     2.21 to 2.36 ns
+tt         1.40 to 1.46 ns     1.71 to 1.78 ns
+ss_cold    1.80 ns at most     2.05 to 2.15 ns
+ss_hot     1.78 to 1.89 ns     2.25 to 2.37 ns
+ff_hot     not run             1.96 to 2.03 ns
 =========  ==================  ==================
 
-On a scratch copy whose configuration set ``extracted`` to this netlist less some of its capacitors, the ss_hot range fell to 1.88 to 2.07 ns without the output wiring and to 2.09 to 2.27 ns without the wiring of nodes A and B, so the outputs cost most of the time. The first routing, with one riser a net, carried 20.5 fF on each output, so the mirrored risers and links that match the outputs cost about a third of their wiring. This is not fixed: either the sizing buys back about 0.4 ns at ss_hot or a tighter plan shortens the output risers. Moving riser columns alone shifted capacitance between the outputs and nodes A and B without lowering the total.
+The same run gives 1.161 mW at tt against 0.990 mW on the schematic, and a reset residual of 0.345 mV at ss_hot against 0.058 mV, since the reset switches were sized for the schematic's output capacitance. On a scratch copy of an earlier drawing whose configuration set ``extracted`` to the netlist less some of its capacitors, the ss_hot range fell to 1.88 to 2.07 ns without the output wiring and to 2.09 to 2.27 ns without the wiring of nodes A and B, so the outputs cost most of the time. The first routing, with one riser a net, carried 20.5 fF on each output, so the mirrored risers and links that match the outputs cost about a third of their wiring.
+
+A rerouted trial that did not land kept every output riser 1.2 um from its neighbours, dropped the vss screen between the outputs and mirrored the second link of each pair. It passed DRC and LVS and lowered each output's wiring from 35.7 to 31.4 fF (8.8 fF of it to vss instead of 15.4 fF, but 7.9 fF between the outputs instead of 4.7 fF). The delay bench gave 2.36 ns at ss_hot against 2.37 ns, the pam4 bench 1.143 mW, and the bank_offset bench 8.80 mV of sigma against 7.44 mV, on a larger cell (4486 against 3676 um^2), so the drawing did not change. Removing groups of capacitors from that trial's netlist put 1 fF between the outputs at about 0.017 ns at ss_hot, 1 fF from an output to any other net at 0.0075 ns and 1 fF on node B at 0.0066 ns. Even with no output and node B wiring the trial would take about 1.96 ns at ss_hot, so rerouting alone cannot close the row. The next step is a sizing made with the drawn parasitics in the loop (smaller reset and latch devices where the extracted outputs allow, a faster hold latch) together with a floorplan that carries each output on fewer matched risers. The delay, power, reset residual and offset rows stay in the pending list with these figures until then.

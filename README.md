@@ -24,43 +24,58 @@ clk 200 MHz --> clock_buffer --> latch ---+               sr_latch x 3 --> q_upp
 | clock_buffer | circuits/clock_buffer.spice | clk latch vdd vss |
 | pam4_slicer | circuits/pam4_slicer.spice | vdd vss vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower |
 
-q of a slice is high when inp - inn is above its threshold. The comparator bank is not drawn yet, so every figure below comes from the schematic, with junction areas and estimated wire loads.
+q of a slice is high when inp - inn is above its threshold. comparator_bank is drawn by ``layout/draw_bank.py`` (below), and every row of the slicer's configuration simulates its extracted netlist with the ladder, clock buffer and hold latches as schematics.
+
+![Drawn comparator bank](doc/layout.png)
 
 ## Results
 
-Figures from one `signoff run signoff/slicer.toml` (the run that `.ci/run` makes) on the schematic, at the worst of the three corners (tt, ss_cold at 1.62 V and -40 C, ff_hot at 1.98 V and 85 C) unless a corner is named. Mismatch rows use 30 fixed-seed samples at tt.
+Figures from one `signoff run` of each configuration on a fresh clone (the runs that `.ci/run` makes), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C) unless a corner is named. Mismatch rows use 30 fixed-seed samples at tt. The schematic column gives the final candidate of the sizing sweep in the design notes (latch_fall), at the same sizes with the estimated wire loads that the bank's schematic carried before it was drawn.
 
-| Row | Specification | Figure | Bench | Status |
+| Row | Specification | Extracted bank | Schematic | Status |
 | --- | --- | --- | --- | --- |
-| function_typical | 300 correct decisions at tt | 300 | pam4 | met |
-| function_corners | 300 at every corner | 300 | pam4 | met |
-| delay | at most 2.0 ns | 1.82 ns (ss_cold) | delay | met |
-| offset_sigma_upper | at most 7 mV | 13.3 mV | offset | pending |
-| offset_sigma_middle | at most 7 mV | 14.4 mV | offset | pending |
-| offset_sigma_lower | at most 7 mV | 13.3 mV | offset | pending |
-| ripple | at most 4 mV | 0.375 mV (ff_hot) | ripple | met |
-| power | at most 1.0 mW at tt | 0.735 mW | pam4 | met |
-| ladder_current | at most 50 uA | 42.3 uA (ff_hot) | pam4 | met |
-| capmodel | within 25% | 52.6% (ff_hot), 30.9% at tt | capmodel | pending |
-| node_ranking (stretch) | same order | not built | capnodes | pending |
+| function_typical | 300 correct decisions at tt | 300 | 300 | met |
+| function_corners | 300 at every corner | 300 | 300 | met |
+| delay | at most 2.0 ns | 2.37 ns (ss_hot) | 1.93 ns (ss_hot) | pending |
+| offset_sigma_upper | at most 7 mV | 7.65 mV | 6.27 mV | pending |
+| offset_sigma_middle | at most 7 mV | 7.44 mV | 6.05 mV | pending |
+| offset_sigma_lower | at most 7 mV | 8.79 mV | 7.04 mV | pending |
+| ripple | at most 4 mV | 1.25 mV (ss_hot) | 0.375 mV (ff_hot), no figure at ss_hot | met |
+| power | at most 1.0 mW at tt | 1.161 mW | 0.990 mW | pending |
+| ladder_current | at most 50 uA | 42.3 uA (ff_hot) | 42.3 uA (ff_hot) | met |
+| capmodel | within 25% | 123% at tt, no figure at the other corners | not run at the final sizes | pending |
+| node_ranking (stretch) | same order | not built | not built | pending |
+| bank_offset_sigma (bank configuration) | at most 7 mV | 7.44 mV | not run | pending |
 
-The offset and capmodel misses are explained in the design notes.
+The project adds rows of its own.
+
+| Row | Limit | Extracted bank | Status |
+| --- | --- | --- | --- |
+| triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.74 (ss_cold) | met |
+| threshold_error, each slice | within 1 mV with no mismatch | 0.22 mV at tt, ss_cold and ff_hot, no figure at ss_hot | pending |
+| common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 7.15 mV (ss_cold), no figure at ss_hot | pending |
+| glitch_margin | at least 0.2 V | 0.212 V (ss_cold) | met |
+| reset_residual | at most 0.1 mV | 0.345 mV (ss_hot) | pending |
+| hysteresis | within 1 mV | 0.12 mV | met |
+
+The drawn wiring is heavier than the schematic assumed, so delay, power, reset residual and offset miss on the extracted bank while they hold, or nearly hold, on the schematic. The design notes give the figures, a rerouted trial and the next step. The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by less than 0.004 fF.
 
 ## Use
 
-`make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), then the whole sign-off, `signoff run signoff/slicer.toml`.
+`make layout` draws the bank into build/gds/comparator_bank.gds. `make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), draws the bank, then runs the whole sign-off of each configuration in signoff/: `signoff run signoff/bank.toml` (the drawn bank alone, with DRC, LVS, extraction and its offset row) and `signoff run signoff/slicer.toml` (every row of the slicer on the extracted bank). Longer runs are make targets outside CI: `sizing`, `offset_corners`, `contributions`, `overdrive` and `crossings`.
 
-The project needs `signoff`, its sign-off tool, installed on the machine along with ngspice 45 and the sky130A kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built.
+The project needs `signoff`, its sign-off tool, installed on the machine along with ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built.
 
-`.ci/run` installs the packages it uses, prints `signoff/pending`, runs `make test` and prints its own wall time.
+`.ci/run` installs the packages it uses, prints `signoff/pending`, runs `make test`, accepts only a PASS or OPEN verdict from every configuration, and prints its own wall time.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | circuits | one block a file |
-| benches | ngspice decks, the PAM4 pattern generator and the capmodel command bench |
+| benches | ngspice decks, the shared threshold search, the command benches and the sizing driver |
 | model | the slope, trial, decision and balanced-mode code that the benches use |
-| signoff | the locked limits, the configuration and the pending list |
+| layout | the drawing script of the bank, its imbalance measurement and its plot |
+| signoff | the locked limits, the two configurations and the pending list |
 | tests | known-answer tests, their cases and the planted faults |
-| doc | the design review table and design notes |
+| doc | the design review table, design notes, the layout, the offset search, the contribution table and the corner crossings |
