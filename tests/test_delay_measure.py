@@ -1,9 +1,9 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.ngspice_deck import run
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -101,16 +101,6 @@ def stand_in(delays=None, dips=None, residuals=None, held_wrong=(), late=(), lat
     lines += [".control", f"let trip_set = {TRIP_SET}", f"let trip_reset = {TRIP_RESET}",
               "tran 10p 46n", ".include benches/delay_measure.inc", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run(deck, folder):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    path = folder / "top.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True,
-                            text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
 
 
 def figures(output):

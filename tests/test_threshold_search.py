@@ -1,9 +1,9 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.ngspice_deck import bisection, run
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests/cases/search_stand_in.sp"
@@ -18,25 +18,7 @@ STEPS = 10
 
 def reference(trip, steps):
     """Midpoints tried by an ideal bisection, and its last interval."""
-    low, high, tried = LOW, HIGH, []
-    for _ in range(steps):
-        middle = (low + high) / 2
-        tried.append(middle)
-        if middle > trip:
-            high = middle
-        else:
-            low = middle
-    return tried, low, high
-
-
-def run(deck, folder, cwd=ROOT):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    path = folder / "top.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=cwd, capture_output=True,
-                            text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
+    return bisection(trip, steps, LOW, HIGH)
 
 
 def search(trip, dead, folder, cwd=ROOT):
