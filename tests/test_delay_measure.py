@@ -1,11 +1,9 @@
 import re
-from pathlib import Path
 
 import pytest
 
 from tests.ngspice_deck import run
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 THRESHOLD = 2 * 1.2 / 18
 STEP = 5e-3
