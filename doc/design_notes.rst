@@ -172,12 +172,12 @@ The figures of this section come from the bank drawn by ``layout/draw_bank.py`` 
 =======  ==============  ===============  ==============  =====================  ==============  =====================
 Slice    outp wiring     outp less outn   a_left wiring   a_left less a_right    b_left wiring   b_left less b_right
 =======  ==============  ===============  ==============  =====================  ==============  =====================
-upper    31.115 fF       -0.0015 fF       20.563 fF       0.0263 fF              12.666 fF       0.0042 fF
-middle   31.117 fF       0.0010 fF        20.564 fF       0.0184 fF              12.666 fF       0.0042 fF
-lower    31.118 fF       0.0034 fF        20.555 fF       0.0105 fF              12.666 fF       0.0042 fF
+upper    35.689 fF       -0.0021 fF       20.313 fF       0.0201 fF              14.751 fF       0.0043 fF
+middle   35.691 fF       0.0002 fF        20.315 fF       0.0167 fF              14.751 fF       0.0043 fF
+lower    35.692 fF       0.0025 fF        20.310 fF       0.0134 fF              14.751 fF       0.0043 fF
 =======  ==============  ===============  ==============  =====================  ==============  =====================
 
-The outputs of every slice match well inside the plan's 0.03 fF. With no mismatch the bank_offset bench puts the middle slice's threshold at 0.069 mV on the extracted bank and at -0.049 mV on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --samples 0``, with and without ``--schematic``). Over the 30 fixed-seed samples at tt the offset sigma is 14.55 mV extracted (``signoff run signoff/bank.toml -j 2``) against 14.47 mV on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --schematic -j 2``), so the drawing adds almost nothing to the offset, which stays over the specification's 7 mV for the reasons of the note above.
+The outputs of every slice match well inside the plan's 0.03 fF. With no mismatch the bank_offset bench puts the middle slice's threshold at -0.049 mV on the extracted bank and on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --samples 0``, with and without ``--schematic``). Over the 30 fixed-seed samples at tt the offset sigma is 7.44 mV extracted (the bank configuration's spec check in one ``.ci/run`` on a fresh clone) against 6.05 mV on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --schematic -j 2``). The drawn wiring on node A and the outputs raises the latch devices' gain to the input, so the row misses the specification's 7 mV on the extracted bank and stays in the pending list.
 
 Crossing tracks unbalanced the outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

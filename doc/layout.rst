@@ -47,15 +47,15 @@ outp_upper to outn_lower                    met4                   top plate of 
 Results
 -------
 
-``signoff run signoff/bank.toml --only drc,lvs,pex`` gives these results for the sizes now in the schematic.
+``signoff run signoff/bank.toml --only drc,lvs,pex`` gives these results for the sizes now in the schematic, and the wiring total is the sum of the capacitors that ``signoff extract signoff/bank.toml comparator_bank`` writes.
 
 ============  ==============================================================
 Check         Result
 ============  ==============================================================
 DRC           no violation in the kit's KLayout deck and in Magic
 LVS           42 devices and 14 ports match
-Extraction    526.8 fF of wiring capacitance, parasitics "c"
-Size          44.6 x 77.4 um, 3452.5 um^2
+Extraction    573.9 fF of wiring capacitance, parasitics "c"
+Size          44.6 x 82.4 um, 3675.5 um^2
 ============  ==============================================================
 
 The extracted capacitance of each node pair, the bank's offset and the delay on the extracted bank are in the design notes, under "Drawn bank".
