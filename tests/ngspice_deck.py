@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,3 +30,11 @@ def bisection(trip, steps, low, high):
         else:
             low = middle
     return tried, low, high
+
+
+def found(output):
+    """Threshold and trial count that a search printed."""
+    threshold = re.search(r"^threshold = (\S+)$", output, re.M)
+    trials = re.search(r"^trials = (\S+)$", output, re.M)
+    assert threshold and trials, output[-2000:]
+    return float(threshold.group(1)), int(float(trials.group(1)))

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tests.ngspice_deck import bisection, run
+from tests.ngspice_deck import bisection, found, run
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests/cases/ripple_stand_in.sp"
@@ -44,13 +44,6 @@ def search(edge, trips, dead, folder, cwd=ROOT):
             f".param vd=0 dead={dead:.12g} high_edge={int(edge == 'high')} "
             f"centre={CENTRE:.12g}\n.param {values}\n.include {STAND_IN}\n")
     return run(deck, folder, cwd)
-
-
-def found(output):
-    threshold = re.search(r"^threshold = (\S+)$", output, re.M)
-    trials = re.search(r"^trials = (\S+)$", output, re.M)
-    assert threshold and trials, output[-2000:]
-    return float(threshold.group(1)), int(float(trials.group(1)))
 
 
 def edge_of(edge, trips):

@@ -1,9 +1,8 @@
-import re
 from pathlib import Path
 
 import pytest
 
-from tests.ngspice_deck import bisection, run
+from tests.ngspice_deck import bisection, found, run
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests/cases/search_stand_in.sp"
@@ -25,13 +24,6 @@ def search(trip, dead, folder, cwd=ROOT):
     deck = (f"* search test\n.param vd=0 trip={trip:.12g} dead={dead:.12g}\n"
             f".include {STAND_IN}\n")
     return run(deck, folder, cwd)
-
-
-def found(output):
-    threshold = re.search(r"^threshold = (\S+)$", output, re.M)
-    trials = re.search(r"^trials = (\S+)$", output, re.M)
-    assert threshold and trials, output[-2000:]
-    return float(threshold.group(1)), int(float(trials.group(1)))
 
 
 @pytest.mark.parametrize("trip", [0.012345, -0.023456, 0.0437])
