@@ -3,7 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners layout clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive crossings layout clean
 
 all: test
 
@@ -40,7 +40,6 @@ offset_corners:
 	done; exit $$status
 
 # decision time against overdrive behind the search resolution, not part of CI
-.PHONY: overdrive
 overdrive:
 	signoff sim benches/overdrive.toml overdrive --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/overdrive
 
@@ -48,7 +47,6 @@ overdrive:
 CROSSINGS = ff_hot_low_supply,ff_cold_high_passives,ss_cold_low_passives
 CROSSING_BENCHES = pam4 delay threshold headroom capmodel
 
-.PHONY: crossings
 crossings: stimulus
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
