@@ -1,8 +1,9 @@
 """Sizing sweep on scratch copies of the project, one copy a candidate.
 
 Each candidate is a set of device sizes over BASE. The copy's circuits are
-rewritten with those sizes and each bench runs through `signoff sim` with its
-own --out, so the product's files never change.
+rewritten with those sizes, its bank is drawn again from them, and each bench
+runs through `signoff sim` with its own --out, so the product's files never
+change. Benches run on the extracted bank unless --schematic is given.
 """
 
 import argparse
@@ -16,10 +17,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-COPIED = ["circuits", "benches", "signoff", "model"]
+COPIED = ["circuits", "benches", "signoff", "model", "layout", "Makefile"]
 DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SLICES = ["upper", "middle", "lower"]
 POWER_BLOCKS = ["bank", "clock", "hold", "load", "ladder", "total"]
+# the rows that a candidate must meet before its offset run
+DELAY_MAX_NS = 2.0
+POWER_MAX_MW = 1.0
+GLITCH_MIN_V = 0.2
+RESIDUAL_MAX_MV = 0.1
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Device (file, instance) to (W, L) in um, or (W, L, model).
@@ -123,6 +129,12 @@ SKEWED = {
     **CLOCK_SKEWED,
 }
 
+LATCH_FALL = {**SKEWED, **pmos_pair(14.5, 0.40), **CLOCK_RISE, **pair("XM9", "XM12", (9, 0.15))}
+SHORT_LATCH = {**LATCH_FALL, **pair("XM7", "XM8", (14, 0.15)), **pair("XM5", "XM6", (17, 0.35))}
+NARROW_SWITCHES = {**SHORT_LATCH, **pair("XM7", "XM8", (10, 0.15))}
+# the last two stages of the clock buffer scaled to the lighter latch line
+LIGHT_CLOCK = {**NARROW_SWITCHES, **clock_buffer((1, 1.6), (2, 6), (6, 10), (14, 40))}
+
 CANDIDATES = [
     ("base", "quad 5/0.8, everything else as landed", {}),
     ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, hold latch tripled", {**WIDE_LATCH, **HOLD_TRIPLED}),
@@ -143,6 +155,18 @@ CANDIDATES = [
      {**SKEWED, **pmos_pair(14.5, 0.40), **pair("XM7", "XM8", (12, 0.5)), **TRIP_LOW}),
     ("trip_low_14", "trip_low with M7, M8 14/0.5",
      {**SKEWED, **pmos_pair(14.5, 0.40), **TRIP_LOW}),
+    ("short_switches", "latch_fall with M7, M8 14/0.15",
+     {**LATCH_FALL, **pair("XM7", "XM8", (14, 0.15))}),
+    ("short_latch", "short_switches with M5, M6 17/0.35", SHORT_LATCH),
+    ("narrow_switches", "short_latch with M7, M8 10/0.15", NARROW_SWITCHES),
+    ("light_clock", "narrow_switches with the clock buffer's stages 3 and 4 at 6/10 and 14/40 um",
+     LIGHT_CLOCK),
+    ("wide_pmos", "light_clock with M10, M11 18/0.4", {**LIGHT_CLOCK, **pmos_pair(18, 0.4)}),
+    ("long_pmos", "light_clock with M10, M11 14.5/0.45", {**LIGHT_CLOCK, **pmos_pair(14.5, 0.45)}),
+    ("wide_latch", "light_clock with M5, M6 20/0.35 and M9, M12 10/0.15",
+     {**LIGHT_CLOCK, **pair("XM5", "XM6", (20, 0.35)), **pair("XM9", "XM12", (10, 0.15))}),
+    ("standard_pmos", "short_latch with M10, M11 as pfet_01v8",
+     {**SHORT_LATCH, **pair("XM10", "XM11", (14.5, 0.4, "pfet_01v8"))}),
 ]
 
 
@@ -269,19 +293,33 @@ def bench_log(out, bench, where):
     return out / "spec" / bench / where / "run.log"
 
 
-def evaluate(name, sizes, scratch, cores, samples):
+def fast_rows_met(result):
+    """Delay, power, glitch margin and reset residual within the specification's and our rows."""
+    delay, power = result["delay"], result["power"]
+    if set(delay) != set(DELAY_CORNERS) or "total" not in power:
+        return False
+    return (power["total"] <= POWER_MAX_MW
+            and all(d["delay"] <= DELAY_MAX_NS and d["glitch"] >= GLITCH_MIN_V
+                    and d["residual"] <= RESIDUAL_MAX_MV for d in delay.values()))
+
+
+def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset=False):
     folder = scratch / name
     project = folder / "project"
     if folder.exists():
         shutil.rmtree(folder)
     project.mkdir(parents=True)
     for item in COPIED:
-        shutil.copytree(ROOT / item, project / item)
+        copy = shutil.copytree if (ROOT / item).is_dir() else shutil.copy
+        copy(ROOT / item, project / item)
     apply_sizes(project, {**BASE, **sizes})
+    if not schematic and run(["make", "layout"], project, folder / "layout.log"):
+        return {"delay": {}, "power": {}, "offset": None, "problems": ["the bank could not be drawn"]}
+    view = ["--schematic"] if schematic else []
 
     def sim(config, bench, corner, extra=()):
         out = folder / f"{bench}_{corner}"
-        command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra]
+        command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *view, *extra]
         code = run(command, project, folder / f"{bench}_{corner}.log")
         return out, code
 
@@ -319,19 +357,26 @@ def evaluate(name, sizes, scratch, cores, samples):
         else:
             problems.append("power split gave no log")
 
-    out, _ = sim("signoff/slicer.toml", "offset", "tt", ("--samples", str(samples), "-j", str(cores)))
-    offset = offset_summary(out / "spec" / "offset", samples)
-    return {"delay": delay, "power": power, "offset": offset, "problems": problems}
+    result = {"delay": delay, "power": power, "problems": problems}
+    if every_offset or fast_rows_met(result):
+        out, _ = sim("signoff/slicer.toml", "offset", "tt", ("--samples", str(samples), "-j", str(cores)))
+        result["offset"] = offset_summary(out / "spec" / "offset", samples)
+    else:
+        result["offset"] = None
+    return result
 
 
 def row(name, result, samples):
     cells = [name]
     for slice_name in SLICES:
+        if result["offset"] is None:
+            cells.append("not run")
+            continue
         value, count = result["offset"][slice_name]
         text = f"{value:.2f}" if count > 1 else "none"
         cells.append(text if count == samples else f"{text} ({count})")
     delay = result["delay"]
-    for corner in ("ss_cold", "ss_hot"):
+    for corner in ("ss_cold", "ss_hot", "ff_hot"):
         cells.append(f"{delay[corner]['delay']:.3f}" if corner in delay else "none")
     power = result["power"]
     for block in ("total", "bank", "clock", "hold", "ladder"):
@@ -346,7 +391,7 @@ def row(name, result, samples):
     return cells
 
 
-HEADER = ["Candidate", "Upper mV", "Middle mV", "Lower mV", "ss_cold ns", "ss_hot ns",
+HEADER = ["Candidate", "Upper mV", "Middle mV", "Lower mV", "ss_cold ns", "ss_hot ns", "ff_hot ns",
           "Total mW", "Bank", "Clock", "Hold", "Ladder", "Glitch V", "Residual mV"]
 
 
@@ -356,6 +401,9 @@ def main():
     parser.add_argument("--cores", type=int, default=4)
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--only", nargs="*", help="candidate names to run")
+    parser.add_argument("--schematic", action="store_true", help="simulate the bank's schematic")
+    parser.add_argument("--every-offset", action="store_true",
+                        help="run the offset search also where delay, power, glitch or residual miss")
     arguments = parser.parse_args()
 
     chosen = [c for c in CANDIDATES if not arguments.only or c[0] in arguments.only]
@@ -364,7 +412,8 @@ def main():
     failed = False
     print(" | ".join(HEADER), flush=True)
     for name, description, sizes in chosen:
-        result = evaluate(name, sizes, arguments.scratch, arguments.cores, arguments.samples)
+        result = evaluate(name, sizes, arguments.scratch, arguments.cores, arguments.samples,
+                          arguments.schematic, arguments.every_offset)
         print(" | ".join(row(name, result, arguments.samples)), flush=True)
         for problem in result["problems"]:
             print(f"  {name}: {problem}", flush=True)

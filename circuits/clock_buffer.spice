@@ -17,13 +17,13 @@ XN2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 AD=0.58 AS=0.58 PD=4.5
 XP2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 AD=0.87 AS=1.74 PD=0.58 PS=7.16
 
 * stage 3
-XN3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=2 AD=1.305 AS=2.61 PD=0.58 PS=10.16
-XP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 W=15 L=0.15 nf=4 AD=2.175 AS=3.2625 PD=1.16 PS=9.24
+XN3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 AD=0.87 AS=1.74 PD=0.58 PS=7.16
+XP3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=4 AD=1.45 AS=2.175 PD=1.16 PS=6.74
 
 * stage 4
 * Drives the switch and reset gates of the three slices.
-XN4 latch n3 vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 AD=2.9 AS=4.35 PD=1.16 PS=11.74
-XP4 latch n3 vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=0.15 nf=8 AD=8.7 AS=10.875 PD=2.32 PS=17.9
+XN4 latch n3 vss vss sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=4 AD=2.03 AS=3.045 PD=1.16 PS=8.74
+XP4 latch n3 vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 AD=5.8 AS=7.25 PD=2.32 PS=12.9
 
 * estimated wire loads
 CW1 n1 vss 0.5f

@@ -17,15 +17,15 @@ XM4 a_right refp vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 
 * widened and the hold latch tripled alongside, 8 to 17 um took the offset sigma from
 * 7.6, 7.3, 8.3 mV to 7.2, 7.3, 8.0 mV and delay at ss_hot from 2.07 to 1.93 ns (sweep,
 * base and wide).
-XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=17 L=0.5 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
-XM6 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=17 L=0.5 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
+XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
+XM6 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
 
 * latch switches
 * Saturated at the latch edge, so their Vt mismatch reaches the input amplified. Their
 * gates are most of the clock power. 7/0.5 um saved 0.093 mW but raised the middle
 * slice's sigma by 1.9 mV, and 12/0.5 um saved 0.03 mW for 0.1 to 0.2 mV (sweep).
-XM7 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=1 AD=4.06 AS=4.06 PD=28.58 PS=28.58
-XM8 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=1 AD=4.06 AS=4.06 PD=28.58 PS=28.58
+XM7 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
+XM8 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 
 * reset switches
 * Minimum length, sized with the output load. 4.5 um left 0.385 mV at the next clock

@@ -104,3 +104,42 @@ def test_offset_summary_of_no_samples_is_not_a_number(tmp_path):
 def test_device_line_changes_model():
     line = sizing.device_line(LINE, 3, 0.15, "nfet_01v8_lvt")
     assert " sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 " in line
+
+
+def passing_result():
+    corner = {"delay": 1.9, "glitch": 0.25, "residual": 0.05, "trip": 0.65}
+    return {"delay": {name: dict(corner) for name in sizing.DELAY_CORNERS},
+            "power": {"total": 0.9}, "problems": [], "offset": None}
+
+
+def test_fast_rows_met_when_all_hold():
+    assert sizing.fast_rows_met(passing_result())
+
+
+@pytest.mark.parametrize("figure, value", [("delay", 2.05), ("glitch", 0.19), ("residual", 0.2)])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_fast_rows_miss_on_any_corner(figure, value, corner):
+    result = passing_result()
+    result["delay"][corner][figure] = value
+    assert not sizing.fast_rows_met(result)
+
+
+def test_fast_rows_miss_on_power_and_missing_readings():
+    result = passing_result()
+    result["power"]["total"] = 1.02
+    assert not sizing.fast_rows_met(result)
+    result = passing_result()
+    del result["delay"]["ff_hot"]
+    assert not sizing.fast_rows_met(result)
+    result = passing_result()
+    result["power"] = {}
+    assert not sizing.fast_rows_met(result)
+
+
+def test_row_marks_a_skipped_offset_run():
+    result = passing_result()
+    result["power"] = {"total": 0.9, "bank": 0.5, "clock": 0.3, "hold": 0.05, "ladder": 0.045}
+    result["delay"]["ss_hot"]["delay"] = 2.05
+    cells = sizing.row("case", result, 30)
+    assert cells[1:4] == ["not run"] * 3
+    assert cells[5] == "2.050"
