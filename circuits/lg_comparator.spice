@@ -13,17 +13,18 @@ XM3 a_right inn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 P
 XM4 a_right refp vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
 
 * cross-coupled NMOS
-* Grown in width at L = 0.5 um, so gm rises with the capacitance. With the PMOS pair
-* widened and the hold latch tripled alongside, 8 to 17 um took the offset sigma from
-* 7.6, 7.3, 8.3 mV to 7.2, 7.3, 8.0 mV and delay at ss_hot from 2.07 to 1.93 ns (sweep,
-* base and wide).
+* Grown in width, so gm rises with the capacitance: 8 to 17 um at L = 0.5 um took the
+* offset sigma from 7.6, 7.3, 8.3 mV to 7.2, 7.3, 8.0 mV on the schematic (sweep, base
+* and wide). On the drawn bank 0.5 um missed the delay row by 0.2 ns, and 0.35 um meets
+* it for about 1 mV more sigma (sweep on the drawn bank, short_switches and short_latch).
 XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
 XM6 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
 
 * latch switches
-* Saturated at the latch edge, so their Vt mismatch reaches the input amplified. Their
-* gates are most of the clock power. 7/0.5 um saved 0.093 mW but raised the middle
-* slice's sigma by 1.9 mV, and 12/0.5 um saved 0.03 mW for 0.1 to 0.2 mV (sweep).
+* Their gates and the drawn latch line are most of the clock power. At minimum length
+* they are strong enough that 10 um is faster than 14 um, since the drain on each output
+* shrinks, and they saved 0.1 mW and 0.17 ns at ss_hot against 14/0.5 um on the drawn
+* bank (sweep on the drawn bank, latch_fall, short_switches and narrow_switches).
 XM7 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 XM8 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 
