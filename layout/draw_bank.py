@@ -32,7 +32,7 @@ VIA3 = 0.2
 PAD_BOTTOM = 0.30       # poly pad, from the diffusion edge
 CONTACT_BOTTOM = 0.38   # licon on poly, 0.19 um rule doubled
 PAD_TOP = 0.63
-FIRST_GATE_TRACK = 1.2
+FIRST_GATE_TRACK = 0.9
 
 
 def snap(value):
@@ -232,9 +232,33 @@ def dummy(rail):
     return [rail, rail, rail]
 
 
+def fingers(outer, gate, inner, count):
+    """Pins of one device with count fingers, outer terminal at both ends."""
+    pins = [outer]
+    for index in range(count):
+        pins += [gate, inner if index % 2 == 0 else outer]
+    return pins
+
+
+def chain(*devices):
+    """Devices of one island, each sharing its last terminal with the next."""
+    pins = list(devices[0])
+    for device in devices[1:]:
+        if device[0] != pins[-1]:
+            raise SystemExit(f"island breaks between {pins[-1]} and {device[0]}")
+        pins += device[1:]
+    return pins
+
+
 def rows_of(devices):
     """Rows of one slice from the bottom, each its own mirror image once left and right swap."""
     quad, latch, switch, load, reset = (devices[name] for name in ("M1", "M5", "M7", "M10", "M9"))
+    m5 = fingers("a_left", "outp", "b_left", 2)
+    m6 = fingers("a_right", "outn", "b_right", 2)
+    m7 = fingers("b_left", "latch", "outn", 2)
+    m8 = fingers("b_right", "latch", "outp", 2)
+    m10 = fingers("vdd", "outp", "outn", 2)
+    m11 = fingers("vdd", "outn", "outp", 2)
     return [
         Row("quad_bottom", [dummy("vss"),
                             ["vss", "refp", "a_right", "inn", "vss", "inp", "a_left", "refn", "vss"],
@@ -242,31 +266,15 @@ def rows_of(devices):
         Row("quad_top", [dummy("vss"),
                          ["vss", "refn", "a_left", "inp", "vss", "inn", "a_right", "refp", "vss"],
                          dummy("vss")], quad, 2, "vss"),
-        Row("latch_bottom", [dummy("vss"),
-                             ["a_right", "outn", "b_right", "outn", "a_right"],
-                             ["a_left", "outp", "b_left", "outp", "a_left"],
-                             dummy("vss")], latch, 4, "vss"),
-        Row("latch_top", [dummy("vss"),
-                          ["a_left", "outp", "b_left", "outp", "a_left"],
-                          ["a_right", "outn", "b_right", "outn", "a_right"],
-                          dummy("vss")], latch, 4, "vss"),
-        Row("switch_bottom", [dummy("vss"),
-                              ["b_right", "latch", "outp", "latch", "b_right"],
-                              ["b_left", "latch", "outn", "latch", "b_left"],
-                              dummy("vss")], switch, 4, "vss"),
-        Row("switch_top", [dummy("vss"),
-                           ["b_left", "latch", "outn", "latch", "b_left"],
-                           ["b_right", "latch", "outp", "latch", "b_right"],
-                           dummy("vss")], switch, 4, "vss"),
-        Row("load_bottom", [dummy("vdd"),
-                            ["vdd", "outn", "outp", "outn", "vdd", "outp", "outn", "outp", "vdd"],
-                            dummy("vdd")], load, 4, "vdd"),
-        Row("load_top", [dummy("vdd"),
-                         ["vdd", "outp", "outn", "outp", "vdd", "outn", "outp", "outn", "vdd"],
-                         dummy("vdd")], load, 4, "vdd"),
+        Row("latch_bottom", [dummy("vss"), m6, m5, dummy("vss")], latch, 4, "vss"),
+        Row("latch_top", [dummy("vss"), m5, m6, dummy("vss")], latch, 4, "vss"),
+        Row("switch_bottom", [dummy("vss"), m8, m7, dummy("vss")], switch, 4, "vss"),
+        Row("switch_top", [dummy("vss"), m7, m8, dummy("vss")], switch, 4, "vss"),
+        Row("load_bottom", [dummy("vdd"), chain(m11, m10), dummy("vdd")], load, 4, "vdd"),
+        Row("load_top", [dummy("vdd"), chain(m10, m11), dummy("vdd")], load, 4, "vdd"),
         Row("reset", [dummy("vdd"),
-                      ["vdd", "latch", "outn", "latch", "vdd", "latch", "outp", "latch", "vdd"],
-                      dummy("vdd")], reset, 2, "vdd"),
+                      chain(fingers("vdd", "latch", "outn", 4), fingers("vdd", "latch", "outp", 4)),
+                      dummy("vdd")], reset, 4, "vdd"),
     ]
 
 
@@ -275,11 +283,13 @@ MIRROR.update({value: key for key, value in list(MIRROR.items())})
 
 # Riser columns of the left half, from the centre out. The right half mirrors
 # them with each net swapped for its partner. Nets in one column never share
-# a height. The screen is a vss riser between the two outputs' risers, which
+# a height. Node A takes the innermost column and the outputs the next ones,
+# since their pins sit near the centre line and their links join the inner
+# columns. The screen is a vss riser between the two outputs' risers, which
 # would otherwise couple by several fF along their length.
 COLUMNS = [
-    ["inp", "b_left"], ["inn", "b_right"], ["refn", "outn"], ["screen"],
-    ["refp", "outp"], ["a_left", "latch"], ["a_right", "vdd"],
+    ["a_left", "latch"], ["inp", "outn"], ["screen"], ["inn", "outp"],
+    ["a_right", "vdd"], ["refn", "b_left"], ["refp", "b_right"],
 ]
 FIRST_COLUMN = 1.3      # clear of the link jumpers on the centre line
 JUMP = 0.55
@@ -534,7 +544,8 @@ def draw_bank(devices):
         # matched loads, top plate to the output riser through met4
         for net, side in (("outn", -1), ("outp", 1)):
             x = min(RISERS[net]) if side < 0 else max(RISERS[net])
-            middle = side * max(abs(x), capacitor.width / 2 + 0.7)
+            # capm.2b keeps the two bottom plates 1.2 um apart
+            middle = side * max(abs(x), capacitor.width / 2 + 1.4)
             if abs(middle - x) > capacitor.width / 2 - 0.4:
                 raise SystemExit("the output riser misses its capacitor's top plate")
             plate = (side * slice_.shield, middle - side * (capacitor.width / 2 + 0.2))
