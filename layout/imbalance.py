@@ -63,6 +63,12 @@ def imbalance(lines):
     return table
 
 
+# the plan's limit on outp less outn in each slice
+OUTPUT_LIMIT = 0.03
+COLUMNS = ("outp wiring", "outp less outn", "a_left wiring", "a_left less a_right",
+           "b_left wiring", "b_left less b_right")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist", nargs="?", default="build/extracted/comparator_bank.spice")
@@ -73,10 +79,21 @@ def main(argv=None):
     except (OSError, ExtractionError) as error:
         print(f"imbalance: {error}", file=sys.stderr)
         return 1
-    print(f"{'slice':8} {'node':8} {'first fF':>10} {'second fF':>10} {'difference fF':>14}")
-    for (slice_name, node), (first, second, difference) in table.items():
-        print(f"{slice_name:8} {node:8} {first:10.3f} {second:10.3f} {difference:14.4f}")
-    return 0
+    print(f"{'slice':8}" + "".join(f"{column + ' fF':>24}" for column in COLUMNS))
+    for slice_name in SLICES:
+        cells = []
+        for node in ("output", "node_a", "node_b"):
+            first, _, difference = table[(slice_name, node)]
+            cells += [f"{first:24.3f}", f"{difference:24.4f}"]
+        print(f"{slice_name:8}" + "".join(cells))
+    status = 0
+    for slice_name in SLICES:
+        difference = table[(slice_name, "output")][2]
+        if abs(difference) >= OUTPUT_LIMIT:
+            print(f"imbalance: outputs of the {slice_name} slice differ by {difference:.4f} fF, "
+                  f"{OUTPUT_LIMIT} fF allowed", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -69,7 +69,39 @@ def test_command_fails_on_missing_file(tmp_path, capsys):
     assert main([str(tmp_path / "none.spice")]) == 1
 
 
-def test_command_prints_table(capsys):
-    assert main([str(CASES / "extracted_bank.spice")]) == 0
-    output = capsys.readouterr().out
-    assert "middle" in output and "0.0500" in output
+def balanced(tmp_path):
+    """The case with every output pair brought within the limit."""
+    text = (CASES / "extracted_bank.spice").read_text()
+    text = text.replace("Cw1 outn_upper vss 19.9e-15", "Cw1 outn_upper vss 19.98e-15")
+    text = text.replace("Cw6 outn_lower vss 20.05f", "Cw6 outn_lower vss 20.01f")
+    text = text.replace("Cw4 outn_middle vss 20.0e-15", "Cw4 outn_middle vss 20.03e-15")
+    path = tmp_path / "balanced.spice"
+    path.write_text(text)
+    return path
+
+
+def test_command_prints_table(tmp_path, capsys):
+    assert main([str(balanced(tmp_path))]) == 0
+    output = capsys.readouterr().out.splitlines()
+    assert output[0].split()[:3] == ["slice", "outp", "wiring"]
+    upper = output[1].split()
+    assert upper[0] == "upper"
+    assert [float(value) for value in upper[1:]] == pytest.approx(
+        [22.5, 0.02, 11.5, 0.2, 12.0, 0.0], abs=1e-4)
+    assert output[3].split()[0] == "lower"
+
+
+def test_command_fails_above_limit(capsys):
+    assert main([str(CASES / "extracted_bank.spice")]) == 1
+    error = capsys.readouterr().err
+    assert "upper slice differ by 0.1000 fF" in error
+    assert "middle slice differ by 0.0500 fF" in error
+    assert "lower slice differ by -0.0500 fF" in error
+
+
+def test_limit_is_strict(tmp_path):
+    text = balanced(tmp_path).read_text().replace(
+        "Cw1 outn_upper vss 19.98e-15", "Cw1 outn_upper vss 19.97e-15")
+    path = tmp_path / "at_limit.spice"
+    path.write_text(text)
+    assert main([str(path)]) == 1
