@@ -283,13 +283,11 @@ MIRROR.update({value: key for key, value in list(MIRROR.items())})
 
 # Riser columns of the left half, from the centre out. The right half mirrors
 # them with each net swapped for its partner. Nets in one column never share
-# a height. Node A takes the innermost column and the outputs the next ones,
-# since their pins sit near the centre line and their links join the inner
-# columns. The screen is a vss riser between the two outputs' risers, which
+# a height. The screen is a vss riser between the two outputs' risers, which
 # would otherwise couple by several fF along their length.
 COLUMNS = [
-    ["a_left", "latch"], ["inp", "outn"], ["screen"], ["inn", "outp"],
-    ["a_right", "vdd"], ["refn", "b_left"], ["refp", "b_right"],
+    ["inp", "b_left"], ["inn", "b_right"], ["refn", "outn"], ["screen"],
+    ["refp", "outp"], ["a_left", "latch"], ["a_right", "vdd"],
 ]
 FIRST_COLUMN = 1.3      # clear of the link jumpers on the centre line
 JUMP = 0.55
