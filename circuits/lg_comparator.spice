@@ -15,16 +15,16 @@ XM4 a_right refp vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.8 nf=1 AD=1.45 AS=1.45 
 * cross-coupled NMOS
 * Grown in width, so gm rises with the capacitance: 8 to 17 um at L = 0.5 um took the
 * offset sigma from 7.6, 7.3, 8.3 mV to 7.2, 7.3, 8.0 mV on the schematic (sweep, base
-* and wide). On the drawn bank 0.5 um missed the delay row by 0.2 ns, and 0.35 um meets
-* it for about 1 mV more sigma (sweep on the drawn bank, short_switches and short_latch).
+* and wide). On the drawn bank 0.5 um missed the delay row by 0.2 ns at ss_hot, and
+* 0.35 um meets it (sweep on the drawn bank, short_switches and short_latch).
 XM5 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
 XM6 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=17 L=0.35 nf=1 AD=4.93 AS=4.93 PD=34.58 PS=34.58
 
 * latch switches
-* Their gates and the drawn latch line are most of the clock power. At minimum length
-* they are strong enough that 10 um is faster than 14 um, since the drain on each output
-* shrinks, and they saved 0.1 mW and 0.17 ns at ss_hot against 14/0.5 um on the drawn
-* bank (sweep on the drawn bank, latch_fall, short_switches and narrow_switches).
+* Their gates and the drawn latch line are most of the clock power. On the drawn bank
+* 14/0.15 um saved 0.17 ns at ss_hot and 0.11 mW against 14/0.5 um, and 10 um in place
+* of 14 um, with less drain on each output, another 0.03 ns and 0.04 mW (sweep on the
+* drawn bank, short_switches, short_latch and narrow_switches).
 XM7 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 XM8 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 
