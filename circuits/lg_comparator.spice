@@ -31,7 +31,9 @@ XM8 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 AD=2.9 AS=2.
 * reset switches
 * Minimum length, sized with the output load. 4.5 um left 0.385 mV at the next clock
 * edge at ss_hot once M5, M6, M10 and M11 were widened (sweep, wide). 9 um leaves
-* 0.058 mV at ss_hot against the 0.1 mV row (sweep, latch_fall).
+* 0.058 mV at ss_hot against the 0.1 mV row on the schematic (sweep, latch_fall). On the
+* drawn bank it left 0.345 mV until M7 and M8 shrank, and 0.057 mV since (sweep on the
+* drawn bank, light_clock).
 XM9 outn latch vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 AD=2.61 AS=2.61 PD=18.58 PS=18.58
 XM12 outp latch vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=1 AD=2.61 AS=2.61 PD=18.58 PS=18.58
 
