@@ -167,17 +167,7 @@ At tt, ss_cold and ff_hot every band edge of every slice lies in the interval ne
 Drawn bank
 ----------
 
-The figures of this section come from the bank drawn by ``layout/draw_bank.py`` and extracted with parasitics "c", except where a figure is marked as the schematic's. ``make layout``, then ``signoff extract signoff/bank.toml comparator_bank`` and ``python3 layout/imbalance.py`` give each node's wiring capacitance and the difference within each pair.
-
-=======  ==============  ===============  ==============  =====================  ==============  =====================
-Slice    outp wiring     outp less outn   a_left wiring   a_left less a_right    b_left wiring   b_left less b_right
-=======  ==============  ===============  ==============  =====================  ==============  =====================
-upper    35.689 fF       -0.0021 fF       20.313 fF       0.0201 fF              14.751 fF       0.0043 fF
-middle   35.691 fF       0.0002 fF        20.315 fF       0.0167 fF              14.751 fF       0.0043 fF
-lower    35.692 fF       0.0025 fF        20.310 fF       0.0134 fF              14.751 fF       0.0043 fF
-=======  ==============  ===============  ==============  =====================  ==============  =====================
-
-The outputs of every slice match well inside the plan's 0.03 fF. With no mismatch the bank_offset bench puts the middle slice's threshold at -0.049 mV on the extracted bank and on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --samples 0``, with and without ``--schematic``). Over the 30 fixed-seed samples at tt the offset sigma is 7.44 mV extracted (the bank configuration's spec check in one ``.ci/run`` on a fresh clone) against 6.05 mV on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --schematic -j 2``). The drawn wiring on node A and the outputs raises the latch devices' gain to the input, so the row misses the specification's 7 mV on the extracted bank and stays in the pending list.
+The figures of this section come from the bank drawn by ``layout/draw_bank.py`` and extracted with parasitics "c", except where a figure is marked as the schematic's. The wiring of each node and the difference within each pair are in the layout note (Results). The outputs of every slice match well inside the plan's 0.03 fF. With no mismatch and the first drawing's sizes, the bank_offset bench puts the middle slice's threshold at -0.049 mV on the extracted bank and on the schematic (``signoff sim signoff/bank.toml bank_offset --corner tt --samples 0``, with and without ``--schematic``).
 
 Crossing tracks unbalanced the outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -206,3 +196,67 @@ ff_hot     not run             1.96 to 2.03 ns
 The same run gives 1.161 mW at tt against 0.990 mW on the schematic, and a reset residual of 0.345 mV at ss_hot against 0.058 mV, since the reset switches were sized for the schematic's output capacitance. On a scratch copy of an earlier drawing whose configuration set ``extracted`` to the netlist less some of its capacitors, the ss_hot range fell to 1.88 to 2.07 ns without the output wiring and to 2.09 to 2.27 ns without the wiring of nodes A and B, so the outputs cost most of the time. The first routing, with one riser a net, carried 20.5 fF on each output, so the mirrored risers and links that match the outputs cost about a third of their wiring.
 
 A rerouted trial that did not land kept every output riser 1.2 um from its neighbours, dropped the vss screen between the outputs and mirrored the second link of each pair. It passed DRC and LVS and lowered each output's wiring from 35.7 to 31.4 fF (8.8 fF of it to vss instead of 15.4 fF, but 7.9 fF between the outputs instead of 4.7 fF). The delay bench gave 2.36 ns at ss_hot against 2.37 ns, the pam4 bench 1.143 mW, and the bank_offset bench 8.80 mV of sigma against 7.44 mV, on a larger cell (4486 against 3676 um^2), so the drawing did not change. Removing groups of capacitors from that trial's netlist put 1 fF between the outputs at about 0.017 ns at ss_hot, 1 fF from an output to any other net at 0.0075 ns and 1 fF on node B at 0.0066 ns. Even with no output and node B wiring the trial would take about 1.96 ns at ss_hot, so rerouting alone cannot close the row. The next step is a sizing made with the drawn parasitics in the loop (smaller reset and latch devices where the extracted outputs allow, a faster hold latch) together with a floorplan that carries each output on fewer matched risers. The delay, power, reset residual and offset rows stay in the pending list with these figures until then.
+
+Resize on the drawn bank
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of the delay bench that printed each internal crossing at ss_hot on the extracted bank (latch_fall sizes) showed where the 2.37 ns went on the middle slice's falling edge. The clock buffer took 0.28 ns to the latch line's 50% point, the comparator 1.45 ns from there to the falling output's 50% point, and the hold latch 0.64 ns from there to q. The comparator's time is set by the output capacitance, and every output carries the drawn wiring, the drain of M8 or M7, and the gates of M5 and M10 or M6 and M11.
+
+We therefore resized with the drawn bank in the loop. ``benches/sizing.py`` now draws each candidate's bank in its scratch copy and runs every bench on the extracted netlist. It runs the 30-sample offset search only for a candidate that meets delay, power, the glitch margin and the reset residual, since the offset search takes about ten minutes on four cores. The table comes from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/drawn --cores 4 --only short_switches short_latch narrow_switches light_clock wide_pmos long_pmos wide_latch standard_pmos``. Its columns are those of the sweep above, with delay also at ff_hot, and an offset of none means that the candidate missed one of those rows, so its offset search was not run. The reference is latch_fall, whose extracted figures are those of the delay section above. The sweep ran on the drawing before the gate tracks moved closer to the diffusion (layout note), which takes at most 0.8 fF off each net.
+
+===============  ======  ======  ======  =======  =======  =======  ======  ======  ======  ======  ======  ======  ========
+Candidate        Upper   Middle  Lower   ss_cold  ss_hot   ff_hot   Total   Bank    Clock   Hold    Ladder  Glitch  Residual
+===============  ======  ======  ======  =======  =======  =======  ======  ======  ======  ======  ======  ======  ========
+short_switches   none    none    none    2.002    2.204    1.890    1.055   0.648   0.293   0.066   0.045   0.215   0.333
+short_latch      8.88    8.63    8.27    1.844    1.969    1.769    0.983   0.580   0.293   0.063   0.045   0.216   0.079
+narrow_switches  8.48    9.14    9.14    1.809    1.935    1.719    0.947   0.565   0.272   0.062   0.045   0.215   0.057
+light_clock      8.63    9.32    9.35    1.811    1.940    1.717    0.910   0.562   0.237   0.063   0.045   0.215   0.057
+wide_pmos        9.79    8.04    9.45    1.812    1.958    1.784    0.938   0.589   0.238   0.063   0.045   0.226   0.061
+long_pmos        none    none    none    1.901    2.011    1.734    0.916   0.568   0.237   0.064   0.045   0.194   0.058
+wide_latch       none    none    none    1.830    1.969    1.772    0.954   0.602   0.241   0.064   0.045   0.209   0.114
+standard_pmos    none    none    none    5.000    2.551    1.604    0.969   0.533   0.293   0.096   0.045   -0.041  0.076
+===============  ======  ======  ======  =======  =======  =======  ======  ======  ======  ======  ======  ======  ========
+
+===============  =====================================================================================
+Candidate        Sizes
+===============  =====================================================================================
+short_switches   latch_fall with M7, M8 14/0.15
+short_latch      short_switches with M5, M6 17/0.35
+narrow_switches  short_latch with M7, M8 10/0.15
+light_clock      narrow_switches with the clock buffer's stages 3 and 4 at 6/10 and 14/40 um
+wide_pmos        light_clock with M10, M11 18/0.4
+long_pmos        light_clock with M10, M11 14.5/0.45
+wide_latch       light_clock with M5, M6 20/0.35 and M9, M12 10/0.15
+standard_pmos    short_latch with M10, M11 as pfet_01v8
+===============  =====================================================================================
+
+What the sweep on the drawn bank shows:
+
+* M7 and M8 at minimum length switch harder, and narrower they put less drain on each output. 14/0.5 to 14/0.15 um took 0.17 ns at ss_hot and 0.11 mW off (latch_fall against short_switches), and 10 um in place of 14 um another 0.03 ns and 0.04 mW (short_latch against narrow_switches).
+* M5 and M6 at 0.35 um in place of 0.5 um took another 0.24 ns off at ss_hot (short_switches against short_latch). It is the step that meets the delay row. Against latch_fall's 7.65, 7.44 and 8.79 mV, short_latch gives 1.2 mV more sigma in the upper and middle slices and 0.5 mV less in the lower one.
+* With the lighter latch line, the clock buffer's last two stages shrink by a third for 0.04 mW at 0.005 ns.
+* Wider or longer PMOS pairs and wider M5 and M6 spend the remaining 0.06 ns at ss_hot and give no offset that the 30 samples can tell from light_clock.
+* The standard-threshold PMOS pair has half the LVT device's mismatch coefficient, but at ss_cold the output that should stay high then falls 0.041 V below the hold latch's trip point before the pair turns on, and the slices repeat their held state (a delay of 5 ns counts a missed q as one period).
+
+We chose light_clock. Redrawn with the closer gate tracks, it gives these figures in one ``signoff run signoff/slicer.toml`` on the extracted bank: 1.933 ns at ss_hot, 0.906 mW at tt, a glitch margin of 0.215 V at ss_cold and a reset residual of 0.06 mV at ss_hot, so the delay, power and residual rows are met. Its offset sigma in the same run is 7.74, 10.87 and 9.84 mV. Four attempts on the drawn bank met delay and power (short_latch, narrow_switches, light_clock and wide_pmos) and gave 8.0 to 9.8 mV, so the offset rows stay in the pending list with the run's figures. At these sizes M5 and M6 and the switches carry 56% of the variance (offset contribution note), and each change that lowers their share costs delay that the drawn bank no longer has. On the schematic, narrow_switches gives 7.04, 7.59 and 8.00 mV (a scratch copy with its sizes, ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 4 --schematic``), so these sizes miss 7 mV there too.
+
+Common-mode move of the outer thresholds
+----------------------------------------
+
+The common_mode_move rows miss on the extracted bank at the chosen sizes. ``signoff sim signoff/slicer.toml threshold --corner tt,ss_cold -j 2`` and the same with ss_hot and ff_hot give these moves of the upper slice's threshold, the lower slice's being the same with the sign turned.
+
+=======  ======================  ======================
+Corner   Input common mode 0.95  Input common mode 1.05
+=======  ======================  ======================
+tt       5.63 mV                 -1.76 mV
+ss_cold  6.33 mV                 -1.05 mV
+ss_hot   -0.29 mV                2.29 mV
+ff_hot   7.27 mV                 -3.87 mV
+=======  ======================  ======================
+
+At an outer threshold the four quad devices see four different gates, and the threshold is independent of the common modes only while each device's current is linear in its gate voltage. Any curvature, from mobility falling with gate drive or from the device with the lowest gate nearing saturation, moves the threshold by about twice the common-mode difference times the threshold times the curvature over the slope, so 50 mV and 133 mV give 6 mV when that ratio is 0.45 per volt. The middle slice, whose references are equal, does not move. The sweep's base candidate (quad 5/0.8 um, latch devices of the first cut) gives 0.35 and 3.87 mV at tt and 0 and 3.40 mV at ff_hot on the schematic (a scratch copy with those sizes, ``signoff sim signoff/slicer.toml threshold --corner tt,ff_hot --schematic``). The wider latch devices that brought the offset down draw more current from node A, which rises closer to the edge of triode of the device with the lowest gate, so the move grows. Node A lower by a wider quad raises the offset (R14 in the design review), so the two rows pull against each other in this topology, and the common_mode_move rows stay in the pending list with these figures.
+
+Offset of one drawing
+---------------------
+
+Three drawings with light_clock's sizes and wiring within 1 fF of each other gave a sigma of 8.63, 9.32 and 9.35 mV (the sweep), 10.99, 8.54 and 9.73 mV and 7.74, 10.87 and 9.84 mV (the riser trial and the kept drawing of the layout note) for the upper, middle and lower slices. Less than 1 fF cannot move a sigma by 2 mV, so we read the spread as the sampling error of 30 samples: extraction splits every device into its drawn fingers and names them anew with each drawing, so each drawing gets draws of its own from the same seeds. One slice's sigma is known to about 2 mV from one run, and the three slices of one run are three such figures. The kit's mismatch factor also grows as a finger narrows, which the schematic's single device does not see.

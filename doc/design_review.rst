@@ -20,7 +20,7 @@ The plan was read against the specification before any design work, by reading a
    * - R2
      - M7 and M8 are saturated at the latch edge, so their threshold mismatch reaches the input multiplied by G_A/Gm2, 2.5 to 5.6. A 3/0.5 um switch alone gives 8 to 18 mV.
      - serious
-     - Switches of 6 to 8 um^2 at L of at least 0.5 um, node A kept near its headroom bound, the clock buffer budgeted for the larger gates.
+     - Switches of 6 to 8 um^2 at L of at least 0.5 um, node A kept near its headroom bound, the clock buffer budgeted for the larger gates. The drawn bank's delay row later took them to 10/0.15 um (R13).
      - offset rows, and the contribution table in the offset contribution note.
    * - R3
      - pfet_01v8 for M10 and M11 needs 1.0 to 1.12 V of gate drive at ss_cold, so the outputs fall near the latch's trip point before the PMOS pair helps, and a held 0 can glitch.
@@ -75,7 +75,7 @@ The plan was read against the specification before any design work, by reading a
    * - R13
      - For an 8 um^2 switch, sigma(Vt) of the pair is 1.85 mV, which is 4.6 to 10.3 mV at the input. At tt the switches alone give 7.4 mV against the 7 mV row, and about 19 um^2 a switch would be needed, which raises the clock buffer and total power to about 1.1 mW.
      - serious
-     - Closed at the final sizes. With the 5/0.8 um quad the contribution table measures the 14/0.5 um switches at 0.63 mV per mV, 1.25 mV for the pair and 3.4% of the variance, while the quad, M5 and M6, and M10 and M11 share the rest about equally. At 7/0.5 um the sizing sweep put the middle slice 1.9 mV higher, so the switches keep their area.
+     - Open again. With the 5/0.8 um quad the contribution table measured the 14/0.5 um switches at 0.63 mV per mV, 1.25 mV for the pair and 3.4% of the variance, and the case was closed on the schematic. The delay and power rows on the drawn bank took the switches to 10/0.15 um, and at the same gain (0.65 mV per mV) the pair now gives 3.66 mV, 19.8% of the variance (contribution table at those sizes). The offset rows are open with that share in them.
      - offset rows, power row, contribution table.
 
 Second review
@@ -95,7 +95,7 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R14
      - Holding node A under half the smallest quad overdrive needed a 10/0.8 um quad, so G_A/Gm2 was large. M5 and M6 reached the input with 4.45 mV per mV and M7 and M8 with 2.7, and the offset rows read 13.3, 14.4 and 13.3 mV. The rule bought no accuracy, since at each threshold both branches see the same pair of gate voltages.
      - serious
-     - The half-overdrive rule is withdrawn. The quad is 5/0.8 um, so node A rises towards the triode edge and M5 reaches the input with 2.09 mV per mV (contribution table at the final sizes). The triode_edge row holds node A below the smallest quad overdrive at every slice's threshold, and the threshold error and the outer thresholds' common-mode move have rows of their own.
+     - The half-overdrive rule is withdrawn. The quad is 5/0.8 um, so node A rises towards the triode edge and M5 reaches the input with 2.2 mV per mV (contribution table at the final sizes). The triode_edge row holds node A below the smallest quad overdrive at every slice's threshold, and the threshold error and the outer thresholds' common-mode move have rows of their own.
      - the offset rows, the triode_edge row, the threshold_error and common_mode_move rows, the contribution table at the final sizes.
    * - R15
      - The resistive form of the capacitive model misses by 10.6% at ss_cold, 29.9% at ss_hot, 30.9% at tt and 52.6% at ff_hot, always high. The slope is read on the steep fall that follows the switches' kick, whose share of the decision differs by corner.
@@ -125,7 +125,7 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R20
      - Growing M5, M6, M10 and M11 at the same W/L for offset gave 2.55 ns at ss_cold, and the budget's split drew 1.31 mW.
      - serious
-     - M5, M6, M10 and M11 grow in width at their lengths (17/0.5 and 14.5/0.40 um), and a recorded sweep of thirteen candidates on scratch copies chose the sizes within delay and power. The lower slice stays 0.04 mV over 7 mV on the schematic and is listed.
+     - M5, M6, M10 and M11 grow in width at their lengths (17/0.5 and 14.5/0.40 um), and a recorded sweep of thirteen candidates on scratch copies chose the sizes within delay and power on the schematic. On the drawn bank a second recorded sweep shortened M5 and M6 to 0.35 um and the switches to 10/0.15 um to meet delay and power, and the offset rows stay listed with its figures.
      - the delay rows at ss_cold and ss_hot, the power row, the offset and hysteresis rows, the recorded sizing sweep.
    * - R21
      - ss, 1.62 V, 85 C with res and cap high is the slowest corner for delay (1.93 ns on the first cut against 1.82 ns at ss_cold), and CI did not run it.

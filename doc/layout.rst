@@ -74,3 +74,7 @@ Riser columns
 ~~~~~~~~~~~~~
 
 We tried node A in the innermost column of each side and the outputs next to the screen, with node B and the references outermost. Node A fell to 16.1 fF and the outputs to 33.7 fF, but node B rose to 20.9 fF. On that extracted bank the same delay command gave 1.835 to 1.965 ns, and the same offset command gave a sigma of 10.99, 8.54 and 9.73 mV for the upper, middle and lower slices, so we kept the columns above. In that arrangement, twice the fingers for M5 to M8, M10 and M11 raised the outputs from 34.7 to 36.4 fF with the first gate track at 1.2 um, since every extra finger adds a strap and lengthens its track, so those devices keep two fingers in each row.
+
+With the output risers moved inwards in that trial, each load stayed centred on its riser, so the two bottom plates of a slice came closer than the kit's 1.2 um spacing of capm and Magic flagged capm.11 as well. Each load's centre now keeps at least half its width plus 1.4 um from the slice's centre line.
+
+The wiring comes from the structure more than from the columns: a channel below and above every row, three stacked link channels and risers over the full height of the slice. Rows flipped in pairs so that they share a channel, with node A's pins in one channel and the output rows packed together, are the next step for the wiring.

@@ -1,7 +1,7 @@
 Offset contributions of one slice
 =================================
 
-The middle slice has refp and refn both on tap_c, so its nominal threshold is 0 mV and the threshold error of a single device shows directly. For each of its twelve MOSFETs we record how far the slice threshold moves when that device's threshold moves by 1 mV, and what that gives with the kit's mismatch coefficients. The shifts come from one run of ``benches/contributions.sp`` on the schematic at tt (1.8 V, 27 C, no mismatch) with the sizes in ``circuits/`` at the commit that adds this table, started by ``make contributions RUNS=/tmp/runs/sizing/final2``, which runs ``signoff sim benches/sweeps.toml contributions --corner tt --schematic``. It is not part of CI.
+The middle slice has refp and refn both on tap_c, so its nominal threshold is 0 mV and the threshold error of a single device shows directly. For each of its twelve MOSFETs we record how far the slice threshold moves when that device's threshold moves by 1 mV, and what that gives with the kit's mismatch coefficients. The shifts come from one run of ``benches/contributions.sp`` on the schematic at tt (1.8 V, 27 C, no mismatch) with the sizes in ``circuits/`` at the commit that adds this table, started as ``signoff sim benches/sweeps.toml contributions --corner tt --schematic --out /tmp/runs/final/contributions``, the command of ``make contributions``. It is not part of CI.
 
 Method
 ------
@@ -22,28 +22,28 @@ M1      nfet_01v8      5/0.8       +1.025         1.85           1.89
 M2      nfet_01v8      5/0.8       +1.025         1.85           1.89
 M3      nfet_01v8      5/0.8       -1.035         1.85           1.91
 M4      nfet_01v8      5/0.8       -1.035         1.85           1.91
-M5      nfet_01v8      17/0.5      +2.090         1.27           2.65
-M6      nfet_01v8      17/0.5      -2.100         1.27           2.67
-M7      nfet_01v8      14/0.5      +0.625         1.41           0.88
-M8      nfet_01v8      14/0.5      -0.635         1.41           0.89
-M9      pfet_01v8      9/0.15      +0.029         5.04           0.15
-M10     pfet_01v8_lvt  14.5/0.4    -0.625         4.52           2.83
-M11     pfet_01v8_lvt  14.5/0.4    +0.615         4.52           2.78
-M12     pfet_01v8      9/0.15      -0.029         5.04           0.15
+M5      nfet_01v8      17/0.35     +2.188         1.60           3.49
+M6      nfet_01v8      17/0.35     -2.197         1.60           3.51
+M7      nfet_01v8      10/0.15     +0.645         3.99           2.57
+M8      nfet_01v8      10/0.15     -0.654         3.99           2.61
+M9      pfet_01v8      9/0.15      -0.039         5.04           0.20
+M10     pfet_01v8_lvt  14.5/0.4    -0.615         4.52           2.78
+M11     pfet_01v8_lvt  14.5/0.4    +0.605         4.52           2.74
+M12     pfet_01v8      9/0.15      +0.029         5.04           0.15
 ======  =============  ==========  =============  =============  ================
 
-The root sum of squares is 6.78 mV. The offset bench measures 6.05 mV of sigma for the same slice over 30 mismatch samples at tt (sizing sweep, candidate latch_fall), so the small-signal estimate is close. The estimate leaves out the output MIMs and the ladder.
+The root sum of squares is 8.23 mV. The offset bench measures 9.32 mV of sigma for the same slice over 30 mismatch samples at tt on the drawn bank (sweep on the drawn bank, candidate light_clock), and 7.59 mV on the schematic with the same comparator and the former clock buffer (design notes, Resize on the drawn bank), so the small-signal estimate lies between them. The estimate leaves out the output MIMs and the ladder.
 
 =================  ============  =================
 Group              Share         Group sigma (mV)
 =================  ============  =================
-M10, M11           34.2%         3.97
-M1 to M4           31.5%         3.81
-M5, M6             30.8%         3.76
-M7, M8             3.4%          1.25
-M9, M12            0.1%          0.21
+M5, M6             36.2%         4.95
+M10, M11           22.5%         3.90
+M1 to M4           21.4%         3.81
+M7, M8             19.8%         3.66
+M9, M12            0.1%          0.25
 =================  ============  =================
 
-With the first cut's 10/0.8 um quad, M5 and M6 reached the input with 4.45 mV per mV and took 60% of the variance. The 5/0.8 um quad raises node A, which brings that gain down to 2.1, and M5 and M6 are twice as wide. The three large groups now share the variance about equally, so no single device offers a large step.
+With the first cut's 10/0.8 um quad, M5 and M6 reached the input with 4.45 mV per mV and took 60% of the variance. The 5/0.8 um quad raises node A, which brings that gain down to 2.2, and M5 and M6 are twice as wide. They are now 0.35 um long, which the delay row on the drawn bank needs, so they are again the largest group.
 
-The latch NMOS M5 and M6 are still amplified most. Once the outputs fall, M5 limits the branch current and the quad acts as its degeneration, so a threshold error of M5 competes with the quad's Gm2 at a gain near G_A/Gm2. The switches M7 and M8 limit the current earlier and are amplified less. At 14/0.5 um they give 1.25 mV, 3.4% of the variance, so their share of the offset no longer needs a joint choice with the clock buffer. At 7/0.5 um the sweep put the middle slice 1.9 mV higher, so they do not shrink further. The quad refers to the input with a gain close to 1, as its triode operation predicts. The reset switches hardly matter, since they are off through the evaluation.
+The switches M7 and M8 are 10/0.15 um for the same row and for power, and at 1.5 um^2 each they have become a group of their own, 19.8% of the variance against 3.4% at 14/0.5 um. Their gain to the input hardly moved with the size (0.63 to 0.65 mV per mV), so their share follows their area. A longer switch of the same width would take back part of it at some cost in delay, and is the next candidate for the offset rows. The quad refers to the input with a gain close to 1, as its triode operation predicts. The reset switches hardly matter, since they are off through the evaluation.

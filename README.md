@@ -30,35 +30,35 @@ q of a slice is high when inp - inn is above its threshold. comparator_bank is d
 
 ## Results
 
-Figures from one `signoff run` of each configuration on a fresh clone (the runs that `.ci/run` makes), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C) unless a corner is named. Mismatch rows use 30 fixed-seed samples at tt. The schematic column gives the final candidate of the sizing sweep in the design notes (latch_fall), at the same sizes with the estimated wire loads that the bank's schematic carried before it was drawn.
+Figures from one `signoff run` of each configuration (the runs that `.ci/run` makes), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, clock buffer and hold latches simulated from their schematics.
 
-| Row | Specification | Extracted bank | Schematic | Status |
+| Row | Specification | Figure | Worst corner | Status |
 | --- | --- | --- | --- | --- |
-| function_typical | 300 correct decisions at tt | 300 | 300 | met |
-| function_corners | 300 at every corner | 300 | 300 | met |
-| delay | at most 2.0 ns | 2.37 ns (ss_hot) | 1.93 ns (ss_hot) | pending |
-| offset_sigma_upper | at most 7 mV | 7.65 mV | 6.27 mV | pending |
-| offset_sigma_middle | at most 7 mV | 7.44 mV | 6.05 mV | pending |
-| offset_sigma_lower | at most 7 mV | 8.79 mV | 7.04 mV | pending |
-| ripple | at most 4 mV | 1.25 mV (ss_hot) | 0.375 mV (ff_hot), no figure at ss_hot | met |
-| power | at most 1.0 mW at tt | 1.161 mW | 0.990 mW | pending |
-| ladder_current | at most 50 uA | 42.3 uA (ff_hot) | 42.3 uA (ff_hot) | met |
-| capmodel | within 25% | 123% at tt, no figure at the other corners | not run at the final sizes | pending |
-| node_ranking (stretch) | same order | not built | not built | pending |
-| bank_offset_sigma (bank configuration) | at most 7 mV | 7.44 mV | not run | pending |
+| function_typical | 300 correct decisions at tt | 300 | tt | met |
+| function_corners | 300 at every corner | 300 | all | met |
+| delay | at most 2.0 ns | 1.933 ns | ss_hot | met |
+| offset_sigma_upper | at most 7 mV | 7.74 mV | tt | pending |
+| offset_sigma_middle | at most 7 mV | 10.87 mV | tt | pending |
+| offset_sigma_lower | at most 7 mV | 9.84 mV | tt | pending |
+| ripple | at most 4 mV | 0.25 mV | all | met |
+| power | at most 1.0 mW at tt | 0.906 mW | tt | met |
+| ladder_current | at most 50 uA | 42.3 uA | ff_hot | met |
+| capmodel | within 25% | 155% | ff_hot, no figure at ss_hot | pending |
+| node_ranking (stretch) | same order | not built | | pending |
+| bank_offset_sigma (bank configuration) | at most 7 mV | 10.87 mV | tt | pending |
 
 The project adds rows of its own.
 
-| Row | Limit | Extracted bank | Status |
-| --- | --- | --- | --- |
-| triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.74 (ss_cold) | met |
-| threshold_error, each slice | within 1 mV with no mismatch | 0.22 mV at tt, ss_cold and ff_hot, no figure at ss_hot | pending |
-| common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 7.15 mV (ss_cold), no figure at ss_hot | pending |
-| glitch_margin | at least 0.2 V | 0.212 V (ss_cold) | met |
-| reset_residual | at most 0.1 mV | 0.345 mV (ss_hot) | pending |
-| hysteresis | within 1 mV | 0.12 mV | met |
+| Row | Limit | Figure | Worst corner | Status |
+| --- | --- | --- | --- | --- |
+| triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.80 | ff_hot | met |
+| threshold_error, each slice | within 1 mV with no mismatch | 0.30 mV | ss_cold | met |
+| common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 7.27 mV | ff_hot | pending |
+| glitch_margin | at least 0.2 V | 0.215 V | ss_cold | met |
+| reset_residual | at most 0.1 mV | 0.06 mV | ss_hot | met |
+| hysteresis | within 1 mV | 0.12 mV | tt | met |
 
-The drawn wiring is heavier than the schematic assumed, so delay, power, reset residual and offset miss on the extracted bank while they hold, or nearly hold, on the schematic. The design notes give the figures, a rerouted trial and the next step. The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by less than 0.004 fF.
+The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by less than 0.006 fF. The offset rows miss because the sizes that meet delay and power on the drawn bank leave M5, M6 and the latch switches with most of the variance, and the common-mode rows pull against the offset rows. The design notes give the sweeps and the analysis.
 
 ## Use
 
