@@ -14,22 +14,25 @@ ss_cold_low_passives       ss       1.62 V   -40 C         low
 Results
 -------
 
-``make crossings`` runs the short benches of every block once at these corners, each bench with its own output folder: pam4 (function, power and ladder current), delay, threshold, headroom and capmodel. The ripple bench, which takes several minutes a corner, and the mismatch runs of the offset bench, whose rows the specification states at the typical corner, are not run here. The table comes from one ``make crossings`` on the schematic, with the circuits as committed beside it (quad 10/0.8 um, M5 and M6 8/0.5 um, M10 and M11 8/0.35 um). It must be run again at the final sizes.
+``make crossings`` runs the short benches of every block once at these corners, each bench with its own output folder: pam4 (function, power and ladder current), delay, threshold, headroom and capmodel. The ripple bench, which takes several minutes a corner, and the mismatch runs of the offset bench, whose rows the specification states at the typical corner, are not run here. The table comes from one ``make crossings`` at the sizes in ``circuits/`` with the bank drawn and extracted, as the slicer's configuration runs it, and took 923 s.
 
 ==========================================  ============  ===================  ======================  =====================
 Figure                                      Limit         ff_hot_low_supply    ff_cold_high_passives   ss_cold_low_passives
 ==========================================  ============  ===================  ======================  =====================
 Correct decisions of 300                    300           300                  300                     300
-Power                                       1.0 mW at tt  0.637 mW             0.874 mW                0.540 mW
+Power                                       1.0 mW at tt  0.810 mW             1.108 mW                0.659 mW
 Ladder current                              50 uA         42.3 uA              33.6 uA                 45.3 uA
-Delay, slowest slice and edge               2.0 ns        1.420 ns             0.952 ns                1.775 ns
-Staying output's dip above vdd/2            no row        0.141 V              0.094 V                 0.027 V
-Threshold error, largest magnitude          1 mV          0.166 mV             0.655 mV                0.069 mV
-Common-mode move, largest magnitude         5 mV          3.98 mV              3.16 mV                 3.05 mV
-triode_ratio, largest slice                 1             0.326                0.723                   0.464
-capmodel error                              25%           35.6%                24.9%                   7.4%
+Delay, slowest slice and edge               2.0 ns        1.641 ns             1.270 ns                1.760 ns
+Glitch margin                               0.2 V         0.400 V              0.498 V                 0.213 V
+Reset residual                              0.1 mV        0.005 mV             0.001 mV                0.008 mV
+Threshold error, largest magnitude          1 mV          0.303 mV             0.166 mV                0.303 mV
+Common-mode move, largest magnitude         5 mV          2.23 mV              11.84 mV                5.39 mV
+triode_ratio, largest slice                 1             0.520                1.238                   0.752
+capmodel error                              25%           142.9%               71.1%                   49.9%
 ==========================================  ============  ===================  ======================  =====================
 
-Every block works at all three crossings, and every row holds except capmodel at ff_hot_low_supply. That miss is the same over-prediction of the balanced-mode model at fast and hot corners that the capmodel row shows at its own corners, and it stands in ``signoff/pending``. Because of it, ``make crossings`` ends with an error.
+Every block works at all three crossings: every slice decides all 300 symbols, and delay, the glitch margin, the reset residual and the threshold error hold. Power exceeds 1.0 mW at the fast, cold crossing with 1.98 V, but the specification states power at typical and 200 MHz only, so that figure is a record and no row.
 
-Two figures come closest to their limits at the fast, cold crossing with high passives. The outer thresholds are furthest from nominal there, and node A comes closest to the triode edge, at 212 mV against 294 mV of smallest overdrive in the outer slices. The staying output's dip comes within 0.027 V of vdd/2 at ss_cold_low_passives. No row holds it yet, since the margin that counts is against the trip point of the hold latch's input stage, which no bench measures yet.
+At the fast, cold crossing node A rises to 358 mV at the slope instant against 289 mV of smallest overdrive in the outer slices, so the quad device with the lowest gate leaves triode there (triode_ratio 1.24), and the outer thresholds move by 11.8 mV with the input common mode, against 7.3 mV at ff_hot. The threshold error holds, since at the reference common mode both branches see the same pair of gates. This is the mechanism of the common-mode note in the design notes, at its strongest: high supply and low temperature give the latch devices the most current, and node A the highest level. A quad that kept node A in triode there would raise the offset at tt (R14 in the design review), so we list triode_edge and the common-mode rows at this crossing in ``signoff/pending``.
+
+capmodel misses at all three crossings, with the same over-prediction of the balanced-mode model that the capmodel row shows at its own corners, and it stands in ``signoff/pending``. Because of these misses, ``make crossings`` ends with an error.
