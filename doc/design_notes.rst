@@ -142,6 +142,19 @@ ff_hot     6.13       6.00        6.94       -0.12 to 0
 
 At ss_hot the offset is a third above its tt figure. We have not run the contribution table there, so the cause is not measured. Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
 
+At the sizes chosen on the drawn bank (Resize on the drawn bank, below) we ran the same 30 samples on the extracted bank, each corner as ``signoff sim signoff/slicer.toml offset --corner ss_cold --samples 30 -j 3 --out /tmp/runs/final/offset_ss_cold`` and likewise for ss_hot and ff_hot (``-j 2`` for ff_hot), the three at once. The tt row is the spec check of one ``signoff run signoff/slicer.toml``.
+
+=========  =========  ==========  =========  ==================
+Corner     Upper mV   Middle mV   Lower mV   Hysteresis mV
+=========  =========  ==========  =========  ==================
+tt         7.74       10.87       9.84       -0.12 to 0
+ss_cold    8.02       11.74       11.40      -0.12 to 0
+ss_hot     12.75      18.74       15.92      -0.35 to -0.23
+ff_hot     7.09       9.38        8.22       -0.12 to 0
+=========  =========  ==========  =========  ==================
+
+At ss_hot the offset is 1.6 to 1.7 times its tt figure on the extracted bank, against 1.3 times on the schematic at the earlier sizes. The specification states offset at tt, so these are records, but at ss_hot the middle slice's sigma is a quarter of the 67 mV between a PAM4 level and its threshold. We have not run the contribution table at ss_hot, so the cause is not measured.
+
 Undecided trials in the ripple search
 -------------------------------------
 
