@@ -50,7 +50,7 @@ The plan was read against the specification before any design work, by reading a
    * - R8
      - The CI time estimate left out the ripple search's 11 periods a trial, capnodes and the faults.
      - minor
-     - The benches as built took 950 s of wall time on 8 cores in one run of ``.ci/run`` on a fresh clone, with four corners, the extracted bank and the bank's own configuration. capnodes is not built yet.
+     - The benches as built took 1005 s of wall time on 8 cores in one run of ``.ci/run`` on a fresh clone, with four corners, the extracted bank at the sizes chosen on it and the bank's own configuration. capnodes is not built yet.
      - CI wall time, printed by ``.ci/run``.
    * - R9
      - The mismatch coefficients need the kit's geometry factor, about 1.11 at 12.6/0.5 um.
