@@ -41,7 +41,7 @@ With the first cut's sizes the offset bench gave an offset sigma of 13.3 mV (upp
 Sizing
 ------
 
-The offset rows missed by twice with the first cut, because the wide quad made the latch devices' gain to the input large. We sized the slicer on scratch copies, one copy a candidate, with ``benches/sizing.py``. Each candidate is a set of device sizes over the landed design with the quad at 5/0.8 um, the reference of the sweep. For each one the driver runs the offset bench over 30 samples at tt, the delay bench at all four corners and the power split at tt. The table below comes from ``make sizing RUNS=/tmp/runs/sizing/sweep`` for the first ten rows, from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/sweep/sizing --cores 4 --only trip_low trip_low_14`` for the next two and from the same command with ``--only latch_fall`` for the last, all on the schematic. The PMOS-length candidate pmos_038 was named ``chosen`` when the sweep ran. Offset is sigma in mV, delay the worst of six edges in ns, power in mW at tt, and the glitch margin (V) and reset residual (mV) are the worst of the four corners, all at ss_cold and ss_hot respectively. The total includes 0.002 mW drawn by the bench's output loads.
+The offset rows missed by twice with the first cut, because the wide quad made the latch devices' gain to the input large. We sized the slicer on scratch copies, one copy a candidate, with ``benches/sizing.py``. Each candidate is a set of device sizes over the landed design with the quad at 5/0.8 um, the reference of the sweep. For each one the driver runs the offset bench over 30 samples at tt, the delay bench at all four corners and the power split at tt. The table below comes from ``make sizing RUNS=/tmp/runs/sizing/sweep`` for the first ten rows, from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/sweep/sizing --cores 4 --only trip_low trip_low_14`` for the next two and from the same command with ``--only latch_fall`` for the last, all on the schematic before the bank was drawn. The driver now simulates the drawn bank and runs a candidate's offset search only when it meets delay, power, the glitch margin and the reset residual, so these rows need ``--schematic --every-offset`` to be run again. The PMOS-length candidate pmos_038 was named ``chosen`` when the sweep ran. Offset is sigma in mV, delay the worst of six edges in ns, power in mW at tt, and the glitch margin (V) and reset residual (mV) are the worst of the four corners, all at ss_cold and ss_hot respectively. The total includes 0.002 mW drawn by the bench's output loads.
 
 ==============  =====  ======  =====  =======  ======  =====  =====  =====  =====  ======  ======  ========
 Candidate       Upper  Middle  Lower  ss_cold  ss_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
