@@ -13,6 +13,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,11 +22,8 @@ COPIED = ["circuits", "benches", "signoff", "model", "layout", "Makefile"]
 DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SLICES = ["upper", "middle", "lower"]
 POWER_BLOCKS = ["bank", "clock", "hold", "load", "ladder", "total"]
-# the rows that a candidate must meet before its offset run
-DELAY_MAX_NS = 2.0
-POWER_MAX_MW = 1.0
-GLITCH_MIN_V = 0.2
-RESIDUAL_MAX_MV = 0.1
+# rows that a candidate must meet before its offset run, and the bound of each
+GATE_ROWS = {"delay": "max", "power": "max", "glitch_margin": "min", "reset_residual": "max"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Device (file, instance) to (W, L) in um, or (W, L, model).
@@ -293,14 +291,28 @@ def bench_log(out, bench, where):
     return out / "spec" / bench / where / "run.log"
 
 
-def fast_rows_met(result):
-    """Delay, power, glitch margin and reset residual within the specification's and our rows."""
+def gate_limits(configurations):
+    """Bounds of GATE_ROWS read from the [[spec]] rows of the given configuration files."""
+    bounds = {}
+    for path in configurations:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                if spec.get("name") in GATE_ROWS:
+                    bounds[spec["name"]] = spec[GATE_ROWS[spec["name"]]]
+    missing = set(GATE_ROWS) - set(bounds)
+    if missing:
+        raise ValueError(f"no limit for {sorted(missing)}")
+    return bounds
+
+
+def fast_rows_met(result, limits):
+    """Delay, power, glitch margin and reset residual within the configuration's rows."""
     delay, power = result["delay"], result["power"]
     if set(delay) != set(DELAY_CORNERS) or "total" not in power:
         return False
-    return (power["total"] <= POWER_MAX_MW
-            and all(d["delay"] <= DELAY_MAX_NS and d["glitch"] >= GLITCH_MIN_V
-                    and d["residual"] <= RESIDUAL_MAX_MV for d in delay.values()))
+    return (power["total"] <= limits["power"]
+            and all(d["delay"] <= limits["delay"] and d["glitch"] >= limits["glitch_margin"]
+                    and d["residual"] <= limits["reset_residual"] for d in delay.values()))
 
 
 def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset=False):
@@ -358,7 +370,8 @@ def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset
             problems.append("power split gave no log")
 
     result = {"delay": delay, "power": power, "problems": problems}
-    if every_offset or fast_rows_met(result):
+    limits = gate_limits([project / "signoff/slicer.limits.toml", project / "signoff/slicer.toml"])
+    if every_offset or fast_rows_met(result, limits):
         out, _ = sim("signoff/slicer.toml", "offset", "tt", ("--samples", str(samples), "-j", str(cores)))
         result["offset"] = offset_summary(out / "spec" / "offset", samples)
     else:

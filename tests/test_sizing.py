@@ -112,8 +112,23 @@ def passing_result():
             "power": {"total": 0.9}, "problems": [], "offset": None}
 
 
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = sizing.gate_limits([ROOT / "signoff/slicer.limits.toml", ROOT / "signoff/slicer.toml"])
+
+
+def test_gate_limits_read_from_the_configuration():
+    assert LIMITS == {"delay": 2.0, "power": 1.0, "glitch_margin": 0.2, "reset_residual": 0.1}
+
+
+def test_gate_limits_refuse_a_missing_row(tmp_path):
+    path = tmp_path / "partial.toml"
+    path.write_text('[[spec]]\nname = "delay"\nmax = 2.0\n')
+    with pytest.raises(ValueError):
+        sizing.gate_limits([path])
+
+
 def test_fast_rows_met_when_all_hold():
-    assert sizing.fast_rows_met(passing_result())
+    assert sizing.fast_rows_met(passing_result(), LIMITS)
 
 
 @pytest.mark.parametrize("figure, value", [("delay", 2.05), ("glitch", 0.19), ("residual", 0.2)])
@@ -121,19 +136,19 @@ def test_fast_rows_met_when_all_hold():
 def test_fast_rows_miss_on_any_corner(figure, value, corner):
     result = passing_result()
     result["delay"][corner][figure] = value
-    assert not sizing.fast_rows_met(result)
+    assert not sizing.fast_rows_met(result, LIMITS)
 
 
 def test_fast_rows_miss_on_power_and_missing_readings():
     result = passing_result()
     result["power"]["total"] = 1.02
-    assert not sizing.fast_rows_met(result)
+    assert not sizing.fast_rows_met(result, LIMITS)
     result = passing_result()
     del result["delay"]["ff_hot"]
-    assert not sizing.fast_rows_met(result)
+    assert not sizing.fast_rows_met(result, LIMITS)
     result = passing_result()
     result["power"] = {}
-    assert not sizing.fast_rows_met(result)
+    assert not sizing.fast_rows_met(result, LIMITS)
 
 
 def test_row_marks_a_skipped_offset_run():
