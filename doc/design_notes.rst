@@ -248,7 +248,7 @@ What the sweep on the drawn bank shows:
 * M7 and M8 at minimum length switch harder, and narrower they put less drain on each output. 14/0.5 to 14/0.15 um took 0.17 ns at ss_hot and 0.11 mW off (latch_fall against short_switches), and 10 um in place of 14 um another 0.03 ns and 0.04 mW (short_latch against narrow_switches).
 * M5 and M6 at 0.35 um in place of 0.5 um took another 0.24 ns off at ss_hot (short_switches against short_latch). It is the step that meets the delay row. Against latch_fall's 7.65, 7.44 and 8.79 mV, short_latch gives 1.2 mV more sigma in the upper and middle slices and 0.5 mV less in the lower one.
 * With the lighter latch line, the clock buffer's last two stages shrink by a third for 0.04 mW at 0.005 ns.
-* Wider or longer PMOS pairs and wider M5 and M6 spend the remaining 0.06 ns at ss_hot and give no offset that the 30 samples can tell from light_clock.
+* The longer PMOS pair misses delay at ss_hot and the glitch margin at ss_cold (long_pmos), and wider M5 and M6 miss the reset residual (wide_latch), so neither had an offset run. The wider PMOS pair meets every fast row, and its offset cannot be told from light_clock's with 30 samples (wide_pmos).
 * The standard-threshold PMOS pair has half the LVT device's mismatch coefficient, but at ss_cold the output that should stay high then falls 0.041 V below the hold latch's trip point before the pair turns on, and the slices repeat their held state (a delay of 5 ns counts a missed q as one period).
 
 We chose light_clock. Redrawn with the closer gate tracks, it gives these figures in one ``signoff run signoff/slicer.toml`` on the extracted bank: 1.933 ns at ss_hot, 0.906 mW at tt, a glitch margin of 0.215 V at ss_cold and a reset residual of 0.06 mV at ss_hot, so the delay, power and residual rows are met. Its offset sigma in the same run is 7.74, 10.87 and 9.84 mV. Four attempts on the drawn bank met delay and power (short_latch, narrow_switches, light_clock and wide_pmos) and gave 8.0 to 9.8 mV, so the offset rows stay in the pending list with the run's figures. At these sizes M5 and M6 and the switches carry 56% of the variance (offset contribution note), and each change that lowers their share costs delay that the drawn bank no longer has. On the schematic, narrow_switches gives 7.04, 7.59 and 8.00 mV (a scratch copy with its sizes, ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 4 --schematic``), so these sizes miss 7 mV there too.
