@@ -9,8 +9,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_slicer  # noqa: E402
-from model import balanced, edges, replica, resistive, trial  # noqa: E402
-from model.errors import MeasurementError  # noqa: E402
+from measure import edges, replica, trial  # noqa: E402
+from model import balanced, resistive  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
 
 DELTA_C = 2e-15
 STEPS = 12

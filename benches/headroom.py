@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_slicer  # noqa: E402
-from model import edges, replica  # noqa: E402
-from model.errors import MeasurementError  # noqa: E402
+from measure import edges, replica  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
 
 NOMINAL = {"upper": 2 / 18 * 1.2, "middle": 0.0, "lower": -2 / 18 * 1.2}
 QUAD = ["xm1", "xm2", "xm3", "xm4"]

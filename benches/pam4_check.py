@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import pam4_pattern  # noqa: E402
-from model import decisions, edges, waveforms  # noqa: E402
-from model.errors import MeasurementError  # noqa: E402
+from measure import decisions, edges, waveforms  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
 
 OUTPUTS = {"upper": "v(q_upper)", "middle": "v(q_middle)", "lower": "v(q_lower)"}
 

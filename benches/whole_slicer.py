@@ -10,8 +10,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import replica, waveforms  # noqa: E402
-from model.errors import MeasurementError  # noqa: E402
+from measure import replica, waveforms  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

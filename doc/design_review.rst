@@ -115,8 +115,8 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R18
      - The waveform reader, edge and slope extractors, trial decisions and the PAM4 checker live in model/ beside the balanced-mode equations.
      - minor
-     - Open. They move to a package of their own with the model's next work.
-     - the model's work.
+     - They are in measure/, with their tests, and model/ holds the equations.
+     - the known-answer tests of measure/.
    * - R19
      - The rising latch line couples through the switches' gate overlap and lifts both outputs 0.15 to 0.2 V above vdd before each decision.
      - minor

@@ -6,7 +6,7 @@ Capacitances are in farads, gm2 in siemens, slopes in V/s and offsets in volts.
 """
 import math
 
-from model.errors import MeasurementError
+from measure.errors import MeasurementError
 
 
 def _finite(**values):

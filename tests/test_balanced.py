@@ -4,7 +4,7 @@ import pytest
 
 from model.balanced import (error_pct, offset_node_a, offset_node_b, offset_node_d,
                             offset_output, sensitivity_mv_per_ff)
-from model.errors import MeasurementError
+from measure.errors import MeasurementError
 
 FF = 1e-15
 # Worked by hand. Cdb1 10 fF, Cgd1 20 fF, Cgd2 25 fF, Cbs5 3 fF and Cgs5 5 fF sum to

@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.decisions import count_correct, expected_decisions, period_verdicts
-from model.errors import MeasurementError
-from model.waveforms import read_wrdata
+from measure.decisions import count_correct, expected_decisions, period_verdicts
+from measure.errors import MeasurementError
+from measure.waveforms import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8

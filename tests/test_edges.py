@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.edges import average_slope, crossing, crossings, slope_instant
-from model.errors import MeasurementError
+from measure.edges import average_slope, crossing, crossings, slope_instant
+from measure.errors import MeasurementError
 
 VDD = 1.8
 

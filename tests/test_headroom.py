@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from headroom import triode_ratio  # noqa: E402
-from model.errors import MeasurementError  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
 
 
 # 0.16 V over 0.32 V

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from model import replica
-from model.errors import MeasurementError
+from measure import replica
+from measure.errors import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 TOP = "x1 vdd 0 inp clk out top\n"

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from model import resistive
-from model.errors import MeasurementError
+from measure.errors import MeasurementError
 
 
 # stack conductance

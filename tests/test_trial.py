@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model.errors import MeasurementError, NotBracketed, Undecided
-from model.trial import bisect, decide, offset_difference
+from measure.errors import MeasurementError, NotBracketed, Undecided
+from measure.trial import bisect, decide, offset_difference
 
 VDD = 1.8
 # latch high from 1.1 ns to 3.1 ns (vdd/2 crossings at 1.05 and 3.05 ns)

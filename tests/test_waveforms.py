@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.errors import MeasurementError
-from model.waveforms import checked, read_wrdata
+from measure.errors import MeasurementError
+from measure.waveforms import checked, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 

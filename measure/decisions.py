@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-from model.errors import MeasurementError
-from model.waveforms import checked
+from measure.errors import MeasurementError
+from measure.waveforms import checked
 
 
 def expected_decisions(levels, threshold):

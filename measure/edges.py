@@ -1,7 +1,7 @@
 import numpy as np
 
-from model.errors import MeasurementError
-from model.waveforms import checked
+from measure.errors import MeasurementError
+from measure.waveforms import checked
 
 
 def crossings(t, v, level, edge):

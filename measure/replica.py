@@ -9,7 +9,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.errors import MeasurementError
+from measure.errors import MeasurementError
 
 GROUND = ("0", "gnd", "vss!")
 

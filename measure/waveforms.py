@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.errors import MeasurementError
+from measure.errors import MeasurementError
 
 
 def read_wrdata(path, names):

@@ -2,9 +2,9 @@ import math
 
 import numpy as np
 
-from model.edges import crossings
-from model.errors import MeasurementError, NotBracketed, Undecided
-from model.waveforms import checked
+from measure.edges import crossings
+from measure.errors import MeasurementError, NotBracketed, Undecided
+from measure.waveforms import checked
 
 
 def decide(t, outp, outn, latch, vdd, start):

@@ -74,7 +74,8 @@ The project needs `signoff`, its sign-off tool, installed on the machine along w
 | --- | --- |
 | circuits | one block a file |
 | benches | ngspice decks, the shared threshold search, the command benches and the sizing driver |
-| model | the slope, trial, decision and balanced-mode code that the benches use |
+| measure | the waveform reader, edge and slope extractors, trial decisions, the PAM4 checker and the netlist reader that the benches use |
+| model | the balanced-mode equations |
 | layout | the drawing script of the bank, its imbalance measurement and its plot |
 | signoff | the locked limits, the two configurations and the pending list |
 | tests | known-answer tests, their cases and the planted faults |
