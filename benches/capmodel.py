@@ -1,6 +1,5 @@
 """capmodel bench: balanced-mode offset for a 2 fF output imbalance against the transistors."""
 
-import itertools
 import pathlib
 import sys
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_slicer  # noqa: E402
-from measure import edges, replica, trial  # noqa: E402
+from measure import edges, replica  # noqa: E402
 from model import balanced, resistive  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 
@@ -59,14 +58,6 @@ def balanced_point(folder, vdd):
     return point
 
 
-def decision(folder, vdd, vd, extra):
-    vectors = ["v(x1.latch)", "v(x1.outp_middle)", "v(x1.outn_middle)"]
-    load = (NODES[extra], DELTA_C) if extra else None
-    data = whole_slicer.simulate(folder, whole_slicer.deck(vdd, vd, load, vectors, "4n"), vectors)
-    return trial.decide(data["time"], data["v(x1.outp_middle)"], data["v(x1.outn_middle)"],
-                        data["v(x1.latch)"], vdd, start=0.0)
-
-
 def main():
     vdd = float(whole_slicer.environment("SIGNOFF_VDD"))
     here = pathlib.Path(whole_slicer.environment("SIGNOFF_DIR"))
@@ -82,13 +73,8 @@ def main():
                                          point["cgs5"], point["gm2"], DELTA_C, point["slope"])
 
     # transistors, 2 fF on outp then on outn
-    window = WINDOW_FACTOR * model
-    count = itertools.count()
-    thresholds = {}
-    for side in ("outp", "outn"):
-        thresholds[side] = trial.bisect(
-            lambda vd, side=side: decision(here / f"{side}_{next(count)}", vdd, vd, side),
-            -window, window, STEPS)
+    thresholds = whole_slicer.load_thresholds(here, vdd, NODES, DELTA_C,
+                                              WINDOW_FACTOR * model, STEPS)
     transistors = (thresholds["outn"] - thresholds["outp"]) / 2
     if transistors <= 0:
         raise MeasurementError(

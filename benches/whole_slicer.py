@@ -1,5 +1,6 @@
 """Runs of the whole slicer for the command benches, through signoff's header and netlist."""
 
+import itertools
 import os
 import pathlib
 import subprocess
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import replica, waveforms  # noqa: E402
+from measure import replica, trial, waveforms  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 
 SPICEINIT = """set num_threads=1
@@ -139,3 +140,26 @@ def device_figures(folder, devices, voltage, quantities):
              for item in devices for quantity in quantities}
     values = replica.read_printed(output, list(names.values()))
     return {key: values[name] for key, name in names.items()}
+
+
+def decision(folder, vdd, vd, load):
+    """Decision of the middle slice at input vd, with load None or a (node, farads) pair."""
+    vectors = ["v(x1.latch)", "v(x1.outp_middle)", "v(x1.outn_middle)"]
+    data = simulate(folder, deck(vdd, vd, load, vectors, "4n"), vectors)
+    return trial.decide(data["time"], data["v(x1.outp_middle)"], data["v(x1.outn_middle)"],
+                        data["v(x1.latch)"], vdd, start=0.0)
+
+
+def load_thresholds(folder, vdd, nodes, farads, window, steps):
+    """The middle slice's bisected threshold with farads added on each node in turn.
+
+    nodes maps a name, used for the run folders, to the node that takes the load.
+    """
+    count = itertools.count()
+    thresholds = {}
+    for name, node in nodes.items():
+        thresholds[name] = trial.bisect(
+            lambda vd, node=node, name=name: decision(
+                folder / f"{name}_{next(count)}", vdd, vd, (node, farads)),
+            -window, window, steps)
+    return thresholds
