@@ -55,7 +55,16 @@ def balanced_point(folder, vdd):
                                           voltage, quantities)
     point = {name: abs(figures[key]) for name, key in PARAMETERS.items()}
     point["slope"] = edges.average_slope(t, data["v(x1.outp_middle)"], instant)
-    return point
+    point["instant"] = instant
+    return point, data
+
+
+def output_offset(point, delta_c):
+    """The model's offset for delta_c on one output, from the balanced point."""
+    g_up = resistive.stack_conductance(point["gm5"], point["gmbs5"], point["gds5"],
+                                      point["gm7"], point["gmbs7"], point["gds7"])
+    g_a = point["gds1"] + point["gds2"]
+    return resistive.offset_output(g_a, g_up, point["gm2"], delta_c, point["slope"])
 
 
 def main():
@@ -63,11 +72,11 @@ def main():
     here = pathlib.Path(whole_slicer.environment("SIGNOFF_DIR"))
 
     # balanced trajectory
-    point = balanced_point(here / "balanced", vdd)
+    point, _ = balanced_point(here / "balanced", vdd)
     g_up = resistive.stack_conductance(point["gm5"], point["gmbs5"], point["gds5"],
                                       point["gm7"], point["gmbs7"], point["gds7"])
     g_a = point["gds1"] + point["gds2"]
-    model = resistive.offset_output(g_a, g_up, point["gm2"], DELTA_C, point["slope"])
+    model = output_offset(point, DELTA_C)
     equation_20 = balanced.offset_output(point["capbd1"] + point["cbd1"], point["cgd1"],
                                          point["cgd2"], point["capbs5"] + point["cbs5"],
                                          point["cgs5"], point["gm2"], DELTA_C, point["slope"])
