@@ -3,6 +3,8 @@
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -10,11 +12,24 @@ sys.path.insert(0, str(ROOT / "benches"))
 import whole_slicer  # noqa: E402
 from measure import edges, replica  # noqa: E402
 from model import balanced, resistive  # noqa: E402
+from model import trajectory as trajectory_model  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 
 DELTA_C = 2e-15
 STEPS = 12
+RESOLUTION = 1e-4
 WINDOW_FACTOR = 3
+MODEL_ATTEMPT = 3
+
+# balanced trajectory
+STOP = "3.4n"
+SAMPLE = 10e-12
+SLOPE_WINDOW = 50e-12
+KICK_SEARCH = 0.5e-9
+SETTLED = 0.98
+STEEP = 0.2
+TRAJECTORY_DEVICES = ["xm1", "xm2", "xm5", "xm7", "xm9", "xm10"]
+TRAJECTORY_QUANTITIES = ["gm", "gmbs", "gds", "id", "vth"]
 CHAIN = ["x1", "xbank", "xmiddle"]
 NODES = {"outp": "x1.outp_middle", "outn": "x1.outn_middle"}
 
@@ -29,38 +44,131 @@ PARAMETERS = {
 
 
 def balanced_point(folder, vdd):
-    """Slope and small-signal quantities of the mismatch-free slice at the slope instant.
+    """Slope, small-signal quantities and trajectory of the mismatch-free slice.
 
-    The slope comes from the configured bank. The device quantities come from the
-    schematic's devices alone, held at the terminal voltages that the bank's nets
-    show at that instant, since an extracted bank has renumbered devices.
+    The waveforms come from the configured bank. The device quantities come from
+    the schematic's devices alone, held at the terminal voltages that the bank's
+    nets show, since an extracted bank has renumbered devices.
     """
-    names = sorted({device for device, _ in PARAMETERS.values()})
+    names = sorted({device for device, _ in PARAMETERS.values()} | set(TRAJECTORY_DEVICES))
     quantities = sorted({quantity for _, quantity in PARAMETERS.values()})
 
-    # bank nets at the slope instant
+    # balanced run
     cells = whole_slicer.schematic_cells()
     devices = [replica.device(cells, "lg_comparator", name) for name in names]
     nodes = whole_slicer.slice_nodes(cells, CHAIN, sorted({node for item in devices
                                                           for node in item.nodes}))
     vectors = sorted({"v(x1.latch)", "v(x1.outp_middle)", "v(x1.outn_middle)"}
                      | {f"v({node})" for node in nodes.values() if node != "0"})
-    data = whole_slicer.simulate(folder, whole_slicer.deck(vdd, 0.0, None, vectors, "3n"), vectors)
+    data = whole_slicer.simulate(folder, whole_slicer.deck(vdd, 0.0, None, vectors, STOP),
+                                 vectors)
     t = data["time"]
+
+    # schematic devices at the clock's slope instant
     instant = edges.slope_instant(t, data["v(x1.latch)"], vdd)
     voltage = whole_slicer.voltages_at(data, instant, nodes)
-
-    # schematic devices at that bias
-    figures = whole_slicer.device_figures(folder.parent / f"{folder.name}_devices", devices,
+    clocked = [item for item in devices if item.name in {d for d, _ in PARAMETERS.values()}]
+    figures = whole_slicer.device_figures(folder.parent / f"{folder.name}_devices", clocked,
                                           voltage, quantities)
     point = {name: abs(figures[key]) for name, key in PARAMETERS.items()}
     point["slope"] = edges.average_slope(t, data["v(x1.outp_middle)"], instant)
     point["instant"] = instant
+    point["forms"] = trajectory_forms(folder.parent / f"{folder.name}_trajectory", data,
+                                      nodes, vdd)
     return point, data
+
+
+def trajectory(folder, data, nodes, instants):
+    """Branch, PMOS and reset-switch quantities of the left half at each instant.
+
+    Each device of the schematic is repeated once an instant, held at the
+    terminal voltages that the bank's nets show then, in one operating point.
+    """
+    cells = whole_slicer.schematic_cells()
+    devices, bias = [], {}
+    for k, instant in enumerate(instants):
+        voltage = whole_slicer.voltages_at(data, instant, nodes)
+        for name in TRAJECTORY_DEVICES:
+            item = replica.device(cells, "lg_comparator", name)
+            copy = replica.Device(f"{name}_{k}", item.nodes, item.model, item.parameters)
+            devices.append(copy)
+            bias[copy.name] = [voltage[node] for node in item.nodes]
+    text = replica.deck(whole_slicer.environment("SIGNOFF_HEADER"), devices, bias,
+                        TRAJECTORY_QUANTITIES)
+    output = whole_slicer.run(folder, text)
+    names = {(item.name, quantity): replica.parameter(item, quantity)
+             for item in devices for quantity in TRAJECTORY_QUANTITIES}
+    values = replica.read_printed(output, list(names.values()))
+    return {(name, quantity): np.array([values[names[(f"{name}_{k}", quantity)]]
+                                        for k in range(len(instants))])
+            for name in TRAJECTORY_DEVICES for quantity in TRAJECTORY_QUANTITIES}
+
+
+def trajectory_forms(folder, data, nodes, vdd):
+    """The balanced trajectory read for the three output forms."""
+    t, out, latch = data["time"], data["v(x1.outn_middle)"], data["v(x1.latch)"]
+
+    # instants from the latch edge
+    first = edges.crossing(t, latch, 0.1 * vdd, "rise")
+    instants = np.arange(first, t[-1] - 2 * SLOPE_WINDOW, SAMPLE)
+    slope = edges.slopes_at(t, out, instants, SAMPLE)
+    quantity = trajectory(folder, data, nodes, instants)
+    g_input, g_gate, g_output = np.array([
+        trajectory_model.branch_transconductances(
+            quantity["xm2", "gm"][k], quantity["xm1", "gds"][k] + quantity["xm2", "gds"][k],
+            quantity["xm5", "gm"][k], quantity["xm5", "gmbs"][k], quantity["xm5", "gds"][k],
+            quantity["xm7", "gm"][k], quantity["xm7", "gmbs"][k], quantity["xm7", "gds"][k])
+        for k in range(len(instants))]).T
+
+    # kick peak and the PMOS pair's turn-on
+    kick = edges.peak(t, out, first, first + KICK_SEARCH)
+    headroom = vdd - np.interp(instants, t, out) - np.abs(quantity["xm10", "vth"])
+    onset = edges.crossing(instants, headroom, 0.0, "rise", start=kick)
+
+    # output capacitance once the latch line has settled
+    settled = (np.interp(instants, t, latch) >= SETTLED * vdd) & (
+        np.abs(slope) >= STEEP * np.max(np.abs(slope)))
+    into_output = (np.abs(quantity["xm10", "id"]) + np.abs(quantity["xm9", "id"])
+                   - np.abs(quantity["xm7", "id"]))
+    capacitance = trajectory_model.output_capacitance(into_output[settled], slope[settled])
+    rate = np.array([trajectory_model.regeneration_rate(
+        quantity["xm10", "gm"][k], g_gate[k], quantity["xm10", "gds"][k], g_output[k],
+        quantity["xm9", "gds"][k], capacitance) for k in range(len(instants))])
+
+    # the three forms' inputs
+    window = (instants >= kick) & (instants <= onset)
+    window_t = np.concatenate([[kick], instants[window], [onset]])
+    window_g = np.interp(window_t, instants, g_input)
+    return {
+        "instants": instants, "kick": kick, "onset": onset, "capacitance": capacitance,
+        "onset_slope": edges.average_slope(t, out, onset, SLOPE_WINDOW),
+        "onset_g_input": float(np.interp(onset, instants, g_input)),
+        "window_fall": float(np.interp(kick, t, out) - np.interp(onset, t, out)),
+        "window_charge": float(np.trapezoid(window_g, window_t)),
+        "slope": slope, "g_input": g_input,
+        "weight": trajectory_model.regeneration_weight(instants, rate),
+    }
+
+
+def attempts(forms, delta_c):
+    """Offset of each attempted output form, by attempt number."""
+    return {
+        1: trajectory_model.offset_at_instant(delta_c, forms["onset_slope"],
+                                              forms["onset_g_input"]),
+        2: trajectory_model.offset_over_window(delta_c, forms["window_fall"],
+                                               forms["window_charge"]),
+        3: trajectory_model.offset_weighted(forms["instants"], forms["slope"],
+                                            forms["g_input"], forms["weight"], delta_c),
+    }
 
 
 def output_offset(point, delta_c):
     """The model's offset for delta_c on one output, from the balanced point."""
+    return attempts(point["forms"], delta_c)[MODEL_ATTEMPT]
+
+
+def clock_instant_offset(point, delta_c):
+    """The first resistive form, all read at the latch reaching 0.9 vdd."""
     g_up = resistive.stack_conductance(point["gm5"], point["gmbs5"], point["gds5"],
                                       point["gm7"], point["gmbs7"], point["gds7"])
     g_a = point["gds1"] + point["gds2"]
@@ -73,17 +181,17 @@ def main():
 
     # balanced trajectory
     point, _ = balanced_point(here / "balanced", vdd)
-    g_up = resistive.stack_conductance(point["gm5"], point["gmbs5"], point["gds5"],
-                                      point["gm7"], point["gmbs7"], point["gds7"])
-    g_a = point["gds1"] + point["gds2"]
-    model = output_offset(point, DELTA_C)
+    forms = attempts(point["forms"], DELTA_C)
+    clock_instant = clock_instant_offset(point, DELTA_C)
     equation_20 = balanced.offset_output(point["capbd1"] + point["cbd1"], point["cgd1"],
                                          point["cgd2"], point["capbs5"] + point["cbs5"],
                                          point["cgs5"], point["gm2"], DELTA_C, point["slope"])
+    model = forms[MODEL_ATTEMPT]
 
     # transistors, 2 fF on outp then on outn
-    thresholds = whole_slicer.load_thresholds(here, vdd, NODES, DELTA_C,
-                                              WINDOW_FACTOR * model, STEPS)
+    window = WINDOW_FACTOR * max([clock_instant, *forms.values()])
+    thresholds = whole_slicer.load_thresholds(here, vdd, NODES, DELTA_C, window, STEPS,
+                                              RESOLUTION)
     transistors = (thresholds["outn"] - thresholds["outp"]) / 2
     if transistors <= 0:
         raise MeasurementError(
@@ -91,10 +199,17 @@ def main():
             f"to {thresholds['outn']:g} V, the wrong way round")
 
     # figures
+    trace = point["forms"]
     print(f"slope_v_per_ns = {point['slope'] * 1e-9:.6g}")
     print(f"gm2_us = {point['gm2'] * 1e6:.6g}")
-    print(f"resistive_ratio = {(g_a + g_up) / g_up:.6g}")
     print(f"equation_20_mv = {equation_20 * 1e3:.6g}")
+    print(f"clock_instant_mv = {clock_instant * 1e3:.6g}")
+    print(f"kick_ns = {trace['kick'] * 1e9:.6g}")
+    print(f"onset_ns = {trace['onset'] * 1e9:.6g}")
+    print(f"output_capacitance_ff = {trace['capacitance'] * 1e15:.6g}")
+    for number, value in forms.items():
+        print(f"attempt_{number}_mv = {value * 1e3:.6g}")
+        print(f"attempt_{number}_error_pct = {balanced.error_pct(value, transistors):.6g}")
     print(f"model_mv = {model * 1e3:.6g}")
     print(f"transistors_outp_mv = {thresholds['outp'] * 1e3:.6g}")
     print(f"transistors_outn_mv = {thresholds['outn'] * 1e3:.6g}")

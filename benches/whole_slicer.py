@@ -150,10 +150,11 @@ def decision(folder, vdd, vd, load):
                         data["v(x1.latch)"], vdd, start=0.0)
 
 
-def load_thresholds(folder, vdd, nodes, farads, window, steps):
+def load_thresholds(folder, vdd, nodes, farads, window, steps, resolution=0.0):
     """The middle slice's bisected threshold with farads added on each node in turn.
 
     nodes maps a name, used for the run folders, to the node that takes the load.
+    An undecided trial ends a search once its interval is within resolution.
     """
     count = itertools.count()
     thresholds = {}
@@ -161,5 +162,5 @@ def load_thresholds(folder, vdd, nodes, farads, window, steps):
         thresholds[name] = trial.bisect(
             lambda vd, node=node, name=name: decision(
                 folder / f"{name}_{next(count)}", vdd, vd, (node, farads)),
-            -window, window, steps)
+            -window, window, steps, resolution)
     return thresholds

@@ -33,6 +33,17 @@ ff_hot     248.1 mV      93.4 mV          1.71                61.2 mV           
 
 The model is met at ss_cold and misses the specification's 25% at tt and ff_hot, always on the high side. We have not found the cause. A likely one is that every quantity is read at one instant, while the outputs and node A keep moving until the decision is made, and the error grows with the output slope. With the first-cut quad (8/0.8 um) the bench gave 53% at tt, so the error also depends on the sizing. The slope rule and the form were fixed before the first comparison and are not tuned. The row is in the pending list.
 
+Capacitive model along the balanced trajectory
+----------------------------------------------
+
+The resistive form reads every quantity at the latch reaching 0.9 vdd, which falls on the steep part of the outputs' fall at some corners and not at others (design review R15). We fixed three forms before comparing any of them with the transistors. Each keeps the linearisation of the balanced method (J. He, D. Chen and R. Geiger, "Detailed Analyses in Prediction of Capacitive-Mismatch-Induced Offset in Dynamic Comparators", Section II) and reads the device quantities of the left half from schematic devices held at the extracted bank's node voltages, every 10 ps from the latch crossing 0.1 vdd. The input's branch transconductance g_input is the quad's gm2 passed through the M5 and M7 stack, with nodes A and B solved without capacitance, as in the resistive form. The forms are the same at every corner and carry no fitted constant.
+
+1. At the PMOS pair's turn-on. The outputs fall through vdd less the threshold of M10, after which the full latch regenerates and later currents hardly move the decision. The offset is 2 fF times the output slope there over g_input there.
+2. Over the window up to that turn-on. From the peak of the kick above vdd to the turn-on, the extra charge is 2 fF times the outputs' fall, and the input's is Vos times the integral of g_input, so the offset is their ratio.
+3. Weighted by regeneration. With vd the difference of the outputs, C dvd/dt = (gm10 + g_gate - gds10 - g_output - g_reset) vd + g_input Vos - 2 fF dVout/dt, where g_gate and g_output are the branch's transconductances from the M5 gate and from the output, and g_reset the conductance of the reset switch. The decision is the sign of the drive integrated with the weight exp(-integral of the growth rate), so the offset is the weighted integral of 2 fF dVout/dt over the weighted integral of g_input. C is the output's capacitance from its own KCL, the PMOS and reset currents less the branch current over the slope, fitted where the latch line has settled and the outputs fall at more than a fifth of their steepest.
+
+The third form is the model that the capmodel row judges, chosen before the comparison because it alone carries the regeneration that ends the balance. The bench prints all three, with the resistive form at the clock instant and equation 20 as records.
+
 Offset far above the specification
 ----------------------------------
 

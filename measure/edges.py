@@ -54,3 +54,28 @@ def average_slope(t, v, t0, window=50e-12):
             f"({t[0]:g} to {t[-1]:g} s)")
     v0, v1 = np.interp([t0, t0 + window], t, v)
     return float((v1 - v0) / window)
+
+
+def slopes_at(t, v, instants, step):
+    """Slope of v at each instant, a central difference over step, in V/s."""
+    t, v = checked(t, v)
+    instants = np.asarray(instants, dtype=float)
+    if not step > 0:
+        raise ValueError(f"step {step} is not positive")
+    if instants.ndim != 1 or len(instants) == 0 or not np.all(np.isfinite(instants)):
+        raise MeasurementError("instants must be a non-empty list of finite times")
+    if instants.min() - step / 2 < t[0] or instants.max() + step / 2 > t[-1]:
+        raise MeasurementError(f"instants {instants.min():g} to {instants.max():g} s "
+                               f"leave the data ({t[0]:g} to {t[-1]:g} s)")
+    after = np.interp(instants + step / 2, t, v)
+    before = np.interp(instants - step / 2, t, v)
+    return (after - before) / step
+
+
+def peak(t, v, start, stop):
+    """Time of the highest sample of v within [start, stop]."""
+    t, v = checked(t, v)
+    inside = np.flatnonzero((t >= start) & (t <= stop))
+    if len(inside) == 0:
+        raise MeasurementError(f"no sample between {start:g} and {stop:g} s")
+    return float(t[inside[np.argmax(v[inside])]])

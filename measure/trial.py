@@ -48,16 +48,20 @@ def decide(t, outp, outn, latch, vdd, start):
     return -1
 
 
-def bisect(trial, low, high, steps):
+def bisect(trial, low, high, steps, resolution=0.0):
     """Threshold of trial by bisection, the midpoint of the last interval.
 
     trial maps an input vd to +1 above the threshold and -1 below it. The ends
-    are tried first, so a threshold outside [low, high] fails.
+    are tried first, so a threshold outside [low, high] fails. Near the threshold
+    a slow latch may not decide within its window, so an undecided trial once the
+    interval is no wider than resolution ends the search at its midpoint.
     """
     if not low < high:
         raise ValueError(f"bracket {low} to {high} is empty")
     if steps < 0 or int(steps) != steps:
         raise ValueError(f"steps {steps} is not a count")
+    if not resolution >= 0:
+        raise ValueError(f"resolution {resolution} is negative")
 
     # bracket
     at_low, at_high = _decision(trial, low), _decision(trial, high)
@@ -69,7 +73,13 @@ def bisect(trial, low, high, steps):
     # halvings
     for _ in range(int(steps)):
         middle = (low + high) / 2
-        if _decision(trial, middle) > 0:
+        try:
+            above = _decision(trial, middle) > 0
+        except Undecided:
+            if high - low > resolution:
+                raise
+            break
+        if above:
             high = middle
         else:
             low = middle

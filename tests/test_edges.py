@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.edges import average_slope, crossing, crossings, slope_instant
+from measure.edges import average_slope, crossing, crossings, peak, slope_instant, slopes_at
 from measure.errors import MeasurementError
 
 VDD = 1.8
@@ -114,3 +114,42 @@ def test_average_slope_sign_and_window():
 def test_average_slope_leaves_data(t0):
     with pytest.raises(MeasurementError, match="leaves"):
         average_slope([0, 1e-9], [0, 1], t0)
+
+
+def test_slopes_at_ramp_and_sign():
+    t = np.linspace(0, 1e-9, 101)
+    rising = 2e9 * t
+    assert slopes_at(t, rising, [0.2e-9, 0.5e-9], 20e-12) == pytest.approx([2e9, 2e9])
+    assert slopes_at(t, -rising, [0.5e-9], 20e-12) == pytest.approx([-2e9])
+
+
+def test_slopes_at_follows_a_curve():
+    # v = t^2 has slope 2t, so a factor of two or a shifted instant shows
+    t = np.linspace(0, 1.0, 1001)
+    assert slopes_at(t, t ** 2, [0.25, 0.75], 0.01) == pytest.approx([0.5, 1.5], rel=1e-3)
+
+
+def test_slopes_at_outside_data():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        slopes_at(t, t, [0.995e-9], 20e-12)
+    with pytest.raises(MeasurementError):
+        slopes_at(t, t, [], 20e-12)
+    with pytest.raises(ValueError):
+        slopes_at(t, t, [0.5e-9], 0.0)
+
+
+def test_peak_in_both_orders():
+    t = np.arange(6) * 1e-12
+    v = np.array([0.0, 1.0, 3.0, 2.0, 5.0, 0.0])
+    assert peak(t, v, 0, 3e-12) == 2e-12
+    assert peak(t, v[::-1], 2e-12, 5e-12) == 3e-12
+    assert peak(t, v, 0, 5e-12) == 4e-12
+
+
+def test_peak_empty_window():
+    t = np.arange(6) * 1e-12
+    with pytest.raises(MeasurementError):
+        peak(t, t, 7e-12, 9e-12)
+    with pytest.raises(MeasurementError):
+        peak(t, np.array([0, 1, np.nan, 0, 0, 0]), 0, 5e-12)

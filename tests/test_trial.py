@@ -165,3 +165,34 @@ def test_offset_difference_sign():
     # threshold moved up by 5 mV, then down by 5 mV
     assert offset_difference(15e-3, 10e-3) == pytest.approx(+5e-3)
     assert offset_difference(10e-3, 15e-3) == pytest.approx(-5e-3)
+
+
+def slow_latch(threshold, band):
+    """A stand-in trial that cannot decide within band of its threshold."""
+    def trial(vd):
+        if abs(vd - threshold) < band:
+            raise Undecided(f"{vd:g} is {abs(vd - threshold):g} from the threshold")
+        return +1 if vd > threshold else -1
+    return trial
+
+
+def test_undecided_within_resolution_ends_search():
+    # threshold 0.3 in [-1, 1]; intervals 1, 0.5, 0.25, 0.125 reach 0.25 to 0.375
+    # and the trial at 0.3125 is undecided
+    found = bisect(slow_latch(0.3, 0.02), -1.0, 1.0, 12, resolution=0.13)
+    assert found == pytest.approx(0.3125)
+
+
+def test_undecided_above_resolution_fails():
+    with pytest.raises(Undecided):
+        bisect(slow_latch(0.3, 0.02), -1.0, 1.0, 12, resolution=0.1)
+
+
+def test_undecided_without_resolution_fails():
+    with pytest.raises(Undecided):
+        bisect(slow_latch(0.3, 0.02), -1.0, 1.0, 12)
+
+
+def test_negative_resolution():
+    with pytest.raises(ValueError):
+        bisect(slow_latch(0.3, 0.02), -1.0, 1.0, 12, resolution=-0.1)
