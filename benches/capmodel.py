@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_slicer  # noqa: E402
+from layout import imbalance  # noqa: E402
 from measure import edges, replica  # noqa: E402
 from model import balanced, resistive  # noqa: E402
 from model import trajectory as trajectory_model  # noqa: E402
@@ -17,7 +18,7 @@ from measure.errors import MeasurementError  # noqa: E402
 
 DELTA_C = 2e-15
 STEPS = 12
-RESOLUTION = 1e-4
+RESOLUTION = 0.4e-3
 WINDOW_FACTOR = 3
 MODEL_ATTEMPT = 3
 
@@ -32,6 +33,11 @@ TRAJECTORY_DEVICES = ["xm1", "xm2", "xm5", "xm7", "xm9", "xm10"]
 TRAJECTORY_QUANTITIES = ["gm", "gmbs", "gds", "id", "vth"]
 CHAIN = ["x1", "xbank", "xmiddle"]
 NODES = {"outp": "x1.outp_middle", "outn": "x1.outn_middle"}
+
+# output loads of the middle slice besides its MIMs
+HOLD_CHAIN = ["x1", "xhold_middle"]
+HOLD_LOADS = {"outp": ["xnr1", "xpr1"], "outn": ["xns1", "xps1"]}
+BANK_OUTPUTS = ("outp_middle", "outn_middle")
 
 # balanced-trajectory quantities read at the slope instant
 PARAMETERS = {
@@ -58,8 +64,9 @@ def balanced_point(folder, vdd):
     devices = [replica.device(cells, "lg_comparator", name) for name in names]
     nodes = whole_slicer.slice_nodes(cells, CHAIN, sorted({node for item in devices
                                                           for node in item.nodes}))
+    probed = set(nodes.values()) | set(hold_latch_nodes(cells).values())
     vectors = sorted({"v(x1.latch)", "v(x1.outp_middle)", "v(x1.outn_middle)"}
-                     | {f"v({node})" for node in nodes.values() if node != "0"})
+                     | {f"v({node})" for node in probed if node != "0"})
     data = whole_slicer.simulate(folder, whole_slicer.deck(vdd, 0.0, None, vectors, STOP),
                                  vectors)
     t = data["time"]
@@ -78,30 +85,55 @@ def balanced_point(folder, vdd):
     return point, data
 
 
-def trajectory(folder, data, nodes, instants):
-    """Branch, PMOS and reset-switch quantities of the left half at each instant.
+def trajectory(folder, data, instants, cell, names, nodes, quantities):
+    """Quantities of devices of cell at each instant.
 
     Each device of the schematic is repeated once an instant, held at the
-    terminal voltages that the bank's nets show then, in one operating point.
+    terminal voltages that the configured circuit's nets show then, in one
+    operating point.
     """
     cells = whole_slicer.schematic_cells()
     devices, bias = [], {}
     for k, instant in enumerate(instants):
         voltage = whole_slicer.voltages_at(data, instant, nodes)
-        for name in TRAJECTORY_DEVICES:
-            item = replica.device(cells, "lg_comparator", name)
+        for name in names:
+            item = replica.device(cells, cell, name)
             copy = replica.Device(f"{name}_{k}", item.nodes, item.model, item.parameters)
             devices.append(copy)
             bias[copy.name] = [voltage[node] for node in item.nodes]
-    text = replica.deck(whole_slicer.environment("SIGNOFF_HEADER"), devices, bias,
-                        TRAJECTORY_QUANTITIES)
+    text = replica.deck(whole_slicer.environment("SIGNOFF_HEADER"), devices, bias, quantities)
     output = whole_slicer.run(folder, text)
-    names = {(item.name, quantity): replica.parameter(item, quantity)
-             for item in devices for quantity in TRAJECTORY_QUANTITIES}
-    values = replica.read_printed(output, list(names.values()))
-    return {(name, quantity): np.array([values[names[(f"{name}_{k}", quantity)]]
+    printed = {(item.name, quantity): replica.parameter(item, quantity)
+               for item in devices for quantity in quantities}
+    values = replica.read_printed(output, list(printed.values()))
+    return {(name, quantity): np.array([values[printed[(f"{name}_{k}", quantity)]]
                                         for k in range(len(instants))])
-            for name in TRAJECTORY_DEVICES for quantity in TRAJECTORY_QUANTITIES}
+            for name in names for quantity in quantities}
+
+
+def hold_latch_nodes(cells):
+    """Top-level node of each net of the middle hold latch's input devices."""
+    nets = {net for names in HOLD_LOADS.values() for name in names
+            for net in replica.device(cells, "sr_latch", name).nodes}
+    return {net: replica.probe(cells, HOLD_CHAIN, net) for net in sorted(nets)}
+
+
+def bank_imbalance(cells):
+    """Extracted wiring capacitance of the middle slice's outp less outn, in farads.
+
+    A schematic bank has no wiring capacitance and gives zero.
+    """
+    lines = replica.read_netlist(whole_slicer.environment("SIGNOFF_NETLIST")).splitlines()
+    try:
+        totals = imbalance.net_capacitance(lines)
+    except imbalance.ExtractionError as error:
+        raise MeasurementError(f"configured netlist: {error}") from None
+    found = [net in totals for net in BANK_OUTPUTS]
+    if not any(found) and not whole_slicer.bank_is_extracted():
+        return 0.0
+    if not all(found):
+        raise MeasurementError(f"the extracted bank has no capacitance on {BANK_OUTPUTS}")
+    return totals[BANK_OUTPUTS[0]] - totals[BANK_OUTPUTS[1]]
 
 
 def trajectory_forms(folder, data, nodes, vdd):
@@ -112,7 +144,8 @@ def trajectory_forms(folder, data, nodes, vdd):
     first = edges.crossing(t, latch, 0.1 * vdd, "rise")
     instants = np.arange(first, t[-1] - 2 * SLOPE_WINDOW, SAMPLE)
     slope = edges.slopes_at(t, out, instants, SAMPLE)
-    quantity = trajectory(folder, data, nodes, instants)
+    quantity = trajectory(folder, data, instants, "lg_comparator", TRAJECTORY_DEVICES,
+                          nodes, TRAJECTORY_QUANTITIES)
     g_input, g_gate, g_output = np.array([
         trajectory_model.branch_transconductances(
             quantity["xm2", "gm"][k], quantity["xm1", "gds"][k] + quantity["xm2", "gds"][k],
@@ -135,6 +168,14 @@ def trajectory_forms(folder, data, nodes, vdd):
         quantity["xm10", "gm"][k], g_gate[k], quantity["xm10", "gds"][k], g_output[k],
         quantity["xm9", "gds"][k], capacitance) for k in range(len(instants))])
 
+    # output load difference, hold latch input stages and bank wiring
+    cells = whole_slicer.schematic_cells()
+    hold = trajectory(folder.parent / f"{folder.name}_hold", data, instants, "sr_latch",
+                      sorted(name for names in HOLD_LOADS.values() for name in names),
+                      hold_latch_nodes(cells), ["cgg"])
+    loading = bank_imbalance(cells) + sum(hold[name, "cgg"] for name in HOLD_LOADS["outp"]) \
+        - sum(hold[name, "cgg"] for name in HOLD_LOADS["outn"])
+
     # the three forms' inputs
     window = (instants >= kick) & (instants <= onset)
     window_t = np.concatenate([[kick], instants[window], [onset]])
@@ -145,7 +186,7 @@ def trajectory_forms(folder, data, nodes, vdd):
         "onset_g_input": float(np.interp(onset, instants, g_input)),
         "window_fall": float(np.interp(kick, t, out) - np.interp(onset, t, out)),
         "window_charge": float(np.trapezoid(window_g, window_t)),
-        "slope": slope, "g_input": g_input,
+        "slope": slope, "g_input": g_input, "loading": loading,
         "weight": trajectory_model.regeneration_weight(instants, rate),
     }
 
@@ -162,6 +203,13 @@ def attempts(forms, delta_c):
     }
 
 
+def loading_offset(forms):
+    """The model's offset for the middle slice's own output load difference."""
+    return trajectory_model.offset_weighted(forms["instants"], forms["slope"],
+                                            forms["g_input"], forms["weight"],
+                                            forms["loading"])
+
+
 def output_offset(point, delta_c):
     """The model's offset for delta_c on one output, from the balanced point."""
     return attempts(point["forms"], delta_c)[MODEL_ATTEMPT]
@@ -175,12 +223,20 @@ def clock_instant_offset(point, delta_c):
     return resistive.offset_output(g_a, g_up, point["gm2"], delta_c, point["slope"])
 
 
-def main():
+def main(arguments):
     vdd = float(whole_slicer.environment("SIGNOFF_VDD"))
     here = pathlib.Path(whole_slicer.environment("SIGNOFF_DIR"))
 
     # balanced trajectory
     point, _ = balanced_point(here / "balanced", vdd)
+    if arguments == ["--loading"]:
+        offset = loading_offset(point["forms"])
+        per_femtofarad = output_offset(point, 1e-15)
+        print(f"loading_difference_ff = {offset / per_femtofarad:.6g}")
+        print(f"loading_offset_mv = {offset * 1e3:.6g}")
+        return
+    if arguments:
+        raise MeasurementError(f"unknown arguments {arguments}")
     forms = attempts(point["forms"], DELTA_C)
     clock_instant = clock_instant_offset(point, DELTA_C)
     equation_20 = balanced.offset_output(point["capbd1"] + point["cbd1"], point["cgd1"],
@@ -220,7 +276,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         print(f"capmodel: {error}", file=sys.stderr)
         sys.exit(1)

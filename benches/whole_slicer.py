@@ -22,7 +22,7 @@ set ngbehavior=hsa
 # the slicer's instance line, read by the probe resolver too
 INSTANCE = "x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer"
 SCHEMATIC = ["circuits/pam4_slicer.spice", "circuits/comparator_bank.spice",
-             "circuits/lg_comparator.spice"]
+             "circuits/lg_comparator.spice", "circuits/sr_latch.spice", "circuits/nand2.spice"]
 
 
 def environment(name):
@@ -102,17 +102,28 @@ def schematic_cells():
     return replica.read_subcircuits(schematic + "\n" + INSTANCE + "\n")
 
 
+def configured_bank():
+    """The comparator bank of the configured netlist."""
+    netlist = replica.read_subcircuits(replica.read_netlist(environment("SIGNOFF_NETLIST")))
+    bank = netlist.get("comparator_bank")
+    if bank is None:
+        raise MeasurementError("the configured netlist has no comparator_bank")
+    return bank
+
+
+def bank_is_extracted(slice_instance="xmiddle"):
+    """True when extraction has flattened the configured bank's slices."""
+    return not any(tokens[0] == slice_instance for tokens in configured_bank().elements)
+
+
 def slice_nodes(cells, chain, nets):
     """The top-level node of each net inside a slice of the configured bank.
 
     Once extraction has flattened the bank, a slice's inner net a_left of xmiddle
     is the bank's net xmiddle_a_left, which must then exist in the netlist.
     """
-    netlist = replica.read_subcircuits(replica.read_netlist(environment("SIGNOFF_NETLIST")))
-    bank = netlist.get("comparator_bank")
-    if bank is None:
-        raise MeasurementError("the configured netlist has no comparator_bank")
-    flat = None if any(tokens[0] == chain[-1] for tokens in bank.elements) else chain[1]
+    bank = configured_bank()
+    flat = chain[1] if bank_is_extracted(chain[-1]) else None
     nodes = {}
     for net in nets:
         node = replica.probe(cells, chain, net, flat)

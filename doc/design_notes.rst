@@ -44,6 +44,28 @@ The resistive form reads every quantity at the latch reaching 0.9 vdd, which fal
 
 The third form is the model that the capmodel row judges, chosen before the comparison because it alone carries the regeneration that ends the balance. The bench prints all three, with the resistive form at the clock instant and equation 20 as records.
 
+The capmodel bench gave these figures on the extracted bank, 2 fF on one output, from ``signoff sim signoff/slicer.toml capmodel`` at tt, at ss_hot and ss_cold together, and at ff_hot. Offsets are in mV and each error is against the transistors' bisected figure.
+
+=========  ===========  ===============  ===============  ===============  ===============
+Corner     Transistors  Clock instant    Attempt 1        Attempt 2        Attempt 3
+=========  ===========  ===============  ===============  ===============  ===============
+tt         17.33        36.88 (+112.8%)  12.44 (-28.2%)   43.74 (+152.4%)  12.60 (-27.3%)
+ss_cold    16.54        26.42 (+59.7%)   7.58 (-54.2%)    14.49 (-12.4%)   12.74 (-23.0%)
+ss_hot     23.81        57.89 (+143.2%)  13.76 (-42.2%)   45.11 (+89.5%)   16.49 (-30.7%)
+ff_hot     14.96        38.27 (+155.8%)  41.58 (+178.0%)  84.75 (+466.5%)  10.17 (-32.0%)
+=========  ===========  ===============  ===============  ===============  ===============
+
+None of the three meets the specification's 25% at every corner. The third is the best, from 23.0% at ss_cold to 32.0% at ff_hot, and the capmodel row stays in the pending list with that figure. At ss_hot the bisection of the slow extracted bank first stopped on a trial that had not decided within the latch window, 0.04 mV from its threshold. The search now ends at the midpoint when that happens in an interval of 0.4 mV or less, which is under 2% of the figure. The tt run was made before that change and met no undecided trial.
+
+What the runs show:
+
+* The first two forms depend on the turn-on instant, which lands inside the kick at ff_hot (1.29 ns, 34 ps after the kick's peak), where the slope and the window say little about the decision. They swing by a factor of six across the corners.
+* The third form under-predicts at every corner, by 23 to 32%, so the spread across corners fell from 96 points with the clock-instant form to 9. The growth rate stays below 1.5 per ns while the outputs fall and reaches 5 to 7.5 per ns only on the plateau, so the input's current keeps acting for about 0.3 ns after the load current has stopped, and that sets the figure.
+* The schematic replicas do not balance on the plateau. At tt at 1.9 ns the branch replica draws 212 uA while the PMOS replica supplies 166 uA, and the outputs move by 6 uA worth. At ff_hot it is 252 against 231 uA. The extracted devices are not the schematic devices (drawn fingers, areas and perimeters), so every conductance that the form reads carries an error of this size, and a branch that draws too much gives a g_input that is too large and an offset that is too small.
+* We did not measure the outputs' differential capacitance, which the third form takes as the common-mode figure of its own KCL (140 to 173 fF). The cross-coupled gates make it larger, which would slow the growth and lower the figure further, so it does not explain the shortfall.
+
+Three recorded forms have missed, so no further form is tried before the rest of the specification is built.
+
 Offset far above the specification
 ----------------------------------
 

@@ -82,23 +82,26 @@ def offset_weighted(t, slope_out, g_input, weight, delta_c):
 
     With vd the outputs' difference, C dvd/dt = rate C vd + g_input Vos
     - delta_c dVout/dt along the trajectory, and the decision is the sign of
-    the integral of weight times the drive.
+    the integral of weight times the drive. delta_c is one value or one an
+    instant, for a load whose capacitance moves with its bias.
     """
     t = np.asarray(t, dtype=float)
-    values = [np.asarray(x, dtype=float) for x in (slope_out, g_input, weight)]
+    delta_c = np.broadcast_to(np.asarray(delta_c, dtype=float), t.shape) \
+        if np.ndim(delta_c) == 0 else np.asarray(delta_c, dtype=float)
+    values = [np.asarray(x, dtype=float) for x in (slope_out, g_input, weight, delta_c)]
     if any(x.shape != t.shape for x in values) or len(t) < 2:
-        raise MeasurementError("slope, g_input and weight need one value at each instant")
+        raise MeasurementError(
+            "slope, g_input, weight and delta_c need one value at each instant")
     if not all(np.all(np.isfinite(x)) for x in [t, *values]):
         raise MeasurementError("NaN or infinite value along the trajectory")
-    slope_out, g_input, weight = values
+    slope_out, g_input, weight, delta_c = values
     if np.any(g_input <= 0) or np.any(weight < 0):
         raise MeasurementError("g_input must be positive and the weight not negative")
-    _finite(delta_c=delta_c)
-    load = np.trapezoid(weight * -slope_out, t)
+    load = np.trapezoid(weight * delta_c * -slope_out, t)
     drive = np.trapezoid(weight * g_input, t)
     if not drive > 0:
         raise MeasurementError("the weighted input charge is zero")
-    return delta_c * load / drive
+    return load / drive
 
 
 def output_capacitance(into_output, slope_out):

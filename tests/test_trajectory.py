@@ -132,3 +132,16 @@ def test_output_capacitance_garbled():
         output_capacitance(slope[:2], slope[:2])
     with pytest.raises(MeasurementError):
         output_capacitance([1, np.nan, 2], slope)
+
+
+def test_weighted_load_that_moves_with_bias():
+    # 1 fF then 3 fF under a flat 4 V/ns fall averages to 2 fF
+    t = np.linspace(0, 1e-9, 1001)
+    delta_c = np.where(t < 0.5e-9, 1e-15, 3e-15)
+    flat = np.full(len(t), -4e9)
+    g_input = np.full(len(t), 1e-3)
+    moving = offset_weighted(t, flat, g_input, np.ones(len(t)), delta_c)
+    assert moving == pytest.approx(offset_at_instant(2e-15, -4e9, 1e-3), rel=0.01)
+    assert offset_weighted(t, flat, g_input, np.ones(len(t)), -delta_c) == pytest.approx(-moving)
+    with pytest.raises(MeasurementError):
+        offset_weighted(t, flat, g_input, np.ones(len(t)), delta_c[:-1])
