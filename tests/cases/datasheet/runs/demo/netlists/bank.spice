@@ -1,0 +1,1 @@
+* bank, extracted by Magic
