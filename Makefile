@@ -3,7 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive crossings layout clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive crossings layout plots datasheet_table clean
 
 all: test
 
@@ -51,6 +51,23 @@ crossings: stimulus
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# datasheet plots from the runs under $(RUNS), not part of CI
+# LOAD_SWEEP is the log of the output load sweep, named after its bench.
+LOAD_SWEEP ?= $(RUNS)/load_sweep/spec/load_sweep/tt/command.log
+
+plots:
+	status=0; \
+	$(PYTHON) doc/plots.py overdrive $(RUNS)/overdrive --output doc/overdrive.png || status=1; \
+	$(PYTHON) doc/plots.py offset $(RUNS)/offset_tt --output doc/offset_histogram.png || status=1; \
+	$(PYTHON) doc/plots.py ripple $(RUNS)/ripple --output doc/ripple.png || status=1; \
+	$(PYTHON) doc/plots.py load $(LOAD_SWEEP) --output doc/load_sweep.png || status=1; \
+	exit $$status
+
+# datasheet specification table from build/signoff after a whole sign-off, RUN names that run
+datasheet_table:
+	test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff"; exit 1; }
+	$(PYTHON) doc/datasheet_table.py --run "$(RUN)"
 
 # drawn comparator bank
 layout:

@@ -1,4 +1,4 @@
-* overdrive: decision time of the middle slice against overdrive, no mismatch
+* overdrive: decision time of the middle slice against overdrive, and the output kick above vdd, no mismatch
 
 .include circuits/pam4_slicer.spice
 
@@ -60,6 +60,9 @@ let parted = 0
 let decide_ns = 0
 let window_ns = 0
 let overdrive_uv = 0
+let peak_p = 0
+let peak_n = 0
+let kick_mv = 0
 
 * supply from the operating point
 op
@@ -99,8 +102,25 @@ while index < 7
     let decide_ns = (parted - opened) * 1e9
     let window_ns = (closed - opened) * 1e9
     let overdrive_uv = vtest * 1e6
+
+    * kick of the outputs above vdd as latch rises
+    let peak_p = -1
+    let peak_n = -1
+    meas tran peak_p max v(x1.outp_middle) from=2.3n to=$&closed > /dev/null
+    meas tran peak_n max v(x1.outn_middle) from=2.3n to=$&closed > /dev/null
+    if peak_p < 0 | peak_n < 0
+      echo "overdrive: output peak not found"
+      quit 1
+    end
+    let kick_mv = peak_p
+    if peak_n > peak_p
+      let kick_mv = peak_n
+    end
+    let kick_mv = (kick_mv - supply) * 1000
+
     echo "trial_uv = $&overdrive_uv"
     echo "decide_ns = $&decide_ns"
+    echo "kick_mv = $&kick_mv"
     destroy all
     let sign = sign - 2
   end
