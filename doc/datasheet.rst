@@ -1,0 +1,151 @@
+anoffset-slicer datasheet
+=========================
+
+anoffset-slicer is the PAM4 decision stage of a 200 MBd optical-link receiver on SKY130 (sky130A). Three Lewis-Gray dynamic comparators compare the differential input with thresholds of +133, 0 and -133 mV on every rising clock edge, and a NAND SR latch per slice holds each decision for a full clock period, so the three held outputs form a thermometer code. A res_high_po ladder on a 1.2 V reference sets the thresholds, each comparator carries matched MIM loads on its outputs, and an inverter chain buffers the clock. Every block is transistor-level SPICE on the kit's devices, and the comparator bank is drawn and simulated from its extraction.
+
+Block diagram and pins
+----------------------
+
+.. code-block:: text
+
+   vref 1.2 V --> threshold_ladder --> tap_p 1.0667 V, tap_c 1.0000 V, tap_n 0.9333 V
+                                             |
+   inp, inn (CM 1.0 V) --> comparator_bank (3 x lg_comparator) --> outp_k, outn_k
+                                             ^                           |
+   clk 200 MHz --> clock_buffer --> latch ---+               sr_latch x 3 --> q_upper, q_middle, q_lower
+
+The top cell is ``pam4_slicer`` in ``circuits/pam4_slicer.spice``. The upper slice compares the input with tap_p - tap_n, the middle slice with zero and the lower slice with tap_n - tap_p. The README lists the blocks and their ports.
+
+==========================  =========  ==========================================================================
+Pin                         Direction  Function
+==========================  =========  ==========================================================================
+vdd                         supply     1.8 V
+vss                         ground     ground and substrate tap
+vref                        input      reference of the threshold ladder, 1.2 V
+inp, inn                    input      differential data input
+clk                         input      clock, a decision on each rising edge
+q_upper, q_n_upper          output     held decision of the +133 mV slice, q_upper high when inp - inn > +133 mV
+q_middle, q_n_middle        output     held decision of the 0 mV slice, q_middle high when inp - inn > 0
+q_lower, q_n_lower          output     held decision of the -133 mV slice, q_lower high when inp - inn > -133 mV
+==========================  =========  ==========================================================================
+
+.. figure:: layout.png
+   :width: 360
+
+   The drawn comparator bank, 44.6 x 75.5 um, rendered by ``layout/plot_layout.py`` from the GDS that ``make layout`` draws. The layout note gives its floorplan, matching and extraction.
+
+Operating conditions
+--------------------
+
+Every bench drives the slicer as the receiver would, through real source impedances and edges, and loads each held output with its next stage.
+
+==============================  ======================================================================================
+Condition                       Value
+==============================  ======================================================================================
+Supply vdd                      1.62 to 1.98 V, 1.8 V typical
+Temperature                     -40 to 85 C
+Symbol rate                     200 MBd, with a 200 MHz clock whose rising edge sits at the centre of each symbol
+Input                           400 mV peak-to-peak differential, levels at +-200 and +-67 mV, common mode 1.0 V,
+                                through 50 ohm with 200 ps edges
+Clock                           0 to vdd through 50 ohm with 200 ps edges
+Reference vref                  1.2 V through 50 ohm
+Threshold ladder                18 res_high_po units of 1.41 x 6.5 um, 32 kOhm at the kit's typical sheet
+                                resistance, so 37.5 uA from vref by design (ladder_current row for the measured
+                                current, at most 50 uA by the specification)
+Load on each held output        two inverter inputs (0.65/0.15 um NMOS, 1/0.15 um PMOS) and 5 fF
+==============================  ======================================================================================
+
+The sign-off corners pair slow process with low supply and fast process with high supply, and move the passives with the process.
+
+=========  =======  ======  ===========  ===========
+Corner     Process  vdd     Temperature  res, cap
+=========  =======  ======  ===========  ===========
+tt         tt       1.8 V   27 C         typical
+ss_cold    ss       1.62 V  -40 C        high
+ss_hot     ss       1.62 V  85 C         high
+ff_hot     ff       1.98 V  85 C         low
+=========  =======  ======  ===========  ===========
+
+Specification
+-------------
+
+The table holds every row of the specification, as locked for the slicer and bank configurations, and the rows that the project adds, with the figures of one whole sign-off run of each configuration. Extracted means the comparator bank from its extracted layout with parasitic capacitance. In the slicer configuration the ladder, clock buffer and hold latches are simulated from their schematics, and the bank configuration simulates the extracted bank alone. A row that misses its limit is listed with its figures and reason in ``signoff/pending``.
+
+.. include:: datasheet_table.rst
+
+Plots
+-----
+
+The plots are made by ``make plots RUNS=FOLDER`` (``doc/plots.py``) from the run folders that the benches leave, each from the lines that its bench prints.
+
+.. figure:: overdrive.png
+   :width: 500
+
+   Decision time of the middle slice with no mismatch, from the latch line crossing 90% of vdd on its rise to the outputs parting by vdd/2, against the overdrive of each sign. Extracted bank at tt, from ``signoff sim benches/overdrive.toml overdrive --corner tt -j 1``.
+
+A 3 mV overdrive decides in 1.05 ns, and every trial down to 3 uV decides inside the window. Below 100 uV the two signs part and the slowest trial is +30 uV at 1.797 ns, not the smallest overdrive. The overdrive is counted from zero, so a threshold of the mismatch-free extracted middle slice some tens of microvolts above zero would give this shape. The bench does not print which way each trial decided, so the run does not show that threshold.
+
+.. figure:: ripple.png
+   :width: 500
+
+   Move of each slice's band edges under 50 mV peak-to-peak ripple at 37 MHz on vdd, each edge less the ripple-free threshold after the same held state. Extracted bank at tt, from ``signoff sim signoff/slicer.toml ripple --corner tt -j 1``.
+
+The ripple search resolves 0.25 mV, so a move of 0.25 mV means that the edge stays in the interval next to its ripple-free threshold. At tt both edges of the outer slices do. The middle slice's band is one interval wide and lies 0.25 mV below its ripple-free thresholds, since both of its edges moved down.
+
+``make plots`` also draws the offset histogram of the 30-sample mismatch run at tt and the offset against capacitance added to one output, from the model and the transistors. Neither run has been plotted for this datasheet yet.
+
+Output kick above vdd
+---------------------
+
+The rising latch line couples into both outputs through the gate overlap of M7, M8, M9 and M12, so both outputs rise above vdd before the decision. The overdrive run above prints the kick at every trial: 77.1 mV above vdd at tt on the extracted bank, the same to 0.01 mV for every overdrive. The kick is common mode and does not move the threshold (design review, R19). The other corners were not run.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the input-referred noise of a clocked comparator can only be estimated from ``.noise`` at the balanced operating point, and any noise figure of this slicer is such an estimate. The model's noise term, which makes that estimate, is not built yet (``model_terms`` in ``signoff/pending``), so this datasheet states no noise figure.
+
+Porting from the published form
+-------------------------------
+
+The comparator keeps the Lewis-Gray structure and the device names M1 to M12 of J. He, D. Chen and R. Geiger, "Detailed Analyses in Prediction of Capacitive-Mismatch-Induced Offset in Dynamic Comparators". Its Section IV gives a sizing in 0.6 um CMOS at 3 V (Table I), which we carried to 1.8 V on SKY130 as below.
+
+=======================  =================================  =====================================================
+Item                     Published form                     This design
+=======================  =================================  =====================================================
+Process and supply       0.6 um CMOS, 3 V                   sky130A, 1.8 V (1.62 to 1.98 V)
+Latch line               0 to 3 V, 10 MHz, 20 ns high       0 to vdd from the clock buffer, 200 MHz, an
+                                                            evaluation window of 2.495 ns at tt
+Input quad M1 to M4      16/1.2 um                          nfet_01v8 5/0.8 um, in triode
+References               1.6 and 1.2 V                      ladder taps of 1.0667, 1.0 and 0.9333 V
+Latch NMOS M5, M6        16/1.2 um                          nfet_01v8 17/0.35 um
+Switches M7, M8          16/1.2 um                          nfet_01v8 10/0.15 um
+Latch PMOS M10, M11      16/1.2 um                          pfet_01v8_lvt 14.5/0.4 um
+Reset switches M9, M12   16/1.2 um                          pfet_01v8 9/0.15 um
+Output loads             none                               cap_mim_m3_1 of 3 x 3 um on each output, 19.8 fF
+=======================  =================================  =====================================================
+
+The window is the overdrive run's. The sections below give the reasons for the input devices, their headroom, the reference common mode and the loads. The latch devices were sized for offset against delay and power in two recorded sweeps, on the schematic and on the drawn bank, and the design notes give both (Sizing, and Resize on the drawn bank).
+
+Input devices
+~~~~~~~~~~~~~
+
+All four quad devices have one size, so at each slice's threshold the two branches see the same pair of gate voltages and the threshold equals refp - refn. In triode each branch conducts in proportion to the sum of its two gate voltages, which keeps the threshold there when the input common mode differs from the reference common mode. The quad's transconductance is small against its conductance, so the mismatch of M5 to M8, M10 and M11 reaches the input multiplied by a gain that falls as node A rises. With a 10/0.8 um quad M5 reached the input with 4.45 mV per mV and the offset sigma was 13.3, 14.4 and 13.3 mV (design notes, Offset far above the specification, schematic at tt). The 5/0.8 um quad lets node A rise, and M5 now reaches the input with 2.19 mV per mV while each quad device refers with about 1.03 (offset contribution note, schematic at tt). Twice the quad's area at the same W/L (10/1.6 um) loads node A and gave 10.3 to 12.4 mV (design notes, Sizing, candidate quad_area on the schematic).
+
+We kept nfet_01v8 rather than nfet_01v8_lvt. The LVT device's threshold is about 0.1 V lower at ss_cold (0.571 against 0.674 V in a one-device operating point at W = 8 um and L = 0.8 um), but its mismatch coefficient of 5.456 mV um against 3.36 mV um times a geometry factor near 1.07 needs 2.3 times the area for equal threshold sigma (input quad note, Choice of nfet_01v8).
+
+Triode headroom
+~~~~~~~~~~~~~~~
+
+Table I places the references at 1.6 and 1.2 V with a 3 V supply. At 1.8 V the quad, M5, M7 and the PMOS pair share 1.2 V less, and at an outer slice's threshold the two lowest quad gates sit at 0.933 V, 67 mV below the common mode. Node A must stay below the overdrive of those devices for the quad to stay in triode. The headroom bench (``benches/headroom.py``) holds the input at each slice's threshold and reads node A and the four quad gates at the slope instant, and the ``triode_edge`` row holds node A over the smallest overdrive below 1 for every slice at every corner. At tt on the extracted bank node A reaches 252 mV against 334 mV of smallest overdrive in the outer slices and 401 mV in the middle one (``signoff sim signoff/slicer.toml headroom --corner tt -j 1``). The rule used to be half the overdrive, which needed the 10/0.8 um quad and doubled the offset, so it was withdrawn (design review, R14). At the fast, cold crossing of the ranges node A reaches 358 mV against 289 mV and the row misses (corner crossings note, extracted).
+
+Reference common mode
+~~~~~~~~~~~~~~~~~~~~~
+
+The published references sit at a common mode of 1.4 V and 0.4 V apart. Here the taps share the 1.0 V common mode that the specification sets for the input, because at equal common modes both branches see the same pair of gate voltages at the threshold, and the threshold is then exact in or out of triode. The ladder has 18 equal res_high_po units from vref to vss with taps at 16/18, 15/18 and 14/18 of vref. Units 1.41 um wide hold the outer thresholds to about 0.8 mV of unit mismatch, against 3.8 mV at 0.35 um (design review, R10, by hand from the kit's coefficients), and 2 pF of MIM on each tap turns the kickback of a decision into common mode on the threshold pairs. When the input common mode moves 50 mV from the taps', the curvature of the quad device with the lowest gate near its triode edge moves the outer thresholds (the ``common_mode_move`` rows, and design notes, Common-mode move of the outer thresholds).
+
+Load sizing
+~~~~~~~~~~~
+
+The published comparator has no added output load. Section III of the paper derives, in equation 20, the offset that a capacitance imbalance between the outputs causes: the extra capacitance draws its share of current at the output slope, KCL at node A passes that current on through the ratio of the node-A capacitances to the gate-source capacitance of M5, and the input must return it through the quad's transconductance. The offset is therefore proportional to the imbalance and to the output slope at the latch edge, and Section IV proposes matched capacitors on the outputs, where speed allows, to slow that slope. Each output carries a 3 x 3 um cap_mim_m3_1, 19.8 fF with the kit's edge growth, on top of about 34 fF of drawn wiring (layout note, Results).
+
+The capmodel bench adds 2 fF to one output, then to the other, and bisects the threshold on the transistors. At tt on the extracted bank the threshold moves by 17.3 mV, a sensitivity of 8.67 mV per fF (``signoff sim signoff/slicer.toml capmodel --corner tt -j 1``). Equation 20 alone predicts 78.6 mV, and the balanced-mode model, which adds node A's conductances to the same KCL, predicts 36.9 mV, so the model over-predicts and its ``capmodel`` row misses. At that sensitivity the drawn imbalance of at most 0.006 fF between a slice's outputs (layout note, Results) gives about 0.05 mV. By hand from the kit's MIM mismatch of 0.47% um, each 3 x 3 um load has a sigma of about 0.16%, so a pair differs by about 0.044 fF in sigma, which adds about 0.4 mV of offset sigma at that sensitivity. The loads cost delay, which binds at ss_hot (``delay`` row).

@@ -30,6 +30,8 @@ q of a slice is high when inp - inn is above its threshold. comparator_bank is d
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives every row with its range over the corners, its limit and its view, the plots and the port from the published comparator.
+
 Figures from one `signoff run` of each configuration (the runs that `.ci/run` makes), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, clock buffer and hold latches simulated from their schematics.
 
 | Row | Specification | Figure | Worst corner | Status |
@@ -79,4 +81,4 @@ The project needs `signoff`, its sign-off tool, installed on the machine along w
 | layout | the drawing script of the bank, its imbalance measurement and its plot |
 | signoff | the locked limits, the two configurations and the pending list |
 | tests | known-answer tests, their cases and the planted faults |
-| doc | the design review table, design notes, the layout, the offset search, the contribution table and the corner crossings |
+| doc | the datasheet and its plots, the design review table, design notes, the layout, the offset search, the contribution table and the corner crossings |
