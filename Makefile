@@ -53,7 +53,9 @@ crossings: stimulus
 	done; exit $$status
 
 # datasheet plots from the runs under $(RUNS), not part of CI
-# LOAD_SWEEP is the log of the output load sweep, named after its bench.
+# Each folder is the --out of one signoff sim at tt: overdrive (benches/overdrive.toml),
+# offset_tt (offset with --samples 30) and ripple. LOAD_SWEEP is the log of the output
+# load sweep, named after its bench.
 LOAD_SWEEP ?= $(RUNS)/load_sweep/spec/load_sweep/tt/command.log
 
 plots:

@@ -227,7 +227,7 @@ def corners_text(row):
     else:
         text = ", ".join(measured)
     if missing:
-        text += f"; no figure at {', '.join(missing)}"
+        text += f". No figure at {', '.join(missing)}."
     return text
 
 

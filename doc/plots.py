@@ -162,9 +162,9 @@ def corner_key(name):
 
 # plots
 
-def figure():
+def figure(columns=1, width=SIZE[0]):
     pyplot.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3})
-    return pyplot.subplots(figsize=SIZE, dpi=DPI)
+    return pyplot.subplots(1, columns, figsize=(width, SIZE[1]), dpi=DPI, sharey=True)
 
 
 def save(plot, output):
@@ -199,39 +199,38 @@ def plot_offset(run, output, samples=30, corner="tt"):
     low, high = math.floor(min(values) / 5) * 5, math.ceil(max(values) / 5) * 5
     high = max(high, low + 5)
     bins = [low + 2.5 * step for step in range(int((high - low) / 2.5) + 1)]
-    plot, axes = figure()
+    plot, panels = figure(columns=len(SLICES), width=6.4)
     sigmas = {}
-    for slice_name in SLICES:
+    for index, (axes, slice_name) in enumerate(zip(panels, SLICES)):
         sigmas[slice_name] = statistics.stdev(offsets[slice_name])
-        axes.hist(offsets[slice_name], bins=bins, histtype="step", linewidth=1.5,
-                  label=f"{slice_name}, sigma {sigmas[slice_name]:.2f} mV")
-    axes.set_xlabel("offset, threshold less its nominal (mV)")
-    axes.set_ylabel(f"samples of {samples}")
-    axes.set_title(f"Offset of each slice, {samples} mismatch samples, {corner}")
-    axes.legend(loc="upper left")
+        axes.hist(offsets[slice_name], bins=bins, color=f"C{index}", edgecolor="white")
+        axes.set_title(f"{slice_name}, sigma {sigmas[slice_name]:.2f} mV")
+        axes.set_xlabel("threshold less nominal (mV)")
+    panels[0].set_ylabel(f"samples of {samples} at {corner}")
     save(plot, output)
     return f"offset {corner}: " + ", ".join(f"{name} sigma {sigma:.2f} mV" for name, sigma in sigmas.items())
 
 
 def plot_ripple(run, output):
     result = read_ripple(run)
-    plot, axes = figure()
+    plot, axes = figure(width=6.0)
     width = 0.6 / len(result)
     for index, (corner, entry) in enumerate(result.items()):
         for position, slice_name in enumerate(SLICES):
             low, high = entry["edges"][slice_name]
             x = position + (index - (len(result) - 1) / 2) * width
             colour = f"C{index}"
-            axes.plot([x, x], [low, high], color=colour, linewidth=1)
-            axes.plot(x, low, "v", color=colour, markersize=6, label=f"{corner}, band low edge" if position == 0 else None)
-            axes.plot(x, high, "^", color=colour, markersize=6, markerfacecolor="none",
-                      label=f"{corner}, band high edge" if position == 0 else None)
+            axes.plot([x, x], [low, high], color=colour, linewidth=1, label=corner if position == 0 else None)
+            axes.plot(x, low, "v", color=colour, markersize=6)
+            axes.plot(x, high, "^", color=colour, markersize=6, markerfacecolor="none")
+    axes.plot([], [], "v", color="black", label="low edge")
+    axes.plot([], [], "^", color="black", markerfacecolor="none", label="high edge")
     axes.axhline(0, color="black", linewidth=0.8)
     axes.set_xticks(range(len(SLICES)), SLICES)
     axes.set_xlim(-0.5, len(SLICES) - 0.5)
     axes.set_ylabel("band edge less ripple-free threshold (mV)")
     axes.set_title("Threshold band under 50 mV, 37 MHz ripple on vdd")
-    axes.legend(loc="best", fontsize=7)
+    axes.legend(loc="center left", bbox_to_anchor=(1.0, 0.5))
     save(plot, output)
     return "ripple: " + ", ".join(f"{corner} shift {entry['shift']:g} mV" for corner, entry in result.items())
 

@@ -48,6 +48,15 @@ def test_limits_as_written():
     assert entries["ranking"]["limit"] == "at least 1 (stretch)"
 
 
+def test_limit_follows_the_configuration(tmp_path):
+    shutil.copytree(CASES, tmp_path / "cases")
+    limits = tmp_path / "cases" / "signoff" / "demo.limits.toml"
+    limits.write_text(limits.read_text().replace("max = 2.0", "max = 1.0"))
+    configuration = tables.load_configuration(tmp_path / "cases", "signoff/demo.toml")
+    delay = next(row for row in configuration.rows if row.name == "delay")
+    assert tables.limit_text(delay.spec) == "at most 1"
+
+
 def test_min_typical_max_over_corners():
     entries = demo()
     assert (entries["delay"]["min"], entries["delay"]["typical"], entries["delay"]["max"]) == ("1.25", "1.25 to 1.5", "1.9")
@@ -79,7 +88,7 @@ def test_mismatch_rows_at_tt():
 
 def test_missing_corner_is_plain():
     entries = demo()
-    assert entries["delay"]["corners"] == "tt, slow; no figure at fast"
+    assert entries["delay"]["corners"] == "tt, slow. No figure at fast."
     assert entries["window"]["corners"] == "all 3"
     assert entries["decisions"]["corners"] == "tt"
 
@@ -100,7 +109,7 @@ def test_missing_typical(tmp_path):
     entries = demo(reordered(tmp_path, lambda lines: [line for line in lines if not line.startswith("window,tt")]))
     window = entries["window"]
     assert (window["min"], window["typical"], window["max"]) == ("-0.75", "no figure", "0.5")
-    assert window["corners"] == "slow, fast; no figure at tt"
+    assert window["corners"] == "slow, fast. No figure at tt."
 
 
 def test_view_and_run():

@@ -96,9 +96,12 @@ def test_offset_plot_gives_sample_sigma(tmp_path):
 
 def test_ripple_edges_in_order():
     result = plots.read_ripple(CASES / "ripple")
-    assert list(result) == ["tt", "ss_hot"]
+    assert list(result) == ["tt", "ss_hot", "ff_hot"]
     assert result["ss_hot"]["edges"] == {"upper": (-1.25, 0.75), "middle": (-0.75, 0.25), "lower": (-0.25, 1.75)}
+    assert result["ff_hot"]["edges"]["upper"] == (-1.5, 0.25)
+    # the largest move last at ss_hot and first at ff_hot
     assert result["ss_hot"]["shift"] == 1.75
+    assert result["ff_hot"]["shift"] == 1.5
     assert result["tt"]["shift"] == 0.25
 
 
@@ -119,7 +122,7 @@ def test_ripple_missing_run_fails(tmp_path):
 
 def test_ripple_plot(tmp_path):
     summary = plots.plot_ripple(CASES / "ripple", tmp_path / "ripple.png")
-    assert summary == "ripple: tt shift 0.25 mV, ss_hot shift 1.75 mV"
+    assert summary == "ripple: tt shift 0.25 mV, ss_hot shift 1.75 mV, ff_hot shift 1.5 mV"
     assert small_png(tmp_path / "ripple.png")
 
 
