@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
-from measure.printed import figures, one, printed  # noqa: E402
+from measure.printed import bench_log, figures, one, printed  # noqa: E402
 
 SLICES = ["upper", "middle", "lower"]
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -31,10 +31,6 @@ def read_log(path):
     if not path.is_file():
         raise MeasurementError(f"no run log {path}")
     return path.read_text(errors="replace")
-
-
-def bench_log(run, bench, where):
-    return run / "spec" / bench / where / "run.log"
 
 
 # readers
@@ -92,7 +88,7 @@ def read_offset(run, samples=30, corner="tt"):
 
     offsets = {slice_name: [] for slice_name in SLICES}
     for number in range(1, samples + 1):
-        log = folder / f"{corner}_sample_{number}" / "run.log"
+        log = bench_log(run, "offset", f"{corner}_sample_{number}")
         found = figures(read_log(log))
         for slice_name in SLICES:
             offsets[slice_name].append(one(found, f"vos_{slice_name}_mv", str(log)))
