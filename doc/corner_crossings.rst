@@ -28,11 +28,12 @@ Reset residual                              0.1 mV        0.005 mV             0
 Threshold error, largest magnitude          1 mV          0.303 mV             0.166 mV                0.303 mV
 Common-mode move, largest magnitude         5 mV          2.23 mV              11.84 mV                5.39 mV
 triode_ratio, largest slice                 1             0.520                1.238                   0.752
-capmodel error                              25%           142.9%               71.1%                   49.9%
+capmodel error, clock-instant form          25%           142.9%               71.1%                   49.9%
+capmodel error, regeneration-weighted form  25%           28.0%                31.6%                   24.6%
 ==========================================  ============  ===================  ======================  =====================
 
 Every block works at all three crossings: every slice decides all 300 symbols, and delay, the glitch margin, the reset residual and the threshold error hold. Power exceeds 1.0 mW at the fast, cold crossing with 1.98 V, but the specification states power at typical and 200 MHz only, so that figure is a record and no row.
 
 At the fast, cold crossing node A rises to 358 mV at the slope instant against 289 mV of smallest overdrive in the outer slices, so the quad device with the lowest gate leaves triode there (triode_ratio 1.24), and the outer thresholds move by 11.8 mV with the input common mode, against 7.3 mV at ff_hot. The threshold error holds, since at the reference common mode both branches see the same pair of gates. This is the mechanism of the common-mode note in the design notes, at its strongest: high supply and low temperature give the latch devices the most current, and node A the highest level. A quad that kept node A in triode there would raise the offset at tt (R14 in the design review), so we list triode_edge and the common-mode rows at this crossing in ``signoff/pending``.
 
-capmodel misses at all three crossings, with the same over-prediction of the balanced-mode model that the capmodel row shows at its own corners, and it stands in ``signoff/pending``. Because of these misses, ``make crossings`` ends with an error.
+The clock-instant form of the capacitive model missed at all three crossings, always high. Its regeneration-weighted successor was run at the crossings alone with ``signoff sim benches/crossings.toml capmodel --corner ff_hot_low_supply,ff_cold_high_passives,ss_cold_low_passives -j 2``. It gives 15.25 mV against 21.19 mV on the transistors at ff_hot_low_supply, 8.12 against 11.87 mV at ff_cold_high_passives and 14.27 against 18.94 mV at ss_cold_low_passives, under-predicting as at the configuration's own corners, and it meets 25% only at ss_cold_low_passives. The row stands in ``signoff/pending``, and because of these misses ``make crossings`` ends with an error.
