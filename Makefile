@@ -3,7 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive crossings layout clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive capsweep crossings layout clean
 
 all: test
 
@@ -42,6 +42,12 @@ offset_corners:
 # decision time against overdrive behind the search resolution, not part of CI
 overdrive:
 	signoff sim benches/overdrive.toml overdrive --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/overdrive
+
+# offset against added output capacitance, not part of CI
+CAPSWEEP_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+
+capsweep:
+	signoff sim benches/sweeps.toml capsweep --corner $(CAPSWEEP_CORNERS) -j 3 --out $(RUNS)/capsweep
 
 # shortest bench of each block at the crossings of the specification's ranges, not part of CI
 CROSSINGS = ff_hot_low_supply,ff_cold_high_passives,ss_cold_low_passives

@@ -36,7 +36,7 @@ The plan was read against the specification before any design work, by reading a
      - Equation 20 passes the output imbalance through Csum/Cgs5, which treats node A as capacitive. Node A's time constant is about 5 ps against a 50 ps slope window, so the transistors see a resistive ratio, and a small M5 makes the formula 4 to 14 times too large.
      - serious
      - M5 and M6 close to one quad device. The model adds the conductances of node A and the M5 and M7 stack to the same KCL, in a form fixed before the first comparison with transistors.
-     - capmodel row at every corner, node_ranking stretch row (not built yet).
+     - capmodel row at every corner, node_ranking stretch row (capnodes bench, nodes A to D at every corner).
    * - R6
      - A rule that counts any change of q inside a period as an error marks the correct fall of q_upper after a +200 then -200 mV pair as wrong.
      - serious

@@ -86,3 +86,28 @@ def _decision(trial, vd):
 def offset_difference(threshold_with, threshold_without):
     """Threshold shift caused by an added load, with minus without."""
     return threshold_with - threshold_without
+
+
+def pair_offset(threshold_first, threshold_second):
+    """Offset of a node pair from its two loaded thresholds, half the second less the first.
+
+    It is positive when the second threshold lies above the first, as it does
+    with the load on outp first and on outn second.
+    """
+    for name, value in (("first", threshold_first), ("second", threshold_second)):
+        if not math.isfinite(value):
+            raise MeasurementError(f"threshold with the load on the {name} node is {value}")
+    return (threshold_second - threshold_first) / 2
+
+
+def pair_uncertainty(low, high, steps):
+    """How far a pair offset from two runs of bisect(low, high, steps) may be from its true value.
+
+    Each threshold is within half the last interval of its true value, and half
+    their difference is too.
+    """
+    if not low < high:
+        raise ValueError(f"bracket {low} to {high} is empty")
+    if steps < 0 or int(steps) != steps:
+        raise ValueError(f"steps {steps} is not a count")
+    return (high - low) / 2**(int(steps) + 1)

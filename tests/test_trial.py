@@ -1,8 +1,10 @@
+import math
+
 import numpy as np
 import pytest
 
 from measure.errors import MeasurementError, NotBracketed, Undecided
-from measure.trial import bisect, decide, offset_difference
+from measure.trial import bisect, decide, offset_difference, pair_offset, pair_uncertainty
 
 VDD = 1.8
 # latch high from 1.1 ns to 3.1 ns (vdd/2 crossings at 1.05 and 3.05 ns)
@@ -165,3 +167,61 @@ def test_offset_difference_sign():
     # threshold moved up by 5 mV, then down by 5 mV
     assert offset_difference(15e-3, 10e-3) == pytest.approx(+5e-3)
     assert offset_difference(10e-3, 15e-3) == pytest.approx(-5e-3)
+
+
+def test_pair_offset_known_answer():
+    # load on the first node moves the threshold to -17 mV, on the second to +18.5 mV
+    assert pair_offset(-17e-3, 18.5e-3) == pytest.approx(17.75e-3)
+
+
+def test_pair_offset_sign():
+    # the other way round, and a pair whose loads move the threshold alike
+    assert pair_offset(18.5e-3, -17e-3) == pytest.approx(-17.75e-3)
+    assert pair_offset(2e-3, 3e-3) == pytest.approx(0.5e-3)
+
+
+def test_pair_offset_of_equal_thresholds_is_zero():
+    assert pair_offset(0.3e-3, 0.3e-3) == 0.0
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_pair_offset_bad_threshold(bad):
+    with pytest.raises(MeasurementError, match="first"):
+        pair_offset(bad, 1e-3)
+    with pytest.raises(MeasurementError, match="second"):
+        pair_offset(1e-3, bad)
+
+
+def test_pair_uncertainty_known_answer():
+    # half of 156.8 mV over 2**7 intervals
+    assert pair_uncertainty(-78.4e-3, 78.4e-3, 7) == pytest.approx(0.6125e-3)
+    assert pair_uncertainty(-78.4e-3, 78.4e-3, 8) == pytest.approx(0.30625e-3)
+    assert pair_uncertainty(-10e-3, 30e-3, 0) == pytest.approx(20e-3)
+
+
+@pytest.mark.parametrize("first, second", [
+    (-17.1e-3, 18.4e-3), (-8.3e-3, 7.7e-3), (0.05e-3, 0.2e-3), (18.4e-3, -17.1e-3)])
+@pytest.mark.parametrize("steps", [3, 7, 9])
+def test_pair_uncertainty_bounds_bisected_pairs(first, second, steps):
+    low, high = -78.4e-3, 78.4e-3
+    found = pair_offset(bisect(threshold_trial(first), low, high, steps),
+                        bisect(threshold_trial(second), low, high, steps))
+    error = abs(found - pair_offset(first, second))
+    assert error <= pair_uncertainty(low, high, steps)
+
+
+def test_pair_uncertainty_is_reached():
+    # thresholds at opposite ends of their last intervals use the whole bound
+    low, high, steps = -64e-3, 64e-3, 6
+    bound = pair_uncertainty(low, high, steps)
+    first, second = 0.001e-3, 1.999e-3
+    found = pair_offset(bisect(threshold_trial(first), low, high, steps),
+                        bisect(threshold_trial(second), low, high, steps))
+    assert abs(found - pair_offset(first, second)) > 0.99 * bound
+
+
+@pytest.mark.parametrize("low, high, steps", [
+    (1e-3, -1e-3, 7), (1e-3, 1e-3, 7), (-1e-3, 1e-3, -1), (-1e-3, 1e-3, 2.5)])
+def test_pair_uncertainty_bad_input(low, high, steps):
+    with pytest.raises(ValueError):
+        pair_uncertainty(low, high, steps)

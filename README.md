@@ -44,7 +44,7 @@ Figures from one `signoff run` of each configuration (the runs that `.ci/run` ma
 | power | at most 1.0 mW at tt | 0.906 mW | tt | met |
 | ladder_current | at most 50 uA | 42.3 uA | ff_hot | met |
 | capmodel | within 25% | 155% | ff_hot, no figure at ss_hot | pending |
-| node_ranking (stretch) | same order | not built | | pending |
+| node_ranking (stretch) | same order | not yet in a CI run | | pending |
 | bank_offset_sigma (bank configuration) | at most 7 mV | 10.87 mV | tt | pending |
 
 The project adds rows of its own.
@@ -62,7 +62,7 @@ The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's ex
 
 ## Use
 
-`make layout` draws the bank into build/gds/comparator_bank.gds. `make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), draws the bank, then runs the whole sign-off of each configuration in signoff/: `signoff run signoff/bank.toml` (the drawn bank alone, with DRC, LVS, extraction and its offset row) and `signoff run signoff/slicer.toml` (every row of the slicer on the extracted bank). Longer runs are make targets outside CI: `sizing`, `offset_corners`, `contributions`, `overdrive` and `crossings`.
+`make layout` draws the bank into build/gds/comparator_bank.gds. `make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), draws the bank, then runs the whole sign-off of each configuration in signoff/: `signoff run signoff/bank.toml` (the drawn bank alone, with DRC, LVS, extraction and its offset row) and `signoff run signoff/slicer.toml` (every row of the slicer on the extracted bank). Longer runs are make targets outside CI: `sizing`, `offset_corners`, `contributions`, `overdrive`, `capsweep` and `crossings`.
 
 The project needs `signoff`, its sign-off tool, installed on the machine along with ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built.
 
@@ -74,7 +74,7 @@ The project needs `signoff`, its sign-off tool, installed on the machine along w
 | --- | --- |
 | circuits | one block a file |
 | benches | ngspice decks, the shared threshold search, the command benches and the sizing driver |
-| measure | the waveform reader, edge and slope extractors, trial decisions, the PAM4 checker and the netlist reader that the benches use |
+| measure | the waveform reader, edge and slope extractors, trial decisions, the node ranking, the PAM4 checker and the netlist reader that the benches use |
 | model | the balanced-mode equations |
 | layout | the drawing script of the bank, its imbalance measurement and its plot |
 | signoff | the locked limits, the two configurations and the pending list |
