@@ -3,11 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-<<<<<<< HEAD
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive crossings layout plots datasheet_table clean
-=======
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive capsweep crossings layout clean
->>>>>>> capnodes
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive capsweep crossings layout plots datasheet_table clean
 
 all: test
 

@@ -146,12 +146,14 @@ def trajectory_forms(folder, data, nodes, vdd):
     slope = edges.slopes_at(t, out, instants, SAMPLE)
     quantity = trajectory(folder, data, instants, "lg_comparator", TRAJECTORY_DEVICES,
                           nodes, TRAJECTORY_QUANTITIES)
+    stacks = [(quantity["xm1", "gds"][k] + quantity["xm2", "gds"][k],
+               quantity["xm5", "gm"][k], quantity["xm5", "gmbs"][k], quantity["xm5", "gds"][k],
+               quantity["xm7", "gm"][k], quantity["xm7", "gmbs"][k], quantity["xm7", "gds"][k])
+              for k in range(len(instants))]
     g_input, g_gate, g_output = np.array([
-        trajectory_model.branch_transconductances(
-            quantity["xm2", "gm"][k], quantity["xm1", "gds"][k] + quantity["xm2", "gds"][k],
-            quantity["xm5", "gm"][k], quantity["xm5", "gmbs"][k], quantity["xm5", "gds"][k],
-            quantity["xm7", "gm"][k], quantity["xm7", "gmbs"][k], quantity["xm7", "gds"][k])
-        for k in range(len(instants))]).T
+        trajectory_model.branch_transconductances(quantity["xm2", "gm"][k], *stack)
+        for k, stack in enumerate(stacks)]).T
+    share_a, share_b = np.array([trajectory_model.branch_shares(*stack) for stack in stacks]).T
 
     # kick peak and the PMOS pair's turn-on
     kick = edges.peak(t, out, first, first + KICK_SEARCH)
@@ -187,6 +189,9 @@ def trajectory_forms(folder, data, nodes, vdd):
         "window_fall": float(np.interp(kick, t, out) - np.interp(onset, t, out)),
         "window_charge": float(np.trapezoid(window_g, window_t)),
         "slope": slope, "g_input": g_input, "loading": loading,
+        "slope_a": edges.slopes_at(t, data[f"v({nodes['a_left']})"], instants, SAMPLE),
+        "slope_b": edges.slopes_at(t, data[f"v({nodes['b_left']})"], instants, SAMPLE),
+        "share_a": share_a, "share_b": share_b,
         "weight": trajectory_model.regeneration_weight(instants, rate),
     }
 
@@ -208,6 +213,17 @@ def loading_offset(forms):
     return trajectory_model.offset_weighted(forms["instants"], forms["slope"],
                                             forms["g_input"], forms["weight"],
                                             forms["loading"])
+
+
+def inner_offsets(forms, delta_c):
+    """The model's offset for delta_c at node A and at node B, the third form's weighting.
+
+    A load on a rising inner node of the left branch draws current that the branch
+    passes on to outn, as the quad's own current does.
+    """
+    return {node: trajectory_model.offset_weighted(
+        forms["instants"], -forms[f"slope_{node}"] * forms[f"share_{node}"],
+        forms["g_input"], forms["weight"], delta_c) for node in ("a", "b")}
 
 
 def output_offset(point, delta_c):

@@ -26,17 +26,16 @@ SLICE_PAIRS = {"a": ("a_left", "a_right"), "b": ("b_left", "b_right"), "c": ("ou
 HELD_PAIR = {"d": ("q_middle", "q_n_middle")}
 TOP_LEVEL = set(HELD_PAIR["d"])
 
-# Brackets and steps. This bench found the model over-predicting nodes A, B and C at
-# tt, ss_cold, ss_hot and ff_hot on the extracted bank, by 1.47 to 2.91 times, so twice
-# a pair's model figure holds its loaded thresholds even for a model that
-# under-predicts by half. The model gives node D no offset, so D takes the widest
-# bracket. A threshold outside its bracket fails the bisection. B and C lie within
-# 4 to 9% of each other on the transistors at ss_cold and ss_hot, so they take the
-# most steps. The steps cost 79 transients and hold each pair offset within 1/256 of
-# its model figure for B and C, 1/32 for A and 1/64 of the largest for D, at most
-# about 5% of the output's transistor figure.
-WINDOW_FACTOR = 2
-STEPS = {"a": 6, "b": 9, "c": 9, "d": 7}
+# Brackets and steps. The regeneration-weighted model under-predicts the outputs by
+# 23 to 32% at tt, ss_cold, ss_hot and ff_hot on the extracted bank, and equation 21
+# over-predicts nodes A and B by 1.7 to 2.9 times, so three times a pair's model
+# figure holds its loaded thresholds. The model gives node D no offset, so D takes
+# the widest bracket. A threshold outside its bracket fails the bisection. B and C
+# lie within 4 to 9% of each other on the transistors at ss_cold and ss_hot, so they
+# take the most steps. The steps cost 83 transients and hold each pair offset within
+# 3/512 of its model figure for B and C, 3/64 for A and 3/128 of the largest for D.
+WINDOW_FACTOR = 3
+STEPS = {"a": 7, "b": 10, "c": 10, "d": 7}
 
 
 def pair_nodes(pairs):
@@ -67,7 +66,7 @@ def pair_offsets(folder, vdd, pairs, farads, windows, steps):
     for name, (first, second) in pairs.items():
         thresholds = whole_slicer.load_thresholds(
             folder, vdd, {first: nodes[first], second: nodes[second]}, farads,
-            windows[name], steps[name])
+            windows[name], steps[name], capmodel.RESOLUTION)
         offsets[name] = trial.pair_offset(thresholds[first], thresholds[second])
     return offsets
 
@@ -88,18 +87,26 @@ def vector(data, node):
 
 
 def model_offsets(point, data, delta_c):
-    """The model's offset for delta_c at each node pair."""
+    """The model's offset for delta_c at each node pair, and equation 21's for A and B.
+
+    Equation 21 reads node A's and node B's slopes at the clock's slope instant and
+    stays as a record.
+    """
     # Left nets stand for both sides, since the balanced slice has no mismatch.
     nodes = whole_slicer.slice_nodes(whole_slicer.schematic_cells(), CHAIN,
                                      ["a_left", "b_left"])
     t = data["time"]
     slope_a = edges.average_slope(t, vector(data, nodes["a_left"]), point["instant"])
     slope_b = edges.average_slope(t, vector(data, nodes["b_left"]), point["instant"])
+    inner = capmodel.inner_offsets(point["forms"], delta_c)
     return {
-        "a": balanced.offset_node_a(point["gm2"], delta_c, slope_a),
-        "b": balanced.offset_node_b(point["gm2"], delta_c, slope_b),
+        "a": inner["a"],
+        "b": inner["b"],
         "c": capmodel.output_offset(point, delta_c),
         "d": balanced.offset_node_d(),
+    }, {
+        "a": balanced.offset_node_a(point["gm2"], delta_c, slope_a),
+        "b": balanced.offset_node_b(point["gm2"], delta_c, slope_b),
     }, {"a": slope_a, "b": slope_b}
 
 
@@ -109,7 +116,7 @@ def main():
 
     # model
     point, data = capmodel.balanced_point(here / "balanced", vdd)
-    model, slopes = model_offsets(point, data, DELTA_C)
+    model, equation_21, slopes = model_offsets(point, data, DELTA_C)
 
     # transistors
     windows = brackets(model)
@@ -122,6 +129,8 @@ def main():
     # figures
     for name in sorted(model):
         print(f"model_{name}_mv = {model[name] * 1e3:.6g}")
+    for name in sorted(equation_21):
+        print(f"equation_21_{name}_mv = {equation_21[name] * 1e3:.6g}")
     for name in sorted(transistors):
         print(f"transistors_{name}_mv = {transistors[name] * 1e3:.6g}")
     print(f"slope_a_v_per_ns = {slopes['a'] * 1e-9:.6g}")

@@ -32,6 +32,24 @@ def branch_transconductances(gm2, g_quad, gm5, gmbs5, gds5, gm7, gmbs7, gds7):
     return g5 / g_quad * gm2 / divisor, gm5 / divisor, gds5 * gds7 / (g7 * divisor)
 
 
+def branch_shares(g_quad, gm5, gmbs5, gds5, gm7, gmbs7, gds7):
+    """Share of a current drawn at node A, and at node B, that the branch takes from the output.
+
+    A current drawn at node A acts as the quad's own current does. One drawn at
+    node B comes mostly through M7, since M5 above the quad is a high impedance
+    from its drain. Returns (share_a, share_b).
+    """
+    _positive(g_quad=g_quad, gm5=gm5, gm7=gm7)
+    _finite(gmbs5=gmbs5, gds5=gds5, gmbs7=gmbs7, gds7=gds7)
+    g5 = gm5 + gmbs5 + gds5
+    g7 = gm7 + gmbs7 + gds7
+    share_a = g5 / g_quad / (1 + g5 / g_quad + gds5 / g7)
+    if gds5 <= 0:
+        return share_a, 1.0
+    through = g7 * (1 + g5 / g_quad) / gds5
+    return share_a, through / (1 + through)
+
+
 def offset_at_instant(delta_c, slope_out, g_input):
     """Offset where delta_c dVout/dt equals the input's branch current at one instant.
 

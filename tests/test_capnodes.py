@@ -11,17 +11,17 @@ from capsweep import load_label  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 
 
-def test_brackets_are_twice_each_model_figure():
+def test_brackets_are_three_times_each_model_figure():
     windows = brackets({"a": 16.6e-3, "b": 39.2e-3, "c": 36.9e-3, "d": 1.0e-3})
-    assert windows == pytest.approx({"a": 33.2e-3, "b": 78.4e-3, "c": 73.8e-3, "d": 2.0e-3})
+    assert windows == pytest.approx({"a": 49.8e-3, "b": 117.6e-3, "c": 110.7e-3, "d": 3.0e-3})
 
 
 def test_pair_without_model_figure_takes_the_widest_bracket():
     # node B's 39.2 mV sets it, in either order and whatever its sign
     assert brackets({"a": 16.6e-3, "b": 39.2e-3, "c": 36.9e-3, "d": 0.0})["d"] == \
-        pytest.approx(78.4e-3)
+        pytest.approx(117.6e-3)
     assert brackets({"d": 0.0, "a": 36.9e-3, "b": 16.6e-3, "c": -39.2e-3}) == \
-        pytest.approx({"a": 73.8e-3, "b": 33.2e-3, "c": 78.4e-3, "d": 78.4e-3})
+        pytest.approx({"a": 110.7e-3, "b": 49.8e-3, "c": 117.6e-3, "d": 117.6e-3})
 
 
 def test_brackets_without_a_model_figure_fail():

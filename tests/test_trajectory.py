@@ -5,7 +5,7 @@ import pytest
 
 from measure.errors import MeasurementError
 from model import resistive
-from model.trajectory import (branch_transconductances, offset_at_instant, offset_over_window,
+from model.trajectory import (branch_shares, branch_transconductances, offset_at_instant, offset_over_window,
                               offset_weighted, output_capacitance, regeneration_rate,
                               regeneration_weight)
 
@@ -145,3 +145,24 @@ def test_weighted_load_that_moves_with_bias():
     assert offset_weighted(t, flat, g_input, np.ones(len(t)), -delta_c) == pytest.approx(-moving)
     with pytest.raises(MeasurementError):
         offset_weighted(t, flat, g_input, np.ones(len(t)), delta_c[:-1])
+
+
+def test_branch_shares_by_hand():
+    # g5 = 5 mS: node A 5/2 over 1 + 5/2 + 1/5, node B X = 5 (1 + 5/2) / 1 = 17.5
+    share_a, share_b = branch_shares(2e-3, 4e-3, 0, 1e-3, 5e-3, 0, 0)
+    assert share_a == pytest.approx(2.5 / 3.7)
+    assert share_b == pytest.approx(17.5 / 18.5)
+
+
+def test_branch_share_a_is_input_over_gm2():
+    stack = (2.1e-3, 0.3e-3, 0.2e-3, 4.9e-3, 0.6e-3, 0.4e-3)
+    g_input, _, _ = branch_transconductances(0.4e-3, 3.4e-3, *stack)
+    share_a, share_b = branch_shares(3.4e-3, *stack)
+    assert share_a == pytest.approx(g_input / 0.4e-3)
+    assert 0.9 < share_b < 1
+
+
+def test_branch_shares_ideal_m5():
+    assert branch_shares(2e-3, 4e-3, 0, 0, 5e-3, 0, 0)[1] == 1.0
+    with pytest.raises(MeasurementError):
+        branch_shares(0.0, 4e-3, 0, 0, 5e-3, 0, 0)
