@@ -92,7 +92,17 @@ A 3 mV overdrive decides in 1.05 ns, and every trial down to 3 uV decides inside
 
 The ripple search resolves 0.25 mV, so a move of 0.25 mV means that the edge stays in the interval next to its ripple-free threshold. At tt both edges of the outer slices do, and the middle slice's high edge moved down by 0.25 mV, as its low edge did.
 
-``make plots`` also draws the offset histogram of the 30-sample mismatch run at tt and the offset against capacitance added to one output, from the model and the transistors. Neither run has been plotted for this datasheet yet.
+.. figure:: offset_histogram.png
+   :width: 600
+
+   Threshold of each slice less its nominal in the 30 fixed-seed mismatch samples at tt, extracted bank, from ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 2``. The sigmas are the offset rows' figures.
+
+.. figure:: load_sweep.png
+   :width: 500
+
+   Offset of the middle slice against capacitance added to one output, from the balanced-mode model and from bisection on the transistors, half the difference of the thresholds with the load on outp and on outn. Extracted bank at tt, from ``make capsweep CAPSWEEP_CORNERS=tt``.
+
+The transistors move by 8.7 mV per fF over the whole sweep, so the offset is linear in the imbalance to within the search's 0.07 mV, and the model's 6.3 mV per fF is 27% low at every step.
 
 Output kick above vdd
 ---------------------
