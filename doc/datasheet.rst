@@ -102,7 +102,7 @@ The ripple search resolves 0.25 mV, so a move of 0.25 mV means that the edge sta
 
    Offset of the middle slice against capacitance added to one output, from the balanced-mode model and from bisection on the transistors, half the difference of the thresholds with the load on outp and on outn. Extracted bank at tt, from ``make capsweep CAPSWEEP_CORNERS=tt``.
 
-The transistors move by 8.7 mV per fF over the whole sweep, so the offset is linear in the imbalance to within the search's 0.07 mV, and the model's 6.3 mV per fF is 27% low at every step.
+The transistors move by 8.7 to 8.9 mV per fF over the sweep, so the offset is close to linear in the imbalance, and the model's 6.3 mV per fF is 27 to 29% low at every step.
 
 Output kick above vdd
 ---------------------
