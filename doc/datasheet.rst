@@ -104,6 +104,22 @@ The ripple search resolves 0.25 mV, so a move of 0.25 mV means that the edge sta
 
 The transistors move by 8.7 to 8.9 mV per fF over the sweep, so the offset is close to linear in the imbalance, and the model's 6.3 mV per fF is 27 to 29% low at every step.
 
+Nodes A to D
+------------
+
+The capnodes bench adds 2 fF to each node pair of the middle slice in turn, first on the left node and then on the right, and bisects the threshold on the transistors. The model weighs the current that each load draws along the balanced trajectory by the latch's regeneration, as for the outputs, and passes a load on node A or node B to the output through the branch. Node D, the held outputs, moves only after the decision. The table gives the offset in mV for 2 fF, extracted bank, from ``signoff sim signoff/slicer.toml capnodes --corner tt,ss_hot -j 2`` and the same at ss_cold and ff_hot. Equation 21 of the paper, which reads the slopes of nodes A and B at the latch reaching 0.9 vdd, is printed beside it as a record.
+
+=========  ======================  ======================  ======================  ===========  ==========
+Corner     Node A model / trans.   Node B model / trans.   Outputs model / trans.  Node D       rank_match
+=========  ======================  ======================  ======================  ===========  ==========
+tt         3.81 / 7.68             13.62 / 21.31           12.60 / 17.35           0 / 0        1
+ss_cold    1.57 / 4.51             10.58 / 15.96           12.74 / 16.54           0 / 0        1
+ss_hot     4.04 / 8.61             16.02 / 25.88           16.49 / 23.77           0 / 0        0
+ff_hot     5.92 / 10.40            14.42 / 23.62           10.17 / 14.98           0 / 0        1
+=========  ======================  ======================  ======================  ===========  ==========
+
+On the transistors node B is the most sensitive pair at tt, ss_hot and ff_hot, and the outputs only at ss_cold, while the paper found the outputs the most sensitive in its 0.6 um example. Node B sits between M5 and the switch M7, where a load draws current that reaches the output almost whole, and it rises at 4.5 to 9.6 V/ns while the outputs fall. The model orders the four nodes as the transistors do at three corners and misses at ss_hot, where it puts the outputs 0.47 mV above node B. It under-predicts every node, by 27 to 32% at the outputs, 32 to 39% at node B and 44 to 65% at node A.
+
 Output kick above vdd
 ---------------------
 
