@@ -118,7 +118,7 @@ ss_hot     4.04 / 8.61             16.02 / 25.88           16.49 / 23.77        
 ff_hot     5.92 / 10.40            14.42 / 23.62           10.17 / 14.98           0 / 0        1
 =========  ======================  ======================  ======================  ===========  ==========
 
-On the transistors node B is the most sensitive pair at tt, ss_hot and ff_hot, and the outputs only at ss_cold, while the paper found the outputs the most sensitive in its 0.6 um example. Node B sits between M5 and the switch M7, where a load draws current that reaches the output almost whole, and it rises at 4.5 to 9.6 V/ns while the outputs fall. The model orders the four nodes as the transistors do at three corners and misses at ss_hot, where it puts the outputs 0.47 mV above node B. It under-predicts every node, by 27 to 32% at the outputs, 32 to 39% at node B and 44 to 65% at node A.
+On the transistors node B is the most sensitive pair at tt, ss_hot and ff_hot, and the outputs only at ss_cold, while the paper found the outputs the most sensitive in its 0.6 um example. Node B sits between M5 and the switch M7, where a load draws current that reaches the output almost whole, and it rises at 4.5 to 9.6 V/ns while the outputs fall. The model orders the four nodes as the transistors do at three corners and misses at ss_hot, where it puts the outputs 0.47 mV above node B. It under-predicts every node, by 23 to 32% at the outputs, 34 to 39% at node B and 43 to 65% at node A.
 
 Output kick above vdd
 ---------------------
