@@ -32,7 +32,7 @@ q of a slice is high when inp - inn is above its threshold. comparator_bank is d
 
 The datasheet, doc/datasheet.rst, gives every row with its range over the corners, its limit and its view, the plots and the port from the published comparator.
 
-Figures from one `signoff run` of each configuration (the runs that `.ci/run` makes), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, clock buffer and hold latches simulated from their schematics.
+Figures from one `signoff run` of each configuration (the runs that `.ci/run` makes), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, clock buffer and hold latches simulated from their schematics, and the capmodel and loading_offset figures come from the model, read along the extracted bank's balanced trajectory.
 
 | Row | Specification | Figure | Worst corner | Status |
 | --- | --- | --- | --- | --- |
@@ -45,8 +45,8 @@ Figures from one `signoff run` of each configuration (the runs that `.ci/run` ma
 | ripple | at most 4 mV | 0.25 mV | all | met |
 | power | at most 1.0 mW at tt | 0.906 mW | tt | met |
 | ladder_current | at most 50 uA | 42.3 uA | ff_hot | met |
-| capmodel | within 25% | 155% | ff_hot, no figure at ss_hot | pending |
-| node_ranking (stretch) | same order | not yet in a CI run | | pending |
+| capmodel | within 25% | 32.0% | ff_hot | pending |
+| node_ranking (stretch) | same order | 0 | ss_hot | missed, printed |
 | bank_offset_sigma (bank configuration) | at most 7 mV | 10.87 mV | tt | pending |
 
 The project adds rows of its own.
@@ -56,6 +56,7 @@ The project adds rows of its own.
 | triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.80 | ff_hot | met |
 | threshold_error, each slice | within 1 mV with no mismatch | 0.30 mV | ss_cold | met |
 | common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 7.27 mV | ff_hot | pending |
+| loading_offset | model's offset of the middle slice for its own output load difference within 0.5 mV | -0.017 mV | ss_hot | met |
 | glitch_margin | at least 0.2 V | 0.215 V | ss_cold | met |
 | reset_residual | at most 0.1 mV | 0.06 mV | ss_hot | met |
 | hysteresis | within 1 mV | 0.12 mV | tt | met |
@@ -64,7 +65,7 @@ The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's ex
 
 ## Use
 
-`make layout` draws the bank into build/gds/comparator_bank.gds. `make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), draws the bank, then runs the whole sign-off of each configuration in signoff/: `signoff run signoff/bank.toml` (the drawn bank alone, with DRC, LVS, extraction and its offset row) and `signoff run signoff/slicer.toml` (every row of the slicer on the extracted bank). Longer runs are make targets outside CI: `sizing`, `offset_corners`, `contributions`, `overdrive`, `capsweep` and `crossings`.
+`make layout` draws the bank into build/gds/comparator_bank.gds. `make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), draws the bank, then runs the whole sign-off of each configuration in signoff/: `signoff run signoff/bank.toml` (the drawn bank alone, with DRC, LVS, extraction and its offset row) and `signoff run signoff/slicer.toml` (every row of the slicer on the extracted bank). Longer runs are make targets outside CI: `sizing`, `offset_corners`, `contributions`, `overdrive`, `capsweep` and `crossings`. `make plots` draws the datasheet's plots from those runs' folders, and `make datasheet_table RUN=...` writes the datasheet's table from the folders that a whole sign-off leaves in build/signoff.
 
 The project needs `signoff`, its sign-off tool, installed on the machine along with ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built.
 
@@ -77,7 +78,7 @@ The project needs `signoff`, its sign-off tool, installed on the machine along w
 | circuits | one block a file |
 | benches | ngspice decks, the shared threshold search, the command benches and the sizing driver |
 | measure | the waveform reader, edge and slope extractors, trial decisions, the node ranking, the PAM4 checker and the netlist reader that the benches use |
-| model | the balanced-mode equations |
+| model | the balanced-mode equations, read along the balanced trajectory |
 | layout | the drawing script of the bank, its imbalance measurement and its plot |
 | signoff | the locked limits, the two configurations and the pending list |
 | tests | known-answer tests, their cases and the planted faults |
