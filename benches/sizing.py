@@ -18,13 +18,17 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.errors import MeasurementError  # noqa: E402
+from measure.printed import figures, one  # noqa: E402
+
 COPIED = ["circuits", "benches", "signoff", "model", "layout", "Makefile"]
 DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SLICES = ["upper", "middle", "lower"]
 POWER_BLOCKS = ["bank", "clock", "hold", "load", "ladder", "total"]
 # rows that a candidate must meet before its offset run, and the bound of each
 GATE_ROWS = {"delay": "max", "power": "max", "glitch_margin": "min", "reset_residual": "max"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Device (file, instance) to (W, L) in um, or (W, L, model).
 COMPARATOR = "circuits/lg_comparator.spice"
@@ -227,30 +231,6 @@ def apply_sizes(project, sizes):
         path.write_text("".join(lines))
 
 
-def figures(log_text):
-    """Every `name = number` line of a run log, as name to list of floats."""
-    found = {}
-    for line in log_text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"unparsed figure line: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"non-finite figure: {line.strip()}")
-        found.setdefault(match.group(1), []).append(value)
-    return found
-
-
-def one(found, name, source):
-    values = found.get(name, [])
-    if len(values) != 1:
-        raise ValueError(f"{source}: {len(values)} values of {name}, expected one")
-    return values[0]
-
-
 def sigma(values):
     """Sample standard deviation, as signoff's sigma statistic."""
     if len(values) < 2:
@@ -354,7 +334,7 @@ def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset
                     "residual": one(found, "reset_residual_mv", f"delay {corner}"),
                     "trip": one(found, "trip_point_v", f"delay {corner}"),
                 }
-            except (KeyError, ValueError) as error:
+            except (KeyError, MeasurementError) as error:
                 problems.append(f"delay at {corner}: {error}")
         out, _ = power_job.result()
         power = {}
@@ -364,7 +344,7 @@ def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset
             for block in POWER_BLOCKS:
                 try:
                     power[block] = one(found, f"{block}_mw", "power_split")
-                except ValueError as error:
+                except MeasurementError as error:
                     problems.append(str(error))
         else:
             problems.append("power split gave no log")

@@ -45,28 +45,6 @@ def test_apply_sizes_refuses_missing_device(tmp_path):
     assert "W=17 " in (folder / "lg_comparator.spice").read_text()
 
 
-def test_figures_read_every_value():
-    found = sizing.figures((CASES / "delay_run.log").read_text())
-    assert found["delay_ns"] == [1.5, 1.9, 1.7]
-    assert found["glitch_margin_v"] == [0.21]
-    assert sizing.one(found, "reset_residual_mv", "case") == pytest.approx(0.002)
-
-
-def test_figures_refuse_garbled_and_nan():
-    with pytest.raises(ValueError):
-        sizing.figures((CASES / "garbled_run.log").read_text())
-    with pytest.raises(ValueError):
-        sizing.figures((CASES / "nan_run.log").read_text())
-
-
-def test_one_refuses_missing_and_repeated():
-    found = sizing.figures((CASES / "delay_run.log").read_text())
-    with pytest.raises(ValueError):
-        sizing.one(found, "delay_ns", "case")
-    with pytest.raises(ValueError):
-        sizing.one(found, "power_mw", "case")
-
-
 def test_sigma_is_sample_sigma():
     # deviations -2, 0, +2 over n - 1 = 2 gives 2, not the population 1.63
     assert sizing.sigma([1.0, 3.0, 5.0]) == pytest.approx(2.0)
