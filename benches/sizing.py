@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
-from measure.printed import figures, one  # noqa: E402
+from measure.printed import bench_log, figures, one  # noqa: E402
 
 COPIED = ["circuits", "benches", "signoff", "model", "layout", "Makefile"]
 DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -265,10 +265,6 @@ def run(command, cwd, log):
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
     return result.returncode
-
-
-def bench_log(out, bench, where):
-    return out / "spec" / bench / where / "run.log"
 
 
 def gate_limits(configurations):

@@ -36,3 +36,8 @@ def one(found, name, source):
     if len(values) != 1:
         raise MeasurementError(f"{source}: {len(values)} values of {name}, expected one")
     return values[0]
+
+
+def bench_log(out, bench, where):
+    """Run log of one bench run in the --out folder of `signoff sim`, where being a corner or a sample."""
+    return out / "spec" / bench / where / "run.log"
