@@ -80,6 +80,8 @@ let shift_max = 0
 let shift_mv = 0
 let edge_low_mv = 0
 let edge_high_mv = 0
+let zero_mv = 0
+let one_mv = 0
 let stop = 0
 let slice = 0
 let search = 0
@@ -264,7 +266,10 @@ while slice < 3
   end
   let edge_low_mv = (edge_low - threshold_zero) * 1000
   let edge_high_mv = (edge_high - threshold_one) * 1000
+  let zero_mv = (threshold_zero - nominal) * 1000
+  let one_mv = (threshold_one - nominal) * 1000
   echo "ripple: $slice_name band edges move by $&edge_low_mv and $&edge_high_mv mV"
+  echo "ripple: $slice_name threshold without ripple $&zero_mv mV after a held 0 and $&one_mv mV after a held 1"
   let slice = slice + 1
 end
 
