@@ -3,7 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive crossings layout clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive crossings symbol_errors layout clean
 
 all: test
 
@@ -51,6 +51,10 @@ crossings: stimulus
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# million-symbol error records of the model from block runs at every corner, not part of CI
+symbol_errors: layout
+	$(PYTHON) benches/symbol_errors.py run --runs $(RUNS)/symbol_errors --cores 2
 
 # drawn comparator bank
 layout:
