@@ -50,7 +50,8 @@ def capacitive_offset(sensitivities_mv_per_ff, imbalances_ff):
     """Magnitude of the offset from the imbalance at nodes A to D, Section III, equations 20 and 21.
 
     Each node's offset is its sensitivity times its imbalance. The equations give
-    magnitudes, so the nodes are added at the same sign, the worse case.
+    magnitudes, and an offset run on the extracted bank already holds the drawn
+    imbalance in its mean, so the nodes are added at the same sign, which errs high.
     """
     total = 0.0
     for node in NODES:

@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -86,3 +87,12 @@ def test_missing_tap_fails(tmp_path):
     status, output = measure(tmp_path, circuit=circuit)
     assert status != 0
     assert "noise_estimate_uv" not in output
+
+
+def test_klu_stays_off_for_the_noise_bench():
+    # KLU gives wrong .noise results in ngspice, and the noise bench runs with the slicer's options.
+    with open(ROOT / "signoff/slicer.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    options = configuration.get("spice", {}).get("options", "")
+    assert "klu" not in options.lower()
+    assert any(bench["name"] == "noise" for bench in configuration["bench"])
