@@ -3,7 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive capsweep crossings layout plots datasheet_table clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive capsweep crossings symbol_errors layout plots datasheet_table clean
 
 all: test
 
@@ -60,9 +60,9 @@ crossings: stimulus
 
 # datasheet plots from the runs under $(RUNS), not part of CI
 # Each folder is the --out of one signoff sim at tt: overdrive (benches/overdrive.toml),
-# offset_tt (offset with --samples 30) and ripple. LOAD_SWEEP is the log of the output
-# load sweep, named after its bench.
-LOAD_SWEEP ?= $(RUNS)/load_sweep/spec/load_sweep/tt/command.log
+# offset_tt (offset with --samples 30) and ripple. LOAD_SWEEP is the log of make capsweep
+# at tt.
+LOAD_SWEEP ?= $(RUNS)/capsweep/spec/capsweep/tt/command.log
 
 plots:
 	status=0; \
@@ -76,6 +76,10 @@ plots:
 datasheet_table:
 	test -n "$(RUN)" || { echo "set RUN to the run that made build/signoff"; exit 1; }
 	$(PYTHON) doc/datasheet_table.py --run "$(RUN)"
+
+# million-symbol error records of the model from block runs at every corner, not part of CI
+symbol_errors: layout
+	$(PYTHON) benches/symbol_errors.py run --runs $(RUNS)/symbol_errors --cores 2
 
 # drawn comparator bank
 layout:
