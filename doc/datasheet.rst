@@ -128,7 +128,18 @@ The rising latch line couples into both outputs through the gate overlap of M7, 
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices make no noise in a transient, so the input-referred noise of a clocked comparator can only be estimated from ``.noise`` at the balanced operating point, and any noise figure of this slicer is such an estimate. The model's noise term, which makes that estimate, is not built yet (``model_terms`` in ``signoff/pending``), so this datasheet states no noise figure.
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the input-referred noise of a clocked comparator can only be estimated from ``.noise``. The noise bench holds the latch line at 0.9 vdd with equal inputs at the middle threshold, so the middle slice sits at its balanced point with the reset switches off, and integrates the input-referred noise from 50 Hz to 5 GHz, the upper edge set by a 100 ps aperture at the short end of the outputs' fall. The figures are estimates and err high, since the band is wide and the balanced point amplifies without the regeneration that ends a real decision. The ladder's noise between tap_p and tap_n matches the thermal noise of its resistance (ratio 1.0001 at every corner).
+
+=========  ==========================================
+Corner     Input-referred noise, estimate (uV rms)
+=========  ==========================================
+tt         2679
+ss_cold    4432
+ss_hot     4249
+ff_hot     2266
+=========  ==========================================
+
+The figures come from ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1`` on the extracted bank.
 
 Porting from the published form
 -------------------------------
