@@ -24,6 +24,7 @@ from measure.errors import MeasurementError  # noqa: E402
 from model import symbol_errors  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+SAMPLE_CORNER = "tt"
 SAMPLES = 30
 SYMBOLS = 1_000_000
 SEED = 20261226
@@ -38,22 +39,27 @@ STAMP = "symbol_errors.stamp"
 SOURCES = ["circuits", "benches", "layout", "signoff", "measure"]
 
 
-def slice_terms(folders, corner):
+def slice_terms(folders, corner, sample_corner=None):
     """Each slice's error terms at corner from the run folders of that corner.
 
     folders maps offset, noise, ripple, ripple_sample and capnodes to `signoff sim`
-    output folders.
+    output folders. The ripple run on the worst mismatch sample is made once, at
+    sample_corner (corner unless given), where folders["sample_offset"] holds the
+    offset run that picks that sample.
     """
     # static offset
     offsets = runs.offset_samples(folders["offset"], corner, SAMPLES)
-    worst = runs.worst_sample(offsets)
+    sample_corner = sample_corner or corner
+    sample_offsets = offsets if sample_corner == corner else runs.offset_samples(
+        folders["sample_offset"], sample_corner, SAMPLES)
+    worst = runs.worst_sample(sample_offsets)
 
     # supply, without mismatch and on the worst sample
     edges_free = runs.from_log(runs.band_edges, folders["ripple"], "ripple", corner)
-    sample = (folders["ripple_sample"], "ripple", f"{corner}_sample_{worst}")
+    sample = (folders["ripple_sample"], "ripple", f"{sample_corner}_sample_{worst}")
     edges_worst = runs.from_log(runs.band_edges, *sample)
     runs.check_same_draw(runs.from_log(runs.ripple_free_thresholds, *sample),
-                         {name: values[worst - 1] for name, values in offsets.items()},
+                         {name: values[worst - 1] for name, values in sample_offsets.items()},
                          SAME_DRAW_MV)
 
     # capacitive sensitivity and the drawn imbalance
@@ -176,7 +182,12 @@ def ensure(out, command, validate, state):
 
 
 def run_corner(base, corner, cores, state):
-    """Block runs of one corner into base, and the folders that hold them."""
+    """Block runs of one corner into base, and the folders that hold them.
+
+    The ripple run on mismatch samples costs about 8 minutes a sample, so it is made
+    once, at SAMPLE_CORNER (design review R11), and every corner takes its worst
+    sample's supply term from there beside its own mismatch-free one.
+    """
     folders = {name: base / corner / name for name in ("offset", "noise", "capnodes", "ripple")}
 
     def sim(config, bench, *extra):
@@ -197,17 +208,22 @@ def run_corner(base, corner, cores, state):
         runs.from_log(runs.band_edges, out, "ripple", corner)
         runs.from_log(runs.band_edges, out, "ripple", f"{corner}_sample_{worst}")
 
-    ensure(folders["ripple"],
-           sim("benches/symbol_errors.toml", "ripple", "--samples", str(max(worst, 2)),
-               "-j", str(cores)),
-           ripple_runs, state)
+    if corner == SAMPLE_CORNER:
+        ensure(folders["ripple"],
+               sim("benches/symbol_errors.toml", "ripple", "--samples", str(max(worst, 2)),
+                   "-j", str(cores)),
+               ripple_runs, state)
+    else:
+        ensure(folders["ripple"], sim("signoff/slicer.toml", "ripple"),
+               lambda out: runs.from_log(runs.band_edges, out, "ripple", corner), state)
     ensure(folders["capnodes"], sim("signoff/slicer.toml", "capnodes"),
            lambda out: runs.from_log(runs.capnodes, out, "capnodes", corner), state)
-    return {**folders, "ripple_sample": folders["ripple"]}
+    sample = base / SAMPLE_CORNER
+    return {**folders, "ripple_sample": sample / "ripple", "sample_offset": sample / "offset"}
 
 
-def model_stage(folders, corner):
-    terms, noise_mv, worst = slice_terms(folders, corner)
+def model_stage(folders, corner, sample_corner=None):
+    terms, noise_mv, worst = slice_terms(folders, corner, sample_corner)
     return table_rows(corner, terms, noise_mv, worst, records(terms, noise_mv))
 
 
@@ -224,6 +240,9 @@ def main():
         model.add_argument(f"--{name}", type=Path, required=True)
     model.add_argument("--ripple-sample", type=Path,
                        help="folder of the ripple run on mismatch samples, if not --ripple")
+    model.add_argument("--sample-corner", help="corner of --ripple-sample, if not --corner")
+    model.add_argument("--sample-offset", type=Path,
+                       help="offset run of --sample-corner, if that is not --corner")
     arguments = parser.parse_args()
 
     rows, failures = [], []
@@ -234,20 +253,29 @@ def main():
             parser.error(f"unknown corners {sorted(unknown)}")
         state = source_state()
 
+        # The worst-sample ripple run of SAMPLE_CORNER serves every corner, so it runs first.
+        corners = sorted(corners, key=lambda corner: corner != SAMPLE_CORNER)
+        if SAMPLE_CORNER not in corners:
+            corners.insert(0, SAMPLE_CORNER)
+
         # A corner that fails leaves the others to run, and the target still fails.
         for corner in corners:
             try:
                 folders = run_corner(arguments.runs.resolve(), corner, arguments.cores, state)
-                rows += model_stage(folders, corner)
+                rows += model_stage(folders, corner, SAMPLE_CORNER)
             except MeasurementError as error:
                 failures.append(f"{corner}: {error}")
     else:
         folders = {"offset": arguments.offset, "noise": arguments.noise,
                    "ripple": arguments.ripple,
                    "ripple_sample": arguments.ripple_sample or arguments.ripple,
+                   "sample_offset": arguments.sample_offset,
                    "capnodes": arguments.capnodes}
+        if arguments.sample_corner and arguments.sample_corner != arguments.corner \
+                and arguments.sample_offset is None:
+            parser.error("--sample-corner needs --sample-offset")
         try:
-            rows = model_stage(folders, arguments.corner)
+            rows = model_stage(folders, arguments.corner, arguments.sample_corner)
         except MeasurementError as error:
             failures.append(f"{arguments.corner}: {error}")
 

@@ -138,3 +138,32 @@ def test_ensure_fails_and_stamps_nothing_when_the_figure_is_missing(tmp_path):
     with pytest.raises(MeasurementError):
         stage.ensure(out, command, validate, "state one")
     assert count.read_text() == "2"
+
+
+def corner_copy(folders, tmp_path, corner):
+    """The case runs of tt relabelled as corner, with tt's worst-sample ripple run beside them."""
+    moved = {}
+    for name in ("offset", "noise", "ripple", "capnodes"):
+        target = tmp_path / corner / name
+        shutil.copytree(folders[name], target)
+        bench = target / "spec" / name
+        for folder in sorted(bench.iterdir()):
+            folder.rename(bench / folder.name.replace("tt", corner))
+        moved[name] = target
+    return {**moved, "ripple_sample": folders["ripple"], "sample_offset": folders["offset"]}
+
+
+def test_slice_terms_take_the_worst_sample_from_another_corner(tmp_path, two_samples):
+    folders = corner_copy(case_runs(tmp_path / "tt"), tmp_path, "ss_hot")
+    terms, _, worst = stage.slice_terms(folders, "ss_hot", "tt")
+    assert worst == 1
+    for name, expected in EXPECTED.items():
+        assert terms[name]["supply"] == pytest.approx(expected["supply"]), name
+
+
+def test_slice_terms_refuse_a_sample_corner_without_its_run(tmp_path, two_samples):
+    folders = corner_copy(case_runs(tmp_path / "tt"), tmp_path, "ss_hot")
+    with pytest.raises(MeasurementError):
+        stage.slice_terms({**folders, "sample_offset": tmp_path / "none"}, "ss_hot", "tt")
+    with pytest.raises(MeasurementError):
+        stage.slice_terms(folders, "ss_hot", "ff_hot")
