@@ -38,6 +38,11 @@ def one(found, name, source):
     return values[0]
 
 
+# command benches of the project, whose output signoff keeps as command.log
+COMMAND_BENCHES = {"capmodel", "capnodes", "capsweep", "headroom", "loading"}
+
+
 def bench_log(out, bench, where):
     """Run log of one bench run in the --out folder of `signoff sim`, where being a corner or a sample."""
-    return out / "spec" / bench / where / "run.log"
+    name = "command.log" if bench in COMMAND_BENCHES else "run.log"
+    return out / "spec" / bench / where / name
