@@ -141,6 +141,32 @@ ff_hot     2266
 
 The figures come from ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1`` on the extracted bank.
 
+Symbol errors
+-------------
+
+The error model adds, for each slice, its static offset from the 30-sample mismatch run at the same corner, taken at the mean plus three sigma on the side of the mean, the capacitive terms of nodes A to D (the larger of the model's and the transistors' figure per fF from the capnodes bench, times the slice's extracted imbalance at each node, all at one sign), and the supply term (the largest band-edge move under the ripple bench's 50 mV peak-to-peak at 37 MHz, without mismatch at that corner and on the worst sample of the mismatch run at tt, applied as a sine). It then runs a million seeded PAM4 symbols with the specification's levels and 200 ps edges, sampled at the symbol centre, with Gaussian noise of the .noise estimate on every decision. The margin is the smallest distance from a level to the nominal threshold less the static, capacitive and supply terms at their worst sign, and it is also given in sigmas of the noise estimate.
+
+==========  ======  ===========  ===========  =============  ===========  =============  ==========
+Corner      Slice   Errors       Margin mV    Margin sigmas  Static mV    Capacitive mV  Supply mV
+==========  ======  ===========  ===========  =============  ===========  =============  ==========
+tt          upper   0            41.39        15.5           +24.36       0.169          0.750
+tt          middle  0            30.37        11.3           +34.91       0.131          1.250
+tt          lower   0            34.90        13.0           +30.90       0.115          0.750
+ss_cold     upper   0            40.66        9.2            +25.13       0.123          0.750
+ss_cold     middle  0            28.05        6.3            +37.27       0.091          1.250
+ss_cold     lower   0            30.12        6.8            +35.72       0.079          0.750
+ss_hot      upper   0            26.63        6.3            +39.08       0.205          0.750
+ss_hot      middle  18472        5.03         1.2            +60.23       0.155          1.250
+ss_hot      lower   7            16.31        3.8            +49.47       0.136          0.750
+ff_hot      upper   0            43.00        19.0           +22.72       0.194          0.750
+ff_hot      middle  0            34.87        15.4           +30.39       0.157          1.250
+ff_hot      lower   0            40.12        17.7           +25.66       0.139          0.750
+==========  ======  ===========  ===========  =============  ===========  =============  ==========
+
+The table is the model's, from ``python3 benches/symbol_errors.py model`` at each corner on run folders of the extracted bank: ``signoff sim signoff/slicer.toml offset --samples 30`` at each corner, ``noise`` and ``ripple`` at the four corners, ``capnodes`` at the four corners, and ``signoff sim benches/symbol_errors.toml ripple --corner tt --samples 30 -j 2`` for the worst sample (sample 30 at every corner, whose middle slice sits 33 mV off at tt). ``make symbol_errors`` makes the same runs and records in one folder, and was not run whole for this table, since its offset and ripple runs take hours on two cores.
+
+A chip at three sigma of the mismatch run decides every symbol at tt, ss_cold and ff_hot with at least 28 mV of margin, 6.3 noise sigmas or more. At ss_hot its middle slice sits 60 mV off, 5 mV from the nearest level, and errs on 1.8% of the symbols, and its lower slice on 7 in a million. That is the offset rows' miss seen in the records, since at ss_hot the offset sigma reaches 18.7 mV in the middle slice (extracted, ``signoff sim signoff/slicer.toml offset --corner ss_hot --samples 30 -j 2``). The noise figures behind the sigmas are estimates.
+
 Porting from the published form
 -------------------------------
 
