@@ -65,7 +65,7 @@ The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's ex
 
 ## Use
 
-`make layout` draws the bank into build/gds/comparator_bank.gds. `make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), draws the bank, then runs the whole sign-off of each configuration in signoff/: `signoff run signoff/bank.toml` (the drawn bank alone, with DRC, LVS, extraction and its offset row) and `signoff run signoff/slicer.toml` (every row of the slicer on the extracted bank). Longer runs are make targets outside CI: `sizing`, `offset_corners`, `contributions`, `overdrive`, `capsweep` and `crossings`. `make plots` draws the datasheet's plots from those runs' folders, and `make datasheet_table RUN=...` writes the datasheet's table from the folders that a whole sign-off leaves in build/signoff.
+`make layout` draws the bank into build/gds/comparator_bank.gds. `make sim` runs the PAM4 bench at the typical corner. `make test` runs the known-answer tests of the measurement code (pytest), draws the bank, then runs the whole sign-off of each configuration in signoff/: `signoff run signoff/bank.toml` (the drawn bank alone, with DRC, LVS, extraction and its offset row) and `signoff run signoff/slicer.toml` (every row of the slicer on the extracted bank). Longer runs are make targets outside CI: `sizing`, `offset_corners`, `contributions`, `overdrive`, `capsweep`, `crossings` and `symbol_errors`, the model's million-symbol records at each corner. `make plots` draws the datasheet's plots from those runs' folders, and `make datasheet_table RUN=...` writes the datasheet's table from the folders that a whole sign-off leaves in build/signoff.
 
 The project needs `signoff`, its sign-off tool, installed on the machine along with ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built.
 
@@ -78,7 +78,7 @@ The project needs `signoff`, its sign-off tool, installed on the machine along w
 | circuits | one block a file |
 | benches | ngspice decks, the shared threshold search, the command benches and the sizing driver |
 | measure | the waveform reader, edge and slope extractors, trial decisions, the node ranking, the PAM4 checker and the netlist reader that the benches use |
-| model | the balanced-mode equations, read along the balanced trajectory |
+| model | the balanced-mode equations, read along the balanced trajectory, and the error model of the symbol records |
 | layout | the drawing script of the bank, its imbalance measurement and its plot |
 | signoff | the locked limits, the two configurations and the pending list |
 | tests | known-answer tests, their cases and the planted faults |
