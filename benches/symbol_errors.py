@@ -49,20 +49,20 @@ def slice_terms(folders, corner):
     worst = runs.worst_sample(offsets)
 
     # supply, without mismatch and on the worst sample
-    edges_free = runs.from_log(runs.band_edges, folders["ripple"], "ripple", corner)
-    sample = (folders["ripple_sample"], "ripple", f"{corner}_sample_{worst}")
-    edges_worst = runs.from_log(runs.band_edges, *sample)
-    runs.check_same_draw(runs.from_log(runs.ripple_free_thresholds, *sample),
+    edges_free = runs.from_log(runs.band_edges, runs.bench_log(folders["ripple"], "ripple", corner))
+    sample = runs.bench_log(folders["ripple_sample"], "ripple", f"{corner}_sample_{worst}")
+    edges_worst = runs.from_log(runs.band_edges, sample)
+    runs.check_same_draw(runs.from_log(runs.ripple_free_thresholds, sample),
                          {name: values[worst - 1] for name, values in offsets.items()},
                          SAME_DRAW_MV)
 
     # capacitive sensitivity and the drawn imbalance
-    figures = runs.from_log(runs.capnodes, folders["capnodes"], "capnodes", corner)
+    figures = runs.from_log(runs.capnodes, runs.command_log(folders["capnodes"], "capnodes", corner))
     sensitivities = {node: symbol_errors.node_sensitivity_mv_per_ff(*figures[node])
                      for node in symbol_errors.NODES}
     table = drawn_imbalance(Path(folders["offset"]) / "netlists" / "comparator_bank.spice")
 
-    noise_mv = runs.from_log(runs.noise_estimate, folders["noise"], "noise", corner) / 1000
+    noise_mv = runs.from_log(runs.noise_estimate, runs.bench_log(folders["noise"], "noise", corner)) / 1000
     terms = {}
     for name in runs.SLICES:
         static = symbol_errors.static_offset_at_worse_sign(
@@ -187,22 +187,22 @@ def run_corner(base, corner, cores, state):
            sim("signoff/slicer.toml", "offset", "--samples", str(SAMPLES), "-j", str(cores)),
            lambda out: runs.offset_samples(out, corner, SAMPLES), state)
     ensure(folders["noise"], sim("signoff/slicer.toml", "noise"),
-           lambda out: runs.from_log(runs.noise_estimate, out, "noise", corner), state)
+           lambda out: runs.from_log(runs.noise_estimate, runs.bench_log(out, "noise", corner)), state)
 
     # ripple without mismatch and on every sample up to the worst one
     # signoff numbers samples from 1 and gives sample k the same seed in every bench.
     worst = runs.worst_sample(runs.offset_samples(folders["offset"], corner, SAMPLES))
 
     def ripple_runs(out):
-        runs.from_log(runs.band_edges, out, "ripple", corner)
-        runs.from_log(runs.band_edges, out, "ripple", f"{corner}_sample_{worst}")
+        runs.from_log(runs.band_edges, runs.bench_log(out, "ripple", corner))
+        runs.from_log(runs.band_edges, runs.bench_log(out, "ripple", f"{corner}_sample_{worst}"))
 
     ensure(folders["ripple"],
            sim("benches/symbol_errors.toml", "ripple", "--samples", str(max(worst, 2)),
                "-j", str(cores)),
            ripple_runs, state)
     ensure(folders["capnodes"], sim("signoff/slicer.toml", "capnodes"),
-           lambda out: runs.from_log(runs.capnodes, out, "capnodes", corner), state)
+           lambda out: runs.from_log(runs.capnodes, runs.command_log(out, "capnodes", corner)), state)
     return {**folders, "ripple_sample": folders["ripple"]}
 
 

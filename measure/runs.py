@@ -13,20 +13,25 @@ RIPPLE_FREE = re.compile(
     rf"and {NUMBER} mV after a held 1\s*$")
 
 
-def read_log(out, bench, where):
-    path = bench_log(Path(out), bench, where)
+def command_log(out, bench, where):
+    """Output of one run of a command bench in the --out folder of `signoff sim`."""
+    return Path(out) / "spec" / bench / where / "command.log"
+
+
+def read_log(path):
+    path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no run log")
     return path.read_text()
 
 
-def from_log(reader, out, bench, where):
-    """reader applied to a run's log, its failure naming the log."""
-    text = read_log(out, bench, where)
+def from_log(reader, path):
+    """reader applied to the text of a run's log, its failure naming the log."""
+    text = read_log(path)
     try:
         return reader(text)
     except MeasurementError as error:
-        raise MeasurementError(f"{bench_log(Path(out), bench, where)}: {error}") from None
+        raise MeasurementError(f"{path}: {error}") from None
 
 
 def sample_figures(out, bench, corner, samples, name):
@@ -45,7 +50,7 @@ def sample_figures(out, bench, corner, samples, name):
         missing = sorted(set(expected) - set(present))
         raise MeasurementError(
             f"{folder}: samples {missing or 'none'} missing and {extra or 'none'} not asked for")
-    return [one(figures(read_log(out, bench, f"{corner}_sample_{k}")), name,
+    return [one(figures(read_log(bench_log(Path(out), bench, f"{corner}_sample_{k}"))), name,
                 f"{bench} {corner} sample {k}")
             for k in range(1, samples + 1)]
 

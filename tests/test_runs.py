@@ -91,7 +91,19 @@ def test_ripple_free_thresholds_refuse_missing():
 
 def test_read_log_refuses_missing_run(tmp_path):
     with pytest.raises(MeasurementError):
-        runs.read_log(tmp_path, "ripple", "tt")
+        runs.read_log(runs.bench_log(tmp_path, "ripple", "tt"))
+    with pytest.raises(MeasurementError):
+        runs.read_log(runs.command_log(tmp_path, "capnodes", "tt"))
+
+
+def test_from_log_names_the_log(tmp_path):
+    log = runs.command_log(tmp_path, "capnodes", "tt")
+    log.parent.mkdir(parents=True)
+    log.write_text(text("capnodes_missing.log"))
+    with pytest.raises(MeasurementError, match="command.log"):
+        runs.from_log(runs.capnodes, log)
+    log.write_text(text("capnodes_run.log"))
+    assert runs.from_log(runs.capnodes, log)["c"] == (36.9, 17.3)
 
 
 def test_capnodes_known_answer():

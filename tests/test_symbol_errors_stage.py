@@ -27,7 +27,7 @@ def case_runs(tmp_path, ripple_sample="ripple_sample_run.log"):
     place(CASES / "runs/noise_run.log", folders["noise"] / "spec/noise/tt/run.log")
     place(CASES / "runs/ripple_run.log", folders["ripple"] / "spec/ripple/tt/run.log")
     place(CASES / f"runs/{ripple_sample}", folders["ripple"] / "spec/ripple/tt_sample_1/run.log")
-    place(CASES / "runs/capnodes_run.log", folders["capnodes"] / "spec/capnodes/tt/run.log")
+    place(CASES / "runs/capnodes_run.log", folders["capnodes"] / "spec/capnodes/tt/command.log")
     return {**folders, "ripple_sample": folders["ripple"]}
 
 
@@ -75,7 +75,7 @@ def test_slice_terms_refuse_a_ripple_sample_of_another_draw(tmp_path, two_sample
         stage.slice_terms(case_runs(tmp_path, ripple_sample="ripple_run.log"), "tt")
 
 
-@pytest.mark.parametrize("remove", ["capnodes/spec/capnodes/tt/run.log", "noise/spec/noise/tt/run.log",
+@pytest.mark.parametrize("remove", ["capnodes/spec/capnodes/tt/command.log", "noise/spec/noise/tt/run.log",
                                     "ripple/spec/ripple/tt/run.log",
                                     "ripple/spec/ripple/tt_sample_1/run.log",
                                     "offset/spec/offset/tt_sample_2/run.log",
@@ -89,7 +89,7 @@ def test_slice_terms_refuse_a_missing_run(tmp_path, two_samples, remove):
 
 def test_slice_terms_refuse_a_garbled_capnodes_log(tmp_path, two_samples):
     folders = case_runs(tmp_path)
-    place(CASES / "runs/capnodes_garbled.log", folders["capnodes"] / "spec/capnodes/tt/run.log")
+    place(CASES / "runs/capnodes_garbled.log", folders["capnodes"] / "spec/capnodes/tt/command.log")
     with pytest.raises(MeasurementError):
         stage.slice_terms(folders, "tt")
 
@@ -111,7 +111,7 @@ def writer(count_file, log_text):
 
 
 def validate(out):
-    stage.runs.from_log(stage.runs.noise_estimate, out, "noise", "tt")
+    stage.runs.from_log(stage.runs.noise_estimate, stage.runs.bench_log(out, "noise", "tt"))
 
 
 def test_ensure_reuses_only_its_own_run(tmp_path):
