@@ -111,7 +111,7 @@ def writer(count_file, log_text):
 
 
 def validate(out):
-    stage.runs.from_log(stage.runs.noise_estimate, out, "noise", "tt")
+    stage.runs.from_log(stage.runs.noise_estimate, stage.runs.bench_log(out, "noise", "tt"))
 
 
 def test_ensure_reuses_only_its_own_run(tmp_path):
