@@ -65,8 +65,8 @@ The plan was read against the specification before any design work, by reading a
    * - R11
      - A balanced slice fed from a reference that does not ripple hardly moves under supply ripple, so the ripple row tells little about the model's supply term.
      - minor
-     - The row stays as specified. The supply term from the worst mismatch sample is not built yet.
-     - ripple bench, and a pending entry for the model's supply term.
+     - The row stays as specified. The ripple bench also runs on the 30 mismatch samples at tt, and the error model takes its supply term from the worst sample there (1.25 mV of band-edge move against 0.25 mV without mismatch) beside each corner's own mismatch-free run.
+     - the ripple row, the ripple_on_mismatch stretch row of ``make symbol_errors``, and the datasheet's symbol-error table.
    * - R12
      - A failed measure keeps its old value in a .control loop, and an undecided comparator leaves the latch holding an earlier decision.
      - minor
@@ -120,7 +120,7 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R19
      - The rising latch line couples through the switches' gate overlap and lifts both outputs 0.15 to 0.2 V above vdd before each decision.
      - minor
-     - It is common mode and does not move the threshold. The switches are held to the area that the offset budget needs, and the kick is to be stated in the datasheet.
+     - It is common mode and does not move the threshold. The switches are held to the area that the offset budget needs. At the present sizes the overdrive bench prints a kick of 77.1 mV at tt on the extracted bank, stated in the datasheet, and the other corners were not run.
      - the threshold_error rows, the offset rows.
    * - R20
      - Growing M5, M6, M10 and M11 at the same W/L for offset gave 2.55 ns at ss_cold, and the budget's split drew 1.31 mW.
