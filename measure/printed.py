@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 from measure.errors import MeasurementError
 
@@ -38,11 +39,11 @@ def one(found, name, source):
     return values[0]
 
 
-# command benches of the project, whose output signoff keeps as command.log
-COMMAND_BENCHES = {"capmodel", "capnodes", "capsweep", "headroom", "loading"}
-
-
 def bench_log(out, bench, where):
-    """Run log of one bench run in the --out folder of `signoff sim`, where being a corner or a sample."""
-    name = "command.log" if bench in COMMAND_BENCHES else "run.log"
-    return out / "spec" / bench / where / name
+    """Run log of one deck bench run in the --out folder of `signoff sim`, where being a corner or a sample."""
+    return Path(out) / "spec" / bench / where / "run.log"
+
+
+def command_log(out, bench, where):
+    """Output of one run of a command bench in the --out folder of `signoff sim`."""
+    return Path(out) / "spec" / bench / where / "command.log"

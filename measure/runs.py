@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from measure.errors import MeasurementError
-from measure.printed import bench_log, figures, one
+from measure.printed import bench_log, command_log, figures, one  # noqa: F401
 
 SLICES = ("upper", "middle", "lower")
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -11,11 +11,6 @@ BAND_EDGES = re.compile(rf"^ripple: (\w+) band edges move by {NUMBER} and {NUMBE
 RIPPLE_FREE = re.compile(
     rf"^ripple: (\w+) threshold without ripple {NUMBER} mV after a held 0 "
     rf"and {NUMBER} mV after a held 1\s*$")
-
-
-def command_log(out, bench, where):
-    """Output of one run of a command bench in the --out folder of `signoff sim`."""
-    return Path(out) / "spec" / bench / where / "command.log"
 
 
 def read_log(path):

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from measure.errors import MeasurementError
-from measure.printed import bench_log, figures, one, printed
+from measure.printed import bench_log, command_log, figures, one, printed
 
 CASES = Path(__file__).parent / "cases" / "sizing"
 
@@ -37,4 +37,4 @@ def test_one_refuses_missing_and_repeated():
 
 def test_bench_log_of_a_deck_and_of_a_command(tmp_path):
     assert bench_log(tmp_path, "offset", "tt_sample_3") == tmp_path / "spec/offset/tt_sample_3/run.log"
-    assert bench_log(tmp_path, "capnodes", "ss_hot") == tmp_path / "spec/capnodes/ss_hot/command.log"
+    assert command_log(tmp_path, "capnodes", "ss_hot") == tmp_path / "spec/capnodes/ss_hot/command.log"
