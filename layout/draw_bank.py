@@ -40,11 +40,18 @@ def snap(value):
 
 
 class Device:
-    def __init__(self, name, model, width, length):
+    """One MOSFET of the schematic, drawn as its fingers."""
+
+    def __init__(self, name, model, finger_width, length, count):
         self.name = name
         self.model = model
-        self.width = width
+        self.finger_width = finger_width
         self.length = length
+        self.count = count
+
+    @property
+    def width(self):
+        return self.finger_width * self.count
 
     @property
     def lvt(self):
@@ -56,7 +63,12 @@ class Device:
 
 
 def read_devices(path):
-    devices = {}
+    """Devices of the schematic, each from its finger instances XMn_k.
+
+    The schematic is written as the drawn fingers, so every finger of a device must
+    have the same model, W and L, and nf=1.
+    """
+    fingers = {}
     for line in open(path):
         fields = line.split()
         if not fields or fields[0][0] not in "Xx":
@@ -69,22 +81,28 @@ def read_devices(path):
             if "=" in field:
                 key, value = field.split("=", 1)
                 values[key.lower()] = float(value)
-        # W is the total width, which nf only divides in the model, so the
-        # drawing chooses its own fingers and reads nf only to check it.
-        if values.get("nf", 1) < 1:
-            raise SystemExit(f"{path}: nf below 1 in '{line.strip()}'")
-        name = fields[0][1:].upper()
-        devices[name] = Device(name, models[0][len("sky130_fd_pr__"):], values["w"], values["l"])
+        if values.get("nf", 1) != 1:
+            raise SystemExit(f"{path}: nf must be 1, one instance a finger, in '{line.strip()}'")
+        name = fields[0][1:].upper().split("_")[0]
+        fingers.setdefault(name, []).append(
+            (models[0][len("sky130_fd_pr__"):], values["w"], values["l"]))
+    devices = {}
+    for name, drawn in fingers.items():
+        if len(set(drawn)) != 1:
+            raise SystemExit(f"{path}: the fingers of {name} differ in model, W or L")
+        model, width, length = drawn[0]
+        devices[name] = Device(name, model, width, length, len(drawn))
     needed = [f"M{index}" for index in range(1, 13)] + ["C1", "C2"]
     missing = [name for name in needed if name not in devices]
     if missing:
         raise SystemExit(f"{path}: missing {' '.join(missing)}")
     for group in (("M1", "M2", "M3", "M4"), ("M5", "M6"), ("M7", "M8"),
                   ("M9", "M12"), ("M10", "M11"), ("C1", "C2")):
-        sizes = {(devices[name].model, devices[name].width, devices[name].length)
-                 for name in group}
+        sizes = {(devices[name].model, devices[name].finger_width, devices[name].length,
+                  devices[name].count) for name in group}
         if len(sizes) != 1:
-            raise SystemExit(f"{path}: {' '.join(group)} differ in size, so they cannot be matched")
+            raise SystemExit(f"{path}: {' '.join(group)} differ in size or fingers, "
+                             "so they cannot be matched")
     return devices
 
 
@@ -130,13 +148,13 @@ class Drawing:
 class Row:
     """One row of transistor islands, gates up, sources and drains down to met2 tracks."""
 
-    def __init__(self, name, islands, device, fingers, rail, taps=True):
+    def __init__(self, name, islands, device, rail, taps=True):
         self.name = name
         self.islands = islands
         self.device = device
         self.rail = rail
         self.taps = taps
-        self.finger_width = snap(device.width / fingers)
+        self.finger_width = snap(device.finger_width)
         self.pitch = device.length + SOURCE_DRAIN
         widths = [len(island) // 2 * self.pitch + SOURCE_DRAIN for island in islands]
         self.diffusion_width = sum(widths) + ISLAND_GAP * (len(islands) - 1)
@@ -253,28 +271,34 @@ def chain(*devices):
 def rows_of(devices):
     """Rows of one slice from the bottom, each its own mirror image once left and right swap."""
     quad, latch, switch, load, reset = (devices[name] for name in ("M1", "M5", "M7", "M10", "M9"))
-    m5 = fingers("a_left", "outp", "b_left", 2)
-    m6 = fingers("a_right", "outn", "b_right", 2)
-    m7 = fingers("b_left", "latch", "outn", 2)
-    m8 = fingers("b_right", "latch", "outp", 2)
-    m10 = fingers("vdd", "outp", "outn", 2)
-    m11 = fingers("vdd", "outn", "outp", 2)
+    if quad.count != 2:
+        raise SystemExit("the quad is drawn as one finger a device in each of two rows")
+    for device in (latch, switch, load):
+        if device.count % 4:
+            raise SystemExit(f"{device.name} needs a multiple of four fingers, an even count in each of two rows")
+    m5 = fingers("a_left", "outp", "b_left", latch.count // 2)
+    m6 = fingers("a_right", "outn", "b_right", latch.count // 2)
+    m7 = fingers("b_left", "latch", "outn", switch.count // 2)
+    m8 = fingers("b_right", "latch", "outp", switch.count // 2)
+    m10 = fingers("vdd", "outp", "outn", load.count // 2)
+    m11 = fingers("vdd", "outn", "outp", load.count // 2)
     return [
         Row("quad_bottom", [dummy("vss"),
                             ["vss", "refp", "a_right", "inn", "vss", "inp", "a_left", "refn", "vss"],
-                            dummy("vss")], quad, 2, "vss"),
+                            dummy("vss")], quad, "vss"),
         Row("quad_top", [dummy("vss"),
                          ["vss", "refn", "a_left", "inp", "vss", "inn", "a_right", "refp", "vss"],
-                         dummy("vss")], quad, 2, "vss"),
-        Row("latch_bottom", [dummy("vss"), m6, m5, dummy("vss")], latch, 4, "vss"),
-        Row("latch_top", [dummy("vss"), m5, m6, dummy("vss")], latch, 4, "vss"),
-        Row("switch_bottom", [dummy("vss"), m8, m7, dummy("vss")], switch, 4, "vss"),
-        Row("switch_top", [dummy("vss"), m7, m8, dummy("vss")], switch, 4, "vss"),
-        Row("load_bottom", [dummy("vdd"), chain(m11, m10), dummy("vdd")], load, 4, "vdd"),
-        Row("load_top", [dummy("vdd"), chain(m10, m11), dummy("vdd")], load, 4, "vdd"),
+                         dummy("vss")], quad, "vss"),
+        Row("latch_bottom", [dummy("vss"), m6, m5, dummy("vss")], latch, "vss"),
+        Row("latch_top", [dummy("vss"), m5, m6, dummy("vss")], latch, "vss"),
+        Row("switch_bottom", [dummy("vss"), m8, m7, dummy("vss")], switch, "vss"),
+        Row("switch_top", [dummy("vss"), m7, m8, dummy("vss")], switch, "vss"),
+        Row("load_bottom", [dummy("vdd"), chain(m11, m10), dummy("vdd")], load, "vdd"),
+        Row("load_top", [dummy("vdd"), chain(m10, m11), dummy("vdd")], load, "vdd"),
         Row("reset", [dummy("vdd"),
-                      chain(fingers("vdd", "latch", "outn", 4), fingers("vdd", "latch", "outp", 4)),
-                      dummy("vdd")], reset, 4, "vdd"),
+                      chain(fingers("vdd", "latch", "outn", reset.count),
+                            fingers("vdd", "latch", "outp", reset.count)),
+                      dummy("vdd")], reset, "vdd"),
     ]
 
 
