@@ -8,7 +8,7 @@ RUNS ?= build/runs
 all: test
 
 # PAM4 pattern at the typical corner
-sim: stimulus
+sim: stimulus layout
 	signoff sim $(CONFIG) pam4 --corner tt
 
 # known-answer tests, then the whole sign-off of every configuration
