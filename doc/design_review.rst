@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by reading and hand calculation. Each finding below was shown with a concrete failing case. The table gives the case, its severity, what the plan or the design now does about it, and the test or run that covers it. Cases marked open are in ``signoff/pending``.
+The plan was read against the specification before any design work, by reading and hand calculation. Each finding below was shown with a concrete failing case. The table gives the case, its severity, what the plan or the design now does about it, and the test or run that covers it. Cases marked open are in ``signoff/pending``. R29 to R34 concern the offset trim, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,48 @@ The first landing was run whole and bench by bench, and trials on scratch copies
      - serious
      - The search stops at 0.1 mV. An undecided trial below that step ends the search at its midpoint, and one at a larger overdrive still fails the run.
      - the offset rows with all 30 values, and known-answer cases of the search against a stand-in comparator.
+   * - R26
+     - The schematic wrote each MOSFET as one wide device while the layout draws two to four fingers, so the schematic, the model's replicas and the extracted bank simulated different devices and drew different mismatch.
+     - serious
+     - Each MOSFET of lg_comparator is written as its drawn fingers, one instance a finger with the area and perimeter of its drawn source and drain. layout/draw_bank.py reads the fingers from the schematic and refuses fingers of one device that differ. The capacitive model's replicas are written from the same fingers.
+     - the layout script's known-answer tests, the delay and offset rows on the schematic and on the extracted bank side by side in the design notes, the capmodel row.
+   * - R27
+     - At ss_hot the latch devices reach the input with about twice their tt gain, so the offset at ss_hot is far above the tt figure.
+     - serious
+     - The sizing sweep prints the offset at tt and at ss_hot for every candidate that meets the fast rows, and the contribution table is kept at both corners.
+     - the offset rows at tt, the recorded mismatch runs at the other corners and the million-symbol records.
+   * - R28
+     - A strap channel under each of nine rows and output risers the full height of the slice put about 34 fF of wiring on each output and spent the delay that the offset needs.
+     - serious
+     - A compact floorplan with the output devices together, rows paired on shared strap channels and each MIM above its own output's devices, within a wiring budget per slice.
+     - the imbalance table of each drawing in the layout note, the delay and offset rows on the extracted bank.
+   * - R29
+     - A trim calibrated at zero threshold cannot see the ladder, but the residual is judged at the real threshold.
+     - serious
+     - Open with the trim, which is later work. The residual is to be judged against each sample's own tap difference.
+     - the trim's residual row, not built yet.
+   * - R30
+     - The trim logic's clock power has no budget, and co-simulation draws no supply current.
+     - serious
+     - The trim is not built yet. The logic's clock is to be gated after the search and its power added to the power row.
+     - the power row with the logic in place, not built yet.
+   * - R31
+     - No majority count reaches one step under the noise estimate within CI's time.
+     - serious
+     - The trim is not built yet. The count is to be a register, short in the transistor-level run and long in the logic bench.
+     - the trim's logic bench, not built yet.
+   * - R32
+     - The model under-predicts node A by about half, so a row on its trim step would fail.
+     - serious
+     - The trim is not built yet. The trim cell is to be sized from the transistors' step, with the model's step printed as a record.
+     - the trim bench's printed steps, not built yet.
+   * - R33
+     - A capacitive trim on node A loads the node whose capacitance raises the offset.
+     - serious
+     - The trim is not built yet. The floorplan's 10 fF budget for node A is to hold the array and its wiring together, or the trim moves to the references.
+     - the untrimmed offset and delay rows with the trim in place and the imbalance table, not built yet.
+   * - R34
+     - A trim code that changes during an evaluation disturbs the vote being counted.
+     - minor
+     - The trim is not built yet. The code is to change in the reset phase and the first vote after a change is dropped.
+     - the trim's logic bench, not built yet.
