@@ -170,7 +170,7 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R29
      - A trim calibrated at zero threshold cannot see the ladder, but the residual is judged at the real threshold.
      - serious
-     - Open with the trim, which is later work. The residual is to be judged against each sample's own tap difference.
+     - The trim is not built yet. The residual is to be judged against each sample's own tap difference.
      - the trim's residual row, not built yet.
    * - R30
      - The trim logic's clock power has no budget, and co-simulation draws no supply current.
