@@ -30,11 +30,12 @@ def triode_ratio(node_a, overdrives):
 
 def slice_headroom(here, vdd, cells, slice_name):
     chain = ["x1", "xbank", f"x{slice_name}"]
-    quad = [replica.device(cells, "lg_comparator", name) for name in QUAD]
+    quad = {name: replica.fingers(cells, "lg_comparator", name) for name in QUAD}
 
     # bank at the slice's threshold
     nodes = whole_slicer.slice_nodes(
-        cells, chain, sorted({node for item in quad for node in item.nodes} | set(NODE_A)))
+        cells, chain, sorted({node for items in quad.values() for item in items
+                              for node in item.nodes} | set(NODE_A)))
     vectors = sorted({"v(x1.latch)"} | {f"v({node})" for node in nodes.values() if node != "0"})
     data = whole_slicer.simulate(here / slice_name, whole_slicer.deck(
         vdd, NOMINAL[slice_name], None, vectors, "3n"), vectors)
@@ -42,12 +43,22 @@ def slice_headroom(here, vdd, cells, slice_name):
     voltage = whole_slicer.voltages_at(data, instant, nodes)
 
     # quad thresholds at the same bias
+    # Every finger of a device must give the same threshold.
     vth = whole_slicer.device_figures(here / f"{slice_name}_quad", quad, voltage, ["vth"])
 
-    # overdrives
-    overdrives = [voltage[item.nodes[1]] - voltage[item.nodes[2]] - vth[(item.name, "vth")]
-                  for item in quad]
-    return triode_ratio([voltage[net] for net in NODE_A], overdrives)
+    # ratio
+    return triode_ratio([voltage[net] for net in NODE_A], overdrives(quad, voltage, vth))
+
+
+def overdrives(quad, voltage, vth):
+    """Gate less source less threshold of each quad device, from its fingers' nets."""
+    values = []
+    for name, items in quad.items():
+        _, gate, source, _ = items[0].nodes
+        if (name, "vth") not in vth:
+            raise MeasurementError(f"no threshold for {name}")
+        values.append(voltage[gate] - voltage[source] - vth[(name, "vth")])
+    return values
 
 
 def main():

@@ -142,15 +142,21 @@ def voltages_at(data, instant, nodes):
             for net, node in nodes.items()}
 
 
-def device_figures(folder, devices, voltage, quantities):
-    """Quantities of schematic devices alone at the terminal voltages of their nets."""
-    bias = {item.name: [voltage[node] for node in item.nodes] for item in devices}
-    text = replica.deck(environment("SIGNOFF_HEADER"), devices, bias, quantities)
+def device_figures(folder, groups, voltage, quantities):
+    """Quantities of schematic devices alone at the terminal voltages of their nets.
+
+    groups maps each device's name to its fingers, and a device's figure comes
+    from all of them (replica.combine).
+    """
+    fingers = [item for items in groups.values() for item in items]
+    bias = {item.name: [voltage[node] for node in item.nodes] for item in fingers}
+    text = replica.deck(environment("SIGNOFF_HEADER"), fingers, bias, quantities)
     output = run(folder, text)
     names = {(item.name, quantity): replica.parameter(item, quantity)
-             for item in devices for quantity in quantities}
+             for item in fingers for quantity in quantities}
     values = replica.read_printed(output, list(names.values()))
-    return {key: values[name] for key, name in names.items()}
+    return replica.gather(groups, {key: values[name] for key, name in names.items()},
+                          quantities)
 
 
 def decision(folder, vdd, vd, load):

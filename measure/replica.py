@@ -3,6 +3,8 @@
 An extracted bank has renumbered devices, so @m...[vth] or [gm] of its quad is
 gone. The same device, taken from the schematic with its model and sizes and
 held at the terminal voltages that the bank's nets show, gives the same figures.
+A device written as its drawn fingers is rebuilt finger by finger, and its
+currents, conductances and capacitances are the sums over its fingers.
 """
 import math
 import re
@@ -98,6 +100,78 @@ def device(cells, cell, name):
     if len(plain) != 5:
         raise MeasurementError(f"{name} in {cell} is not a four-terminal device: {' '.join(tokens)}")
     return Device(tokens[0], plain[:4], plain[4], [t for t in tokens[1:] if "=" in t])
+
+
+def fingers(cells, cell, name):
+    """The drawn fingers of a device of cell, instances name_1 to name_n in order.
+
+    Every finger must connect the same nets with the same model, and the numbers
+    must run from 1 without a gap, so a lost or stray finger fails.
+    """
+    if cell not in cells:
+        raise MeasurementError(f"no subcircuit {cell}")
+    name = name.lower()
+    if any(tokens[0] == name for tokens in cells[cell].elements):
+        raise MeasurementError(f"{name} in {cell} is one instance, not drawn fingers")
+    pattern = re.compile(rf"^{re.escape(name)}_(\d+)$")
+    numbered = {}
+    for tokens in cells[cell].elements:
+        match = pattern.match(tokens[0])
+        if match:
+            numbered[int(match.group(1))] = device(cells, cell, tokens[0])
+    if not numbered:
+        raise MeasurementError(f"no fingers of {name} in {cell}")
+    if sorted(numbered) != list(range(1, len(numbered) + 1)):
+        raise MeasurementError(f"fingers of {name} in {cell} are numbered {sorted(numbered)}")
+    found = [numbered[index] for index in sorted(numbered)]
+    for item in found[1:]:
+        if item.nodes != found[0].nodes or item.model != found[0].model:
+            raise MeasurementError(
+                f"{item.name} connects {item.nodes} as {item.model}, unlike "
+                f"{found[0].name} with {found[0].nodes} as {found[0].model}")
+    return found
+
+
+# quantities of a device from those of its fingers
+SUMMED = {"gm", "gmbs", "gds", "id", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cbd", "cbs",
+          "capbd", "capbs"}
+AGREED = {"vth", "vdsat"}
+# Fingers at one bias with one model and size give the same threshold to the
+# printed digits, so a spread beyond this is a finger of another size or bias.
+AGREEMENT = 1e-6
+
+
+def combine(name, quantity, values):
+    """A device's quantity from its fingers' values, summed or agreed."""
+    values = list(values)
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasurementError(f"{quantity} of the fingers of {name} is {values}")
+    if quantity in SUMMED:
+        return sum(values)
+    if quantity in AGREED:
+        if max(values) - min(values) > AGREEMENT:
+            raise MeasurementError(f"fingers of {name} disagree on {quantity}: {values}")
+        return values[0]
+    raise MeasurementError(f"no rule combines {quantity} over fingers")
+
+
+def gather(groups, printed, quantities):
+    """Each device's quantities from the values printed for its fingers.
+
+    groups maps a device name to its fingers, printed maps (finger name,
+    quantity) to a value.
+    """
+    figures = {}
+    for name, items in groups.items():
+        if not items:
+            raise MeasurementError(f"{name} has no fingers")
+        for quantity in quantities:
+            missing = [item.name for item in items if (item.name, quantity) not in printed]
+            if missing:
+                raise MeasurementError(f"no {quantity} for fingers {missing} of {name}")
+            figures[name, quantity] = combine(
+                name, quantity, [printed[item.name, quantity] for item in items])
+    return figures
 
 
 def _instance(cells, cell, name):
