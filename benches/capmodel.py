@@ -31,6 +31,10 @@ SETTLED = 0.98
 STEEP = 0.2
 TRAJECTORY_DEVICES = ["xm1", "xm2", "xm5", "xm7", "xm9", "xm10"]
 TRAJECTORY_QUANTITIES = ["gm", "gmbs", "gds", "id", "vth"]
+# ngspice's time for one operating point grows with the square of its devices
+# (1.1 s for 200 fingers of the kit, 8.7 s for 800), so the trajectory's
+# thousands of fingers run in parts.
+DECK_DEVICES = 200
 CHAIN = ["x1", "xbank", "xmiddle"]
 NODES = {"outp": "x1.outp_middle", "outn": "x1.outn_middle"}
 
@@ -61,9 +65,9 @@ def balanced_point(folder, vdd):
 
     # balanced run
     cells = whole_slicer.schematic_cells()
-    devices = [replica.device(cells, "lg_comparator", name) for name in names]
-    nodes = whole_slicer.slice_nodes(cells, CHAIN, sorted({node for item in devices
-                                                          for node in item.nodes}))
+    devices = {name: replica.fingers(cells, "lg_comparator", name) for name in names}
+    nodes = whole_slicer.slice_nodes(cells, CHAIN, sorted({
+        node for items in devices.values() for item in items for node in item.nodes}))
     probed = set(nodes.values()) | set(hold_latch_nodes(cells).values())
     vectors = sorted({"v(x1.latch)", "v(x1.outp_middle)", "v(x1.outn_middle)"}
                      | {f"v({node})" for node in probed if node != "0"})
@@ -74,7 +78,7 @@ def balanced_point(folder, vdd):
     # schematic devices at the clock's slope instant
     instant = edges.slope_instant(t, data["v(x1.latch)"], vdd)
     voltage = whole_slicer.voltages_at(data, instant, nodes)
-    clocked = [item for item in devices if item.name in {d for d, _ in PARAMETERS.values()}]
+    clocked = {name: devices[name] for name in {device for device, _ in PARAMETERS.values()}}
     figures = whole_slicer.device_figures(folder.parent / f"{folder.name}_devices", clocked,
                                           voltage, quantities)
     point = {name: abs(figures[key]) for name, key in PARAMETERS.items()}
@@ -85,30 +89,38 @@ def balanced_point(folder, vdd):
     return point, data
 
 
-def trajectory(folder, data, instants, cell, names, nodes, quantities):
-    """Quantities of devices of cell at each instant.
+def trajectory(folder, data, instants, groups, nodes, quantities):
+    """Quantities of devices at each instant.
 
-    Each device of the schematic is repeated once an instant, held at the
-    terminal voltages that the configured circuit's nets show then, in one
-    operating point.
+    groups maps each device's name to its schematic fingers. Every finger is
+    repeated once an instant, held at the terminal voltages that the configured
+    circuit's nets show then, in one operating point, and a device's figure
+    comes from all its fingers (replica.combine).
     """
-    cells = whole_slicer.schematic_cells()
-    devices, bias = [], {}
+    copies, bias = {}, {}
     for k, instant in enumerate(instants):
         voltage = whole_slicer.voltages_at(data, instant, nodes)
-        for name in names:
-            item = replica.device(cells, cell, name)
-            copy = replica.Device(f"{name}_{k}", item.nodes, item.model, item.parameters)
-            devices.append(copy)
-            bias[copy.name] = [voltage[node] for node in item.nodes]
-    text = replica.deck(whole_slicer.environment("SIGNOFF_HEADER"), devices, bias, quantities)
-    output = whole_slicer.run(folder, text)
-    printed = {(item.name, quantity): replica.parameter(item, quantity)
-               for item in devices for quantity in quantities}
-    values = replica.read_printed(output, list(printed.values()))
-    return {(name, quantity): np.array([values[printed[(f"{name}_{k}", quantity)]]
+        for name, items in groups.items():
+            copies[name, k] = [replica.Device(f"{item.name}_at{k}", item.nodes, item.model,
+                                              item.parameters) for item in items]
+            for copy in copies[name, k]:
+                bias[copy.name] = [voltage[node] for node in copy.nodes]
+    devices = [copy for group in copies.values() for copy in group]
+
+    # operating points of at most DECK_DEVICES devices
+    values = {}
+    for part, start in enumerate(range(0, len(devices), DECK_DEVICES)):
+        chunk = devices[start:start + DECK_DEVICES]
+        text = replica.deck(whole_slicer.environment("SIGNOFF_HEADER"), chunk, bias, quantities)
+        output = whole_slicer.run(folder / f"part_{part}", text)
+        printed = {(item.name, quantity): replica.parameter(item, quantity)
+                   for item in chunk for quantity in quantities}
+        read = replica.read_printed(output, list(printed.values()))
+        values.update({key: read[name] for key, name in printed.items()})
+    figures = replica.gather(copies, values, quantities)
+    return {(name, quantity): np.array([figures[(name, k), quantity]
                                         for k in range(len(instants))])
-            for name in names for quantity in quantities}
+            for name in groups for quantity in quantities}
 
 
 def hold_latch_nodes(cells):
@@ -144,8 +156,10 @@ def trajectory_forms(folder, data, nodes, vdd):
     first = edges.crossing(t, latch, 0.1 * vdd, "rise")
     instants = np.arange(first, t[-1] - 2 * SLOPE_WINDOW, SAMPLE)
     slope = edges.slopes_at(t, out, instants, SAMPLE)
-    quantity = trajectory(folder, data, instants, "lg_comparator", TRAJECTORY_DEVICES,
-                          nodes, TRAJECTORY_QUANTITIES)
+    cells = whole_slicer.schematic_cells()
+    quantity = trajectory(folder, data, instants, {
+        name: replica.fingers(cells, "lg_comparator", name) for name in TRAJECTORY_DEVICES},
+        nodes, TRAJECTORY_QUANTITIES)
     stacks = [(quantity["xm1", "gds"][k] + quantity["xm2", "gds"][k],
                quantity["xm5", "gm"][k], quantity["xm5", "gmbs"][k], quantity["xm5", "gds"][k],
                quantity["xm7", "gm"][k], quantity["xm7", "gmbs"][k], quantity["xm7", "gds"][k])
@@ -171,10 +185,9 @@ def trajectory_forms(folder, data, nodes, vdd):
         quantity["xm9", "gds"][k], capacitance) for k in range(len(instants))])
 
     # output load difference, hold latch input stages and bank wiring
-    cells = whole_slicer.schematic_cells()
-    hold = trajectory(folder.parent / f"{folder.name}_hold", data, instants, "sr_latch",
-                      sorted(name for names in HOLD_LOADS.values() for name in names),
-                      hold_latch_nodes(cells), ["cgg"])
+    hold = trajectory(folder.parent / f"{folder.name}_hold", data, instants, {
+        name: [replica.device(cells, "sr_latch", name)]
+        for names in HOLD_LOADS.values() for name in names}, hold_latch_nodes(cells), ["cgg"])
     loading = bank_imbalance(cells) + sum(hold[name, "cgg"] for name in HOLD_LOADS["outp"]) \
         - sum(hold[name, "cgg"] for name in HOLD_LOADS["outn"])
 
