@@ -25,9 +25,11 @@ stimulus:
 	$(PYTHON) benches/pam4_pattern.py
 	git diff --exit-code -- benches/pam4_stimulus.spice
 
-# threshold shift per device of the middle slice, not part of CI
+# threshold shift per device of the middle slice, one corner, not part of CI
+CORNER ?= tt
+
 contributions:
-	signoff sim benches/sweeps.toml contributions --corner tt --schematic --out $(RUNS)/contributions
+	signoff sim benches/sweeps.toml contributions --corner $(CORNER) --schematic --out $(RUNS)/contributions_$(CORNER)
 
 # sizing candidates on scratch copies, not part of CI
 sizing:

@@ -1,4 +1,4 @@
-* contributions: middle-slice threshold shift for 1 mV of |Vt| on each of M1 to M12
+* contributions: middle-slice threshold shift for 1 mV of |Vt| on each of M1 to M12, every finger of a device together
 
 .include circuits/pam4_slicer.spice
 
@@ -48,9 +48,6 @@ let middle = 0
 let seen_above = 0
 let seen_below = 0
 let step = 0
-let original = 0
-let vth_before = 0
-let vth_after = 0
 let vth_step = 0
 let sign = 1
 let threshold = 0
@@ -60,11 +57,26 @@ let v_half = 0
 let v_high = 0
 let decision = 0
 let number = 0
-let partner_before = 0
-let partner_after = 0
-let partner_step = 0
 let undecided = 0
+let finger_count = 0
+let partner_count = 0
+let finger_index = 0
+let finger_value = 0
+let step_low = 0
+let step_high = 0
+let finger_original = vector(16)*0
+let finger_before = vector(16)*0
+let partner_before = vector(16)*0
+set prefix = x1.xbank.xmiddle
+
+* devices of the slice as drawn fingers, {device}_1 to {device}_{fingers}
+* tests/test_contributions.py holds these lists to the schematic.
+set devices = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 )
 set partners = ( xm4 xm3 xm2 xm1 xm6 xm5 xm8 xm7 xm12 xm11 xm10 xm9 )
+set fingers = ( 2 2 2 2 4 4 4 4 4 4 4 4 )
+set models = ( nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt pfet_01v8 )
+* delvto adds to vth0, which is negative for PMOS, so PMOS takes -1 mV.
+set signs = ( 1 1 1 1 1 1 1 1 -1 -1 -1 -1 )
 
 op
 let v_half = v(vdd)/2
@@ -73,51 +85,20 @@ destroy all
 
 save v(x1.outp_middle) v(x1.outn_middle) v(x1.latch)
 
-foreach device none xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12
+foreach device none $devices
   let index = index + 1
 
-  * device model and direction of 1 mV more |Vt|
-  * delvto adds to vth0, which is negative for PMOS, so PMOS takes -1 mV.
-  set model = nfet_01v8
-  let sign = 1
-  if index = 10 or index = 13
-    set model = pfet_01v8
-    let sign = -1
-  end
-  if index = 11 or index = 12
-    set model = pfet_01v8_lvt
-    let sign = -1
-  end
-
-  * threshold step on this device alone
-  * Its mirror partner is read as well and must not move.
+  * threshold step on every finger of this device
+  * Its mirror partner's fingers are read as well and must not move.
   if index > 1
     let number = index - 1
     set position = "$&number"
     set partner = $partners[$position]
-    set instance = @m.x1.xbank.xmiddle.{$device}.msky130_fd_pr__{$model}
-    set partner_instance = @m.x1.xbank.xmiddle.{$partner}.msky130_fd_pr__{$model}
-    op
-    let original = {$instance}[delvto]
-    let vth_before = {$instance}[vth]
-    let partner_before = {$partner_instance}[vth]
-    destroy all
-    let new_value = original + sign*shift
-    alter {$instance}[delvto] = $&new_value
-    op
-    let vth_after = {$instance}[vth]
-    let partner_after = {$partner_instance}[vth]
-    destroy all
-    let vth_step = (vth_after - vth_before)*1e3
-    let partner_step = (partner_after - partner_before)*1e3
-    if abs(vth_step - 1) > 0.01
-      echo "error: $device moved its Vt by $&vth_step mV, not 1 mV"
-      quit 1
-    end
-    if abs(partner_step) > 0.001
-      echo "error: $partner moved by $&partner_step mV with $device"
-      quit 1
-    end
+    set model = $models[$position]
+    let sign = $signs[$position]
+    let finger_count = $fingers[$position]
+    let partner_count = finger_count
+.include benches/finger_shift.inc
   end
 
   * bisection of the middle threshold
@@ -188,7 +169,7 @@ foreach device none xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12
     let contribution = (threshold - baseline)/shift
     echo {$device}_vth_step_mv = $&vth_step
     echo {$device}_mv_per_mv = $&contribution
-    alter {$instance}[delvto] = $&original
+.include benches/finger_restore.inc
   end
 end
 echo "undecided_ends = $&undecided"
