@@ -18,6 +18,16 @@ Triode headroom of the quad
 
 With the quad at 8/0.8 um, node A reached 143 mV at the slope instant at ss_cold, 1.10 times half the smallest quad overdrive (headroom bench, ss_cold). Widening the quad to 10/0.8 um lowered node A to 123 mV, a ratio of 0.94. That rule held node A low, which raised the gain from the latch devices to the input, and it has been withdrawn. The quad is now 5/0.8 um (Sizing, below), so the figures of this note and of the note on the quad device describe the 10/0.8 um quad.
 
+The bench reads each quad device's threshold from replicas of its drawn fingers, every finger at the bias that the bank's nets show, and fails unless the fingers agree. At the present sizes ``signoff sim signoff/slicer.toml headroom --corner tt --out /tmp/runs/model/headroom_tt`` gives these figures on the extracted bank at tt.
+
+======  ===========  ============================  =====
+Slice   Node A (mV)  Smallest quad overdrive (mV)  Ratio
+======  ===========  ============================  =====
+upper   252.0        324.0                         0.778
+middle  251.5        390.6                         0.644
+lower   252.0        324.0                         0.778
+======  ===========  ============================  =====
+
 Balanced-mode model against the transistors
 -------------------------------------------
 
@@ -36,7 +46,7 @@ The model is met at ss_cold and misses the specification's 25% at tt and ff_hot,
 Capacitive model along the balanced trajectory
 ----------------------------------------------
 
-The resistive form reads every quantity at the latch reaching 0.9 vdd, which falls on the steep part of the outputs' fall at some corners and not at others (design review R15). We fixed three forms before comparing any of them with the transistors. Each keeps the linearisation of the balanced method (J. He, D. Chen and R. Geiger, "Detailed Analyses in Prediction of Capacitive-Mismatch-Induced Offset in Dynamic Comparators", Section II) and reads the device quantities of the left half from schematic devices held at the extracted bank's node voltages, every 10 ps from the latch crossing 0.1 vdd. The input's branch transconductance g_input is the quad's gm2 passed through the M5 and M7 stack, with nodes A and B solved without capacitance, as in the resistive form. The forms are the same at every corner and carry no fitted constant.
+The resistive form reads every quantity at the latch reaching 0.9 vdd, which falls on the steep part of the outputs' fall at some corners and not at others (design review R15). We fixed three forms before comparing any of them with the transistors. Each keeps the linearisation of the balanced method (J. He, D. Chen and R. Geiger, "Detailed Analyses in Prediction of Capacitive-Mismatch-Induced Offset in Dynamic Comparators", Section II) and reads the device quantities of the left half from schematic devices held at the extracted bank's node voltages, every 10 ps from the latch crossing 0.1 vdd. Since the schematic was written as drawn fingers, each device is rebuilt finger by finger, and its currents, conductances and capacitances are the sums over its fingers. The input's branch transconductance g_input is the quad's gm2 passed through the M5 and M7 stack, with nodes A and B solved without capacitance, as in the resistive form. The forms are the same at every corner and carry no fitted constant.
 
 1. At the PMOS pair's turn-on. The outputs fall through vdd less the threshold of M10, after which the full latch regenerates and later currents hardly move the decision. The offset is 2 fF times the output slope there over g_input there.
 2. Over the window up to that turn-on. From the peak of the kick above vdd to the turn-on, the extra charge is 2 fF times the outputs' fall, and the input's is Vos times the integral of g_input, so the offset is their ratio.
@@ -61,10 +71,30 @@ What the runs show:
 
 * The first two forms depend on the turn-on instant, which lands inside the kick at ff_hot (1.29 ns, 34 ps after the kick's peak), where the slope and the window say little about the decision. They swing by a factor of six across the corners.
 * The third form under-predicts at every corner, by 23 to 32%, so the spread across corners fell from 96 points with the clock-instant form to 9. The growth rate stays below 1.5 per ns while the outputs fall and reaches 5 to 7.5 per ns only on the plateau, so the input's current keeps acting for about 0.3 ns after the load current has stopped, and that sets the figure.
-* The schematic replicas do not balance on the plateau. At tt at 1.9 ns the branch replica draws 212 uA while the PMOS replica supplies 166 uA, and the outputs move by 6 uA worth. At ff_hot it is 252 against 231 uA. The extracted devices are not the schematic devices (drawn fingers, areas and perimeters), so every conductance that the form reads carries an error of this size, and a branch that draws too much gives a g_input that is too large and an offset that is too small.
+* The schematic replicas did not balance on the plateau. At tt at 1.9 ns the branch replica drew 212 uA while the PMOS replica supplied 166 uA, and the outputs moved by 6 uA worth. At ff_hot it was 252 against 231 uA. The schematic then wrote each device as one wide instance while the extraction has its drawn fingers, so every conductance that the form read carried an error of this size, and a branch that draws too much gives a g_input that is too large and an offset that is too small. The next subsection reruns the third form with replicas of the drawn fingers.
 * We did not measure the outputs' differential capacitance, which the third form takes as the common-mode figure of its own KCL (140 to 173 fF). The cross-coupled gates make it larger, which would slow the growth and lower the figure further, so it does not explain the shortfall.
 
 Three recorded forms have missed, so no further form is tried before the rest of the specification is built.
+
+Third form with the drawn fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the schematic wrote each MOSFET as its drawn fingers (design review, R26), the bench rebuilt its replicas from those fingers. This is the third form with corrected devices, not a further form: its equations, instants and windows are those above. ``signoff sim signoff/slicer.toml capmodel --corner CORNER --out /tmp/runs/model/capmodel_CORNER``, one corner at a time, gives these figures on the extracted bank, 2 fF on one output, in mV.
+
+=======  ===========  ==========  ======
+Corner   Transistors  Third form  Error
+=======  ===========  ==========  ======
+tt       17.34        13.51       -22.1%
+ss_cold  16.54        13.68       -17.3%
+ss_hot   23.76        18.02       -24.2%
+ff_hot   14.98        10.94       -27.0%
+=======  ===========  ==========  ======
+
+The replicas now balance on the plateau. In the replica operating points that these runs leave in their folders, the branch draws 171.1 uA against the PMOS pair's 171.7 uA at tt at 2.1 ns, and 232.3 against 232.7 uA at ff_hot at 2.2 ns. The error fell by 5.0 to 6.5 points at every corner, and the form meets 25% at tt, ss_cold and ss_hot, but misses at ff_hot, so the capmodel row stays in the pending list.
+
+What is left is not the extracted wiring at nodes A and B, which the form leaves out of g_input. On the schematic as drawn, which has none, the same bench misses by 24.2% at tt (model 20.48 against 27.01 mV, ``signoff sim signoff/slicer.toml capmodel --corner tt --schematic --out /tmp/runs/model/capmodel_schematic_tt``). The form still under-predicts at every corner, most at ff_hot, where the PMOS pair turns on 30 ps after the kick's peak, and least at ss_cold, where that takes 223 ps.
+
+On the schematic as drawn at ff_hot the bench stops with 'need a current and a slope at three or more instants' (``--schematic --out /tmp/runs/model/capmodel_schematic_ff_hot``). The outputs stop falling steeply 10 ps after the latch line reaches 0.98 vdd, so the fit of the output capacitance holds two instants of 10 ps. The schematic as written before held three (27.8%, a copy at commit 9e070cb, ``--out /tmp/runs/model/capmodel_before_schematic_ff_hot``), and so does the extracted bank at ff_hot, the least that the fit takes. The rule was fixed before the first comparison and is not tuned, so at ff_hot the capacitance rests on 30 ps of the fall.
 
 Offset far above the specification
 ----------------------------------
