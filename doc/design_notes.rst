@@ -203,7 +203,7 @@ ss_hot     8.32       8.75        9.14       -0.23 to -0.12
 ff_hot     6.13       6.00        6.94       -0.12 to 0
 =========  =========  ==========  =========  ==================
 
-At ss_hot the offset is a third above its tt figure. We have not run the contribution table there, so the cause is not measured. Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
+At ss_hot the offset is a third above its tt figure. The contribution table was not run at these earlier sizes, and at the present ones it finds the cause in the latch devices (below). Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
 
 At the sizes chosen on the drawn bank (Resize on the drawn bank, below) we ran the same 30 samples on the extracted bank, each corner as ``signoff sim signoff/slicer.toml offset --corner ss_cold --samples 30 -j 3 --out /tmp/runs/final/offset_ss_cold`` and likewise for ss_hot and ff_hot (``-j 2`` for ff_hot), the three at once. The tt row is the spec check of one ``signoff run signoff/slicer.toml``.
 
@@ -216,7 +216,7 @@ ss_hot     12.75      18.74       15.92      -0.35 to -0.23
 ff_hot     7.09       9.38        8.22       -0.12 to 0
 =========  =========  ==========  =========  ==================
 
-At ss_hot the offset is 1.6 to 1.7 times its tt figure on the extracted bank, against 1.3 times on the schematic at the earlier sizes. The specification states offset at tt, so these are records, but at ss_hot the middle slice's sigma is a quarter of the 67 mV between a PAM4 level and its threshold. We have not run the contribution table at ss_hot, so the cause is not measured.
+At ss_hot the offset is 1.6 to 1.7 times its tt figure on the extracted bank, against 1.3 times on the schematic at the earlier sizes. The specification states offset at tt, so these are records, but at ss_hot the middle slice's sigma is a quarter of the 67 mV between a PAM4 level and its threshold. The contribution table at the present sizes, on the schematic as drawn, gives the cause: the latch devices reach the input with 1.4 to 2.1 times their tt gain at ss_hot, and the switches M7 and M8 take 46% of the variance there against 31% at tt (offset contribution note).
 
 Undecided trials in the ripple search
 -------------------------------------
@@ -314,7 +314,7 @@ What the sweep on the drawn bank shows:
 * The longer PMOS pair misses delay at ss_hot and the glitch margin at ss_cold (long_pmos), and wider M5 and M6 miss the reset residual (wide_latch), so neither had an offset run. The wider PMOS pair meets every fast row, and its offset cannot be told from light_clock's with 30 samples (wide_pmos).
 * The standard-threshold PMOS pair has half the LVT device's mismatch coefficient, but at ss_cold the output that should stay high then falls 0.041 V below the hold latch's trip point before the pair turns on, and the slices repeat their held state (a delay of 5 ns counts a missed q as one period).
 
-We chose light_clock. Redrawn with the closer gate tracks, it gives these figures in one ``signoff run signoff/slicer.toml`` on the extracted bank: 1.933 ns at ss_hot, 0.906 mW at tt, a glitch margin of 0.215 V at ss_cold and a reset residual of 0.06 mV at ss_hot, so the delay, power and residual rows are met. Its offset sigma in the same run is 7.74, 10.87 and 9.84 mV. Four attempts on the drawn bank met delay and power (short_latch, narrow_switches, light_clock and wide_pmos) and gave 8.0 to 9.8 mV, so the offset rows stay in the pending list with the run's figures. At these sizes M5 and M6 and the switches carry 56% of the variance (offset contribution note), and each change that lowers their share costs delay that the drawn bank no longer has. On the schematic, narrow_switches gives 7.04, 7.59 and 8.00 mV (a scratch copy with its sizes, ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 4 --schematic``), so these sizes miss 7 mV there too.
+We chose light_clock. Redrawn with the closer gate tracks, it gives these figures in one ``signoff run signoff/slicer.toml`` on the extracted bank: 1.933 ns at ss_hot, 0.906 mW at tt, a glitch margin of 0.215 V at ss_cold and a reset residual of 0.06 mV at ss_hot, so the delay, power and residual rows are met. Its offset sigma in the same run is 7.74, 10.87 and 9.84 mV. Four attempts on the drawn bank met delay and power (short_latch, narrow_switches, light_clock and wide_pmos) and gave 8.0 to 9.8 mV, so the offset rows stay in the pending list with the run's figures. At these sizes M5 and M6 and the switches carry 69% of the variance at tt on the schematic as drawn (offset contribution note), and each change that lowers their share costs delay that the drawn bank no longer has. On the schematic, narrow_switches gives 7.04, 7.59 and 8.00 mV (a scratch copy with its sizes, ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 4 --schematic``), so these sizes miss 7 mV there too.
 
 Common-mode move of the outer thresholds
 ----------------------------------------
