@@ -336,3 +336,20 @@ Offset of one drawing
 ---------------------
 
 Three drawings with light_clock's sizes and wiring within 1 fF of each other gave a sigma of 8.63, 9.32 and 9.35 mV (the sweep), 10.99, 8.54 and 9.73 mV and 7.74, 10.87 and 9.84 mV (the riser trial and the kept drawing of the layout note) for the upper, middle and lower slices. Less than 1 fF cannot move a sigma by 2 mV, so we read the spread as the sampling error of 30 samples: extraction splits every device into its drawn fingers and names them anew with each drawing, so each drawing gets draws of its own from the same seeds. One slice's sigma is known to about 2 mV from one run, and the three slices of one run are three such figures. The kit's mismatch factor also grows as a finger narrows, which the schematic's single device does not see.
+
+Schematic as drawn against the extracted bank
+---------------------------------------------
+
+The schematic wrote each MOSFET of the comparator as one wide instance while the layout draws two to four fingers, so the schematic and the extracted bank simulated different devices (design review, R26). It now writes every MOSFET as its drawn fingers, one instance a finger with the area and perimeter of its drawn source and drain. We compared three views at the present sizes: the schematic as written before the fingers, the schematic as drawn and the extracted bank. The delay is the worst of the delay bench's six edges at ss_hot, and the offset the sigma of 30 mismatch samples at tt.
+
+===========================  ====================  ==========  ===========  ==========  =====================
+View                         Delay at ss_hot (ns)  Upper (mV)  Middle (mV)  Lower (mV)  Rms of the three (mV)
+===========================  ====================  ==========  ===========  ==========  =====================
+Schematic as written before  1.574                 7.10        7.78         8.12        7.68
+Schematic as drawn           1.620                 8.95        8.73         12.23       10.10
+Extracted bank               1.933                 7.74        10.87        9.84        9.57
+===========================  ====================  ==========  ===========  ==========  =====================
+
+The first view ran in a copy of the project at commit 9e070cb, the other two at the commit that adds this note. Each delay is ``signoff sim signoff/slicer.toml delay --corner ss_hot`` and each offset ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 1``, both with ``--schematic`` for the schematic views, written to /tmp/runs/model/delay_before, delay_drawn and delay_extracted and to offset_before, offset_drawn and offset_extracted. The samples have fixed seeds, and the first and third views repeat the figures of the design review's R26 to the digit. The review's scratch copy, with its own writing of the fingers, gave 1.648 ns and other samples for the middle view. Every writing of the fingers draws its own mismatch, so its samples differ.
+
+Of the 0.359 ns between the schematic as written and the extracted bank, the devices take 0.046 ns and the wiring 0.313 ns, so the drawn wiring is still the delay's problem (design review, R28). For the offset the shares are the other way round. The fingers alone take the rms of the three slices from 7.68 to 10.10 mV, and the extracted bank's 9.57 mV lies within what one 30-sample run knows of a sigma, about 13%, so the devices carry the whole rise and the wiring's share cannot be told from these runs. The contribution table agrees, since its estimate at tt rises by about as much from single devices to drawn fingers (offset contribution note). Sizing from the schematic now starts from the devices that the extraction has.
