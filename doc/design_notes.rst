@@ -352,4 +352,4 @@ Extracted bank               1.933                 7.74        10.87        9.84
 
 The first view ran in a copy of the project at commit 9e070cb, the other two at the commit that adds this note. Each delay is ``signoff sim signoff/slicer.toml delay --corner ss_hot`` and each offset ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 1``, both with ``--schematic`` for the schematic views, written to /tmp/runs/model/delay_before, delay_drawn and delay_extracted and to offset_before, offset_drawn and offset_extracted. The samples have fixed seeds, and the first and third views repeat the figures of the design review's R26 to the digit. The review's scratch copy, with its own writing of the fingers, gave 1.648 ns and other samples for the middle view. Every writing of the fingers draws its own mismatch, so its samples differ.
 
-Of the 0.359 ns between the schematic as written and the extracted bank, the devices take 0.046 ns and the wiring 0.313 ns, so the drawn wiring is still the delay's problem (design review, R28). For the offset the shares are the other way round. The fingers alone take the rms of the three slices from 7.68 to 10.10 mV, and the extracted bank's 9.57 mV lies within what one 30-sample run knows of a sigma, about 13%, so the devices carry the whole rise and the wiring's share cannot be told from these runs. The contribution table agrees, since its estimate at tt rises by about as much from single devices to drawn fingers (offset contribution note). Sizing from the schematic now starts from the devices that the extraction has.
+Of the 0.359 ns between the schematic as written and the extracted bank, the devices take 0.046 ns and the wiring 0.313 ns, so the drawn wiring is still the delay's problem (design review, R28). For the offset the shares are the other way round. The fingers alone take the rms of the three slices from 7.68 to 10.10 mV, and the extracted bank's 9.57 mV lies within what one 30-sample run knows of a sigma, about 13%, so the devices carry the whole rise and the wiring's share cannot be told from these runs. The contribution table agrees: its estimate at tt rises by 22% from single devices to drawn fingers (offset contribution note), and the measured rms by 31%. Sizing from the schematic now starts from the devices that the extraction has.
