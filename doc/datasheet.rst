@@ -192,14 +192,14 @@ The window is the overdrive run's. The sections below give the reasons for the i
 Input devices
 ~~~~~~~~~~~~~
 
-All four quad devices have one size, so at each slice's threshold the two branches see the same pair of gate voltages and the threshold equals refp - refn. In triode each branch conducts in proportion to the sum of its two gate voltages, which keeps the threshold there when the input common mode differs from the reference common mode. The quad's transconductance is small against its conductance, so the mismatch of M5 to M8, M10 and M11 reaches the input multiplied by a gain that falls as node A rises. With a 10/0.8 um quad M5 reached the input with 4.45 mV per mV and the offset bench gave a sigma of 13.3, 14.4 and 13.3 mV (design notes, Offset far above the specification, schematic at tt). The 5/0.8 um quad lets node A rise, and M5 now reaches the input with 2.19 mV per mV and each quad device with about 1.03 (offset contribution note, schematic at tt). Twice the quad's area at the same W/L (10/1.6 um) loads node A and gave 10.3 to 12.4 mV (design notes, Sizing, candidate quad_area on the schematic).
+All four quad devices have one size, so at each slice's threshold the two branches see the same pair of gate voltages and the threshold equals refp - refn. In triode each branch conducts in proportion to the sum of its two gate voltages, which keeps the threshold there when the input common mode differs from the reference common mode. The quad's transconductance is small against its conductance, so the mismatch of M5 to M8, M10 and M11 reaches the input multiplied by a gain that falls as node A rises. With a 10/0.8 um quad M5 reached the input with 4.45 mV per mV and the offset bench gave a sigma of 13.3, 14.4 and 13.3 mV (design notes, Offset far above the specification, schematic at tt). The 5/0.8 um quad lets node A rise, and M5 now reaches the input with 2.55 mV per mV and each quad device with about 1.03 (offset contribution note, schematic as drawn at tt). Twice the quad's area at the same W/L (10/1.6 um) loads node A and gave 10.3 to 12.4 mV (design notes, Sizing, candidate quad_area on the schematic).
 
 We kept nfet_01v8 rather than nfet_01v8_lvt. The LVT device's threshold is about 0.1 V lower at ss_cold (0.571 against 0.674 V in a one-device operating point at W = 8 um and L = 0.8 um), but its mismatch coefficient of 5.456 mV um against 3.36 mV um times a geometry factor near 1.07 needs 2.3 times the area for equal threshold sigma (input quad note, Choice of nfet_01v8, on the kit's models).
 
 Triode headroom
 ~~~~~~~~~~~~~~~
 
-Table I places the references at 1.6 and 1.2 V with a 3 V supply. At 1.8 V the quad, M5, M7 and the PMOS pair share 1.2 V less, and at an outer slice's threshold the two lowest quad gates sit at 0.933 V, 67 mV below the common mode. Node A must stay below the overdrive of those devices for the quad to stay in triode. The headroom bench (``benches/headroom.py``) holds the input at each slice's threshold and reads node A and the four quad gates at the slope instant, and the ``triode_edge`` row holds node A over the smallest overdrive below 1 for every slice at every corner. At tt on the extracted bank node A reaches 252 mV against 334 mV of smallest overdrive in the outer slices and 401 mV in the middle one (``signoff sim signoff/slicer.toml headroom --corner tt -j 1``). The rule used to be half the overdrive, which needed the 10/0.8 um quad and its larger offset, so it was withdrawn (design review, R14). At the fast, cold crossing of the ranges (ff_cold_high_passives) node A reaches 358 mV against 289 mV and the row misses (corner crossings note, extracted).
+Table I places the references at 1.6 and 1.2 V with a 3 V supply. At 1.8 V the quad, M5, M7 and the PMOS pair share 1.2 V less, and at an outer slice's threshold the two lowest quad gates sit at 0.933 V, 67 mV below the common mode. Node A must stay below the overdrive of those devices for the quad to stay in triode. The headroom bench (``benches/headroom.py``) holds the input at each slice's threshold and reads node A and the four quad gates at the slope instant, and the ``triode_edge`` row holds node A over the smallest overdrive below 1 for every slice at every corner. At tt on the extracted bank node A reaches 252 mV against 324 mV of smallest overdrive in the outer slices and 391 mV in the middle one, with the quad's thresholds read from its drawn fingers (``signoff sim signoff/slicer.toml headroom --corner tt --out /tmp/runs/model/headroom_tt``). The rule used to be half the overdrive, which needed the 10/0.8 um quad and its larger offset, so it was withdrawn (design review, R14). At the fast, cold crossing of the ranges (ff_cold_high_passives) node A reaches 358 mV against 289 mV and the row misses (corner crossings note, extracted).
 
 Reference common mode
 ~~~~~~~~~~~~~~~~~~~~~
@@ -211,4 +211,4 @@ Load sizing
 
 The published comparator has no added output load. Section III of the paper derives, in equation 20, the offset that a capacitance imbalance between the outputs causes: the extra capacitance draws its share of current at the output slope, KCL at node A passes that current on through the ratio of the node-A capacitances to the gate-source capacitance of M5, and the input must return it through the quad's transconductance. The offset is therefore proportional to the imbalance and to the output slope at the latch edge, and Section IV proposes matched capacitors on the outputs, where speed allows, to slow that slope. Each output carries a 3 x 3 um cap_mim_m3_1, 19.8 fF by hand with the kit's edge growth, on top of about 34 fF of extracted wiring (layout note, Results).
 
-The capmodel bench adds 2 fF to one output, then to the other, and bisects the threshold on the transistors. At tt on the extracted bank the threshold moves by 17.3 mV, a sensitivity of 8.67 mV per fF (``signoff sim signoff/slicer.toml capmodel --corner tt``), well inside the 60 mV per fF that the design review budgeted at tt (R1). Equation 20 alone predicts 78.6 mV. The model weighs the load's current and the input's current along the balanced trajectory by the latch's regeneration and predicts 12.6 mV, 27.3% low, and its ``capmodel`` row misses at every corner by 23.0 to 32.0% (design notes, Capacitive model along the balanced trajectory). At that sensitivity the drawn imbalance of at most 0.006 fF between a slice's outputs (layout note, Results) gives about 0.05 mV. By hand from the kit's MIM mismatch of 0.47% um, each 3 x 3 um load has a sigma of about 0.16%, so a pair differs by about 0.044 fF in sigma, which adds about 0.4 mV of offset sigma at that sensitivity. Larger loads would lower the sensitivity further, but every femtofarad on an output adds to the delay, which binds at ss_hot (``delay`` row), and to the charge of each decision, so the loads stay at the specification's 20 fF or so.
+The capmodel bench adds 2 fF to one output, then to the other, and bisects the threshold on the transistors. At tt on the extracted bank the threshold moves by 17.3 mV, a sensitivity of 8.67 mV per fF (``signoff sim signoff/slicer.toml capmodel --corner tt``), well inside the 60 mV per fF that the design review budgeted at tt (R1). Equation 20 alone predicts 88.4 mV. The model weighs the load's current and the input's current along the balanced trajectory by the latch's regeneration and predicts 13.5 mV, 22.1% low, with its replicas rebuilt from the drawn fingers (``--out /tmp/runs/model/capmodel_tt``), and its ``capmodel`` row meets 25% at tt, ss_cold and ss_hot and misses by 27.0% at ff_hot (design notes, Third form with the drawn fingers). At that sensitivity the drawn imbalance of at most 0.006 fF between a slice's outputs (layout note, Results) gives about 0.05 mV. By hand from the kit's MIM mismatch of 0.47% um, each 3 x 3 um load has a sigma of about 0.16%, so a pair differs by about 0.044 fF in sigma, which adds about 0.4 mV of offset sigma at that sensitivity. Larger loads would lower the sensitivity further, but every femtofarad on an output adds to the delay, which binds at ss_hot (``delay`` row), and to the charge of each decision, so the loads stay at the specification's 20 fF or so.

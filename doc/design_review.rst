@@ -100,7 +100,7 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R15
      - The resistive form of the capacitive model misses by 10.6% at ss_cold, 29.9% at ss_hot, 30.9% at tt and 52.6% at ff_hot, always high. The slope is read on the steep fall that follows the switches' kick, whose share of the decision differs by corner.
      - serious
-     - Three forms, each fixed before it was compared, were tried on the extracted bank: the slope at the PMOS pair's turn-on, the charge over the window up to it, and the drive weighted by the regeneration along the whole trajectory. The last is the model and misses by 23.0 to 32.0%, always low, and the row stays in the pending list with that figure (design notes, Capacitive model along the balanced trajectory).
+     - Three forms, each fixed before it was compared, were tried on the extracted bank: the slope at the PMOS pair's turn-on, the charge over the window up to it, and the drive weighted by the regeneration along the whole trajectory. The last is the model. With its replicas rebuilt from the drawn fingers it misses by 17.3 to 27.0%, always low, within 25% at every corner but ff_hot, and the row stays in the pending list with those figures (design notes, Third form with the drawn fingers).
      - capmodel row at every corner, on the extracted bank.
    * - R16
      - At 5 mV overdrive the output that should stay high came within 0.14 V of the hold latch's trip point at ss_cold, and no bench measured the trip point.
