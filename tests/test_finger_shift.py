@@ -108,6 +108,7 @@ def test_broken_step_fails(tmp_path, device, partner, model, sign, count, partne
 
 
 # planted bugs in a copy of the step
+# A finger left behind must fail whether it comes first or last.
 PLANTED = {
     "twice the step on each finger": (
         "finger_original[finger_index - 1] + sign*shift",
@@ -115,6 +116,11 @@ PLANTED = {
     "the first finger alone": (
         "  alter {$instance}[delvto] = $&finger_value\n  let finger_index = finger_index + 1",
         "  alter {$instance}[delvto] = $&finger_value\n  let finger_index = finger_count + 1"),
+    "every finger but the first": (
+        "* every finger together\n* delvto adds to vth0, which is negative for PMOS, so PMOS "
+        "takes sign -1.\nlet finger_index = 1",
+        "* every finger together\n* delvto adds to vth0, which is negative for PMOS, so PMOS "
+        "takes sign -1.\nlet finger_index = 2"),
     "the partner's fingers in place of the device's": (
         "  set finger = {$device}_$&finger_index\n  set instance = @m.{$prefix}.{$finger}"
         ".msky130_fd_pr__{$model}\n  let finger_value = finger_original",
