@@ -92,7 +92,7 @@ ff_hot   14.98        10.94       -27.0%
 
 The replicas now balance on the plateau. In the replica operating points that these runs leave in their folders, the branch draws 171.1 uA against the PMOS pair's 171.7 uA at tt at 2.1 ns, and 232.3 against 232.7 uA at ff_hot at 2.2 ns. The error fell by 5.0 to 6.5 points at every corner, and the form meets 25% at tt, ss_cold and ss_hot, but misses at ff_hot, so the capmodel row stays in the pending list.
 
-What is left is not the extracted wiring at nodes A and B, which the form leaves out of g_input. On the schematic as drawn, which has none, the same bench misses by 24.2% at tt (model 20.48 against 27.01 mV, ``signoff sim signoff/slicer.toml capmodel --corner tt --schematic --out /tmp/runs/model/capmodel_schematic_tt``). The form still under-predicts at every corner, most at ff_hot, where the PMOS pair turns on 30 ps after the kick's peak, and least at ss_cold, where that takes 223 ps.
+What is left is not the extracted wiring at nodes A and B, which the form leaves out of g_input. On the schematic as drawn, which has none, the same bench misses by 24.2% at tt (model 20.48 against 27.01 mV, ``signoff sim signoff/slicer.toml capmodel --corner tt --schematic --out /tmp/runs/model/capmodel_schematic_tt``). Nor is it the size of the step: at tt the transistors move by 4.43, 8.71, 13.06 and 17.33 mV for 0.5, 1.0, 1.5 and 2.0 fF, linear within 2.3%, and the form stays 22 to 24% low at every load (``signoff sim benches/sweeps.toml capsweep --corner tt --out /tmp/runs/model/capsweep_tt``, extracted bank). The form still under-predicts at every corner, most at ff_hot, where the PMOS pair turns on 30 ps after the kick's peak, and least at ss_cold, where that takes 223 ps.
 
 On the schematic as drawn at ff_hot the bench stops with 'need a current and a slope at three or more instants' (``--schematic --out /tmp/runs/model/capmodel_schematic_ff_hot``). The outputs stop falling steeply 10 ps after the latch line reaches 0.98 vdd, so the fit of the output capacitance holds two instants of 10 ps. The schematic as written before held three (27.8%, a copy at commit 9e070cb, ``--out /tmp/runs/model/capmodel_before_schematic_ff_hot``), and so does the extracted bank at ff_hot, the least that the fit takes. The rule was fixed before the first comparison and is not tuned, so at ff_hot the capacitance rests on 30 ps of the fall.
 
