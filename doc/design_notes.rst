@@ -18,6 +18,16 @@ Triode headroom of the quad
 
 With the quad at 8/0.8 um, node A reached 143 mV at the slope instant at ss_cold, 1.10 times half the smallest quad overdrive (headroom bench, ss_cold). Widening the quad to 10/0.8 um lowered node A to 123 mV, a ratio of 0.94. That rule held node A low, which raised the gain from the latch devices to the input, and it has been withdrawn. The quad is now 5/0.8 um (Sizing, below), so the figures of this note and of the note on the quad device describe the 10/0.8 um quad.
 
+The bench reads each quad device's threshold from replicas of its drawn fingers, every finger at the bias that the bank's nets show, and fails unless the fingers agree. At the present sizes ``signoff sim signoff/slicer.toml headroom --corner tt --out /tmp/runs/model/headroom_tt`` gives these figures on the extracted bank at tt.
+
+======  ===========  ============================  =====
+Slice   Node A (mV)  Smallest quad overdrive (mV)  Ratio
+======  ===========  ============================  =====
+upper   252.0        324.0                         0.778
+middle  251.5        390.6                         0.644
+lower   252.0        324.0                         0.778
+======  ===========  ============================  =====
+
 Balanced-mode model against the transistors
 -------------------------------------------
 
@@ -36,7 +46,7 @@ The model is met at ss_cold and misses the specification's 25% at tt and ff_hot,
 Capacitive model along the balanced trajectory
 ----------------------------------------------
 
-The resistive form reads every quantity at the latch reaching 0.9 vdd, which falls on the steep part of the outputs' fall at some corners and not at others (design review R15). We fixed three forms before comparing any of them with the transistors. Each keeps the linearisation of the balanced method (J. He, D. Chen and R. Geiger, "Detailed Analyses in Prediction of Capacitive-Mismatch-Induced Offset in Dynamic Comparators", Section II) and reads the device quantities of the left half from schematic devices held at the extracted bank's node voltages, every 10 ps from the latch crossing 0.1 vdd. The input's branch transconductance g_input is the quad's gm2 passed through the M5 and M7 stack, with nodes A and B solved without capacitance, as in the resistive form. The forms are the same at every corner and carry no fitted constant.
+The resistive form reads every quantity at the latch reaching 0.9 vdd, which falls on the steep part of the outputs' fall at some corners and not at others (design review R15). We fixed three forms before comparing any of them with the transistors. Each keeps the linearisation of the balanced method (J. He, D. Chen and R. Geiger, "Detailed Analyses in Prediction of Capacitive-Mismatch-Induced Offset in Dynamic Comparators", Section II) and reads the device quantities of the left half from schematic devices held at the extracted bank's node voltages, every 10 ps from the latch crossing 0.1 vdd. Since the schematic was written as drawn fingers, each device is rebuilt finger by finger, and its currents, conductances and capacitances are the sums over its fingers. The input's branch transconductance g_input is the quad's gm2 passed through the M5 and M7 stack, with nodes A and B solved without capacitance, as in the resistive form. The forms are the same at every corner and carry no fitted constant.
 
 1. At the PMOS pair's turn-on. The outputs fall through vdd less the threshold of M10, after which the full latch regenerates and later currents hardly move the decision. The offset is 2 fF times the output slope there over g_input there.
 2. Over the window up to that turn-on. From the peak of the kick above vdd to the turn-on, the extra charge is 2 fF times the outputs' fall, and the input's is Vos times the integral of g_input, so the offset is their ratio.
@@ -61,10 +71,30 @@ What the runs show:
 
 * The first two forms depend on the turn-on instant, which lands inside the kick at ff_hot (1.29 ns, 34 ps after the kick's peak), where the slope and the window say little about the decision. They swing by a factor of six across the corners.
 * The third form under-predicts at every corner, by 23 to 32%, so the spread across corners fell from 96 points with the clock-instant form to 9. The growth rate stays below 1.5 per ns while the outputs fall and reaches 5 to 7.5 per ns only on the plateau, so the input's current keeps acting for about 0.3 ns after the load current has stopped, and that sets the figure.
-* The schematic replicas do not balance on the plateau. At tt at 1.9 ns the branch replica draws 212 uA while the PMOS replica supplies 166 uA, and the outputs move by 6 uA worth. At ff_hot it is 252 against 231 uA. The extracted devices are not the schematic devices (drawn fingers, areas and perimeters), so every conductance that the form reads carries an error of this size, and a branch that draws too much gives a g_input that is too large and an offset that is too small.
+* The schematic replicas did not balance on the plateau. At tt at 1.9 ns the branch replica drew 212 uA while the PMOS replica supplied 166 uA, and the outputs moved by 6 uA worth. At ff_hot it was 252 against 231 uA. The schematic then wrote each device as one wide instance while the extraction has its drawn fingers, so every conductance that the form read carried an error of this size, and a branch that draws too much gives a g_input that is too large and an offset that is too small. The next subsection reruns the third form with replicas of the drawn fingers.
 * We did not measure the outputs' differential capacitance, which the third form takes as the common-mode figure of its own KCL (140 to 173 fF). The cross-coupled gates make it larger, which would slow the growth and lower the figure further, so it does not explain the shortfall.
 
 Three recorded forms have missed, so no further form is tried before the rest of the specification is built.
+
+Third form with the drawn fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the schematic wrote each MOSFET as its drawn fingers (design review, R26), the bench rebuilt its replicas from those fingers. This is the third form with corrected devices, not a further form: its equations, instants and windows are those above. ``signoff sim signoff/slicer.toml capmodel --corner CORNER --out /tmp/runs/model/capmodel_CORNER``, one corner at a time, gives these figures on the extracted bank, 2 fF on one output, in mV.
+
+=======  ===========  ==========  ======
+Corner   Transistors  Third form  Error
+=======  ===========  ==========  ======
+tt       17.34        13.51       -22.1%
+ss_cold  16.54        13.68       -17.3%
+ss_hot   23.76        18.02       -24.2%
+ff_hot   14.98        10.94       -27.0%
+=======  ===========  ==========  ======
+
+The replicas now balance on the plateau. In the replica operating points that these runs leave in their folders, the branch draws 171.1 uA against the PMOS pair's 171.7 uA at tt at 2.1 ns, and 232.3 against 232.7 uA at ff_hot at 2.2 ns. The error fell by 5.0 to 6.5 points at every corner, and the form meets 25% at tt, ss_cold and ss_hot, but misses at ff_hot, so the capmodel row stays in the pending list.
+
+What is left is not the extracted wiring at nodes A and B, which the form leaves out of g_input. On the schematic as drawn, which has none, the same bench misses by 24.2% at tt (model 20.48 against 27.01 mV, ``signoff sim signoff/slicer.toml capmodel --corner tt --schematic --out /tmp/runs/model/capmodel_schematic_tt``). Nor is it the size of the step: at tt the transistors move by 4.43, 8.71, 13.06 and 17.33 mV for 0.5, 1.0, 1.5 and 2.0 fF, linear within 2.3%, and the form stays 22 to 24% low at every load (``signoff sim benches/sweeps.toml capsweep --corner tt --out /tmp/runs/model/capsweep_tt``, extracted bank). The form still under-predicts at every corner, most at ff_hot, where the PMOS pair turns on 30 ps after the kick's peak, and least at ss_cold, where that takes 223 ps.
+
+On the schematic as drawn at ff_hot the bench stops with 'need a current and a slope at three or more instants' (``--schematic --out /tmp/runs/model/capmodel_schematic_ff_hot``). The outputs stop falling steeply 10 ps after the latch line reaches 0.98 vdd, so the fit of the output capacitance holds two instants of 10 ps. The schematic as written before held three (27.8%, a copy at commit 9e070cb, ``--out /tmp/runs/model/capmodel_before_schematic_ff_hot``), and so does the extracted bank at ff_hot, the least that the fit takes. The rule was fixed before the first comparison and is not tuned, so at ff_hot the capacitance rests on 30 ps of the fall.
 
 Offset far above the specification
 ----------------------------------
@@ -173,7 +203,7 @@ ss_hot     8.32       8.75        9.14       -0.23 to -0.12
 ff_hot     6.13       6.00        6.94       -0.12 to 0
 =========  =========  ==========  =========  ==================
 
-At ss_hot the offset is a third above its tt figure. We have not run the contribution table there, so the cause is not measured. Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
+At ss_hot the offset is a third above its tt figure. The contribution table was not run at these earlier sizes, and at the present ones it finds the cause in the latch devices (below). Hysteresis is given as the range over the 30 samples, within the 1 mV row at every corner.
 
 At the sizes chosen on the drawn bank (Resize on the drawn bank, below) we ran the same 30 samples on the extracted bank, each corner as ``signoff sim signoff/slicer.toml offset --corner ss_cold --samples 30 -j 3 --out /tmp/runs/final/offset_ss_cold`` and likewise for ss_hot and ff_hot (``-j 2`` for ff_hot), the three at once. The tt row is the spec check of one ``signoff run signoff/slicer.toml``.
 
@@ -186,7 +216,7 @@ ss_hot     12.75      18.74       15.92      -0.35 to -0.23
 ff_hot     7.09       9.38        8.22       -0.12 to 0
 =========  =========  ==========  =========  ==================
 
-At ss_hot the offset is 1.6 to 1.7 times its tt figure on the extracted bank, against 1.3 times on the schematic at the earlier sizes. The specification states offset at tt, so these are records, but at ss_hot the middle slice's sigma is a quarter of the 67 mV between a PAM4 level and its threshold. We have not run the contribution table at ss_hot, so the cause is not measured.
+At ss_hot the offset is 1.6 to 1.7 times its tt figure on the extracted bank, against 1.3 times on the schematic at the earlier sizes. The specification states offset at tt, so these are records, but at ss_hot the middle slice's sigma is a quarter of the 67 mV between a PAM4 level and its threshold. The contribution table at the present sizes, on the schematic as drawn, gives the cause: the latch devices reach the input with 1.4 to 2.1 times their tt gain at ss_hot, and the switches M7 and M8 take 46% of the variance there against 31% at tt (offset contribution note).
 
 Undecided trials in the ripple search
 -------------------------------------
@@ -284,7 +314,7 @@ What the sweep on the drawn bank shows:
 * The longer PMOS pair misses delay at ss_hot and the glitch margin at ss_cold (long_pmos), and wider M5 and M6 miss the reset residual (wide_latch), so neither had an offset run. The wider PMOS pair meets every fast row, and its offset cannot be told from light_clock's with 30 samples (wide_pmos).
 * The standard-threshold PMOS pair has half the LVT device's mismatch coefficient, but at ss_cold the output that should stay high then falls 0.041 V below the hold latch's trip point before the pair turns on, and the slices repeat their held state (a delay of 5 ns counts a missed q as one period).
 
-We chose light_clock. Redrawn with the closer gate tracks, it gives these figures in one ``signoff run signoff/slicer.toml`` on the extracted bank: 1.933 ns at ss_hot, 0.906 mW at tt, a glitch margin of 0.215 V at ss_cold and a reset residual of 0.06 mV at ss_hot, so the delay, power and residual rows are met. Its offset sigma in the same run is 7.74, 10.87 and 9.84 mV. Four attempts on the drawn bank met delay and power (short_latch, narrow_switches, light_clock and wide_pmos) and gave 8.0 to 9.8 mV, so the offset rows stay in the pending list with the run's figures. At these sizes M5 and M6 and the switches carry 56% of the variance (offset contribution note), and each change that lowers their share costs delay that the drawn bank no longer has. On the schematic, narrow_switches gives 7.04, 7.59 and 8.00 mV (a scratch copy with its sizes, ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 4 --schematic``), so these sizes miss 7 mV there too.
+We chose light_clock. Redrawn with the closer gate tracks, it gives these figures in one ``signoff run signoff/slicer.toml`` on the extracted bank: 1.933 ns at ss_hot, 0.906 mW at tt, a glitch margin of 0.215 V at ss_cold and a reset residual of 0.06 mV at ss_hot, so the delay, power and residual rows are met. Its offset sigma in the same run is 7.74, 10.87 and 9.84 mV. Four attempts on the drawn bank met delay and power (short_latch, narrow_switches, light_clock and wide_pmos) and gave 8.0 to 9.8 mV, so the offset rows stay in the pending list with the run's figures. At these sizes M5 and M6 and the switches carry 69% of the variance at tt on the schematic as drawn (offset contribution note), and each change that lowers their share costs delay that the drawn bank no longer has. On the schematic, narrow_switches gives 7.04, 7.59 and 8.00 mV (a scratch copy with its sizes, ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 4 --schematic``), so these sizes miss 7 mV there too.
 
 Common-mode move of the outer thresholds
 ----------------------------------------
@@ -306,3 +336,20 @@ Offset of one drawing
 ---------------------
 
 Three drawings with light_clock's sizes and wiring within 1 fF of each other gave a sigma of 8.63, 9.32 and 9.35 mV (the sweep), 10.99, 8.54 and 9.73 mV and 7.74, 10.87 and 9.84 mV (the riser trial and the kept drawing of the layout note) for the upper, middle and lower slices. Less than 1 fF cannot move a sigma by 2 mV, so we read the spread as the sampling error of 30 samples: extraction splits every device into its drawn fingers and names them anew with each drawing, so each drawing gets draws of its own from the same seeds. One slice's sigma is known to about 2 mV from one run, and the three slices of one run are three such figures. The kit's mismatch factor also grows as a finger narrows, which the schematic's single device does not see.
+
+Schematic as drawn against the extracted bank
+---------------------------------------------
+
+The schematic wrote each MOSFET of the comparator as one wide instance while the layout draws two to four fingers, so the schematic and the extracted bank simulated different devices (design review, R26). It now writes every MOSFET as its drawn fingers, one instance a finger with the area and perimeter of its drawn source and drain. We compared three views at the present sizes: the schematic as written before the fingers, the schematic as drawn and the extracted bank. The delay is the worst of the delay bench's six edges at ss_hot, and the offset the sigma of 30 mismatch samples at tt.
+
+===========================  ====================  ==========  ===========  ==========  =====================
+View                         Delay at ss_hot (ns)  Upper (mV)  Middle (mV)  Lower (mV)  Rms of the three (mV)
+===========================  ====================  ==========  ===========  ==========  =====================
+Schematic as written before  1.574                 7.10        7.78         8.12        7.68
+Schematic as drawn           1.620                 8.95        8.73         12.23       10.10
+Extracted bank               1.933                 7.74        10.87        9.84        9.57
+===========================  ====================  ==========  ===========  ==========  =====================
+
+The first view ran in a copy of the project at commit 9e070cb, the other two at the commit that adds this note. Each delay is ``signoff sim signoff/slicer.toml delay --corner ss_hot`` and each offset ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 1``, both with ``--schematic`` for the schematic views, written to /tmp/runs/model/delay_before, delay_drawn and delay_extracted and to offset_before, offset_drawn and offset_extracted. The samples have fixed seeds, and the first and third views repeat the figures of the design review's R26 to the digit. The review's scratch copy, with its own writing of the fingers, gave 1.648 ns and other samples for the middle view. Every writing of the fingers draws its own mismatch, so its samples differ.
+
+Of the 0.359 ns between the schematic as written and the extracted bank, the devices take 0.046 ns and the wiring 0.313 ns, so the drawn wiring is still the delay's problem (design review, R28). For the offset the shares are the other way round. The fingers alone take the rms of the three slices from 7.68 to 10.10 mV, and the extracted bank's 9.57 mV lies within what one 30-sample run knows of a sigma, about 13%, so the devices carry the whole rise and the wiring's share cannot be told from these runs. The contribution table agrees: its estimate at tt rises by 22% from single devices to drawn fingers (offset contribution note), and the measured rms by 31%. Sizing from the schematic now starts from the devices that the extraction has.
