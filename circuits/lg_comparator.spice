@@ -25,30 +25,32 @@ XM4_2 a_right refp vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.8 nf=1 AD=0.625 AS=
 * offset sigma from 7.6, 7.3, 8.3 mV to 7.2, 7.3, 8.0 mV on the schematic (sweep, base
 * and wide). On the drawn bank 0.5 um missed the delay row by 0.2 ns at ss_hot, and
 * 0.35 um meets it (sweep on the drawn bank, short_switches and short_latch).
-* 17 um in four fingers, node B shared inside each pair of fingers.
+* 17 um in four fingers in one row with M6, a pair that shares node B between two single
+* fingers.
 XM5_1 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
 XM5_2 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
-XM5_3 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
-XM5_4 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
+XM5_3 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=2.125 AS=2.125 PD=9.5 PS=9.5
+XM5_4 b_left outp a_left vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=2.125 AS=2.125 PD=9.5 PS=9.5
 XM6_1 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
 XM6_2 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
-XM6_3 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
-XM6_4 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=1.0625 AS=2.125 PD=4.75 PS=9.5
+XM6_3 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=2.125 AS=2.125 PD=9.5 PS=9.5
+XM6_4 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=2.125 AS=2.125 PD=9.5 PS=9.5
 
 * latch switches
 * Their gates and the drawn latch line are most of the clock power. On the drawn bank
 * 14/0.15 um saved 0.17 ns at ss_hot and 0.11 mW against 14/0.5 um, and 10 um in place
 * of 14 um, with less drain on each output, another 0.03 ns and 0.04 mW (sweep on the
 * drawn bank, short_switches, short_latch and narrow_switches).
-* 10 um in four fingers, the output shared inside each pair of fingers.
+* 10 um in four fingers in one row with M8, a pair that shares the output between two
+* single fingers.
 XM7_1 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
 XM7_2 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM7_3 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM7_4 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
+XM7_3 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
+XM7_4 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
 XM8_1 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
 XM8_2 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM8_3 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM8_4 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
+XM8_3 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
+XM8_4 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
 
 * reset switches
 * Minimum length, sized with the output load. 4.5 um left 0.385 mV at the next clock

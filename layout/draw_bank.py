@@ -1,6 +1,7 @@
-"""Draw comparator_bank from the device sizes in circuits/lg_comparator.spice."""
+"""Draw comparator_bank from the fingers written in circuits/lg_comparator.spice."""
 
 import argparse
+import itertools
 
 import klayout.db as db
 
@@ -19,20 +20,25 @@ CONTACT_PITCH = 0.36
 SOURCE_DRAIN = 0.5      # diffusion between gates, contact centred
 ISLAND_GAP = 0.4
 TAP_WIDTH = 0.5
-STRIP = 0.26            # met1 strip, wide enough to enclose via1
+STRIP = 0.26            # met1 strap, wide enough to enclose via1
 TRACK = 0.32            # met2 track, encloses via1 by 0.085 across
 SLOT = 0.6              # track pitch in a channel
 RISER = 0.4             # met3 riser
-RISER_PITCH = 0.8
 VIA1 = 0.15
+MCONS = 2               # mcons on each contact column, at the strap's end
 VIA2 = 0.2
 VIA3 = 0.2
+MARGIN = 0.2            # track beyond its last via
+# met1 straps closer than this in x must not overlap in y
+STRAP_CLEARANCE = STRIP + 0.14
 
-# gate contact above the diffusion
+# gate contact beside the diffusion
 PAD_BOTTOM = 0.30       # poly pad, from the diffusion edge
 CONTACT_BOTTOM = 0.38   # licon on poly, 0.19 um rule doubled
 PAD_TOP = 0.63
-FIRST_GATE_TRACK = 0.9
+# first track centre from a diffusion edge
+GATE_SIDE = 0.9
+STRAP_SIDE = 0.6
 
 
 def snap(value):
@@ -40,14 +46,18 @@ def snap(value):
 
 
 class Device:
-    """One MOSFET of the schematic, drawn as its fingers."""
+    """One MOSFET or MIM of the schematic, with the finger instances that write it."""
 
-    def __init__(self, name, model, finger_width, length, count):
+    def __init__(self, name, model, finger_width, length, instances):
         self.name = name
         self.model = model
         self.finger_width = finger_width
         self.length = length
-        self.count = count
+        self.instances = instances
+
+    @property
+    def count(self):
+        return len(self.instances)
 
     @property
     def width(self):
@@ -80,18 +90,23 @@ def read_devices(path):
         for field in fields:
             if "=" in field:
                 key, value = field.split("=", 1)
-                values[key.lower()] = float(value)
+                try:
+                    values[key.lower()] = float(value)
+                except ValueError:
+                    raise SystemExit(f"{path}: unreadable {key} in '{line.strip()}'") from None
         if values.get("nf", 1) != 1:
             raise SystemExit(f"{path}: nf must be 1, one instance a finger, in '{line.strip()}'")
         name = fields[0][1:].upper().split("_")[0]
-        fingers.setdefault(name, []).append(
-            (models[0][len("sky130_fd_pr__"):], values["w"], values["l"]))
+        nodes = fields[1:fields.index(models[0])]
+        instance = {"name": fields[0], "nodes": nodes, "values": values}
+        fingers.setdefault(name, []).append((models[0][len("sky130_fd_pr__"):], values["w"], values["l"],
+                                             instance))
     devices = {}
     for name, drawn in fingers.items():
-        if len(set(drawn)) != 1:
+        if len({finger[:3] for finger in drawn}) != 1:
             raise SystemExit(f"{path}: the fingers of {name} differ in model, W or L")
-        model, width, length = drawn[0]
-        devices[name] = Device(name, model, width, length, len(drawn))
+        model, width, length, _ = drawn[0]
+        devices[name] = Device(name, model, width, length, [finger[3] for finger in drawn])
     needed = [f"M{index}" for index in range(1, 13)] + ["C1", "C2"]
     missing = [name for name in needed if name not in devices]
     if missing:
@@ -113,6 +128,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.label_index = {key: self.layout.layer(*value) for key, value in LABELS.items()}
+        self.landings = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
@@ -126,367 +142,565 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.label_index[layer]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
-    def contact_column(self, x, y0, y1, margin):
-        """licon, li, mcon and a met1 strip over a diffusion, tap or poly run."""
+    def contact_column(self, x, y0, y1, margin, strap_low):
+        """licon and li along a diffusion or tap; returns the met1 span its mcons need.
+
+        Only the mcons nearest the strap's end are drawn, so the met1 strap stops
+        there instead of running beside the gates over the whole finger, where it
+        coupled each drain to its neighbouring gates.
+        """
         count = int((y1 - y0 - 2 * margin - CONTACT) / CONTACT_PITCH + 1e-9) + 1
         if count < 1:
             raise SystemExit(f"no room for a contact between {y0:.3f} and {y1:.3f} um")
         span = (count - 1) * CONTACT_PITCH
         first = snap((y0 + y1) / 2 - span / 2)
-        for index in range(count):
-            y = first + index * CONTACT_PITCH
+        heights = [first + index * CONTACT_PITCH for index in range(count)]
+        for y in heights:
             self.square("licon", x, y, CONTACT)
-            self.square("mcon", x, y, CONTACT)
         self.rect("li", x - CONTACT / 2, first - CONTACT / 2 - 0.08,
                   x + CONTACT / 2, first + span + CONTACT / 2 + 0.08)
-        return first - CONTACT / 2 - 0.06, first + span + CONTACT / 2 + 0.06
+        chosen = heights[:MCONS] if strap_low else heights[-MCONS:]
+        for y in chosen:
+            self.square("mcon", x, y, CONTACT)
+        return min(chosen) - CONTACT / 2 - 0.06, max(chosen) + CONTACT / 2 + 0.06
+
+    def strap(self, x, low, high, track):
+        """met1 from a contact span to a track, and the via1 on the track.
+
+        Straps from the rows above and below that land on one track close together
+        share one via and are bridged in met1.
+        """
+        self.rect("met1", x - STRIP / 2, min(low, track - TRACK / 2), x + STRIP / 2, max(high, track + TRACK / 2))
+        landings = self.landings.setdefault(round(track, 3), [])
+        for other in landings:
+            if abs(other - x) < STRAP_CLEARANCE:
+                self.rect("met1", min(x, other) - STRIP / 2, track - TRACK / 2,
+                          max(x, other) + STRIP / 2, track + TRACK / 2)
+                return
+        landings.append(x)
+        self.square("via1", x, track, VIA1)
 
     def save(self, path):
         self.layout.write(path)
 
 
-class Row:
-    """One row of transistor islands, gates up, sources and drains down to met2 tracks."""
+class Island:
+    """Fingers in one diffusion: nets of the sources and drains between gates, gate nets and owners."""
 
-    def __init__(self, name, islands, device, rail, taps=True):
+    def __init__(self, nets, owners):
+        if len(nets) != 2 * len(owners) + 1:
+            raise SystemExit("an island needs one more source or drain than gates")
+        self.nets = list(nets)
+        self.owners = list(owners)
+
+    def __add__(self, other):
+        if self.nets[-1] != other.nets[0]:
+            raise SystemExit(f"island breaks between {self.nets[-1]} and {other.nets[0]}")
+        return Island(self.nets + other.nets[1:], self.owners + other.owners)
+
+    def reversed(self):
+        return Island(self.nets[::-1], self.owners[::-1])
+
+
+def fingers(owner, outer, gate, inner, count):
+    """count fingers of one device, outer terminal at both ends when count is even."""
+    nets = [outer]
+    for index in range(count):
+        nets += [gate, inner if index % 2 == 0 else outer]
+    return Island(nets, [owner] * count)
+
+
+def dummy(rail):
+    return Island([rail, rail, rail], [None])
+
+
+class Row:
+    """One row of islands, centred on the slice's centre line.
+
+    Gates are contacted on one side of the diffusion and sources and drains strapped
+    on the other; flip puts the gates below.
+    """
+
+    def __init__(self, name, islands, device, rail, flip=False):
         self.name = name
         self.islands = islands
         self.device = device
         self.rail = rail
-        self.taps = taps
+        self.flip = flip
         self.finger_width = snap(device.finger_width)
         self.pitch = device.length + SOURCE_DRAIN
-        widths = [len(island) // 2 * self.pitch + SOURCE_DRAIN for island in islands]
+        widths = [len(island.owners) * self.pitch + SOURCE_DRAIN for island in islands]
         self.diffusion_width = sum(widths) + ISLAND_GAP * (len(islands) - 1)
-        self.half_width = self.diffusion_width / 2 + (ISLAND_GAP + TAP_WIDTH if taps else 0)
+        self.tap_x = self.diffusion_width / 2 + ISLAND_GAP + TAP_WIDTH / 2
+        self.half_width = self.tap_x + TAP_WIDTH / 2
 
-    def pins(self):
-        """Nets of every source, drain, gate and tap, with their x, centred on 0."""
-        sources, gates = [], []
+    def elements(self):
+        """Each source, drain and gate as (kind, net, x, island, index), x from the centre line."""
+        items = []
         x = -self.diffusion_width / 2
         for island in self.islands:
-            for index, net in enumerate(island):
+            for index, net in enumerate(island.nets):
                 if index % 2 == 0:
-                    sources.append((net, x + SOURCE_DRAIN / 2))
+                    items.append(("diffusion", net, x + SOURCE_DRAIN / 2, island, index))
                     x += SOURCE_DRAIN
                 else:
-                    gates.append((net, x + self.device.length / 2))
+                    items.append(("gate", net, x + self.device.length / 2, island, index))
                     x += self.device.length
             x += ISLAND_GAP
-        if self.taps:
-            edge = self.diffusion_width / 2 + ISLAND_GAP + TAP_WIDTH / 2
-            sources = [(self.rail, -edge)] + sources + [(self.rail, edge)]
-        return sources, gates
+        return items
 
-    def draw(self, drawing, x_centre, y_bottom, source_tracks, gate_tracks):
+    def tied(self, island, index):
+        return island.owners[index // 2] is None
+
+    def strap_pins(self):
+        """Nets and x of the sources, drains and taps."""
+        pins = [(net, x) for kind, net, x, _, _ in self.elements() if kind == "diffusion"]
+        return [(self.rail, -self.tap_x)] + pins + [(self.rail, self.tap_x)]
+
+    def gate_pins(self):
+        return [(net, x) for kind, net, x, island, index in self.elements()
+                if kind == "gate" and not self.tied(island, index)]
+
+    def junctions(self):
+        """(owner, drain side, source side) of every drawn finger, each side as (net, area, perimeter)."""
+        width = self.finger_width
+        result = []
+        for island in self.islands:
+            last = len(island.nets) - 1
+            for gate, owner in enumerate(island.owners):
+                if owner is None:
+                    continue
+                sides = []
+                for index in (2 * gate, 2 * gate + 2):
+                    if 0 < index < last:
+                        sides.append((island.nets[index], width * SOURCE_DRAIN / 2, width + SOURCE_DRAIN))
+                    else:
+                        sides.append((island.nets[index], width * SOURCE_DRAIN, 2 * (width + SOURCE_DRAIN)))
+                result.append((owner, sides[0], sides[1]))
+        return result
+
+    def draw(self, drawing, x_centre, y0, strap_track, gate_track):
         device = self.device
-        y0 = y_bottom
-        y1 = y_bottom + self.finger_width
-        x = x_centre - self.diffusion_width / 2
+        y1 = y0 + self.finger_width
+        self.bottom, self.top = y0, y1
         implant = "psdm" if device.pmos else "nsdm"
         tap_implant = "nsdm" if device.pmos else "psdm"
         gate_x = []
-        for island in self.islands:
-            island_start = x
-            for index, net in enumerate(island):
-                if index % 2 == 0:
-                    centre = x + SOURCE_DRAIN / 2
-                    _, strip_high = drawing.contact_column(centre, y0, y1, 0.1)
-                    track = source_tracks(net, centre - x_centre)
-                    drawing.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
-                    drawing.square("via1", centre, track, VIA1)
-                    x += SOURCE_DRAIN
-                else:
-                    centre = x + device.length / 2
-                    gate_x.append(centre)
-                    self.gate(drawing, centre, y0, y1, net, gate_tracks, centre - x_centre,
-                              tied=(net == self.rail and island[index - 1] == self.rail
-                                    and island[index + 1] == self.rail))
-                    x += device.length
-            drawing.rect("diff", island_start, y0, x, y1)
-            x += ISLAND_GAP
+        island_start = None
+        for kind, net, x, island, index in self.elements():
+            if index == 0:
+                island_start = x - SOURCE_DRAIN / 2
+            if kind == "diffusion":
+                low, high = drawing.contact_column(x_centre + x, y0, y1, 0.1, not self.flip)
+                drawing.strap(x_centre + x, low, high, strap_track(net, x))
+                if index == len(island.nets) - 1:
+                    drawing.rect("diff", x_centre + island_start, y0, x_centre + x + SOURCE_DRAIN / 2, y1)
+            else:
+                gate_x.append(x_centre + x)
+                self.gate(drawing, x_centre + x, y0, y1, net, x, gate_track, self.tied(island, index))
         left = x_centre - self.diffusion_width / 2
         right = x_centre + self.diffusion_width / 2
         drawing.rect(implant, left - 0.125, y0 - 0.125, right + 0.125, y1 + 0.125)
-        drawing.rect("npc", min(gate_x) - 0.3, y1 + CONTACT_BOTTOM - 0.1,
-               max(gate_x) + 0.3, y1 + CONTACT_BOTTOM + CONTACT + 0.1)
+        if self.flip:
+            drawing.rect("npc", min(gate_x) - 0.3, y0 - CONTACT_BOTTOM - CONTACT - 0.1,
+                         max(gate_x) + 0.3, y0 - CONTACT_BOTTOM + 0.1)
+        else:
+            drawing.rect("npc", min(gate_x) - 0.3, y1 + CONTACT_BOTTOM - 0.1,
+                         max(gate_x) + 0.3, y1 + CONTACT_BOTTOM + CONTACT + 0.1)
         if device.lvt:
             drawing.rect("lvtn", left - 0.18, y0 - 0.18, right + 0.18, y1 + 0.18)
-        if self.taps:
-            for side in (-1, 1):
-                centre = x_centre + side * (self.diffusion_width / 2 + ISLAND_GAP + TAP_WIDTH / 2)
-                drawing.rect("tap", centre - TAP_WIDTH / 2, y0, centre + TAP_WIDTH / 2, y1)
-                drawing.rect(tap_implant, centre - TAP_WIDTH / 2 - 0.125, y0 - 0.125,
-                       centre + TAP_WIDTH / 2 + 0.125, y1 + 0.125)
-                _, strip_high = drawing.contact_column(centre, y0, y1, 0.1)
-                track = source_tracks(self.rail, centre - x_centre)
-                drawing.rect("met1", centre - STRIP / 2, track - TRACK / 2, centre + STRIP / 2, strip_high)
-                drawing.square("via1", centre, track, VIA1)
+        for side in (-1, 1):
+            centre = x_centre + side * self.tap_x
+            drawing.rect("tap", centre - TAP_WIDTH / 2, y0, centre + TAP_WIDTH / 2, y1)
+            drawing.rect(tap_implant, centre - TAP_WIDTH / 2 - 0.125, y0 - 0.125,
+                         centre + TAP_WIDTH / 2 + 0.125, y1 + 0.125)
+            low, high = drawing.contact_column(centre, y0, y1, 0.1, not self.flip)
+            drawing.strap(centre, low, high, strap_track(self.rail, side * self.tap_x))
 
-    def gate(self, drawing, centre, y0, y1, net, gate_tracks, offset, tied):
+    def gate(self, drawing, centre, y0, y1, net, offset, gate_track, tied):
         length = self.device.length
         pad = max(length, CONTACT + 0.1)
-        drawing.rect("poly", centre - length / 2, y0 - 0.13, centre + length / 2, y1 + PAD_BOTTOM)
-        drawing.rect("poly", centre - pad / 2, y1 + PAD_BOTTOM, centre + pad / 2, y1 + PAD_TOP)
-        contact_y = y1 + CONTACT_BOTTOM + CONTACT / 2
+        # the gate side, measured away from the diffusion
+        direction = -1 if self.flip else 1
+        edge = y0 if self.flip else y1
+        drawing.rect("poly", centre - length / 2, y0 - (PAD_BOTTOM if self.flip else 0.13),
+                     centre + length / 2, y1 + (0.13 if self.flip else PAD_BOTTOM))
+        drawing.rect("poly", centre - pad / 2, edge + direction * PAD_BOTTOM,
+                     centre + pad / 2, edge + direction * PAD_TOP)
+        contact_y = edge + direction * (CONTACT_BOTTOM + CONTACT / 2)
         drawing.square("licon", centre, contact_y, CONTACT)
-        drawing.rect("li", centre - CONTACT / 2, y1 + PAD_BOTTOM, centre + CONTACT / 2, y1 + PAD_TOP)
+        drawing.rect("li", centre - CONTACT / 2, edge + direction * PAD_BOTTOM,
+                     centre + CONTACT / 2, edge + direction * PAD_TOP)
         if tied:
             # A dummy's gate joins its outer source through li, so the dummy is a
             # device with all terminals on the rail, which LVS drops.
             side = -1 if offset < 0 else 1
             source = centre + side * (length / 2 + SOURCE_DRAIN / 2)
-            drawing.rect("li", source - CONTACT / 2, y1 - 0.2, source + CONTACT / 2, y1 + PAD_TOP)
-            drawing.rect("li", min(source - CONTACT / 2, centre), y1 + PAD_BOTTOM,
-                   max(source + CONTACT / 2, centre), y1 + PAD_TOP)
+            drawing.rect("li", source - CONTACT / 2, edge - direction * 0.2,
+                         source + CONTACT / 2, edge + direction * PAD_TOP)
+            drawing.rect("li", min(source - CONTACT / 2, centre), edge + direction * PAD_BOTTOM,
+                         max(source + CONTACT / 2, centre), edge + direction * PAD_TOP)
             return
         drawing.square("mcon", centre, contact_y, CONTACT)
-        track = gate_tracks(net, offset)
-        drawing.rect("met1", centre - STRIP / 2, contact_y - CONTACT / 2 - 0.06, centre + STRIP / 2, track + TRACK / 2)
-        drawing.square("via1", centre, track, VIA1)
+        near = contact_y - direction * (CONTACT / 2 + 0.06)
+        drawing.strap(centre, min(near, contact_y), max(near, contact_y), gate_track(net, offset))
 
 
-def dummy(rail):
-    return [rail, rail, rail]
+def centred_pairs(first, second, shared, other, gate_first, gate_second):
+    """Four fingers of each of two devices in one row, mirrored and with one centroid.
 
+    From the left the devices stand first, second, second, first, then second, first,
+    first, second: the right half is the left one mirrored with the devices swapped,
+    and both centroids fall on the centre line. Two fingers of a device that stand
+    together share their shared terminal, and single fingers keep that terminal
+    towards their neighbour pair.
+    """
+    nets = {first: (shared[0], gate_first, other[0]), second: (shared[1], gate_second, other[1])}
 
-def fingers(outer, gate, inner, count):
-    """Pins of one device with count fingers, outer terminal at both ends."""
-    pins = [outer]
-    for index in range(count):
-        pins += [gate, inner if index % 2 == 0 else outer]
-    return pins
+    def single(owner, shared_right):
+        shared_net, gate, other_net = nets[owner]
+        island = Island([other_net, gate, shared_net], [owner])
+        return island if shared_right else island.reversed()
 
+    def pair(owner):
+        shared_net, gate, other_net = nets[owner]
+        return Island([other_net, gate, shared_net, gate, other_net], [owner, owner])
 
-def chain(*devices):
-    """Devices of one island, each sharing its last terminal with the next."""
-    pins = list(devices[0])
-    for device in devices[1:]:
-        if device[0] != pins[-1]:
-            raise SystemExit(f"island breaks between {pins[-1]} and {device[0]}")
-        pins += device[1:]
-    return pins
-
-
-def rows_of(devices):
-    """Rows of one slice from the bottom, each its own mirror image once left and right swap."""
-    quad, latch, switch, load, reset = (devices[name] for name in ("M1", "M5", "M7", "M10", "M9"))
-    if quad.count != 2:
-        raise SystemExit("the quad is drawn as one finger a device in each of two rows")
-    for device in (latch, switch, load):
-        if device.count % 4:
-            raise SystemExit(f"{device.name} needs a multiple of four fingers, an even count in each of two rows")
-    m5 = fingers("a_left", "outp", "b_left", latch.count // 2)
-    m6 = fingers("a_right", "outn", "b_right", latch.count // 2)
-    m7 = fingers("b_left", "latch", "outn", switch.count // 2)
-    m8 = fingers("b_right", "latch", "outp", switch.count // 2)
-    m10 = fingers("vdd", "outp", "outn", load.count // 2)
-    m11 = fingers("vdd", "outn", "outp", load.count // 2)
-    return [
-        Row("quad_bottom", [dummy("vss"),
-                            ["vss", "refp", "a_right", "inn", "vss", "inp", "a_left", "refn", "vss"],
-                            dummy("vss")], quad, "vss"),
-        Row("quad_top", [dummy("vss"),
-                         ["vss", "refn", "a_left", "inp", "vss", "inn", "a_right", "refp", "vss"],
-                         dummy("vss")], quad, "vss"),
-        Row("latch_bottom", [dummy("vss"), m6, m5, dummy("vss")], latch, "vss"),
-        Row("latch_top", [dummy("vss"), m5, m6, dummy("vss")], latch, "vss"),
-        Row("switch_bottom", [dummy("vss"), m8, m7, dummy("vss")], switch, "vss"),
-        Row("switch_top", [dummy("vss"), m7, m8, dummy("vss")], switch, "vss"),
-        Row("load_bottom", [dummy("vdd"), chain(m11, m10), dummy("vdd")], load, "vdd"),
-        Row("load_top", [dummy("vdd"), chain(m10, m11), dummy("vdd")], load, "vdd"),
-        Row("reset", [dummy("vdd"),
-                      chain(fingers("vdd", "latch", "outn", reset.count),
-                            fingers("vdd", "latch", "outp", reset.count)),
-                      dummy("vdd")], reset, "vdd"),
-    ]
+    return [single(first, True), pair(second), single(first, False),
+            single(second, True), pair(first), single(second, False)]
 
 
 MIRROR = {"a_left": "a_right", "b_left": "b_right", "outn": "outp", "inp": "inn", "refn": "refp"}
 MIRROR.update({value: key for key, value in list(MIRROR.items())})
-
-# Riser columns of the left half, from the centre out. The right half mirrors
-# them with each net swapped for its partner. Nets in one column never share
-# a height. The screen is a vss riser between the two outputs' risers, which
-# would otherwise couple by several fF along their length.
-COLUMNS = [
-    ["inp", "b_left"], ["inn", "b_right"], ["refn", "outn"], ["screen"],
-    ["refp", "outp"], ["a_left", "latch"], ["a_right", "vdd"],
-]
-FIRST_COLUMN = 1.3      # clear of the link jumpers on the centre line
-JUMP = 0.55
-RISERS = {}
-for column, nets in enumerate(COLUMNS):
-    x = FIRST_COLUMN + column * RISER_PITCH
-    if nets == ["screen"]:
-        SCREEN = round(x, 3)
-        continue
-    for net in nets:
-        RISERS.setdefault(net, []).append(round(-x, 3))
-        RISERS.setdefault(MIRROR.get(net, net), []).append(round(x, 3))
-
-# Each pair of mirrored nets crosses the centre in link channels of two
-# tracks above the named rows. One net of the pair jumps the other in met3, so
-# every pair gets two links in which the jumping net alternates, stacked so
-# that both see the same neighbours.
-LINKS = {
-    "quad_top": [("a_right", "a_left"), ("a_left", "a_right")],
-    "latch_top": [("b_right", "b_left"), ("b_left", "b_right")],
-    "switch_top": [("outp", "outn"), ("outn", "outp")],
-}
+# side of each paired net's riser and load
+OWN_SIDE = {"a_left": -1, "b_left": -1, "outn": -1, "inp": -1, "refn": -1,
+            "a_right": 1, "b_right": 1, "outp": 1, "inn": 1, "refp": 1}
+# Riser distance from the centre line. Inputs and outputs share the innermost
+# column at heights that never meet; outputs keep it so that each load stays
+# capm.11 clear of its riser.
+RISER_X = {"outn": 1.35, "inp": 1.35, "refn": 2.15, "a_left": 2.95, "b_left": 3.75}
+RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
 RAILS = ("vss", "vdd")
-MARGIN = 0.2            # track beyond its last via
+# nets drawn as buses through the whole bank, in the channels that carry them
+BANK_BUSES = ("vdd", "latch")
+BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
+JUMP = 0.55             # jumper via from the centre line
+# pairs that cross the centre line, each crossing with one net over the other in met3
+CROSSING_PAIRS = (("a_left", "a_right"), ("b_left", "b_right"), ("outn", "outp"))
+# crossings with a vss track between the two nets
+SHIELDED = (("outn", "outp"),)
+# Crossings drawn with the jumper's bar on the lowest slot. No crossing is its own
+# mirror image, so the two crossings of the outputs differ in their surroundings;
+# of the eight ways to draw them, turning the first left the smallest difference
+# between outp and outn in the extraction.
+TURNED = {(("outn", "outp"), 0)}
 
 
 def mirror(net):
     return MIRROR.get(net, net)
 
 
-def segments(pins, shield):
-    """Track spans of one channel, each pin joined to the nearest riser of its net on its side.
+def rows_of(devices):
+    """Rows of one slice from the bottom."""
+    quad, latch, switch, load, reset = (devices[name] for name in ("M1", "M5", "M7", "M10", "M9"))
+    if quad.count != 2:
+        raise SystemExit("the quad is drawn as one finger a device in each of two rows")
+    for device in (latch, switch):
+        if device.count != 4:
+            raise SystemExit(f"{device.name} is drawn as four fingers in one row")
+    if load.count % 4:
+        raise SystemExit(f"{load.name} needs a multiple of four fingers, an even count in each of two rows")
+    m10 = fingers("M10", "vdd", "outp", "outn", load.count // 2)
+    m11 = fingers("M11", "vdd", "outn", "outp", load.count // 2)
+    quad_bottom = Island(["vss", "refp", "a_right", "inn", "vss", "inp", "a_left", "refn", "vss"],
+                         ["M4", "M3", "M2", "M1"])
+    quad_top = Island(["vss", "refn", "a_left", "inp", "vss", "inn", "a_right", "refp", "vss"],
+                      ["M1", "M2", "M3", "M4"])
+    latch_row = centred_pairs("M5", "M6", ("b_left", "b_right"), ("a_left", "a_right"), "outp", "outn")
+    # M8 stands where M5 does in the row below, so that the straps of one output meet
+    switch_row = centred_pairs("M8", "M7", ("outp", "outn"), ("b_right", "b_left"), "latch", "latch")
+    reset_row = (fingers("M9", "vdd", "latch", "outn", reset.count)
+                 + fingers("M12", "vdd", "latch", "outp", reset.count))
+    return [
+        Row("quad_bottom", [dummy("vss"), quad_bottom, dummy("vss")], quad, "vss", flip=True),
+        Row("quad_top", [dummy("vss"), quad_top, dummy("vss")], quad, "vss"),
+        Row("latch", [dummy("vss")] + latch_row + [dummy("vss")], latch, "vss"),
+        Row("switch", [dummy("vss")] + switch_row + [dummy("vss")], switch, "vss"),
+        Row("reset", [dummy("vdd"), reset_row, dummy("vdd")], reset, "vdd", flip=True),
+        Row("load_bottom", [dummy("vdd"), m10 + m11, dummy("vdd")], load, "vdd"),
+        Row("load_top", [dummy("vdd"), m11 + m10, dummy("vdd")], load, "vdd"),
+    ]
 
-    A rail with a pin on the centre line gets one span reaching both sides.
-    """
-    groups = {}
-    for net, x in pins:
-        ends = []
-        for side in (-1, 1):
-            if net in RAILS and abs(x) < 1e-6 or (x < 0) == (side < 0):
-                if net == "vss":
-                    ends.append(side * shield)
-                else:
-                    risers = [riser for riser in RISERS[net] if (riser < 0) == (side < 0)]
-                    ends.append(min(risers, key=lambda riser: abs(riser - x)))
-        groups.setdefault((net, tuple(ends)), []).append(x)
-    whole = {net: ends for net, ends in groups if len(ends) == 2}
-    merged = {}
-    for (net, ends), xs in groups.items():
-        merged.setdefault((net, whole.get(net, ends)), []).extend(xs)
-    spans = []
-    for (net, ends), xs in merged.items():
-        xs = sorted(set(xs))
-        spans.append((net, round(min(xs + list(ends)) - MARGIN, 3),
-                      round(max(xs + list(ends)) + MARGIN, 3), ends))
-    return spans
+
+def drawn_junctions(rows):
+    """Per device, the sorted (AD, PD, AS, PS) of its drawn fingers, drain and source by net."""
+    found = {}
+    for row in rows:
+        for owner, first, second in row.junctions():
+            found.setdefault(owner, []).append((first, second))
+    return found
 
 
-def assign(spans):
-    """Slots for mirrored pairs of spans together, slot 0 nearest the row."""
-    spans = sorted(spans, key=lambda span: (span[0] not in RAILS, span[0], span[1]))
-    slots = []
-    placed = {}
-    for span in spans:
-        if span in placed:
+def check_junctions(devices, rows):
+    """Refuse a schematic whose AD, AS, PD or PS differ from the drawn sources and drains."""
+    drawn = drawn_junctions(rows)
+    problems = []
+    for name, sides in sorted(drawn.items()):
+        device = devices[name]
+        expected = []
+        for first, second in sides:
+            drain_net = device.instances[0]["nodes"][0]
+            drain, source = (first, second) if first[0] == drain_net else (second, first)
+            expected.append(tuple(round(value, 6) for value in (drain[1], drain[2], source[1], source[2])))
+        written = []
+        for instance in device.instances:
+            values = instance["values"]
+            missing = [key for key in ("ad", "pd", "as", "ps") if key not in values]
+            if missing:
+                raise SystemExit(f"{instance['name']} has no {' '.join(missing).upper()}, "
+                                 "which the drawing fixes")
+            written.append(tuple(round(values[key], 6) for key in ("ad", "pd", "as", "ps")))
+        if sorted(expected) != sorted(written):
+            drawn_text = ", ".join("AD={} PD={} AS={} PS={}".format(*junction) for junction in sorted(expected))
+            problems.append(f"{name} is drawn as {drawn_text}")
+    if problems:
+        raise SystemExit("the schematic's junctions differ from the drawing: " + "; ".join(problems))
+
+
+class Group:
+    """Tracks of a channel that take one or two adjacent slots."""
+
+    def __init__(self, name, slots, tracks, link=None):
+        self.name = name
+        self.slots = slots
+        self.tracks = tracks        # (net, low, high, slot offset, reaches) with reaches the riser x
+        self.link = link            # (under, over) when the pair crosses here
+
+
+class Channel:
+    def __init__(self, name, below, above, buses=(), screen=False):
+        self.name = name
+        self.screen = screen        # a vss track for the screen between the output risers
+        self.below = below          # (row, side) or None, side "strap" or "gate"
+        self.above = above
+        self.buses = list(buses)
+
+    def pins(self):
+        """(net, x, from below) of every strap that lands in the channel."""
+        pins = []
+        for neighbour, from_below in ((self.below, True), (self.above, False)):
+            if neighbour is None:
+                continue
+            row, side = neighbour
+            chosen = row.strap_pins() if side == "strap" else row.gate_pins()
+            pins += [(net, round(x, 4), from_below) for net, x in chosen]
+        return pins
+
+
+def span(xs):
+    return round(min(xs) - MARGIN, 4), round(max(xs) + MARGIN, 4)
+
+
+def groups_of(channel, pins, risers, shield, crossings, split_rails):
+    """Track groups of one channel."""
+    nets = {}
+    for net, x, from_below in pins:
+        nets.setdefault(net, []).append((x, from_below))
+    groups = []
+    if channel.screen:
+        groups.append(Group("screen", 1, [("vss", -shield, shield, 0, None)]))
+    done = set()
+    for net in sorted(nets):
+        if net in done:
             continue
-        net, low, high, ends = span
-        partner = (mirror(net), round(-high, 3), round(-low, 3), tuple(sorted(-end for end in ends)))
-        if partner not in spans:
-            raise SystemExit(f"track of {net} from {low} to {high} um has no mirror image")
-        group = [span] if partner == span else [span, partner]
-        for index in range(len(slots) + 1):
-            if index == len(slots):
-                slots.append([])
-            if all(high_ + 0.14 < other[1] or low_ - 0.14 > other[2]
-                   for _, low_, high_, _ in group for other in slots[index]):
-                slots[index].extend(group)
-                for member in group:
-                    placed[member] = index
-                break
-    return placed, len(slots)
+        if net in channel.buses or net in RAILS:
+            sources = [True, False] if split_rails and len({b for _, b in nets[net]}) == 2 else [None]
+            for source in sources:
+                if net in channel.buses:
+                    low, high = -shield, shield
+                else:
+                    low, high = -shield, shield
+                groups.append(Group(f"{net}:{source}", 1, [(net, low, high, 0, None)]))
+                groups[-1].source = source
+            done.add(net)
+            continue
+        partner = mirror(net)
+        if partner not in nets or partner == net or net not in OWN_SIDE:
+            raise SystemExit(f"{channel.name}: {net} has no mirrored partner in the channel")
+        done.update((net, partner))
+        left_net = net if OWN_SIDE[net] < 0 else partner
+        right_net = partner if left_net == net else net
+        far = [x for x, _ in nets[left_net] if x > 0] + [x for x, _ in nets[right_net] if x < 0]
+        if far:
+            pair = (left_net, right_net)
+            if pair not in CROSSING_PAIRS:
+                raise SystemExit(f"{channel.name}: {left_net} and {right_net} would cross the centre line")
+            count = crossings.get(pair, 0)
+            crossings[pair] = count + 1
+            # the net over the other in met3 alternates between the crossings of a pair
+            under, over = (left_net, right_net) if count % 2 else (right_net, left_net)
+            groups.append(link_group(under, over, nets, risers, shield if pair in SHIELDED else None,
+                                     turned=(pair, count) in TURNED))
+        else:
+            tracks = []
+            for member in (left_net, right_net):
+                xs = [x for x, _ in nets[member]]
+                reach = risers.get(member)
+                tracks.append((member, *span(xs + ([reach] if reach is not None else [])), 0, reach))
+            groups.append(Group(left_net, 1, tracks))
+    return groups
+
+
+def link_group(under, over, nets, risers, shield=None, turned=False):
+    """A crossing: under runs low on its left and high on its right, over the reverse.
+
+    Under turns up in met2 on the centre line; over jumps it in met3 between vias
+    JUMP either side. With shield, a vss track between the two, open on the centre
+    line for the turn, keeps the pair from coupling along its length.
+    """
+    top = 2 if shield is not None else 1
+    tracks = []
+    if shield is not None:
+        tracks += [("vss", -shield, -TRACK / 2 - 0.14, 1, None), ("vss", TRACK / 2 + 0.14, shield, 1, None)]
+    for net in (under, over):
+        left = [x for x, _ in nets[net] if x < 0]
+        right = [x for x, _ in nets[net] if x > 0]
+        reach = risers.get(net)
+        if reach is not None:
+            (left if reach < 0 else right).append(reach)
+        low_slot, high_slot = (0, top) if (net == under) != turned else (top, 0)
+        if net == under:
+            left_end, right_end = TRACK / 2, -TRACK / 2
+        else:
+            # a pin nearer the centre than the jumper via pulls the track in
+            left_end = max([-JUMP + MARGIN] + [x + 0.13 for x in left if x > -JUMP])
+            right_end = min([JUMP - MARGIN] + [x - 0.13 for x in right if x < JUMP])
+            if left_end > -TRACK / 2 - 0.14 or right_end < TRACK / 2 + 0.14:
+                raise SystemExit(f"a pin of {net} stands too near the centre line to cross")
+        left_low = min(left) - MARGIN if left else left_end - 0.3
+        right_high = max(right) + MARGIN if right else right_end + 0.3
+        if net == over:
+            left_low = min(left_low, -JUMP - MARGIN)
+            right_high = max(right_high, JUMP + MARGIN)
+        tracks.append((net, round(left_low, 4), round(left_end, 4), low_slot, reach if reach is not None and reach < 0 else None))
+        tracks.append((net, round(right_end, 4), round(right_high, 4), high_slot, reach if reach is not None and reach > 0 else None))
+    group = Group(f"{under}^{over}", top + 1, tracks, link=(under, over))
+    group.turned = turned
+    return group
+
+
+def slot_of(group, net, x, from_below):
+    """Slot offset in the group that a pin of net at x lands on, or None."""
+    if getattr(group, "source", None) is not None and group.source != from_below:
+        return None
+    for name, low, high, offset, _ in group.tracks:
+        if name == net and low <= x <= high:
+            return offset
+    return None
+
+
+def order_groups(channel, groups, pins):
+    """The first order of groups in which no strap from below meets one from above."""
+    def placement(order):
+        slots = {}
+        base = 0
+        for group in order:
+            for net, x, from_below in pins:
+                offset = slot_of(group, net, x, from_below)
+                if offset is not None and (net, x, from_below) not in slots:
+                    slots[(net, x, from_below)] = base + offset
+            base += group.slots
+        return slots
+
+    def valid(order):
+        slots = placement(order)
+        if len(slots) != len(pins):
+            return False
+        lower = [(net, x, slots[(net, x, True)]) for net, x, from_below in pins if from_below]
+        upper = [(net, x, slots[(net, x, False)]) for net, x, from_below in pins if not from_below]
+        for net, x, slot in lower:
+            for other, other_x, other_slot in upper:
+                if net != other and abs(x - other_x) < STRAP_CLEARANCE and slot >= other_slot:
+                    return False
+                # one net's straps meeting from both sides must land on one track
+                if net == other and abs(x - other_x) < STRAP_CLEARANCE and slot != other_slot:
+                    return False
+        # stacked crossings would bring their met3 jumpers too close
+        links = [group.link is not None for group in order]
+        return not any(first and second for first, second in zip(links, links[1:]))
+
+    def rank(group):
+        # straps from below only first, from above only last
+        sides = {from_below for net, x, from_below in pins
+                 if slot_of(group, net, x, from_below) is not None}
+        return 0 if sides == {True} else 2 if sides == {False} else 1
+
+    first = sorted(groups, key=lambda group: (rank(group), group.name))
+    for spacers in range(3):
+        candidates = first + [Group(f"spacer{index}", 1, []) for index in range(spacers)]
+        for order in itertools.permutations(candidates):
+            if valid(order):
+                return list(order), placement(order)
+    return None, None
 
 
 class Slice:
     def __init__(self, devices):
         self.rows = rows_of(devices)
+        quad_bottom, quad_top, latch, switch, reset, load_bottom, load_top = self.rows
+        self.channels = [
+            Channel("buses", None, (quad_bottom, "gate")),
+            Channel("node_a", (quad_bottom, "strap"), (quad_top, "strap")),
+            Channel("inputs", (quad_top, "gate"), (latch, "strap")),
+            Channel("outputs", (latch, "gate"), (switch, "strap")),
+            Channel("latch", (switch, "gate"), (reset, "gate"), buses=["latch"], screen=True),
+            Channel("drains", (reset, "strap"), (load_bottom, "strap"), buses=["vdd"]),
+            Channel("loads", (load_bottom, "gate"), (load_top, "strap"), buses=["vdd"]),
+            Channel("top", (load_top, "gate"), None),
+        ]
         widest = max(row.half_width for row in self.rows)
-        outermost = max(abs(x) for xs in RISERS.values() for x in xs) + RISER / 2
+        capacitor = devices["C1"]
+        self.capacitor_x = self.load_inner(capacitor)
+        outermost = max(max(RISER_X.values()) + RISER / 2, self.capacitor_x + capacitor.width + 0.14)
         self.shield = snap(max(widest, outermost) + 0.8)
+        risers = {net: OWN_SIDE[net] * x for net, x in RISER_X.items()}
+        crossings = {}
         self.plan = []
-        for row in self.rows:
-            sources, gates = row.pins()
-            gates = [(net, x) for net, x in gates if net != row.rail]
-            source_slots = assign(segments(sources, self.shield))
-            gate_slots = assign(segments(gates, self.shield))
-            self.plan.append((row, source_slots, gate_slots))
+        for channel in self.channels:
+            if channel.name == "buses":
+                self.plan.append((channel, None, None))
+                continue
+            pins = channel.pins()
+            for split in (False, True):
+                groups = groups_of(channel, pins, risers, self.shield, dict(crossings), split)
+                order, slots = order_groups(channel, groups, pins)
+                if order is not None:
+                    break
+            if order is None:
+                raise SystemExit(f"{channel.name}: no order of tracks keeps the straps apart")
+            groups_of(channel, pins, risers, self.shield, crossings, split)
+            self.plan.append((channel, order, slots))
+        odd = [pair for pair, count in crossings.items() if count % 2]
+        if odd:
+            raise SystemExit(f"{' and '.join(map(str, odd))} cross the centre line an odd number of times")
 
-    def screen_track(self, drawing, x_centre, height):
-        drawing.rect("met2", x_centre - self.shield, height - TRACK / 2, x_centre + self.shield, height + TRACK / 2)
-        self.vss_tracks.append((-self.shield, self.shield, height))
-
-    def draw(self, drawing, x_centre, y_bottom):
-        """Rows, tracks and links from y_bottom. Returns the track heights on each riser."""
-        attached = {}
-        self.vss_tracks = []
-        y = y_bottom
-        for row, (source_slot, source_count), (gate_slot, gate_count) in self.plan:
-            source_y = {span: y + (source_count - 1 - slot) * SLOT + SLOT / 2
-                        for span, slot in source_slot.items()}
-            y0 = y + source_count * SLOT + 0.3
-            y1 = y0 + row.finger_width
-            gate_y = {span: y1 + FIRST_GATE_TRACK + slot * SLOT for span, slot in gate_slot.items()}
-            row.draw(drawing, x_centre, y0, nearest(source_y), nearest(gate_y))
-            for track_y in (source_y, gate_y):
-                for (net, low, high, ends), height in track_y.items():
-                    drawing.rect("met2", x_centre + low, height - TRACK / 2, x_centre + high, height + TRACK / 2)
-                    if net == "vss":
-                        self.vss_tracks.append((low, high, height))
-                    for end in ends:
-                        attached.setdefault((net, end), []).append(height)
-            y = y1 + FIRST_GATE_TRACK + (gate_count - 1) * SLOT + SLOT / 2
-            row.bottom_diffusion, row.top_diffusion = y0, y1
-            if row.name in LINKS:
-                # vss tracks above and below the stack, so both links see the same neighbours
-                for index, nets in enumerate(LINKS[row.name]):
-                    if index == 0:
-                        self.screen_track(drawing, x_centre, y + SLOT / 2)
-                        y += SLOT
-                    link(drawing, x_centre, y, nets, attached)
-                    y += 2.5 * SLOT
-                self.screen_track(drawing, x_centre, y)
-                y += SLOT / 2
-        self.top = y
-        return attached
+    @staticmethod
+    def load_inner(capacitor):
+        # capm.11 and capm.2b_a keep unrelated met3 1.34 um from the capacitor
+        return snap(RISER_X["outp"] + RISER / 2 + 1.4)
 
 
-def nearest(track_y):
-    """Height of the track that each pin of a row lands on."""
-    def lookup(net, x):
-        for (name, low, high, ends), height in track_y.items():
-            if name == net and low <= x <= high:
-                return height
-        raise SystemExit(f"no track for {net} at {x:.3f} um")
-    return lookup
-
-
-def link(drawing, x_centre, y, nets, attached):
-    """Join the left and right risers of a mirrored pair across the centre.
-
-    The first net runs on the lower track left of the centre and the upper one
-    right of it; its partner does the opposite and jumps the first in met3, so
-    only the short jumper differs between the two.
-    """
-    first, second = nets
-    lower, upper = y + SLOT / 2, y + 1.5 * SLOT
-    first_left = min(RISERS[first])
-    first_right = max(RISERS[first])
-    second_left = min(RISERS[second])
-    second_right = max(RISERS[second])
-    jump = JUMP
-    # first net, under the jumper
-    drawing.rect("met2", x_centre + first_left - MARGIN, lower - TRACK / 2, x_centre + TRACK / 2, lower + TRACK / 2)
-    drawing.rect("met2", x_centre - TRACK / 2, lower - TRACK / 2, x_centre + TRACK / 2, upper + TRACK / 2)
-    drawing.rect("met2", x_centre - TRACK / 2, upper - TRACK / 2, x_centre + first_right + MARGIN, upper + TRACK / 2)
-    # second net, over it in met3
-    drawing.rect("met2", x_centre + second_left - MARGIN, upper - TRACK / 2, x_centre - jump + MARGIN, upper + TRACK / 2)
-    drawing.rect("met2", x_centre + jump - MARGIN, lower - TRACK / 2, x_centre + second_right + MARGIN, lower + TRACK / 2)
-    drawing.square("via2", x_centre - jump, upper, VIA2)
-    drawing.square("via2", x_centre + jump, lower, VIA2)
-    drawing.rect("met3", x_centre - jump - RISER / 2, upper - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
-    drawing.rect("met3", x_centre + jump - RISER / 2, lower - RISER / 2, x_centre + jump + RISER / 2, upper + RISER / 2)
-    attached.setdefault((first, first_left), []).append(lower)
-    attached.setdefault((first, first_right), []).append(upper)
-    attached.setdefault((second, second_left), []).append(upper)
-    attached.setdefault((second, second_right), []).append(lower)
+def link(drawing, x_centre, group, heights):
+    """Draw a crossing's met2 turn and met3 jumper; the tracks are drawn with the others."""
+    under, over = group.link
+    low, high = heights[0], heights[-1]
+    drawing.rect("met2", x_centre - TRACK / 2, low - TRACK / 2, x_centre + TRACK / 2, high + TRACK / 2)
+    # over's left part, and the jumper's bar, on the top slot unless the link is turned
+    bar, other = (low, high) if group.turned else (high, low)
+    drawing.square("via2", x_centre - JUMP, bar, VIA2)
+    drawing.square("via2", x_centre + JUMP, other, VIA2)
+    drawing.rect("met3", x_centre - JUMP - RISER / 2, bar - RISER / 2, x_centre + JUMP + RISER / 2, bar + RISER / 2)
+    drawing.rect("met3", x_centre + JUMP - RISER / 2, low - RISER / 2, x_centre + JUMP + RISER / 2, high + RISER / 2)
 
 
 def riser(drawing, x, y_low, y_high, vias):
@@ -495,23 +709,20 @@ def riser(drawing, x, y_low, y_high, vias):
         drawing.square("via2", x, y, VIA2)
 
 
-def mim(drawing, x_centre, y_bottom, width, length, plate_low, plate_high):
-    """cap_mim_m3_1 with its capm centred on x_centre; returns the capm's bottom and top."""
-    x0 = x_centre - width / 2
-    x1 = x_centre + width / 2
-    y0 = y_bottom + 0.2
+def mim(drawing, x0, y0, width, length, plate):
+    """cap_mim_m3_1 with its capm from (x0, y0); plate is the met3 bottom plate's x span."""
+    x1 = x0 + width
     y1 = y0 + length
-    drawing.rect("met3", plate_low, y_bottom, plate_high, y1 + 0.2)
+    drawing.rect("met3", plate[0], y0 - 0.3, plate[1], y1 + 0.3)
     drawing.rect("capm", x0, y0, x1, y1)
     drawing.rect("met4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
     columns = int((width - 0.4 - VIA3) / 0.4 + 1e-9) + 1
     rows = int((length - 0.4 - VIA3) / 0.4 + 1e-9) + 1
-    x_first = x_centre - (columns - 1) * 0.2
+    x_first = (x0 + x1) / 2 - (columns - 1) * 0.2
     y_first = (y0 + y1) / 2 - (rows - 1) * 0.2
     for column in range(columns):
         for row in range(rows):
             drawing.square("via3", x_first + column * 0.4, y_first + row * 0.4, VIA3)
-    return y0, y1
 
 
 SLICES = [
@@ -519,93 +730,177 @@ SLICES = [
     ("middle", {"refp": "tap_c", "refn": "tap_c"}),
     ("lower", {"refp": "tap_n", "refn": "tap_p"}),
 ]
-BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
-TOP_BUSES = ["latch", "vdd"]
 SHIELD = 0.6
-# capm.11 keeps unrelated met3 1.34 um from the capacitor
-MIM_CLEARANCE = 1.8
+
+
+def layout_slice(slice_):
+    """Heights of every track and row, the same in each slice."""
+    y = 0.0
+    bus_y = {}
+    for index, net in enumerate(reversed(BOTTOM_BUSES)):
+        bus_y[net] = y + SLOT / 2 + index * SLOT
+    y = bus_y[BOTTOM_BUSES[0]]
+    tracks = {}
+    rows = {}
+    previous_side = "gate"
+    for channel, order, slots in slice_.plan[1:]:
+        row, side = channel.below
+        if row.name not in rows:
+            bottom = y + (GATE_SIDE if previous_side == "gate" else STRAP_SIDE)
+            rows[row.name] = bottom
+        top_of_row = rows[row.name] + row.finger_width
+        first = top_of_row + (GATE_SIDE if side == "gate" else STRAP_SIDE)
+        base = first
+        heights = {}
+        for group in order:
+            heights[group.name] = [base + offset * SLOT for offset in range(group.slots)]
+            base += group.slots * SLOT
+        tracks[channel.name] = (heights, {pin: first + slot * SLOT for pin, slot in slots.items()})
+        y = base - SLOT
+        if channel.above is not None:
+            previous_side = channel.above[1]
+    return bus_y, rows, tracks, y + SLOT / 2
 
 
 def draw_bank(devices):
     drawing = Drawing("comparator_bank")
     slice_ = Slice(devices)
+    check_junctions(devices, slice_.rows)
+    bus_y, row_y, tracks, top = layout_slice(slice_)
     pitch = 2 * slice_.shield
     centres = [(index - 1) * pitch for index in range(len(SLICES))]
     left = centres[0] - slice_.shield
     right = centres[-1] + slice_.shield
     capacitor = devices["C1"]
+    reset, load_bottom = slice_.rows[4], slice_.rows[5]
+    load_y = snap((row_y[reset.name] + row_y[load_bottom.name] + load_bottom.finger_width) / 2
+                  - capacitor.length / 2)
+    bank_tracks = []
 
     for (name, references), centre in zip(SLICES, centres):
-        attached = slice_.draw(drawing, centre, 0.0)
-        if name == SLICES[0][0]:
-            bus_y = {net: -(index + 0.5) * SLOT - 0.3 for index, net in enumerate(BOTTOM_BUSES)}
-            bus_y.update({net: slice_.top + (index + 0.5) * SLOT + 0.3
-                          for index, net in enumerate(TOP_BUSES)})
-            mim_bottom = bus_y[TOP_BUSES[-1]] + SLOT + MIM_CLEARANCE
+        attached = {}
+        # rows, each strap finding its track by net and x
+        for channel, order, slots in slice_.plan[1:]:
+            heights, pin_y = tracks[channel.name]
+            for group in order:
+                for net, low, high, offset, reach in group.tracks:
+                    height = heights[group.name][offset]
+                    if net in channel.buses:
+                        bank_tracks.append((net, height))
+                        continue
+                    drawing.rect("met2", centre + low, height - TRACK / 2, centre + high, height + TRACK / 2)
+                    if reach is not None:
+                        attached.setdefault(net, []).append(height)
+                if group.link is not None:
+                    link(drawing, centre, group, heights[group.name])
+        for row in slice_.rows:
+            strap_channel, gate_channel = None, None
+            for channel, _, _ in slice_.plan[1:]:
+                for neighbour in (channel.below, channel.above):
+                    if neighbour is not None and neighbour[0] is row:
+                        if neighbour[1] == "strap":
+                            strap_channel = channel.name
+                        else:
+                            gate_channel = channel.name
 
-        # risers, extended to their bus or load
-        for (net, x), heights in attached.items():
-            if net == "vss":
-                continue
+            def lookup(channel_name, from_below):
+                def find(net, x):
+                    pin_y = tracks[channel_name][1]
+                    key = (net, round(x, 4), from_below)
+                    if key not in pin_y:
+                        raise SystemExit(f"no track for {net} at {x:.3f} um in {channel_name}")
+                    return pin_y[key]
+                return find
+
+            def bus_lookup(net, x):
+                return bus_y[references.get(net, net)]
+
+            strap_from_below = row.flip
+            strap_track = lookup(strap_channel, strap_from_below)
+            if gate_channel is None:
+                gate_track = bus_lookup
+            else:
+                gate_track = lookup(gate_channel, not strap_from_below)
+            row.draw(drawing, centre, row_y[row.name], strap_track, gate_track)
+
+        # risers
+        for net, heights in attached.items():
+            x = OWN_SIDE[net] * RISER_X[net]
             heights = sorted(set(heights))
-            bus = references.get(net, net)
-            if bus in bus_y:
-                heights.append(bus_y[bus])
             low, high = min(heights), max(heights)
-            if (net, x) in (("outn", min(RISERS["outn"])), ("outp", max(RISERS["outp"]))):
-                high = mim_bottom - MIM_CLEARANCE
+            if net in ("inp", "inn", "refp", "refn"):
+                bus = bus_y[references.get(net, net)]
+                heights.append(bus)
+                low = bus
             riser(drawing, centre + x, low, high, heights)
 
-        # screens between the output risers
-        for side in (-1, 1):
-            x = side * SCREEN
-            heights = [bus_y["vss"]] + [height for low, high, height in slice_.vss_tracks
-                                        if low + MARGIN <= x <= high - MARGIN]
-            riser(drawing, centre + x, min(heights), mim_bottom - MIM_CLEARANCE, heights)
+        # vss screen between the output risers, clear of the jumpers above and below
+        crossings = {channel.name: [tracks[channel.name][0][group.name] for group in order if group.link]
+                     for channel, order, _ in slice_.plan[1:]}
+        low = max(heights[-1] for heights in crossings["outputs"]) + RISER / 2 + 1.5 + 0.2
+        high = min(heights[0] for heights in crossings["loads"]) - RISER / 2 - 1.5 - 0.2
+        riser(drawing, centre, low, high, [tracks["latch"][0]["screen"][0]])
 
-        # matched loads, top plate to the output riser through met4
+        # matched loads, each over its own output's devices with the top plate to its riser
         for net, side in (("outn", -1), ("outp", 1)):
-            x = min(RISERS[net]) if side < 0 else max(RISERS[net])
-            # capm.2b keeps the two bottom plates 1.2 um apart
-            middle = side * max(abs(x), capacitor.width / 2 + 1.4)
-            if abs(middle - x) > capacitor.width / 2 - 0.4:
-                raise SystemExit("the output riser misses its capacitor's top plate")
-            plate = (side * slice_.shield, middle - side * (capacitor.width / 2 + 0.2))
-            y0, y1 = mim(drawing, centre + middle, mim_bottom, capacitor.width, capacitor.length,
-                         centre + min(plate), centre + max(plate))
-            top = mim_bottom - MIM_CLEARANCE
-            drawing.square("via3", centre + x, top, VIA3)
-            drawing.rect("met4", centre + x - 0.3, top - VIA3 / 2 - 0.1, centre + x + 0.3, y0 + 0.5)
-            drawing.label("met4", f"{net}_{name}", centre + middle, (y0 + y1) / 2)
-        slice_top = y1 + 0.2
+            inner = slice_.capacitor_x
+            x0 = centre + (side * inner if side > 0 else -inner - capacitor.width)
+            plate = (centre + side * (inner - 0.14), centre + side * slice_.shield)
+            mim(drawing, x0, load_y, capacitor.width, capacitor.length, sorted(plate))
+            x = centre + side * RISER_X[net]
+            middle = load_y + capacitor.length / 2
+            drawing.square("via3", x, middle, VIA3)
+            drawing.rect("met4", x - 0.3 * side, middle - 0.3, x0 + (0.5 if side > 0 else capacitor.width - 0.5),
+                         middle + 0.3)
+            drawing.label("met4", f"{net}_{name}", x0 + capacitor.width / 2, middle)
 
-    # buses below and above the slices
+    # buses through the bank
     for net, y in bus_y.items():
         drawing.rect("met2", left - 1.0, y - TRACK / 2, right + 1.0, y + TRACK / 2)
         drawing.label("met2", net, left - 0.5, y)
+    bank_tracks = sorted(set(bank_tracks))
+    labelled = set()
+    for net, y in bank_tracks:
+        drawing.rect("met2", left - 1.5, y - TRACK / 2, right + 1.5, y + TRACK / 2)
+        if net not in labelled:
+            drawing.label("met2", net, left - 1.0, y)
+            labelled.add(net)
+    # vdd buses joined beyond both ends
+    vdd = [y for net, y in bank_tracks if net == "vdd"]
+    for x in (left - 1.2, right + 1.2):
+        riser(drawing, x, min(vdd), max(vdd), vdd)
 
-    # shields between and beside the slices
+    # shields between and beside the slices, open where a bank bus passes
+    bottom = bus_y[BOTTOM_BUSES[0]] + TRACK / 2 + 0.3
+    gaps = sorted((y - TRACK / 2 - 0.3, y + TRACK / 2 + 0.3) for _, y in bank_tracks)
+    pieces = []
+    start = bottom
+    for low, high in gaps:
+        pieces.append((start, low))
+        start = high
+    pieces.append((start, top))
     for index in range(len(SLICES) + 1):
         x = left + index * pitch
-        drawing.rect("met1", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
-        drawing.rect("met2", x - SHIELD / 2, 0.0, x + SHIELD / 2, slice_.top)
-        drawing.rect("met3", x - SHIELD / 2, bus_y["vss"] - TRACK / 2 - 0.1, x + SHIELD / 2, slice_top)
-        drawing.rect("met4", x - SHIELD / 2, mim_bottom - MIM_CLEARANCE, x + SHIELD / 2, slice_top)
+        for low, high in pieces:
+            drawing.rect("met1", x - SHIELD / 2, low, x + SHIELD / 2, high)
+            drawing.rect("met2", x - SHIELD / 2, low, x + SHIELD / 2, high)
+            y = low + 0.3
+            while y < high - 0.3:
+                drawing.square("via1", x, y, VIA1)
+                drawing.square("via2", x, y, VIA2)
+                y += 1.2
+        drawing.rect("met3", x - SHIELD / 2, bus_y["vss"] - TRACK / 2 - 0.1, x + SHIELD / 2, top)
         drawing.square("via2", x, bus_y["vss"], VIA2)
-        y = 0.4
-        while y < slice_.top - 0.4:
-            drawing.square("via1", x, y, VIA1)
-            drawing.square("via2", x, y, VIA2)
-            y += 1.2
-        y = mim_bottom - MIM_CLEARANCE + 0.4
-        while y < slice_top - 0.4:
+        drawing.rect("met4", x - SHIELD / 2, load_y - 0.3, x + SHIELD / 2, load_y + capacitor.length + 0.3)
+        y = load_y
+        while y < load_y + capacitor.length:
             drawing.square("via3", x, y, VIA3)
             y += 1.2
 
     # one n-well under the PMOS rows of all slices
     pmos = [row for row in slice_.rows if row.device.pmos]
-    drawing.rect("nwell", left - 1.0, min(row.bottom_diffusion for row in pmos) - 0.4,
-           right + 1.0, max(row.top_diffusion for row in pmos) + 0.4)
+    drawing.rect("nwell", left - 1.0, min(row_y[row.name] for row in pmos) - 0.4,
+                 right + 1.0, max(row_y[row.name] + row.finger_width for row in pmos) + 0.4)
     return drawing
 
 
