@@ -221,7 +221,7 @@ class Row:
     on the other; flip puts the gates below.
     """
 
-    def __init__(self, name, islands, device, rail, flip=False):
+    def __init__(self, name, islands, device, rail, flip=False, centre_gap=ISLAND_GAP):
         self.name = name
         self.islands = islands
         self.device = device
@@ -229,8 +229,13 @@ class Row:
         self.flip = flip
         self.finger_width = snap(device.finger_width)
         self.pitch = device.length + SOURCE_DRAIN
+        if centre_gap != ISLAND_GAP and len(islands) % 2:
+            raise SystemExit(f"{name}: a gap on the centre line needs an even count of islands")
+        self.gaps = [ISLAND_GAP] * (len(islands) - 1)
+        if centre_gap != ISLAND_GAP:
+            self.gaps[len(islands) // 2 - 1] = centre_gap
         widths = [len(island.owners) * self.pitch + SOURCE_DRAIN for island in islands]
-        self.diffusion_width = sum(widths) + ISLAND_GAP * (len(islands) - 1)
+        self.diffusion_width = sum(widths) + sum(self.gaps)
         self.tap_x = self.diffusion_width / 2 + ISLAND_GAP + TAP_WIDTH / 2
         self.half_width = self.tap_x + TAP_WIDTH / 2
 
@@ -238,7 +243,7 @@ class Row:
         """Each source, drain and gate as (kind, net, x, island, index), x from the centre line."""
         items = []
         x = -self.diffusion_width / 2
-        for island in self.islands:
+        for number, island in enumerate(self.islands):
             for index, net in enumerate(island.nets):
                 if index % 2 == 0:
                     items.append(("diffusion", net, x + SOURCE_DRAIN / 2, island, index))
@@ -246,8 +251,13 @@ class Row:
                 else:
                     items.append(("gate", net, x + self.device.length / 2, island, index))
                     x += self.device.length
-            x += ISLAND_GAP
+            x += self.gaps[number] if number < len(self.gaps) else 0
         return items
+
+    def centroid(self, owner):
+        xs = [x for kind, net, x, island, index in self.elements()
+              if kind == "gate" and island.owners[index // 2] == owner]
+        return sum(xs) / len(xs)
 
     def tied(self, island, index):
         return island.owners[index // 2] is None
@@ -380,20 +390,39 @@ OWN_SIDE = {"a_left": -1, "b_left": -1, "outn": -1, "inp": -1, "refn": -1,
 # capm.11 clear of its riser.
 RISER_X = {"outn": 1.35, "inp": 1.35, "refn": 2.15, "a_left": 2.95, "b_left": 3.75}
 RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
+# Pairs that cross twice, side by side in one channel, with each net over the other
+# once, and reach both sides elsewhere through a riser on each side. Node B's
+# crossings in two channels moved the threshold by 4 mV at tt, the sign following
+# which net jumped near the outputs.
+DOUBLE = {("b_left", "b_right"): ("inputs", "b_left"), ("a_left", "a_right"): ("node_a", "a_right")}
+FAR_RISER_X = {"b_left": 4.55, "b_right": 4.55, "a_left": 5.35, "a_right": 5.35}
+
+
+def riser_positions(net):
+    """x of each riser of a net, own side first."""
+    positions = [OWN_SIDE[net] * RISER_X[net]]
+    if net in FAR_RISER_X:
+        positions.append(-OWN_SIDE[net] * FAR_RISER_X[net])
+    return positions
 RAILS = ("vss", "vdd")
 # nets drawn as buses through the whole bank, in the channels that carry them
 BANK_BUSES = ("vdd", "latch")
 BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
 JUMP = 0.55             # jumper via from the centre line
+# Rows whose nets cross keep their pins this far from the centre line, clear of
+# the jumpers; pins near the jumper made the two nets of a crossing see different
+# neighbours there and moved the threshold by 3.7 mV at tt.
+CENTRE_GAP = 2.4
 # pairs that cross the centre line, each crossing with one net over the other in met3
 CROSSING_PAIRS = (("a_left", "a_right"), ("b_left", "b_right"), ("outn", "outp"))
 # crossings with a vss track between the two nets
 SHIELDED = (("outn", "outp"),)
-# Crossings drawn with the jumper's bar on the lowest slot. No crossing is its own
-# mirror image, so the two crossings of the outputs differ in their surroundings;
-# of the eight ways to draw them, turning the first left the smallest difference
-# between outp and outn in the extraction.
-TURNED = {(("outn", "outp"), 0)}
+# No crossing is its own mirror image, so the two crossings of a pair differ in
+# their surroundings. Of the eight ways to draw the outputs' two crossings (which
+# net jumps first, either crossing turned with its bar low), this one left the
+# smallest difference between outp and outn in the extraction.
+JUMPS_FIRST = {("outn", "outp"): "outp"}
+TURNED = set()
 
 
 def mirror(net):
@@ -421,15 +450,20 @@ def rows_of(devices):
     switch_row = centred_pairs("M8", "M7", ("outp", "outn"), ("b_right", "b_left"), "latch", "latch")
     reset_row = (fingers("M9", "vdd", "latch", "outn", reset.count)
                  + fingers("M12", "vdd", "latch", "outp", reset.count))
-    return [
+    rows = [
         Row("quad_bottom", [dummy("vss"), quad_bottom, dummy("vss")], quad, "vss", flip=True),
         Row("quad_top", [dummy("vss"), quad_top, dummy("vss")], quad, "vss"),
-        Row("latch", [dummy("vss")] + latch_row + [dummy("vss")], latch, "vss"),
-        Row("switch", [dummy("vss")] + switch_row + [dummy("vss")], switch, "vss"),
+        Row("latch", [dummy("vss")] + latch_row + [dummy("vss")], latch, "vss", centre_gap=CENTRE_GAP),
+        Row("switch", [dummy("vss")] + switch_row + [dummy("vss")], switch, "vss", centre_gap=CENTRE_GAP),
         Row("reset", [dummy("vdd"), reset_row, dummy("vdd")], reset, "vdd", flip=True),
         Row("load_bottom", [dummy("vdd"), m10 + m11, dummy("vdd")], load, "vdd"),
         Row("load_top", [dummy("vdd"), m11 + m10, dummy("vdd")], load, "vdd"),
     ]
+    for row in rows[2:4]:
+        for owner in {owner for island in row.islands for owner in island.owners if owner}:
+            if abs(row.centroid(owner)) > 1e-6:
+                raise SystemExit(f"{owner} is off the centre line by {row.centroid(owner):.4f} um in {row.name}")
+    return rows
 
 
 def drawn_junctions(rows):
@@ -531,14 +565,22 @@ def groups_of(channel, pins, risers, shield, crossings, split_rails):
         left_net = net if OWN_SIDE[net] < 0 else partner
         right_net = partner if left_net == net else net
         far = [x for x, _ in nets[left_net] if x > 0] + [x for x, _ in nets[right_net] if x < 0]
-        if far:
+        if (left_net, right_net) in DOUBLE:
+            where, low_on_left = DOUBLE[(left_net, right_net)]
+            if where == channel.name:
+                groups.append(double_group(left_net, right_net, nets, shield, low_on_left))
+            else:
+                groups.append(sided_group(left_net, right_net, nets))
+        elif far:
             pair = (left_net, right_net)
             if pair not in CROSSING_PAIRS:
                 raise SystemExit(f"{channel.name}: {left_net} and {right_net} would cross the centre line")
             count = crossings.get(pair, 0)
             crossings[pair] = count + 1
             # the net over the other in met3 alternates between the crossings of a pair
-            under, over = (left_net, right_net) if count % 2 else (right_net, left_net)
+            first_over = JUMPS_FIRST.get(pair, left_net)
+            over = first_over if count % 2 == 0 else mirror(first_over)
+            under = mirror(over)
             groups.append(link_group(under, over, nets, risers, shield if pair in SHIELDED else None,
                                      turned=(pair, count) in TURNED))
         else:
@@ -549,6 +591,53 @@ def groups_of(channel, pins, risers, shield, crossings, split_rails):
                 tracks.append((member, *span(xs + ([reach] if reach is not None else [])), 0, reach))
             groups.append(Group(left_net, 1, tracks))
     return groups
+
+
+def sided_group(left_net, right_net, nets):
+    """Two slots in which each net runs on each side to its riser there, without crossing."""
+    tracks = []
+    for net, near_slot in ((left_net, 0), (right_net, 0)):
+        for reach in riser_positions(net):
+            xs = [x for x, _ in nets[net] if (x < 0) == (reach < 0)] + [reach]
+            slot = near_slot if (reach < 0) == (OWN_SIDE[net] < 0) else 1
+            tracks.append((net, *span(xs), slot, reach))
+    return Group(f"{left_net}|{right_net}", 2, tracks)
+
+
+def double_group(left_net, right_net, nets, shield, low_on_left):
+    """Two crossings of a pair stacked about a vss track, the second the first mirrored,
+    with the nets exchanged and turned upside down, so that each net jumps once.
+
+    Slots from the bottom: the first crossing on 0 and 1, vss on 2, the second on 3 and 4.
+    low_on_left is the net on slot 0 left of the centre line, which turns on the centre
+    line in the first crossing while its partner jumps it.
+    """
+    tracks = []
+    lower, upper = (left_net, right_net) if low_on_left == left_net else (right_net, left_net)
+    for net, first_left, first_right in ((lower, 0, 1), (upper, 1, 0)):
+        for reach in riser_positions(net):
+            side = -1 if reach < 0 else 1
+            xs = [x for x, _ in nets[net] if (x < 0) == (side < 0)] + [reach]
+            low, high = span(xs)
+            # the net over the other stops short of the jumper vias
+            jumps_first = net == upper
+            inner = (TRACK / 2 if side < 0 else -TRACK / 2)
+            first_inner = side * (JUMP - MARGIN) if jumps_first else inner
+            second_inner = inner if jumps_first else side * (JUMP - MARGIN)
+            first_slot = first_left if side < 0 else first_right
+            second_slot = 4 - first_slot
+            # pins land on the first crossing; the second runs from the riser only
+            for slot, end, extent in ((first_slot, first_inner, (low, high)),
+                                      (second_slot, second_inner, span([reach]))):
+                if side < 0:
+                    tracks.append((net, min(extent[0], end - 0.45), round(end, 4), slot, reach))
+                else:
+                    tracks.append((net, round(end, 4), max(extent[1], end + 0.45), slot, reach))
+    tracks += [("vss", -shield, shield, 2, None)]
+    group = Group(f"{lower}^^{upper}", 5, tracks)
+    # (net under, net over, slots of the bar and the turn, sign of the jumper's turn)
+    group.crossings = [(lower, upper, (1, 0), 1), (upper, lower, (3, 4), -1)]
+    return group
 
 
 def link_group(under, over, nets, risers, shield=None, turned=False):
@@ -626,7 +715,7 @@ def order_groups(channel, groups, pins):
                 if net == other and abs(x - other_x) < STRAP_CLEARANCE and slot != other_slot:
                     return False
         # stacked crossings would bring their met3 jumpers too close
-        links = [group.link is not None for group in order]
+        links = [group.link is not None or hasattr(group, "crossings") for group in order]
         return not any(first and second for first, second in zip(links, links[1:]))
 
     def rank(group):
@@ -701,6 +790,18 @@ def link(drawing, x_centre, group, heights):
     drawing.square("via2", x_centre + JUMP, other, VIA2)
     drawing.rect("met3", x_centre - JUMP - RISER / 2, bar - RISER / 2, x_centre + JUMP + RISER / 2, bar + RISER / 2)
     drawing.rect("met3", x_centre + JUMP - RISER / 2, low - RISER / 2, x_centre + JUMP + RISER / 2, high + RISER / 2)
+
+
+def jumper(drawing, x_centre, bar, other, sign):
+    """A crossing of a doubly crossed pair: the under net's turn on the centre line, and
+    the over net's jumper with its bar at the height bar and its turn at sign times JUMP."""
+    drawing.rect("met2", x_centre - TRACK / 2, min(bar, other) - TRACK / 2, x_centre + TRACK / 2,
+                 max(bar, other) + TRACK / 2)
+    drawing.square("via2", x_centre - sign * JUMP, bar, VIA2)
+    drawing.square("via2", x_centre + sign * JUMP, other, VIA2)
+    drawing.rect("met3", x_centre - JUMP - RISER / 2, bar - RISER / 2, x_centre + JUMP + RISER / 2, bar + RISER / 2)
+    drawing.rect("met3", x_centre + sign * JUMP - RISER / 2, min(bar, other) - RISER / 2,
+                 x_centre + sign * JUMP + RISER / 2, max(bar, other) + RISER / 2)
 
 
 def riser(drawing, x, y_low, y_high, vias):
@@ -790,9 +891,11 @@ def draw_bank(devices):
                         continue
                     drawing.rect("met2", centre + low, height - TRACK / 2, centre + high, height + TRACK / 2)
                     if reach is not None:
-                        attached.setdefault(net, []).append(height)
+                        attached.setdefault((net, reach), []).append(height)
                 if group.link is not None:
                     link(drawing, centre, group, heights[group.name])
+                for under, over, (bar, other), sign in getattr(group, "crossings", []):
+                    jumper(drawing, centre, heights[group.name][bar], heights[group.name][other], sign)
         for row in slice_.rows:
             strap_channel, gate_channel = None, None
             for channel, _, _ in slice_.plan[1:]:
@@ -824,8 +927,7 @@ def draw_bank(devices):
             row.draw(drawing, centre, row_y[row.name], strap_track, gate_track)
 
         # risers
-        for net, heights in attached.items():
-            x = OWN_SIDE[net] * RISER_X[net]
+        for (net, x), heights in attached.items():
             heights = sorted(set(heights))
             low, high = min(heights), max(heights)
             if net in ("inp", "inn", "refp", "refn"):
