@@ -711,8 +711,8 @@ def order_groups(channel, groups, pins):
             for other, other_x, other_slot in upper:
                 if net != other and abs(x - other_x) < STRAP_CLEARANCE and slot >= other_slot:
                     return False
-                # one net's straps meeting from both sides must land on one track
-                if net == other and abs(x - other_x) < STRAP_CLEARANCE and slot != other_slot:
+                # one net's straps that overlap from both sides must land on one track
+                if net == other and abs(x - other_x) < STRAP_CLEARANCE and slot > other_slot:
                     return False
         # stacked crossings would bring their met3 jumpers too close
         links = [group.link is not None or hasattr(group, "crossings") for group in order]
