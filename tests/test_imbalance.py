@@ -2,9 +2,10 @@ import pathlib
 
 import pytest
 
-from layout.imbalance import ExtractionError, imbalance, main, net_capacitance, parse_value
+from layout.imbalance import ExtractionError, coupling, imbalance, main, net_capacitance, parse_value
 
 CASES = pathlib.Path(__file__).parent / "cases"
+WITHIN = CASES / "layout" / "within_budget.spice"
 
 
 def lines():
@@ -81,13 +82,14 @@ def balanced(tmp_path):
 
 
 def test_command_prints_table(tmp_path, capsys):
-    assert main([str(balanced(tmp_path))]) == 0
+    # over the wiring budget, so the command fails, but the table is printed first
+    assert main([str(balanced(tmp_path))]) == 1
     output = capsys.readouterr().out.splitlines()
     assert output[0].split()[:3] == ["slice", "outp", "wiring"]
     upper = output[1].split()
     assert upper[0] == "upper"
     assert [float(value) for value in upper[1:]] == pytest.approx(
-        [22.5, 0.02, 11.5, 0.2, 12.0, 0.0], abs=1e-4)
+        [22.5, 0.02, 2.5, 11.5, 0.2, 12.0, 0.0], abs=1e-4)
     assert output[3].split()[0] == "lower"
 
 
@@ -99,9 +101,84 @@ def test_command_fails_above_limit(capsys):
     assert "lower slice differ by -0.0500 fF" in error
 
 
-def test_limit_is_strict(tmp_path):
-    text = balanced(tmp_path).read_text().replace(
-        "Cw1 outn_upper vss 19.98e-15", "Cw1 outn_upper vss 19.97e-15")
-    path = tmp_path / "at_limit.spice"
+def within(tmp_path, *replacements):
+    text = WITHIN.read_text()
+    for old, new in replacements:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "case.spice"
     path.write_text(text)
+    return path
+
+
+def test_within_budget_prints_known_table(capsys):
+    assert main([str(WITHIN)]) == 0
+    captured = capsys.readouterr()
+    assert captured.err == ""
+    rows = {line.split()[0]: [float(value) for value in line.split()[1:]]
+            for line in captured.out.splitlines()[1:]}
+    assert rows["upper"] == pytest.approx([11.3, -0.01, 0.8, 9.5, 0.1, 5.5, 0.0], abs=1e-6)
+    assert rows["middle"] == pytest.approx([11.6, 0.02, 0.6, 8.05, 0.05, 5.95, 0.15], abs=1e-6)
+    assert rows["lower"] == pytest.approx([9.75, 0.0, 0.75, 7.0, -0.2, 4.0, -0.1], abs=1e-6)
+
+
+def test_coupling_reads_both_orders_once():
+    found = coupling(WITHIN.read_text().splitlines())
+    # outn before outp in the middle slice, and two capacitors of both orders in the lower
+    assert found == pytest.approx({"upper": 0.8, "middle": 0.6, "lower": 0.75}, abs=1e-9)
+
+
+def test_coupling_without_capacitor_is_zero():
+    lines = [line for line in WITHIN.read_text().splitlines() if not line.startswith("Cw2 ")]
+    assert coupling(lines)["upper"] == 0.0
+
+
+def test_coupling_ignores_other_slices_and_nets():
+    lines = WITHIN.read_text().splitlines() + ["Cx1 outp_upper outn_middle 5f", "Cx2 outp_upper outp_upper 5f"]
+    assert coupling(lines) == pytest.approx({"upper": 0.8, "middle": 0.6, "lower": 0.75}, abs=1e-9)
+
+
+@pytest.mark.parametrize("old, new, net", [
+    ("Cw0 outp_upper vss 10.5f", "Cw0 outp_upper vss 11.21f", "outp_upper"),
+    ("Cw1 outn_upper vss 10.51f", "Cw1 outn_upper vss 11.21f", "outn_upper"),
+    ("Cw10 xupper_a_left vss 9.5f", "Cw10 xupper_a_left vss 10.01f", "xupper_a_left"),
+    ("Cw15 xlower_a_right vss 7.2f", "Cw15 xlower_a_right vss 10.01f", "xlower_a_right"),
+    ("Cw18 xmiddle_b_left vss 5.9f", "Cw18 xmiddle_b_left vss 5.96f", "xmiddle_b_left"),
+    ("Cw21 xlower_b_right vss 4.1f", "Cw21 xlower_b_right vss 6.01f", "xlower_b_right"),
+])
+def test_each_net_over_budget_fails(tmp_path, capsys, old, new, net):
+    # the first net or the second of a pair, whichever exceeds
+    replacements = [(old, new)]
+    if net.startswith("out"):
+        # keep the pair matched, so that only the budget fails
+        other = "Cw1 outn_upper vss 10.51f" if net == "outp_upper" else "Cw0 outp_upper vss 10.5f"
+        replacements.append((other, other.split()[0] + " " + other.split()[1] + " vss 11.21f"))
+    assert main([str(within(tmp_path, *replacements))]) == 1
+    error = capsys.readouterr().err
+    assert f"{net} carries" in error
+    assert "differ" not in error
+
+
+def test_budget_is_at_most(tmp_path, capsys):
+    path = within(tmp_path, ("Cw0 outp_upper vss 10.5f", "Cw0 outp_upper vss 11.2f"),
+                  ("Cw1 outn_upper vss 10.51f", "Cw1 outn_upper vss 11.2f"))
+    assert main([str(path)]) == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_output_coupling_over_budget_fails(tmp_path, capsys):
+    path = within(tmp_path, ("Cw5 outn_middle outp_middle 0.6f", "Cw5 outn_middle outp_middle 0.4f"),
+                  ("Cw3 outp_middle vss 11f", "Cw3 outp_middle vss 10.6f"),
+                  ("Cw4 outn_middle vss 10.98f", "Cw4 outn_middle vss 10.58f"),
+                  ("Cw8 outp_lower outn_lower 0.5f", "Cw8 outp_lower outn_lower 0.76f"))
     assert main([str(path)]) == 1
+    error = capsys.readouterr().err
+    assert "lower slice couple by 1.010 fF" in error
+    assert "middle slice couple" not in error
+
+
+def test_limit_is_strict(tmp_path):
+    at_limit = within(tmp_path, ("Cw1 outn_upper vss 10.51f", "Cw1 outn_upper vss 10.53f"))
+    assert main([str(at_limit)]) == 1
+    inside = within(tmp_path, ("Cw1 outn_upper vss 10.51f", "Cw1 outn_upper vss 10.529f"))
+    assert main([str(inside)]) == 0
