@@ -32,7 +32,7 @@ q_lower, q_n_lower          output     held decision of the -133 mV slice, q_low
 .. figure:: layout.png
    :width: 360
 
-   The drawn comparator bank, rendered by ``layout/plot_layout.py`` from the GDS that ``make layout`` draws. It measures 44.6 x 75.5 um, and the layout note gives its floorplan, matching and extraction (Results).
+   The drawn comparator bank, rendered by ``layout/plot_layout.py`` from the GDS that ``make layout`` draws. It measures 65.1 x 49.7 um, and the layout note gives its floorplan, matching and extraction (Results).
 
 Operating conditions
 --------------------
@@ -209,6 +209,6 @@ The published references sit at a common mode of 1.4 V and 0.4 V apart. Here the
 Load sizing
 ~~~~~~~~~~~
 
-The published comparator has no added output load. Section III of the paper derives, in equation 20, the offset that a capacitance imbalance between the outputs causes: the extra capacitance draws its share of current at the output slope, KCL at node A passes that current on through the ratio of the node-A capacitances to the gate-source capacitance of M5, and the input must return it through the quad's transconductance. The offset is therefore proportional to the imbalance and to the output slope at the latch edge, and Section IV proposes matched capacitors on the outputs, where speed allows, to slow that slope. Each output carries a 3 x 3 um cap_mim_m3_1, 19.8 fF by hand with the kit's edge growth, on top of about 34 fF of extracted wiring (layout note, Results).
+The published comparator has no added output load. Section III of the paper derives, in equation 20, the offset that a capacitance imbalance between the outputs causes: the extra capacitance draws its share of current at the output slope, KCL at node A passes that current on through the ratio of the node-A capacitances to the gate-source capacitance of M5, and the input must return it through the quad's transconductance. The offset is therefore proportional to the imbalance and to the output slope at the latch edge, and Section IV proposes matched capacitors on the outputs, where speed allows, to slow that slope. Each output carries a 3 x 3 um cap_mim_m3_1, 19.8 fF by hand with the kit's edge growth, on top of about 18 fF of extracted wiring (layout note, Results).
 
-The capmodel bench adds 2 fF to one output, then to the other, and bisects the threshold on the transistors. At tt on the extracted bank the threshold moves by 17.3 mV, a sensitivity of 8.67 mV per fF (``signoff sim signoff/slicer.toml capmodel --corner tt``), well inside the 60 mV per fF that the design review budgeted at tt (R1). Equation 20 alone predicts 78.6 mV. The model weighs the load's current and the input's current along the balanced trajectory by the latch's regeneration and predicts 12.6 mV, 27.3% low, and its ``capmodel`` row misses at every corner by 23.0 to 32.0% (design notes, Capacitive model along the balanced trajectory). At that sensitivity the drawn imbalance of at most 0.006 fF between a slice's outputs (layout note, Results) gives about 0.05 mV. By hand from the kit's MIM mismatch of 0.47% um, each 3 x 3 um load has a sigma of about 0.16%, so a pair differs by about 0.044 fF in sigma, which adds about 0.4 mV of offset sigma at that sensitivity. Larger loads would lower the sensitivity further, but every femtofarad on an output adds to the delay, which binds at ss_hot (``delay`` row), and to the charge of each decision, so the loads stay at the specification's 20 fF or so.
+The capmodel bench adds 2 fF to one output, then to the other, and bisects the threshold on the transistors. At tt on the extracted bank the threshold moves by 17.3 mV, a sensitivity of 8.67 mV per fF (``signoff sim signoff/slicer.toml capmodel --corner tt``), well inside the 60 mV per fF that the design review budgeted at tt (R1). Equation 20 alone predicts 78.6 mV. The model weighs the load's current and the input's current along the balanced trajectory by the latch's regeneration and predicts 12.6 mV, 27.3% low, and its ``capmodel`` row misses at every corner by 23.0 to 32.0% (design notes, Capacitive model along the balanced trajectory). At that sensitivity the drawn imbalance of 0.026 fF between a slice's outputs (layout note, Results) gives about 0.23 mV. By hand from the kit's MIM mismatch of 0.47% um, each 3 x 3 um load has a sigma of about 0.16%, so a pair differs by about 0.044 fF in sigma, which adds about 0.4 mV of offset sigma at that sensitivity. Larger loads would lower the sensitivity further, but every femtofarad on an output adds to the delay, which binds at ss_hot (``delay`` row), and to the charge of each decision, so the loads stay at the specification's 20 fF or so.

@@ -23,7 +23,7 @@ M7, M8           one row
 latch channel    the latch line through the bank, with a vss track
 M9, M12          one row, gates down
 drains channel   drains of M9, M12 and the lower load row, vdd through the bank
-M10, M11         two rows; between them the lower row's gates, the upper row's drains and vdd
+M10, M11         two rows, with the lower row's gates, the upper row's drains and vdd between them
 top channel      gates of the upper load row
 ===============  =============================================================================================
 
@@ -115,7 +115,7 @@ threshold error at tt (``threshold``)        not run               -1.10, -0.75,
 threshold error at ss_hot (``threshold``)    not run               -1.22, -0.99, -0.75 mV
 ===========================================  ====================  ======================
 
-The runs are ``delay --corner ss_hot`` (delay_ss_hot_before and delay_ss_hot_after), ``offset --corner tt --samples 30 -j 2`` (offset_tt_after) and ``threshold`` at ``--corner tt`` and ``--corner ss_hot`` with ``-j 2`` (threshold_tt_after and threshold_ss_hot_after). The offsets before are the ones this note gave for that drawing. The schematic gives a threshold error of -0.40, -0.05 and 0.42 mV at tt (``threshold --corner tt --schematic``). Extraction names the fingers anew with every drawing, so each drawing gets its own draws from the fixed seeds, and one slice's sigma is known to about 2 mV from one run. All three slices rose, while the first compact drawing below gave 9.10, 10.30 and 10.08 mV (``offset --corner tt``, offset_tt_nominal_try1), so part of the rise may come from the heavier nodes A and B; a second set of seeds would tell.
+The runs are ``delay --corner ss_hot`` (delay_ss_hot_before and delay_ss_hot_after), ``offset --corner tt --samples 30 -j 2`` (offset_tt_after) and ``threshold`` at ``--corner tt`` and ``--corner ss_hot`` with ``-j 2`` (threshold_tt_after and threshold_ss_hot_after). The offsets before are the ones this note gave for that drawing. The schematic gives a threshold error of -0.40, -0.05 and 0.42 mV at tt (``threshold --corner tt --schematic``). Extraction names the fingers anew with every drawing, so each drawing gets its own draws from the fixed seeds, and one slice's sigma is known to about 2 mV from one run. All three slices rose, while the first compact drawing below gave 9.10, 10.30 and 10.08 mV (``offset --corner tt``, offset_tt_nominal_try1), so part of the rise may come from the heavier nodes A and B, which a second set of seeds would tell.
 
 Design failures
 ---------------

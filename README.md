@@ -61,7 +61,7 @@ The project adds rows of its own.
 | reset_residual | at most 0.1 mV | 0.06 mV | ss_hot | met |
 | hysteresis | within 1 mV | 0.12 mV | tt | met |
 
-The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by less than 0.006 fF. The offset rows miss because the sizes that meet delay and power on the drawn bank leave M5, M6 and the latch switches with most of the variance, and the common-mode rows pull against the offset rows. The design notes give the sweeps and the analysis.
+The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by 0.026 fF, within the plan's 0.03 fF, and the layout note lists the wiring budgets that the drawing still exceeds. The offset rows miss because the sizes that meet delay and power on the drawn bank leave M5, M6 and the latch switches with most of the variance, and the common-mode rows pull against the offset rows. The design notes give the sweeps and the analysis.
 
 ## Use
 
