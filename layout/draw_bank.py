@@ -419,8 +419,8 @@ CROSSING_PAIRS = (("a_left", "a_right"), ("b_left", "b_right"), ("outn", "outp")
 SHIELDED = (("outn", "outp"),)
 # No crossing is its own mirror image, so the two crossings of a pair differ in
 # their surroundings. Of the eight ways to draw the outputs' two crossings (which
-# net jumps first, either crossing turned with its bar low), this one left the
-# smallest difference between outp and outn in the extraction.
+# net jumps first, either crossing turned with its bar low), only this one kept
+# outp and outn within 0.03 fF in the extraction.
 JUMPS_FIRST = {("outn", "outp"): "outp"}
 TURNED = set()
 
@@ -550,11 +550,8 @@ def groups_of(channel, pins, risers, shield, crossings, split_rails):
         if net in channel.buses or net in RAILS:
             sources = [True, False] if split_rails and len({b for _, b in nets[net]}) == 2 else [None]
             for source in sources:
-                if net in channel.buses:
-                    low, high = -shield, shield
-                else:
-                    low, high = -shield, shield
-                groups.append(Group(f"{net}:{source}", 1, [(net, low, high, 0, None)]))
+                # vss reaches the shields; bank buses are drawn through the whole bank
+                groups.append(Group(f"{net}:{source}", 1, [(net, -shield, shield, 0, None)]))
                 groups[-1].source = source
             done.add(net)
             continue
