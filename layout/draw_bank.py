@@ -397,21 +397,11 @@ RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
 DOUBLE = {("b_left", "b_right"): ("inputs", "b_left"), ("a_left", "a_right"): ("node_a", "a_right")}
 FAR_RISER_X = {"b_left": 4.55, "b_right": 4.55, "a_left": 5.35, "a_right": 5.35}
 
-
-def riser_positions(net):
-    """x of each riser of a net, own side first."""
-    positions = [OWN_SIDE[net] * RISER_X[net]]
-    if net in FAR_RISER_X:
-        positions.append(-OWN_SIDE[net] * FAR_RISER_X[net])
-    return positions
 RAILS = ("vss", "vdd")
-# nets drawn as buses through the whole bank, in the channels that carry them
-BANK_BUSES = ("vdd", "latch")
 BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
 JUMP = 0.55             # jumper via from the centre line
-# Rows whose nets cross keep their pins this far from the centre line, clear of
-# the jumpers; pins near the jumper made the two nets of a crossing see different
-# neighbours there and moved the threshold by 3.7 mV at tt.
+# field on the centre line of the rows whose nets cross, so that their pins stay
+# clear of the jumpers
 CENTRE_GAP = 2.4
 # pairs that cross the centre line, each crossing with one net over the other in met3
 CROSSING_PAIRS = (("a_left", "a_right"), ("b_left", "b_right"), ("outn", "outp"))
@@ -427,6 +417,14 @@ TURNED = set()
 
 def mirror(net):
     return MIRROR.get(net, net)
+
+
+def riser_positions(net):
+    """x of each riser of a net, own side first."""
+    positions = [OWN_SIDE[net] * RISER_X[net]]
+    if net in FAR_RISER_X:
+        positions.append(-OWN_SIDE[net] * FAR_RISER_X[net])
+    return positions
 
 
 def rows_of(devices):
