@@ -117,6 +117,11 @@ threshold error at ss_hot (``threshold``)    not run               -1.22, -0.99,
 
 The runs are ``delay --corner ss_hot`` (delay_ss_hot_before and delay_ss_hot_after), ``offset --corner tt --samples 30 -j 2`` (offset_tt_after) and ``threshold`` at ``--corner tt`` and ``--corner ss_hot`` with ``-j 2`` (threshold_tt_after and threshold_ss_hot_after). The offsets before are the ones this note gave for that drawing. The schematic gives a threshold error of -0.40, -0.05 and 0.42 mV at tt (``threshold --corner tt --schematic``). Extraction names the fingers anew with every drawing, so each drawing gets its own draws from the fixed seeds, and one slice's sigma is known to about 2 mV from one run. All three slices rose, while the first compact drawing below gave 9.10, 10.30 and 10.08 mV (``offset --corner tt``, offset_tt_nominal_try1), so part of the rise may come from the heavier nodes A and B, which a second set of seeds would tell.
 
+Fault
+~~~~~
+
+The layout fault output_stub leaves a met4 spur of 1 x 20 um on the middle slice's outp, above its load. In our own extraction of the drawing with the spur, outp gains 1.81 fF. Run alone through ``signoff run --only faults -j 2`` on a copy of the slicer's configuration that keeps only this fault (``--out /tmp/runs/layout/fault_output_stub``), the patched copy failed the delay row at every corner, with 5 ns for the middle slice's two trials, and the clean copy gave 1.306 to 1.417 ns at tt, 1.600 to 1.745 ns at ss_cold, 1.705 to 1.881 ns at ss_hot and 1.514 to 1.615 ns at ff_hot.
+
 Design failures
 ---------------
 
