@@ -120,7 +120,7 @@ The runs are ``delay --corner ss_hot`` (delay_ss_hot_before and delay_ss_hot_aft
 Fault
 ~~~~~
 
-The layout fault output_stub leaves a met4 spur of 1 x 20 um on the middle slice's outp, above its load. In our own extraction of the drawing with the spur, outp gains 1.81 fF. Run alone through ``signoff run --only faults -j 2`` on a copy of the slicer's configuration that keeps only this fault (``--out /tmp/runs/layout/fault_output_stub``), the patched copy failed the delay row at every corner, with 5 ns for the middle slice's two trials, and the clean copy gave 1.306 to 1.417 ns at tt, 1.600 to 1.745 ns at ss_cold, 1.705 to 1.881 ns at ss_hot and 1.514 to 1.615 ns at ff_hot.
+The layout fault output_stub leaves a met4 spur of 1 x 20 um on the middle slice's outp, above its load. In our own extraction of the drawing with the spur, outp gains 1.81 fF. Run alone through ``signoff run --only faults -j 2`` on a copy of the slicer's configuration that keeps only this fault (``--out /tmp/runs/layout/fault_output_stub``), the patched copy failed the delay row at every corner, with 5 ns for the middle slice's two trials. The clean copy runs every row of the configuration, and our 30-minute time-out stopped it in its ripple runs, so the fault check itself gave no verdict. Its delay runs gave 1.306 to 1.417 ns at tt, 1.600 to 1.745 ns at ss_cold, 1.705 to 1.881 ns at ss_hot and 1.514 to 1.615 ns at ff_hot.
 
 Design failures
 ---------------
