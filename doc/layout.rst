@@ -113,9 +113,11 @@ glitch margin at ss_hot (``delay``)          0.285 V               0.279 V
 offset sigma at tt, 30 samples (``offset``)  7.74, 10.87, 9.84 mV  12.55, 11.32, 13.07 mV
 threshold error at tt (``threshold``)        not run               -1.10, -0.75, -0.52 mV
 threshold error at ss_hot (``threshold``)    not run               -1.22, -0.99, -0.75 mV
+threshold error at ss_cold (``threshold``)   not run               -0.99, -0.63, -0.28 mV
+threshold error at ff_hot (``threshold``)    not run               -0.63, -0.63, -0.75 mV
 ===========================================  ====================  ======================
 
-The runs are ``delay --corner ss_hot`` (delay_ss_hot_before and delay_ss_hot_after), ``offset --corner tt --samples 30 -j 2`` (offset_tt_after) and ``threshold`` at ``--corner tt`` and ``--corner ss_hot`` with ``-j 2`` (threshold_tt_after and threshold_ss_hot_after). The offsets before are the ones this note gave for that drawing. The schematic gives a threshold error of -0.40, -0.05 and 0.42 mV at tt (``threshold --corner tt --schematic``). Extraction names the fingers anew with every drawing, so each drawing gets its own draws from the fixed seeds, and one slice's sigma is known to about 2 mV from one run. All three slices rose, while the first compact drawing below gave 9.10, 10.30 and 10.08 mV (``offset --corner tt``, offset_tt_nominal_try1), so part of the rise may come from the heavier nodes A and B, which a second set of seeds would tell.
+The runs are ``delay --corner ss_hot`` (delay_ss_hot_before and delay_ss_hot_after), ``offset --corner tt --samples 30 -j 2`` (offset_tt_after) and ``threshold`` with ``-j 2`` at ``--corner tt``, ``--corner ss_hot`` and ``--corner ss_cold,ff_hot`` (threshold_tt_after, threshold_ss_hot_after and threshold_ss_cold_ff_hot_after). The offsets before are the ones this note gave for that drawing. The schematic gives a threshold error of -0.40, -0.05 and 0.42 mV at tt (``threshold --corner tt --schematic``). Extraction names the fingers anew with every drawing, so each drawing gets its own draws from the fixed seeds, and one slice's sigma is known to about 2 mV from one run. All three slices rose, while the first compact drawing below gave 9.10, 10.30 and 10.08 mV (``offset --corner tt``, offset_tt_nominal_try1), so part of the rise may come from the heavier nodes A and B, which a second set of seeds would tell.
 
 Fault
 ~~~~~
