@@ -4,6 +4,9 @@ Each candidate is a set of device sizes over BASE. The copy's circuits are
 rewritten with those sizes, its bank is drawn again from them, and each bench
 runs through `signoff sim` with its own --out, so the product's files never
 change. Benches run on the extracted bank unless --schematic is given.
+
+The comparator is written as its drawn fingers, so a comparator size is the
+device's total width, shared evenly by the fingers that the schematic has.
 """
 
 import argparse
@@ -25,6 +28,7 @@ from measure.printed import bench_log, figures, one  # noqa: E402
 
 COPIED = ["circuits", "benches", "signoff", "model", "layout", "Makefile"]
 DELAY_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+OFFSET_CORNERS = ["tt", "ss_hot"]
 SLICES = ["upper", "middle", "lower"]
 POWER_BLOCKS = ["bank", "clock", "hold", "load", "ladder", "total"]
 # rows that a candidate must meet before its offset run, and the bound of each
@@ -35,6 +39,12 @@ COMPARATOR = "circuits/lg_comparator.spice"
 LATCH = "circuits/sr_latch.spice"
 NAND = "circuits/nand2.spice"
 CLOCK = "circuits/clock_buffer.spice"
+# files written as one instance a drawn finger
+FINGERED = {COMPARATOR}
+# diffusion beyond the gate on each side, as drawn
+EXTENSION = 0.5
+# drawing grid
+GRID = 0.005
 
 # Reference point: the landed design with the quad at 5/0.8 um.
 BASE = {
@@ -212,6 +222,117 @@ def device_line(line, width, length, model=None):
     return line
 
 
+def number(value):
+    """Value for a netlist, to 1e-6 um, without trailing zeros."""
+    return f"{round(value, 6):.6f}".rstrip("0").rstrip(".")
+
+
+def parameter(line, key):
+    found = re.findall(rf"\b{key}=([0-9.eE+-]+)", line)
+    if len(found) != 1:
+        raise ValueError(f"{key} appears {len(found)} times in: {line.strip()}")
+    return float(found[0])
+
+
+def on_grid(value):
+    return math.isclose(value / GRID, round(value / GRID), abs_tol=1e-6)
+
+
+def diffusion(area, perimeter, width, line):
+    """Share of one drain or source that a finger owns, and its count of ends.
+
+    A diffusion is EXTENSION wide beside the gate. A finger owns all of one at
+    the end of its row and half of one shared with the next finger. Its
+    perimeter is twice its share of the width plus one EXTENSION for each end
+    it owns.
+    """
+    share = area / (EXTENSION * width)
+    if not any(math.isclose(share, whole, abs_tol=1e-6) for whole in (0.5, 1.0)):
+        raise ValueError(f"area {area:g} is neither a whole nor a shared diffusion in: {line.strip()}")
+    share = round(share * 2) / 2
+    ends = (perimeter - 2 * share * width) / EXTENSION
+    if not math.isclose(ends, round(ends), abs_tol=1e-6) or round(ends) < 0:
+        raise ValueError(f"perimeter {perimeter:g} does not follow its area in: {line.strip()}")
+    return share, round(ends)
+
+
+def finger_line(line, width, length, model=None):
+    """Rewrite one finger: W, L, the model, and its own share of drain and source."""
+    if parameter(line, "nf") != 1:
+        raise ValueError(f"a finger must have nf=1: {line.strip()}")
+    if not (on_grid(width) and on_grid(length)):
+        raise ValueError(f"W={width:g} or L={length:g} is off the {GRID} um drawing grid")
+    old_width = parameter(line, "W")
+    values = {"W": width, "L": length}
+    for area_key, perimeter_key in (("AD", "PD"), ("AS", "PS")):
+        share, ends = diffusion(parameter(line, area_key), parameter(line, perimeter_key),
+                                old_width, line)
+        values[area_key] = share * EXTENSION * width
+        values[perimeter_key] = 2 * share * width + ends * EXTENSION
+    if model is not None:
+        line, count = re.subn(r"\bsky130_fd_pr__\w+", f"sky130_fd_pr__{model}", line)
+        if count != 1:
+            raise ValueError(f"no single model name in: {line.strip()}")
+    for key, value in values.items():
+        line = re.sub(rf"\b{key}=[0-9.eE+-]+", f"{key}={number(value)}", line)
+    return line
+
+
+def finger_groups(lines):
+    """Each device's (finger number, line index) pairs; the number is None on a one-line device."""
+    groups = {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        match = re.fullmatch(r"(\w+)_(\d+)", fields[0])
+        device = match.group(1) if match else fields[0]
+        finger = int(match.group(2)) if match else None
+        groups.setdefault(device, []).append((finger, index))
+    return groups
+
+
+def rewrite_fingers(lines, devices, name):
+    """Each device of devices rewritten as its fingers, the total width shared evenly."""
+    groups = finger_groups(lines)
+    lines = list(lines)
+    for device, size in devices.items():
+        found = groups.get(device)
+        if not found:
+            raise ValueError(f"{name} has no fingers of {device}")
+        if any(finger is None for finger, _ in found):
+            raise ValueError(f"{name} writes {device} as one line, not as its fingers")
+        numbers = sorted(finger for finger, _ in found)
+        if numbers != list(range(1, len(numbers) + 1)):
+            raise ValueError(f"{name} numbers the fingers of {device} {numbers}, not 1 to {len(numbers)}")
+        # every finger of one device: same nets, model, W and L
+        kinds = set()
+        for _, index in found:
+            fields = lines[index].split()
+            kinds.add((tuple(fields[1:6]), parameter(lines[index], "W"), parameter(lines[index], "L")))
+        if len(kinds) != 1:
+            raise ValueError(f"the fingers of {device} in {name} differ in nets, model, W or L")
+        width, length, *model = size
+        for _, index in found:
+            lines[index] = finger_line(lines[index], width / len(found), length, *model)
+    return lines
+
+
+def rewrite_devices(lines, devices, name):
+    """Each device of devices rewritten on its one line."""
+    lines = list(lines)
+    seen = set()
+    for index, line in enumerate(lines):
+        first = line.split(None, 1)[0] if line.strip() else ""
+        if first in devices:
+            lines[index] = device_line(line, *devices[first])
+            seen.add(first)
+    missing = set(devices) - seen
+    if missing:
+        raise ValueError(f"{name} has no {sorted(missing)}")
+    return lines
+
+
 def apply_sizes(project, sizes):
     by_file = {}
     for (name, device), size in sizes.items():
@@ -219,16 +340,8 @@ def apply_sizes(project, sizes):
     for name, devices in by_file.items():
         path = project / name
         lines = path.read_text().splitlines(keepends=True)
-        seen = set()
-        for index, line in enumerate(lines):
-            first = line.split(None, 1)[0] if line.strip() else ""
-            if first in devices:
-                lines[index] = device_line(line, *devices[first])
-                seen.add(first)
-        missing = set(devices) - seen
-        if missing:
-            raise ValueError(f"{name} has no {sorted(missing)}")
-        path.write_text("".join(lines))
+        rewrite = rewrite_fingers if name in FINGERED else rewrite_devices
+        path.write_text("".join(rewrite(lines, devices, name)))
 
 
 def sigma(values):
@@ -246,13 +359,13 @@ def worst(readings, pick):
     return corner, readings[corner]
 
 
-def offset_summary(run_folder, samples):
-    """Sigma of each slice over the sample logs, and how many samples gave it."""
+def offset_summary(run_folder, corner, samples):
+    """Sigma of each slice over the sample logs of one corner, and how many samples gave it."""
     summary = {}
     for slice_name in SLICES:
         values = []
         for number in range(1, samples + 1):
-            log = run_folder / f"tt_sample_{number}" / "run.log"
+            log = run_folder / f"{corner}_sample_{number}" / "run.log"
             if not log.exists():
                 continue
             found = figures(log.read_text())
@@ -291,7 +404,19 @@ def fast_rows_met(result, limits):
                     and d["residual"] <= limits["reset_residual"] for d in delay.values()))
 
 
-def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset=False):
+def offset_problems(offset, samples):
+    """A line for each corner and slice whose sigma lacks samples."""
+    problems = []
+    for corner, summary in offset.items():
+        for slice_name in SLICES:
+            count = summary[slice_name][1]
+            if count != samples:
+                problems.append(f"offset at {corner}: {slice_name} slice has {count} of {samples} samples")
+    return problems
+
+
+def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset=False,
+             offset=True):
     folder = scratch / name
     project = folder / "project"
     if folder.exists():
@@ -347,23 +472,26 @@ def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset
 
     result = {"delay": delay, "power": power, "problems": problems}
     limits = gate_limits([project / "signoff/slicer.limits.toml", project / "signoff/slicer.toml"])
-    if every_offset or fast_rows_met(result, limits):
-        out, _ = sim("signoff/slicer.toml", "offset", "tt", ("--samples", str(samples), "-j", str(cores)))
-        result["offset"] = offset_summary(out / "spec" / "offset", samples)
-    else:
-        result["offset"] = None
+    result["offset"] = None
+    if offset and (every_offset or fast_rows_met(result, limits)):
+        out, _ = sim("signoff/slicer.toml", "offset", ",".join(OFFSET_CORNERS),
+                     ("--samples", str(samples), "-j", str(cores)))
+        result["offset"] = {corner: offset_summary(out / "spec" / "offset", corner, samples)
+                            for corner in OFFSET_CORNERS}
+        problems.extend(offset_problems(result["offset"], samples))
     return result
 
 
 def row(name, result, samples):
     cells = [name]
-    for slice_name in SLICES:
-        if result["offset"] is None:
-            cells.append("not run")
-            continue
-        value, count = result["offset"][slice_name]
-        text = f"{value:.2f}" if count > 1 else "none"
-        cells.append(text if count == samples else f"{text} ({count})")
+    for corner in OFFSET_CORNERS:
+        for slice_name in SLICES:
+            if result["offset"] is None:
+                cells.append("not run")
+                continue
+            value, count = result["offset"][corner][slice_name]
+            text = f"{value:.2f}" if count > 1 else "none"
+            cells.append(text if count == samples else f"{text} ({count})")
     delay = result["delay"]
     for corner in ("ss_cold", "ss_hot", "ff_hot"):
         cells.append(f"{delay[corner]['delay']:.3f}" if corner in delay else "none")
@@ -380,7 +508,9 @@ def row(name, result, samples):
     return cells
 
 
-HEADER = ["Candidate", "Upper mV", "Middle mV", "Lower mV", "ss_cold ns", "ss_hot ns", "ff_hot ns",
+HEADER = ["Candidate", *(f"{slice_name.capitalize()} {corner} mV" for corner in OFFSET_CORNERS
+                         for slice_name in SLICES),
+          "ss_cold ns", "ss_hot ns", "ff_hot ns",
           "Total mW", "Bank", "Clock", "Hold", "Ladder", "Glitch V", "Residual mV"]
 
 
@@ -393,6 +523,8 @@ def main():
     parser.add_argument("--schematic", action="store_true", help="simulate the bank's schematic")
     parser.add_argument("--every-offset", action="store_true",
                         help="run the offset search also where delay, power, glitch or residual miss")
+    parser.add_argument("--no-offset", action="store_true",
+                        help="run delay and power alone, for a first look at many candidates")
     arguments = parser.parse_args()
 
     chosen = [c for c in CANDIDATES if not arguments.only or c[0] in arguments.only]
@@ -402,7 +534,7 @@ def main():
     print(" | ".join(HEADER), flush=True)
     for name, description, sizes in chosen:
         result = evaluate(name, sizes, arguments.scratch, arguments.cores, arguments.samples,
-                          arguments.schematic, arguments.every_offset)
+                          arguments.schematic, arguments.every_offset, not arguments.no_offset)
         print(" | ".join(row(name, result, arguments.samples)), flush=True)
         for problem in result["problems"]:
             print(f"  {name}: {problem}", flush=True)
