@@ -147,6 +147,17 @@ NARROW_SWITCHES = {**SHORT_LATCH, **pair("XM7", "XM8", (10, 0.15))}
 # the last two stages of the clock buffer scaled to the lighter latch line
 LIGHT_CLOCK = {**NARROW_SWITCHES, **clock_buffer((1, 1.6), (2, 6), (6, 10), (14, 40))}
 
+# hold latch with a stronger second inverter and stronger NANDs on the decision's edges
+HOLD_FAST = hold_latch(
+    (5, 0.15, "nfet_01v8_lvt"), (1.68, 0.15), (2.6, 0.15), (0.42, 0.15), (3, 0.15), (0.42, 0.15)
+)
+# the same with the first inverter grown at its ratio, which keeps its trip point
+HOLD_FAST_FIRST = hold_latch(
+    (7, 0.15, "nfet_01v8_lvt"), (2.4, 0.15), (2.6, 0.15), (0.42, 0.15), (3, 0.15), (0.42, 0.15)
+)
+# the last two stages grown for the heavier latch line of longer switches
+CLOCK_HEAVY = clock_buffer((1, 1.6), (2, 6), (8, 14), (20, 56))
+
 CANDIDATES = [
     ("base", "quad 5/0.8, everything else as landed", {}),
     ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, hold latch tripled", {**WIDE_LATCH, **HOLD_TRIPLED}),
@@ -179,6 +190,24 @@ CANDIDATES = [
      {**LIGHT_CLOCK, **pair("XM5", "XM6", (20, 0.35)), **pair("XM9", "XM12", (10, 0.15))}),
     ("standard_pmos", "short_latch with M10, M11 as pfet_01v8",
      {**SHORT_LATCH, **pair("XM10", "XM11", (14.5, 0.4, "pfet_01v8"))}),
+    ("switches_03", "light_clock with M7, M8 10/0.3", {**LIGHT_CLOCK, **pair("XM7", "XM8", (10, 0.3))}),
+    ("switches_05", "light_clock with M7, M8 10/0.5", {**LIGHT_CLOCK, **pair("XM7", "XM8", (10, 0.5))}),
+    ("switches_8_03", "light_clock with M7, M8 8/0.3", {**LIGHT_CLOCK, **pair("XM7", "XM8", (8, 0.3))}),
+    ("switches_03_clock", "switches_03 with the clock buffer's stages 3 and 4 at 8/14 and 20/56 um",
+     {**LIGHT_CLOCK, **pair("XM7", "XM8", (10, 0.3)), **CLOCK_HEAVY}),
+    ("latch_05", "light_clock with M5, M6 17/0.5", {**LIGHT_CLOCK, **pair("XM5", "XM6", (17, 0.5))}),
+    ("latch_042", "light_clock with M5, M6 17/0.42", {**LIGHT_CLOCK, **pair("XM5", "XM6", (17, 0.42))}),
+    ("pmos_18_045", "light_clock with M10, M11 18/0.45", {**LIGHT_CLOCK, **pmos_pair(18, 0.45)}),
+    ("pmos_18_05", "light_clock with M10, M11 18/0.5", {**LIGHT_CLOCK, **pmos_pair(18, 0.5)}),
+    ("hold_fast", "light_clock with the hold latch's second inverter pull-down at 2.6 um and the NANDs "
+     "at 3 um", {**LIGHT_CLOCK, **HOLD_FAST}),
+    ("hold_fast_first", "hold_fast with the first inverter at 7 um LVT pull-down and 2.4 um pull-up",
+     {**LIGHT_CLOCK, **HOLD_FAST_FIRST}),
+    ("reset_11", "light_clock with M9, M12 11/0.15", {**LIGHT_CLOCK, **pair("XM9", "XM12", (11, 0.15))}),
+    ("long_switches", "hold_fast with M7, M8 10/0.5",
+     {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (10, 0.5))}),
+    ("balanced", "hold_fast with M7, M8 10/0.3 and M10, M11 18/0.45",
+     {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (10, 0.3)), **pmos_pair(18, 0.45)}),
 ]
 
 
@@ -431,9 +460,10 @@ def evaluate(name, sizes, scratch, cores, samples, schematic=False, every_offset
     view = ["--schematic"] if schematic else []
 
     def sim(config, bench, corner, extra=()):
-        out = folder / f"{bench}_{corner}"
+        where = f"{bench}_{corner.replace(',', '_')}"
+        out = folder / where
         command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *view, *extra]
-        code = run(command, project, folder / f"{bench}_{corner}.log")
+        code = run(command, project, folder / f"{where}.log")
         return out, code
 
     problems = []
