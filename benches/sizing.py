@@ -158,6 +158,8 @@ HOLD_FAST_FIRST = hold_latch(
 # the last two stages grown for the heavier latch line of longer switches
 CLOCK_HEAVY = clock_buffer((1, 1.6), (2, 6), (8, 14), (20, 56))
 
+STRONG = {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (10, 0.5)), **pmos_pair(18, 0.45)}
+
 CANDIDATES = [
     ("base", "quad 5/0.8, everything else as landed", {}),
     ("wide", "M5, M6 17/0.5, M10, M11 14.5/0.35, hold latch tripled", {**WIDE_LATCH, **HOLD_TRIPLED}),
@@ -208,6 +210,15 @@ CANDIDATES = [
      {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (10, 0.5))}),
     ("balanced", "hold_fast with M7, M8 10/0.3 and M10, M11 18/0.45",
      {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (10, 0.3)), **pmos_pair(18, 0.45)}),
+    ("fast_8_03", "hold_fast with M7, M8 8/0.3", {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (8, 0.3))}),
+    ("fast_10_03", "hold_fast with M7, M8 10/0.3",
+     {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (10, 0.3))}),
+    ("strong", "long_switches with M10, M11 18/0.45", STRONG),
+    ("strong_latch", "strong with M5, M6 17/0.42 and M9, M12 11/0.15",
+     {**STRONG, **pair("XM5", "XM6", (17, 0.42)), **pair("XM9", "XM12", (11, 0.15))}),
+    ("medium", "strong with M7, M8 10/0.4", {**STRONG, **pair("XM7", "XM8", (10, 0.4))}),
+    ("light_reset", "long_switches with M9, M12 7/0.15",
+     {**LIGHT_CLOCK, **HOLD_FAST, **pair("XM7", "XM8", (10, 0.5)), **pair("XM9", "XM12", (7, 0.15))}),
 ]
 
 
