@@ -144,6 +144,68 @@ What the sweep shows:
 
 The power split of every candidate comes from the power split bench, ``signoff sim benches/sweeps.toml power_split --corner tt``, which meters the bank, the clock buffer, the hold latches, the output loads and the ladder separately.
 
+Sweep on the drawn fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the comparator was written as its drawn fingers, the driver stopped on it, since it rewrote one line a device and found no line named XM1. It now rewrites each comparator device as its fingers. A candidate gives the device's total width, its length and its model, the finger count stays as in the schematic, and each finger gets the total width over that count. Each finger's drain and source keep their share of a diffusion, the whole of one at a row's end and half of one shared with the next finger, so that an area scales with the finger's width and a perimeter keeps its count of 0.5 um ends. The hold latch, the NANDs and the clock buffer keep the rewrite of one line a device. With the present sizes the rewrite gives back the schematic unchanged, and the light_clock row below repeats every figure of the sign-off run in Resize on the drawn bank. For each candidate that meets delay, power, the glitch margin and the reset residual at all four corners, the driver runs the offset bench over 30 samples at tt and at ss_hot, since the latch devices reach the input with up to twice their tt gain at ss_hot (design review, R27).
+
+The table comes from the drawing of ``layout/draw_bank.py`` at commit ee4f887, with each candidate drawn again from its own sizes and every figure taken on its extracted bank. The light_clock row is from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/present --cores 4 --only light_clock``. The long_switches and balanced rows are from the same command with ``--cores 2 --every-offset --only long_switches`` and ``--only balanced``, run side by side, so that their offset was run although they miss a row. The rows with no offset are from the same command with ``--cores 1 --no-offset --only`` and the candidate's name, which runs delay and power alone. Offset is sigma in mV over 30 samples, the first three columns at tt and the next three at ss_hot. Delay is the worst of six edges in ns, power is in mW at tt, and the glitch margin (V, at ss_cold in every row) and the reset residual (mV, at ss_hot in every row) are the worst of the four corners.
+
+=================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+Candidate          Upper  Middle  Lower  Upper  Middle  Lower  ss_cold  ss_hot  ff_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
+=================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+light_clock        7.74   10.87   9.84   12.75  18.74   15.92  1.805    1.933   1.710   0.906  0.560  0.236  0.063  0.045   0.215   0.06
+long_switches      7.72   7.41    5.61   11.02  10.59   7.43   1.943    2.100   1.827   1.002  0.585  0.292  0.078  0.045   0.209   0.064
+balanced           7.66   6.77    7.19   10.13  9.54    9.51   1.944    2.081   1.836   0.991  0.603  0.263  0.079  0.045   0.201   0.065
+switches_03        none   none    none   none   none    none   1.863    2.004   1.756   0.938  0.568  0.261  0.063  0.045   0.214   0.06
+switches_05        none   none    none   none   none    none   1.955    2.119   1.844   0.988  0.585  0.292  0.064  0.045   0.211   0.064
+switches_8_03      none   none    none   none   none    none   1.848    1.998   1.739   0.915  0.558  0.247  0.063  0.045   0.213   0.05
+switches_03_clock  none   none    none   none   none    none   1.857    1.998   1.756   0.969  0.568  0.290  0.063  0.045   0.214   0.058
+latch_042          none   none    none   none   none    none   1.875    2.024   1.766   0.939  0.592  0.236  0.064  0.045   0.214   0.13
+latch_05           none   none    none   none   none    none   1.964    2.156   1.832   0.976  0.628  0.235  0.066  0.045   0.214   0.276
+pmos_18_045        none   none    none   none   none    none   1.896    2.027   1.807   0.944  0.595  0.237  0.064  0.045   0.204   0.065
+pmos_18_05         none   none    none   none   none    none   1.989    2.112   1.849   0.956  0.605  0.237  0.066  0.045   0.189   0.067
+hold_fast          none   none    none   none   none    none   1.792    1.915   1.694   0.920  0.560  0.236  0.077  0.045   0.213   0.06
+hold_fast_first    none   none    none   none   none    none   1.794    1.926   1.753   0.944  0.570  0.236  0.091  0.045   0.217   0.061
+reset_11           none   none    none   none   none    none   1.815    1.944   1.722   0.918  0.564  0.245  0.062  0.045   0.216   0.039
+strong             none   none    none   none   none    none   2.040    2.197   1.921   1.041  0.620  0.294  0.081  0.045   0.199   0.07
+strong_latch       none   none    none   none   none    none   2.123    2.297   1.988   1.086  0.654  0.303  0.082  0.045   0.198   0.096
+medium             none   none    none   none   none    none   1.993    2.139   1.880   1.018  0.612  0.278  0.081  0.045   0.200   0.068
+light_reset        none   none    none   none   none    none   1.931    2.089   1.814   0.990  0.581  0.283  0.079  0.045   0.209   0.12
+=================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+
+Every candidate is light_clock, the present sizes, with the changes below. hold_fast is the hold latch with its second inverter's pull-down at 2.6 um and the NANDs' input a devices at 3 um.
+
+=================  =====================================================================================
+Candidate          Sizes
+=================  =====================================================================================
+long_switches      hold_fast with M7 and M8 at 10/0.5 um
+balanced           hold_fast with M7 and M8 at 10/0.3 um and M10 and M11 at 18/0.45 um
+switches_03        M7 and M8 at 10/0.3 um
+switches_05        M7 and M8 at 10/0.5 um
+switches_8_03      M7 and M8 at 8/0.3 um
+switches_03_clock  switches_03 with the clock buffer's stages 3 and 4 at 8/14 and 20/56 um
+latch_042          M5 and M6 at 17/0.42 um
+latch_05           M5 and M6 at 17/0.5 um
+pmos_18_045        M10 and M11 at 18/0.45 um
+pmos_18_05         M10 and M11 at 18/0.5 um
+hold_fast          the faster hold latch alone
+hold_fast_first    hold_fast with the first inverter at a 7 um LVT pull-down and a 2.4 um pull-up
+reset_11           M9 and M12 at 11/0.15 um
+strong             long_switches with M10 and M11 at 18/0.45 um
+strong_latch       strong with M5 and M6 at 17/0.42 um and M9 and M12 at 11/0.15 um
+medium             strong with M7 and M8 at 10/0.4 um
+light_reset        long_switches with M9 and M12 at 7/0.15 um
+=================  =====================================================================================
+
+What the sweep on the drawn fingers shows:
+
+* The switches' length is the strongest lever, and most of all at ss_hot. Over the three slices the rms of the sigmas falls from 9.57 to 6.98 mV at tt and from 15.99 to 9.81 mV at ss_hot with M7 and M8 at 10/0.5 um and the faster hold latch (light_clock against long_switches). That costs 0.167 ns at ss_hot and 0.096 mW, of which 0.056 mW is the clock buffer driving the switches' larger gates, and puts power over the specification's 1.0 mW on this drawing.
+* At 0.3 um the switches cost 0.071 ns and 0.032 mW (switches_03), and at 8/0.3 um 0.065 ns and 0.009 mW (switches_8_03). A larger clock buffer for the heavier latch line buys 0.006 ns for 0.031 mW (switches_03_clock), so the buffer stays as it is.
+* M5 and M6 at 0.42 and 0.5 um cost 0.091 and 0.223 ns at ss_hot and raise the reset residual to 0.13 and 0.276 mV, since their gates load the outputs. The reset switches would have to grow with them, and 11 um in place of 9 um takes only 0.021 mV off (reset_11).
+* The longer PMOS pair costs 0.094 ns at 18/0.45 um and takes the glitch margin at ss_cold to 0.204 V, and at 18/0.5 um it misses that row (0.189 V). With the switches at 10/0.3 um it gives an rms of 7.22 mV at tt and 9.73 mV at ss_hot (balanced), about what the 0.5 um switches give alone, at 0.991 mW and with 0.201 V of glitch margin.
+* The faster hold latch takes 0.018 ns off at ss_hot for 0.014 mW. Growing its first inverter at the same ratio gives back 0.011 ns of that, through the load it puts on the comparator output.
+
 Glitch margin at ss_cold
 ------------------------
 
