@@ -179,12 +179,13 @@ Sweep on the drawn fingers
 
 Once the comparator was written as its drawn fingers, the driver stopped on it, since it rewrote one line a device and found no line named XM1. It now rewrites each comparator device as its fingers. A candidate gives the device's total width, its length and its model, the finger count stays as in the schematic, and each finger gets the total width over that count. Each finger's drain and source keep their share of a diffusion, the whole of one at a row's end and half of one shared with the next finger, so that an area scales with the finger's width and a perimeter keeps its count of 0.5 um ends. The hold latch, the NANDs and the clock buffer keep the rewrite of one line a device. With the present sizes the rewrite gives back the schematic unchanged, and the light_clock row below repeats every figure of the sign-off run in Resize on the drawn bank. For each candidate that meets delay, power, the glitch margin and the reset residual at all four corners, the driver runs the offset bench over 30 samples at tt and at ss_hot, since the latch devices reach the input with up to twice their tt gain at ss_hot (design review, R27).
 
-The table comes from the drawing of ``layout/draw_bank.py`` at commit ee4f887, with each candidate drawn again from its own sizes and every figure taken on its extracted bank. The light_clock row is from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/present --cores 4 --only light_clock``. The long_switches and balanced rows are from the same command with ``--cores 2 --every-offset --only long_switches`` and ``--only balanced``, run side by side, so that their offset was run although they miss a row. The rows with no offset are from the same command with ``--cores 1 --no-offset --only`` and the candidate's name, which runs delay and power alone. Offset is sigma in mV over 30 samples, the first three columns at tt and the next three at ss_hot. Delay is the worst of six edges in ns, power is in mW at tt, and the glitch margin (V, at ss_cold in every row) and the reset residual (mV, at ss_hot in every row) are the worst of the four corners.
+The table comes from the drawing of ``layout/draw_bank.py`` at commit ee4f887, with each candidate drawn again from its own sizes and every figure taken on its extracted bank. The light_clock row is from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/present --cores 4 --only light_clock`` and the fast_8_03 row from the same command with ``--only fast_8_03 fast_10_03``. The long_switches and balanced rows are from the same command with ``--cores 2 --every-offset --only long_switches`` and ``--only balanced``, run side by side, so that their offset was run although they miss a row. The rows with no offset are from the same command with ``--cores 1 --no-offset --only`` and the candidate's name, which runs delay and power alone. Offset is sigma in mV over 30 samples, the first three columns at tt and the next three at ss_hot. Delay is the worst of six edges in ns, power is in mW at tt, and the glitch margin (V, at ss_cold in every row) and the reset residual (mV, at ss_hot in every row) are the worst of the four corners.
 
 =================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
 Candidate          Upper  Middle  Lower  Upper  Middle  Lower  ss_cold  ss_hot  ff_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
 =================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
 light_clock        7.74   10.87   9.84   12.75  18.74   15.92  1.805    1.933   1.710   0.906  0.560  0.236  0.063  0.045   0.215   0.06
+fast_8_03          7.45   6.95    8.83   11.55  10.86   12.64  1.835    1.979   1.722   0.928  0.558  0.247  0.076  0.045   0.211   0.05
 long_switches      7.72   7.41    5.61   11.02  10.59   7.43   1.943    2.100   1.827   1.002  0.585  0.292  0.078  0.045   0.209   0.064
 balanced           7.66   6.77    7.19   10.13  9.54    9.51   1.944    2.081   1.836   0.991  0.603  0.263  0.079  0.045   0.201   0.065
 switches_03        none   none    none   none   none    none   1.863    2.004   1.756   0.938  0.568  0.261  0.063  0.045   0.214   0.06
@@ -209,6 +210,7 @@ Every candidate is light_clock, the present sizes, with the changes below. hold_
 =================  =====================================================================================
 Candidate          Sizes
 =================  =====================================================================================
+fast_8_03          hold_fast with M7 and M8 at 8/0.3 um
 long_switches      hold_fast with M7 and M8 at 10/0.5 um
 balanced           hold_fast with M7 and M8 at 10/0.3 um and M10 and M11 at 18/0.45 um
 switches_03        M7 and M8 at 10/0.3 um
@@ -231,7 +233,7 @@ light_reset        long_switches with M9 and M12 at 7/0.15 um
 What the sweep on the drawn fingers shows:
 
 * The switches' length is the strongest lever, and most of all at ss_hot. Over the three slices the rms of the sigmas falls from 9.57 to 6.98 mV at tt and from 15.99 to 9.81 mV at ss_hot with M7 and M8 at 10/0.5 um and the faster hold latch (light_clock against long_switches). That costs 0.167 ns at ss_hot and 0.096 mW, of which 0.056 mW is the clock buffer driving the switches' larger gates, and puts power over the specification's 1.0 mW on this drawing.
-* At 0.3 um the switches cost 0.071 ns and 0.032 mW (switches_03), and at 8/0.3 um 0.065 ns and 0.009 mW (switches_8_03). A larger clock buffer for the heavier latch line buys 0.006 ns for 0.031 mW (switches_03_clock), so the buffer stays as it is.
+* At 0.3 um the switches cost 0.071 ns and 0.032 mW (switches_03), and at 8/0.3 um 0.065 ns and 0.009 mW (switches_8_03). With the faster hold latch, 8/0.3 um switches meet every row on this drawing and take the rms to 7.78 mV at tt and 11.71 mV at ss_hot (fast_8_03), but the lower slice still gives 8.83 mV at tt. A larger clock buffer for the heavier latch line buys 0.006 ns for 0.031 mW (switches_03_clock), so the buffer stays as it is.
 * M5 and M6 at 0.42 and 0.5 um cost 0.091 and 0.223 ns at ss_hot and raise the reset residual to 0.13 and 0.276 mV, since their gates load the outputs. The reset switches would have to grow with them, and 11 um in place of 9 um takes only 0.021 mV off (reset_11).
 * The longer PMOS pair costs 0.094 ns at 18/0.45 um and takes the glitch margin at ss_cold to 0.204 V, and at 18/0.5 um it misses that row (0.189 V). With the switches at 10/0.3 um it gives an rms of 7.22 mV at tt and 9.73 mV at ss_hot (balanced), about what the 0.5 um switches give alone, at 0.991 mW and with 0.201 V of glitch margin.
 * The faster hold latch takes 0.018 ns off at ss_hot for 0.014 mW. Growing its first inverter at the same ratio gives back 0.011 ns of that, through the load it puts on the comparator output.
