@@ -238,6 +238,30 @@ What the sweep on the drawn fingers shows:
 * The longer PMOS pair costs 0.094 ns at 18/0.45 um and takes the glitch margin at ss_cold to 0.204 V, and at 18/0.5 um it misses that row (0.189 V). With the switches at 10/0.3 um it gives an rms of 7.22 mV at tt and 9.73 mV at ss_hot (balanced), about what the 0.5 um switches give alone, at 0.991 mW and with 0.201 V of glitch margin.
 * The faster hold latch takes 0.018 ns off at ss_hot for 0.014 mW. Growing its first inverter at the same ratio gives back 0.011 ns of that, through the load it puts on the comparator output.
 
+Sweep on the compact drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We then ran the leading candidates on the compact drawing of the layout note (merge 34e262b). The rows without offset come from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/compact --cores 1 --no-offset --only`` and the candidate's name, and the fast_10_04 row from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/compact --cores 4 --only fast_10_04``. The fast_10_03 row comes from the run of ``--only fast_8_03 fast_10_03`` above. The branch took the compact drawing while fast_8_03 ran, and the driver copies the tree when a candidate starts, so fast_10_03 was drawn compact. The columns are those of the table above, and every figure comes from the extracted compact bank.
+
+=============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+Candidate      Upper  Middle  Lower  Upper  Middle  Lower  ss_cold  ss_hot  ff_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
+=============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+light_clock    none   none    none   none   none    none   1.745    1.881   1.615   0.841  0.527  0.204  0.063  0.045   0.208   0.056
+fast_10_03     10.62  8.04    12.04  16.52  12.61   18.22  1.784    1.923   1.637   0.887  0.533  0.229  0.078  0.045   0.205   0.057
+fast_10_04     none   none    none   none   none    none   1.829    1.975   1.680   0.912  0.541  0.245  0.078  0.045   0.204   0.06
+long_switches  none   none    none   none   none    none   1.871    2.026   1.719   0.936  0.549  0.261  0.078  0.045   0.204   0.061
+long_latch     none   none    none   none   none    none   1.951    2.128   1.788   0.982  0.585  0.270  0.080  0.045   0.204   0.089
+=============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+
+fast_10_03 and fast_10_04 are hold_fast with M7 and M8 at 10/0.3 and 10/0.4 um. long_switches and long_latch are as in the table above.
+
+What the compact drawing shows:
+
+* With the present sizes it takes 0.052 ns off at ss_hot (1.881 against 1.933 ns) and 0.065 mW off at tt (0.841 against 0.906 mW), far less than the 0.285 ns that the design review puts on the former drawing's wiring (R28). The layout note (Results) gives the cause: the outputs carry 17.7 fF against 12 fF, node A 14.6 fF against 10 fF and node B 16.0 fF against 6 fF. With the present sizes it gives 12.55, 11.32 and 13.07 mV of offset sigma at tt (layout note, Simulation).
+* The longer switches with the faster hold latch cost 0.042 ns at 0.3 um and 0.094 ns at 0.4 um, and at 0.5 um they miss the delay row (2.026 ns). The longer latch NMOS adds another 0.1 ns (long_latch).
+* fast_10_03 meets every row and lowers the tt sigma to 10.62, 8.04 and 12.04 mV, against the present sizes' figures above on the same drawing. At ss_hot it gives 16.52, 12.61 and 18.22 mV.
+* No candidate that meets the delay row reaches the 7 mV of the offset rows at tt, and none with longer switches stays within 1.9 ns at ss_hot. The offset rows stay in the pending list.
+
 Glitch margin at ss_cold
 ------------------------
 
