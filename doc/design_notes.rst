@@ -233,7 +233,7 @@ light_reset        long_switches with M9 and M12 at 7/0.15 um
 What the sweep on the drawn fingers shows:
 
 * The switches' length is the strongest lever, and most of all at ss_hot. Over the three slices the rms of the sigmas falls from 9.57 to 6.98 mV at tt and from 15.99 to 9.81 mV at ss_hot with M7 and M8 at 10/0.5 um and the faster hold latch (light_clock against long_switches). That costs 0.167 ns at ss_hot and 0.096 mW, of which 0.056 mW is the clock buffer driving the switches' larger gates, and puts power over the specification's 1.0 mW on this drawing.
-* At 0.3 um the switches cost 0.071 ns and 0.032 mW (switches_03), and at 8/0.3 um 0.065 ns and 0.009 mW (switches_8_03). With the faster hold latch, 8/0.3 um switches meet every row on this drawing and take the rms to 7.78 mV at tt and 11.71 mV at ss_hot (fast_8_03), but the lower slice still gives 8.83 mV at tt. A larger clock buffer for the heavier latch line buys 0.006 ns for 0.031 mW (switches_03_clock), so the buffer stays as it is.
+* At 0.3 um the switches cost 0.071 ns and 0.032 mW (switches_03), and at 8/0.3 um 0.065 ns and 0.009 mW (switches_8_03). With the faster hold latch, 8/0.3 um switches meet delay, power, the glitch margin and the reset residual on this drawing and take the rms to 7.78 mV at tt and 11.71 mV at ss_hot (fast_8_03), but the lower slice still gives 8.83 mV at tt. A larger clock buffer for the heavier latch line buys 0.006 ns for 0.031 mW (switches_03_clock), so the buffer stays as it is.
 * M5 and M6 at 0.42 and 0.5 um cost 0.091 and 0.223 ns at ss_hot and raise the reset residual to 0.13 and 0.276 mV, since their gates load the outputs. The reset switches would have to grow with them, and 11 um in place of 9 um takes only 0.021 mV off (reset_11).
 * The longer PMOS pair costs 0.094 ns at 18/0.45 um and takes the glitch margin at ss_cold to 0.204 V, and at 18/0.5 um it misses that row (0.189 V). With the switches at 10/0.3 um it gives an rms of 7.22 mV at tt and 9.73 mV at ss_hot (balanced), about what the 0.5 um switches give alone, at 0.991 mW and with 0.201 V of glitch margin.
 * The faster hold latch takes 0.018 ns off at ss_hot for 0.014 mW. Growing its first inverter at the same ratio gives back 0.011 ns of that, through the load it puts on the comparator output.
@@ -248,7 +248,7 @@ Candidate      Upper  Middle  Lower  Upper  Middle  Lower  ss_cold  ss_hot  ff_h
 =============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
 light_clock    none   none    none   none   none    none   1.745    1.881   1.615   0.841  0.527  0.204  0.063  0.045   0.208   0.056
 fast_10_03     10.62  8.04    12.04  16.52  12.61   18.22  1.784    1.923   1.637   0.887  0.533  0.229  0.078  0.045   0.205   0.057
-fast_10_04     none   none    none   none   none    none   1.829    1.975   1.680   0.912  0.541  0.245  0.078  0.045   0.204   0.06
+fast_10_04     9.93   9.98    9.52   14.31  14.90   14.03  1.829    1.975   1.680   0.912  0.541  0.245  0.078  0.045   0.204   0.06
 long_switches  none   none    none   none   none    none   1.871    2.026   1.719   0.936  0.549  0.261  0.078  0.045   0.204   0.061
 long_latch     none   none    none   none   none    none   1.951    2.128   1.788   0.982  0.585  0.270  0.080  0.045   0.204   0.089
 =============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
@@ -259,8 +259,8 @@ What the compact drawing shows:
 
 * With the present sizes it takes 0.052 ns off at ss_hot (1.881 against 1.933 ns) and 0.065 mW off at tt (0.841 against 0.906 mW), far less than the 0.285 ns that the design review puts on the former drawing's wiring (R28). The layout note (Results) gives the cause: the outputs carry 17.7 fF against 12 fF, node A 14.6 fF against 10 fF and node B 16.0 fF against 6 fF. With the present sizes it gives 12.55, 11.32 and 13.07 mV of offset sigma at tt (layout note, Simulation).
 * The longer switches with the faster hold latch cost 0.042 ns at 0.3 um and 0.094 ns at 0.4 um, and at 0.5 um they miss the delay row (2.026 ns). The longer latch NMOS adds another 0.1 ns (long_latch).
-* fast_10_03 meets every row and lowers the tt sigma to 10.62, 8.04 and 12.04 mV, against the present sizes' figures above on the same drawing. At ss_hot it gives 16.52, 12.61 and 18.22 mV.
-* No candidate that meets the delay row reaches the 7 mV of the offset rows at tt, and none with longer switches stays within 1.9 ns at ss_hot. The offset rows stay in the pending list.
+* fast_10_03 and fast_10_04 meet delay, power, the glitch margin and the reset residual. At tt they give 10.62, 8.04 and 12.04 mV and 9.93, 9.98 and 9.52 mV, against the present sizes' figures above on the same drawing. At ss_hot the 0.4 um switches give the lower rms over the slices, 14.42 against 15.96 mV, as the switches' share of the variance at ss_hot predicts (offset contribution note), but they leave 0.025 ns to the delay row.
+* No candidate that meets the delay row reaches the 7 mV of the offset rows at tt, and none with longer switches stays within 1.9 ns at ss_hot. Of those that meet these four rows, fast_10_04 gives the lowest offset at ss_hot. The offset rows stay in the pending list.
 
 Glitch margin at ss_cold
 ------------------------
