@@ -174,6 +174,94 @@ What the sweep shows:
 
 The power split of every candidate comes from the power split bench, ``signoff sim benches/sweeps.toml power_split --corner tt``, which meters the bank, the clock buffer, the hold latches, the output loads and the ladder separately.
 
+Sweep on the drawn fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the comparator was written as its drawn fingers, the driver stopped on it, since it rewrote one line a device and found no line named XM1. It now rewrites each comparator device as its fingers. A candidate gives the device's total width, its length and its model, the finger count stays as in the schematic, and each finger gets the total width over that count. Each finger's drain and source keep their share of a diffusion, the whole of one at a row's end and half of one shared with the next finger, so that an area scales with the finger's width and a perimeter keeps its count of 0.5 um ends. The hold latch, the NANDs and the clock buffer keep the rewrite of one line a device. With the present sizes the rewrite gives back the schematic unchanged, and the light_clock row below repeats every figure of the sign-off run in Resize on the drawn bank. For each candidate that meets delay, power, the glitch margin and the reset residual at all four corners, the driver runs the offset bench over 30 samples at tt and at ss_hot, since the latch devices reach the input with up to twice their tt gain at ss_hot (design review, R27).
+
+The table comes from the drawing of ``layout/draw_bank.py`` at commit ee4f887, with each candidate drawn again from its own sizes and every figure taken on its extracted bank. The light_clock row is from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/present --cores 4 --only light_clock`` and the fast_8_03 row from the same command with ``--only fast_8_03 fast_10_03``. The long_switches and balanced rows are from the same command with ``--cores 2 --every-offset --only long_switches`` and ``--only balanced``, run side by side, so that their offset was run although they miss a row. The rows with no offset are from the same command with ``--cores 1 --no-offset --only`` and the candidate's name, which runs delay and power alone. Offset is sigma in mV over 30 samples, the first three columns at tt and the next three at ss_hot. Delay is the worst of six edges in ns, power is in mW at tt, and the glitch margin (V, at ss_cold in every row) and the reset residual (mV, at ss_hot in every row) are the worst of the four corners.
+
+=================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+Candidate          Upper  Middle  Lower  Upper  Middle  Lower  ss_cold  ss_hot  ff_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
+=================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+light_clock        7.74   10.87   9.84   12.75  18.74   15.92  1.805    1.933   1.710   0.906  0.560  0.236  0.063  0.045   0.215   0.06
+fast_8_03          7.45   6.95    8.83   11.55  10.86   12.64  1.835    1.979   1.722   0.928  0.558  0.247  0.076  0.045   0.211   0.05
+long_switches      7.72   7.41    5.61   11.02  10.59   7.43   1.943    2.100   1.827   1.002  0.585  0.292  0.078  0.045   0.209   0.064
+balanced           7.66   6.77    7.19   10.13  9.54    9.51   1.944    2.081   1.836   0.991  0.603  0.263  0.079  0.045   0.201   0.065
+switches_03        none   none    none   none   none    none   1.863    2.004   1.756   0.938  0.568  0.261  0.063  0.045   0.214   0.06
+switches_05        none   none    none   none   none    none   1.955    2.119   1.844   0.988  0.585  0.292  0.064  0.045   0.211   0.064
+switches_8_03      none   none    none   none   none    none   1.848    1.998   1.739   0.915  0.558  0.247  0.063  0.045   0.213   0.05
+switches_03_clock  none   none    none   none   none    none   1.857    1.998   1.756   0.969  0.568  0.290  0.063  0.045   0.214   0.058
+latch_042          none   none    none   none   none    none   1.875    2.024   1.766   0.939  0.592  0.236  0.064  0.045   0.214   0.13
+latch_05           none   none    none   none   none    none   1.964    2.156   1.832   0.976  0.628  0.235  0.066  0.045   0.214   0.276
+pmos_18_045        none   none    none   none   none    none   1.896    2.027   1.807   0.944  0.595  0.237  0.064  0.045   0.204   0.065
+pmos_18_05         none   none    none   none   none    none   1.989    2.112   1.849   0.956  0.605  0.237  0.066  0.045   0.189   0.067
+hold_fast          none   none    none   none   none    none   1.792    1.915   1.694   0.920  0.560  0.236  0.077  0.045   0.213   0.06
+hold_fast_first    none   none    none   none   none    none   1.794    1.926   1.753   0.944  0.570  0.236  0.091  0.045   0.217   0.061
+reset_11           none   none    none   none   none    none   1.815    1.944   1.722   0.918  0.564  0.245  0.062  0.045   0.216   0.039
+strong             none   none    none   none   none    none   2.040    2.197   1.921   1.041  0.620  0.294  0.081  0.045   0.199   0.07
+strong_latch       none   none    none   none   none    none   2.123    2.297   1.988   1.086  0.654  0.303  0.082  0.045   0.198   0.096
+medium             none   none    none   none   none    none   1.993    2.139   1.880   1.018  0.612  0.278  0.081  0.045   0.200   0.068
+light_reset        none   none    none   none   none    none   1.931    2.089   1.814   0.990  0.581  0.283  0.079  0.045   0.209   0.12
+=================  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+
+Every candidate is light_clock, the present sizes, with the changes below. hold_fast is the hold latch with its second inverter's pull-down at 2.6 um and the NANDs' input a devices at 3 um.
+
+=================  =====================================================================================
+Candidate          Sizes
+=================  =====================================================================================
+fast_8_03          hold_fast with M7 and M8 at 8/0.3 um
+long_switches      hold_fast with M7 and M8 at 10/0.5 um
+balanced           hold_fast with M7 and M8 at 10/0.3 um and M10 and M11 at 18/0.45 um
+switches_03        M7 and M8 at 10/0.3 um
+switches_05        M7 and M8 at 10/0.5 um
+switches_8_03      M7 and M8 at 8/0.3 um
+switches_03_clock  switches_03 with the clock buffer's stages 3 and 4 at 8/14 and 20/56 um
+latch_042          M5 and M6 at 17/0.42 um
+latch_05           M5 and M6 at 17/0.5 um
+pmos_18_045        M10 and M11 at 18/0.45 um
+pmos_18_05         M10 and M11 at 18/0.5 um
+hold_fast          the faster hold latch alone
+hold_fast_first    hold_fast with the first inverter at a 7 um LVT pull-down and a 2.4 um pull-up
+reset_11           M9 and M12 at 11/0.15 um
+strong             long_switches with M10 and M11 at 18/0.45 um
+strong_latch       strong with M5 and M6 at 17/0.42 um and M9 and M12 at 11/0.15 um
+medium             strong with M7 and M8 at 10/0.4 um
+light_reset        long_switches with M9 and M12 at 7/0.15 um
+=================  =====================================================================================
+
+What the sweep on the drawn fingers shows:
+
+* The switches' length is the strongest lever, and most of all at ss_hot. Over the three slices the rms of the sigmas falls from 9.57 to 6.98 mV at tt and from 15.99 to 9.81 mV at ss_hot with M7 and M8 at 10/0.5 um and the faster hold latch (light_clock against long_switches). That costs 0.167 ns at ss_hot and 0.096 mW, of which 0.056 mW is the clock buffer driving the switches' larger gates, and puts power over the specification's 1.0 mW on this drawing.
+* At 0.3 um the switches cost 0.071 ns and 0.032 mW (switches_03), and at 8/0.3 um 0.065 ns and 0.009 mW (switches_8_03). With the faster hold latch, 8/0.3 um switches meet delay, power, the glitch margin and the reset residual on this drawing and take the rms to 7.78 mV at tt and 11.71 mV at ss_hot (fast_8_03), but the lower slice still gives 8.83 mV at tt. A larger clock buffer for the heavier latch line buys 0.006 ns for 0.031 mW (switches_03_clock), so the buffer stays as it is.
+* M5 and M6 at 0.42 and 0.5 um cost 0.091 and 0.223 ns at ss_hot and raise the reset residual to 0.13 and 0.276 mV, since their gates load the outputs. The reset switches would have to grow with them, and 11 um in place of 9 um takes only 0.021 mV off (reset_11).
+* The longer PMOS pair costs 0.094 ns at 18/0.45 um and takes the glitch margin at ss_cold to 0.204 V, and at 18/0.5 um it misses that row (0.189 V). With the switches at 10/0.3 um it gives an rms of 7.22 mV at tt and 9.73 mV at ss_hot (balanced), about what the 0.5 um switches give alone, at 0.991 mW and with 0.201 V of glitch margin.
+* The faster hold latch takes 0.018 ns off at ss_hot for 0.014 mW. Growing its first inverter at the same ratio gives back 0.011 ns of that, through the load it puts on the comparator output.
+
+Sweep on the compact drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We then ran the leading candidates on the compact drawing of the layout note (merge 34e262b). The rows without offset come from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/compact --cores 1 --no-offset --only`` and the candidate's name, and the fast_10_04 row from ``python3 benches/sizing.py --scratch /tmp/runs/sizing/compact --cores 4 --only fast_10_04``. The fast_10_03 row comes from the run of ``--only fast_8_03 fast_10_03`` above. The branch took the compact drawing while fast_8_03 ran, and the driver copies the tree when a candidate starts, so fast_10_03 was drawn compact. The columns are those of the table above, and every figure comes from the extracted compact bank.
+
+=============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+Candidate      Upper  Middle  Lower  Upper  Middle  Lower  ss_cold  ss_hot  ff_hot  Total  Bank   Clock  Hold   Ladder  Glitch  Residual
+=============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+light_clock    none   none    none   none   none    none   1.745    1.881   1.615   0.841  0.527  0.204  0.063  0.045   0.208   0.056
+fast_10_03     10.62  8.04    12.04  16.52  12.61   18.22  1.784    1.923   1.637   0.887  0.533  0.229  0.078  0.045   0.205   0.057
+fast_10_04     9.93   9.98    9.52   14.31  14.90   14.03  1.829    1.975   1.680   0.912  0.541  0.245  0.078  0.045   0.204   0.06
+long_switches  none   none    none   none   none    none   1.871    2.026   1.719   0.936  0.549  0.261  0.078  0.045   0.204   0.061
+long_latch     none   none    none   none   none    none   1.951    2.128   1.788   0.982  0.585  0.270  0.080  0.045   0.204   0.089
+=============  =====  ======  =====  =====  ======  =====  =======  ======  ======  =====  =====  =====  =====  ======  ======  ========
+
+fast_10_03 and fast_10_04 are hold_fast with M7 and M8 at 10/0.3 and 10/0.4 um. long_switches and long_latch are as in the table above.
+
+What the compact drawing shows:
+
+* With the present sizes it takes 0.052 ns off at ss_hot (1.881 against 1.933 ns) and 0.065 mW off at tt (0.841 against 0.906 mW), far less than the 0.285 ns that the design review puts on the former drawing's wiring (R28). The layout note (Results) gives the cause: the outputs carry 17.7 fF against 12 fF, node A 14.6 fF against 10 fF and node B 16.0 fF against 6 fF. With the present sizes it gives 12.55, 11.32 and 13.07 mV of offset sigma at tt (layout note, Simulation).
+* The longer switches with the faster hold latch cost 0.042 ns at 0.3 um and 0.094 ns at 0.4 um, and at 0.5 um they miss the delay row (2.026 ns). The longer latch NMOS adds another 0.1 ns (long_latch).
+* fast_10_03 and fast_10_04 meet delay, power, the glitch margin and the reset residual. At tt they give 10.62, 8.04 and 12.04 mV and 9.93, 9.98 and 9.52 mV, against the present sizes' figures above on the same drawing. At ss_hot the 0.4 um switches give the lower rms over the slices, 14.42 against 15.96 mV, as the switches' share of the variance at ss_hot predicts (offset contribution note), but they leave 0.025 ns to the delay row.
+* No candidate that meets the delay row reaches the 7 mV of the offset rows at tt, and none with longer switches stays within 1.9 ns at ss_hot. Of those that meet these four rows, fast_10_04 gives the lowest offset at ss_hot. The offset rows stay in the pending list.
+
 Glitch margin at ss_cold
 ------------------------
 
