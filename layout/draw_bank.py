@@ -221,7 +221,7 @@ class Row:
     on the other; flip puts the gates below.
     """
 
-    def __init__(self, name, islands, device, rail, flip=False, centre_gap=ISLAND_GAP):
+    def __init__(self, name, islands, device, rail, flip=False):
         self.name = name
         self.islands = islands
         self.device = device
@@ -229,11 +229,7 @@ class Row:
         self.flip = flip
         self.finger_width = snap(device.finger_width)
         self.pitch = device.length + SOURCE_DRAIN
-        if centre_gap != ISLAND_GAP and len(islands) % 2:
-            raise SystemExit(f"{name}: a gap on the centre line needs an even count of islands")
         self.gaps = [ISLAND_GAP] * (len(islands) - 1)
-        if centre_gap != ISLAND_GAP:
-            self.gaps[len(islands) // 2 - 1] = centre_gap
         widths = [len(island.owners) * self.pitch + SOURCE_DRAIN for island in islands]
         self.diffusion_width = sum(widths) + sum(self.gaps)
         self.tap_x = self.diffusion_width / 2 + ISLAND_GAP + TAP_WIDTH / 2
@@ -390,39 +386,46 @@ OWN_SIDE = {"a_left": -1, "b_left": -1, "outn": -1, "inp": -1, "refn": -1,
 # capm.11 clear of its riser.
 RISER_X = {"outn": 1.35, "inp": 1.35, "refn": 2.15, "a_left": 2.95, "b_left": 3.75}
 RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
-# Pairs that cross twice, side by side in one channel, with each net over the other
-# once, and reach both sides elsewhere through a riser on each side. Node B's
-# crossings in two channels moved the threshold by 4 mV at tt, the sign following
-# which net jumped near the outputs.
-DOUBLE = {("b_left", "b_right"): ("inputs", "b_left"), ("a_left", "a_right"): ("node_a", "a_right")}
-FAR_RISER_X = {"b_left": 4.55, "b_right": 4.55, "a_left": 5.35, "a_right": 5.35}
+# A common centroid puts pins of each net of these pairs on both sides of the centre
+# line. No met2 track crosses it: each net has a second riser on the far side, and a
+# met4 bar over a row joins its two risers. The two bars of a pair are mirror images
+# at different heights, so only the height differs between the sides, where a met2
+# crossing left one net over the other.
+FAR_RISER_X = {"outn": 2.55, "b_left": 4.55, "a_left": 5.35}
+FAR_RISER_X.update({MIRROR[net]: x for net, x in list(FAR_RISER_X.items())})
+# the row under the bars that serve each channel, and the net whose bar lies lower
+BARS = {
+    ("a_left", "a_right"): ({"node_a": "quad_top", "inputs": "quad_top"}, "a_left"),
+    ("b_left", "b_right"): ({"inputs": "latch", "outputs": "latch"}, "b_left"),
+    ("outn", "outp"): ({"outputs": "switch", "loads": "load_top"}, "outn"),
+}
+BAR_WIDTH = 0.4
+BAR_PITCH = 1.0
+# A vss plate of met3 under each pair of bars, open only where risers pass, gives
+# both bars the same surroundings. Over the bare rows the bars' heights alone moved
+# 0.22 fF between the outputs.
+PLATE_BEYOND = 0.5
 
 RAILS = ("vss", "vdd")
 BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
-JUMP = 0.55             # jumper via from the centre line
-# field on the centre line of the rows whose nets cross, so that their pins stay
-# clear of the jumpers
-CENTRE_GAP = 2.4
-# pairs that cross the centre line, each crossing with one net over the other in met3
-CROSSING_PAIRS = (("a_left", "a_right"), ("b_left", "b_right"), ("outn", "outp"))
-# crossings with a vss track between the two nets
-SHIELDED = (("outn", "outp"),)
-# No crossing is its own mirror image, so the two crossings of a pair differ in
-# their surroundings. Of the eight ways to draw the outputs' two crossings (which
-# net jumps first, either crossing turned with its bar low), only this one kept
-# outp and outn within 0.03 fF in the extraction.
-JUMPS_FIRST = {("outn", "outp"): "outp"}
-TURNED = set()
-
-
 def mirror(net):
     return MIRROR.get(net, net)
 
 
-def riser_positions(net):
-    """x of each riser of a net, own side first."""
+def pair_of(net):
+    return tuple(sorted((net, mirror(net)), key=lambda member: OWN_SIDE[member]))
+
+
+def bar_row(net, channel):
+    """Row of the bar that joins a net's far riser in channel, or None."""
+    rows, _ = BARS.get(pair_of(net), ({}, None))
+    return rows.get(channel)
+
+
+def riser_positions(net, channel):
+    """x of each riser of a net in channel, own side first."""
     positions = [OWN_SIDE[net] * RISER_X[net]]
-    if net in FAR_RISER_X:
+    if bar_row(net, channel) is not None:
         positions.append(-OWN_SIDE[net] * FAR_RISER_X[net])
     return positions
 
@@ -451,8 +454,8 @@ def rows_of(devices):
     rows = [
         Row("quad_bottom", [dummy("vss"), quad_bottom, dummy("vss")], quad, "vss", flip=True),
         Row("quad_top", [dummy("vss"), quad_top, dummy("vss")], quad, "vss"),
-        Row("latch", [dummy("vss")] + latch_row + [dummy("vss")], latch, "vss", centre_gap=CENTRE_GAP),
-        Row("switch", [dummy("vss")] + switch_row + [dummy("vss")], switch, "vss", centre_gap=CENTRE_GAP),
+        Row("latch", [dummy("vss")] + latch_row + [dummy("vss")], latch, "vss"),
+        Row("switch", [dummy("vss")] + switch_row + [dummy("vss")], switch, "vss"),
         Row("reset", [dummy("vdd"), reset_row, dummy("vdd")], reset, "vdd", flip=True),
         Row("load_bottom", [dummy("vdd"), m10 + m11, dummy("vdd")], load, "vdd"),
         Row("load_top", [dummy("vdd"), m11 + m10, dummy("vdd")], load, "vdd"),
@@ -502,11 +505,10 @@ def check_junctions(devices, rows):
 class Group:
     """Tracks of a channel that take one or two adjacent slots."""
 
-    def __init__(self, name, slots, tracks, link=None):
+    def __init__(self, name, slots, tracks):
         self.name = name
         self.slots = slots
         self.tracks = tracks        # (net, low, high, slot offset, reaches) with reaches the riser x
-        self.link = link            # (under, over) when the pair crosses here
 
 
 class Channel:
@@ -533,7 +535,7 @@ def span(xs):
     return round(min(xs) - MARGIN, 4), round(max(xs) + MARGIN, 4)
 
 
-def groups_of(channel, pins, risers, shield, crossings, split_rails):
+def groups_of(channel, pins, risers, shield, split_rails, far_low):
     """Track groups of one channel."""
     nets = {}
     for net, x, from_below in pins:
@@ -560,24 +562,11 @@ def groups_of(channel, pins, risers, shield, crossings, split_rails):
         left_net = net if OWN_SIDE[net] < 0 else partner
         right_net = partner if left_net == net else net
         far = [x for x, _ in nets[left_net] if x > 0] + [x for x, _ in nets[right_net] if x < 0]
-        if (left_net, right_net) in DOUBLE:
-            where, low_on_left = DOUBLE[(left_net, right_net)]
-            if where == channel.name:
-                groups.append(double_group(left_net, right_net, nets, shield, low_on_left))
-            else:
-                groups.append(sided_group(left_net, right_net, nets))
+        if bar_row(left_net, channel.name) is not None:
+            groups.append(sided_group(left_net, right_net, nets, channel.name, far_low))
         elif far:
-            pair = (left_net, right_net)
-            if pair not in CROSSING_PAIRS:
-                raise SystemExit(f"{channel.name}: {left_net} and {right_net} would cross the centre line")
-            count = crossings.get(pair, 0)
-            crossings[pair] = count + 1
-            # the net over the other in met3 alternates between the crossings of a pair
-            first_over = JUMPS_FIRST.get(pair, left_net)
-            over = first_over if count % 2 == 0 else mirror(first_over)
-            under = mirror(over)
-            groups.append(link_group(under, over, nets, risers, shield if pair in SHIELDED else None,
-                                     turned=(pair, count) in TURNED))
+            raise SystemExit(f"{channel.name}: {left_net} and {right_net} have pins across the centre line "
+                             "and no far riser")
         else:
             tracks = []
             for member in (left_net, right_net):
@@ -588,89 +577,18 @@ def groups_of(channel, pins, risers, shield, crossings, split_rails):
     return groups
 
 
-def sided_group(left_net, right_net, nets):
-    """Two slots in which each net runs on each side to its riser there, without crossing."""
+def sided_group(left_net, right_net, nets, channel, far_low):
+    """Two slots in which each net runs on each side to its riser there, without crossing.
+
+    The tracks to the far risers take the lower slot with far_low.
+    """
     tracks = []
-    for net, near_slot in ((left_net, 0), (right_net, 0)):
-        for reach in riser_positions(net):
+    for net in (left_net, right_net):
+        for reach in riser_positions(net, channel):
             xs = [x for x, _ in nets[net] if (x < 0) == (reach < 0)] + [reach]
-            slot = near_slot if (reach < 0) == (OWN_SIDE[net] < 0) else 1
+            slot = int(((reach < 0) == (OWN_SIDE[net] < 0)) == far_low)
             tracks.append((net, *span(xs), slot, reach))
     return Group(f"{left_net}|{right_net}", 2, tracks)
-
-
-def double_group(left_net, right_net, nets, shield, low_on_left):
-    """Two crossings of a pair stacked about a vss track, the second the first mirrored,
-    with the nets exchanged and turned upside down, so that each net jumps once.
-
-    Slots from the bottom: the first crossing on 0 and 1, vss on 2, the second on 3 and 4.
-    low_on_left is the net on slot 0 left of the centre line, which turns on the centre
-    line in the first crossing while its partner jumps it.
-    """
-    tracks = []
-    lower, upper = (left_net, right_net) if low_on_left == left_net else (right_net, left_net)
-    for net, first_left, first_right in ((lower, 0, 1), (upper, 1, 0)):
-        for reach in riser_positions(net):
-            side = -1 if reach < 0 else 1
-            xs = [x for x, _ in nets[net] if (x < 0) == (side < 0)] + [reach]
-            low, high = span(xs)
-            # the net over the other stops short of the jumper vias
-            jumps_first = net == upper
-            inner = (TRACK / 2 if side < 0 else -TRACK / 2)
-            first_inner = side * (JUMP - MARGIN) if jumps_first else inner
-            second_inner = inner if jumps_first else side * (JUMP - MARGIN)
-            first_slot = first_left if side < 0 else first_right
-            second_slot = 4 - first_slot
-            # pins land on the first crossing; the second runs from the riser only
-            for slot, end, extent in ((first_slot, first_inner, (low, high)),
-                                      (second_slot, second_inner, span([reach]))):
-                if side < 0:
-                    tracks.append((net, min(extent[0], end - 0.45), round(end, 4), slot, reach))
-                else:
-                    tracks.append((net, round(end, 4), max(extent[1], end + 0.45), slot, reach))
-    tracks += [("vss", -shield, shield, 2, None)]
-    group = Group(f"{lower}^^{upper}", 5, tracks)
-    # (net under, net over, slots of the bar and the turn, sign of the jumper's turn)
-    group.crossings = [(lower, upper, (1, 0), 1), (upper, lower, (3, 4), -1)]
-    return group
-
-
-def link_group(under, over, nets, risers, shield=None, turned=False):
-    """A crossing: under runs low on its left and high on its right, over the reverse.
-
-    Under turns up in met2 on the centre line; over jumps it in met3 between vias
-    JUMP either side. With shield, a vss track between the two, open on the centre
-    line for the turn, keeps the pair from coupling along its length.
-    """
-    top = 2 if shield is not None else 1
-    tracks = []
-    if shield is not None:
-        tracks += [("vss", -shield, -TRACK / 2 - 0.14, 1, None), ("vss", TRACK / 2 + 0.14, shield, 1, None)]
-    for net in (under, over):
-        left = [x for x, _ in nets[net] if x < 0]
-        right = [x for x, _ in nets[net] if x > 0]
-        reach = risers.get(net)
-        if reach is not None:
-            (left if reach < 0 else right).append(reach)
-        low_slot, high_slot = (0, top) if (net == under) != turned else (top, 0)
-        if net == under:
-            left_end, right_end = TRACK / 2, -TRACK / 2
-        else:
-            # a pin nearer the centre than the jumper via pulls the track in
-            left_end = max([-JUMP + MARGIN] + [x + 0.13 for x in left if x > -JUMP])
-            right_end = min([JUMP - MARGIN] + [x - 0.13 for x in right if x < JUMP])
-            if left_end > -TRACK / 2 - 0.14 or right_end < TRACK / 2 + 0.14:
-                raise SystemExit(f"a pin of {net} stands too near the centre line to cross")
-        left_low = min(left) - MARGIN if left else left_end - 0.3
-        right_high = max(right) + MARGIN if right else right_end + 0.3
-        if net == over:
-            left_low = min(left_low, -JUMP - MARGIN)
-            right_high = max(right_high, JUMP + MARGIN)
-        tracks.append((net, round(left_low, 4), round(left_end, 4), low_slot, reach if reach is not None and reach < 0 else None))
-        tracks.append((net, round(right_end, 4), round(right_high, 4), high_slot, reach if reach is not None and reach > 0 else None))
-    group = Group(f"{under}^{over}", top + 1, tracks, link=(under, over))
-    group.turned = turned
-    return group
 
 
 def slot_of(group, net, x, from_below):
@@ -709,9 +627,7 @@ def order_groups(channel, groups, pins):
                 # one net's straps that overlap from both sides must land on one track
                 if net == other and abs(x - other_x) < STRAP_CLEARANCE and slot > other_slot:
                     return False
-        # stacked crossings would bring their met3 jumpers too close
-        links = [group.link is not None or hasattr(group, "crossings") for group in order]
-        return not any(first and second for first, second in zip(links, links[1:]))
+        return True
 
     def rank(group):
         # straps from below only first, from above only last
@@ -745,58 +661,28 @@ class Slice:
         widest = max(row.half_width for row in self.rows)
         capacitor = devices["C1"]
         self.capacitor_x = self.load_inner(capacitor)
-        outermost = max(max(RISER_X.values()) + RISER / 2, self.capacitor_x + capacitor.width + 0.14)
+        outermost = max(max(FAR_RISER_X.values()) + RISER / 2, self.capacitor_x + capacitor.width + 0.14)
         self.shield = snap(max(widest, outermost) + 0.8)
         risers = {net: OWN_SIDE[net] * x for net, x in RISER_X.items()}
-        crossings = {}
         self.plan = []
         for channel in self.channels:
             if channel.name == "buses":
                 self.plan.append((channel, None, None))
                 continue
             pins = channel.pins()
-            for split in (False, True):
-                groups = groups_of(channel, pins, risers, self.shield, dict(crossings), split)
+            for split, far_low in itertools.product((False, True), (False, True)):
+                groups = groups_of(channel, pins, risers, self.shield, split, far_low)
                 order, slots = order_groups(channel, groups, pins)
                 if order is not None:
                     break
             if order is None:
                 raise SystemExit(f"{channel.name}: no order of tracks keeps the straps apart")
-            groups_of(channel, pins, risers, self.shield, crossings, split)
             self.plan.append((channel, order, slots))
-        odd = [pair for pair, count in crossings.items() if count % 2]
-        if odd:
-            raise SystemExit(f"{' and '.join(map(str, odd))} cross the centre line an odd number of times")
 
     @staticmethod
     def load_inner(capacitor):
         # capm.11 and capm.2b_a keep unrelated met3 1.34 um from the capacitor
         return snap(RISER_X["outp"] + RISER / 2 + 1.4)
-
-
-def link(drawing, x_centre, group, heights):
-    """Draw a crossing's met2 turn and met3 jumper; the tracks are drawn with the others."""
-    under, over = group.link
-    low, high = heights[0], heights[-1]
-    drawing.rect("met2", x_centre - TRACK / 2, low - TRACK / 2, x_centre + TRACK / 2, high + TRACK / 2)
-    # over's left part, and the jumper's bar, on the top slot unless the link is turned
-    bar, other = (low, high) if group.turned else (high, low)
-    drawing.square("via2", x_centre - JUMP, bar, VIA2)
-    drawing.square("via2", x_centre + JUMP, other, VIA2)
-    drawing.rect("met3", x_centre - JUMP - RISER / 2, bar - RISER / 2, x_centre + JUMP + RISER / 2, bar + RISER / 2)
-    drawing.rect("met3", x_centre + JUMP - RISER / 2, low - RISER / 2, x_centre + JUMP + RISER / 2, high + RISER / 2)
-
-
-def jumper(drawing, x_centre, bar, other, sign):
-    """A crossing of a doubly crossed pair: the under net's turn on the centre line, and
-    the over net's jumper with its bar at the height bar and its turn at sign times JUMP."""
-    drawing.rect("met2", x_centre - TRACK / 2, min(bar, other) - TRACK / 2, x_centre + TRACK / 2,
-                 max(bar, other) + TRACK / 2)
-    drawing.square("via2", x_centre - sign * JUMP, bar, VIA2)
-    drawing.square("via2", x_centre + sign * JUMP, other, VIA2)
-    drawing.rect("met3", x_centre - JUMP - RISER / 2, bar - RISER / 2, x_centre + JUMP + RISER / 2, bar + RISER / 2)
-    drawing.rect("met3", x_centre + sign * JUMP - RISER / 2, min(bar, other) - RISER / 2,
-                 x_centre + sign * JUMP + RISER / 2, max(bar, other) + RISER / 2)
 
 
 def riser(drawing, x, y_low, y_high, vias):
@@ -886,11 +772,9 @@ def draw_bank(devices):
                         continue
                     drawing.rect("met2", centre + low, height - TRACK / 2, centre + high, height + TRACK / 2)
                     if reach is not None:
-                        attached.setdefault((net, reach), []).append(height)
-                if group.link is not None:
-                    link(drawing, centre, group, heights[group.name])
-                for under, over, (bar, other), sign in getattr(group, "crossings", []):
-                    jumper(drawing, centre, heights[group.name][bar], heights[group.name][other], sign)
+                        own = (reach < 0) == (OWN_SIDE[net] < 0)
+                        segment = None if own else bar_row(net, channel.name)
+                        attached.setdefault((net, reach, segment), []).append(height)
         for row in slice_.rows:
             strap_channel, gate_channel = None, None
             for channel, _, _ in slice_.plan[1:]:
@@ -921,22 +805,68 @@ def draw_bank(devices):
                 gate_track = lookup(gate_channel, not strap_from_below)
             row.draw(drawing, centre, row_y[row.name], strap_track, gate_track)
 
-        # risers
-        for (net, x), heights in attached.items():
+        # bars over their rows, a pair's two mirrored about the row's middle
+        bars = {}
+        for (net, x, segment) in attached:
+            if segment is not None:
+                pair = pair_of(net)
+                row = next(row for row in slice_.rows if row.name == segment)
+                middle = row_y[segment] + row.finger_width / 2
+                y = snap(middle + (-1 if net == BARS[pair][1] else 1) * BAR_PITCH / 2)
+                bars[(net, segment)] = y
+                own_x = OWN_SIDE[net] * RISER_X[net]
+                drawing.rect("met4", centre + min(own_x, x) - BAR_WIDTH / 2, y - BAR_WIDTH / 2,
+                             centre + max(own_x, x) + BAR_WIDTH / 2, y + BAR_WIDTH / 2)
+                for end in (own_x, x):
+                    drawing.square("via3", centre + end, y, VIA3)
+
+        # risers, each of a pair reaching both bars of a row alike
+        drawn = []
+        for (net, x, segment), heights in attached.items():
             heights = sorted(set(heights))
-            low, high = min(heights), max(heights)
+            pair = pair_of(net)
+            reaches = [y for (bar_net, bar_row_name), y in bars.items()
+                       if pair_of(bar_net) == pair and segment in (None, bar_row_name)]
+            low, high = min(heights + reaches), max(heights + reaches)
             if net in ("inp", "inn", "refp", "refn"):
                 bus = bus_y[references.get(net, net)]
                 heights.append(bus)
                 low = bus
             riser(drawing, centre + x, low, high, heights)
+            drawn.append((x, low - VIA2 / 2 - 0.1, high + VIA2 / 2 + 0.1))
 
-        # vss screen between the output risers, clear of the jumpers above and below
-        crossings = {channel.name: [tracks[channel.name][0][group.name] for group in order if group.link]
-                     for channel, order, _ in slice_.plan[1:]}
-        low = max(heights[-1] for heights in crossings["outputs"]) + RISER / 2 + 1.5 + 0.2
-        high = min(heights[0] for heights in crossings["loads"]) - RISER / 2 - 1.5 - 0.2
-        riser(drawing, centre, low, high, [tracks["latch"][0]["screen"][0]])
+        # vss plates under the bars, open around every riser that passes
+        for segment in sorted({row_name for _, row_name in bars}):
+            heights = [y for (_, row_name), y in bars.items() if row_name == segment]
+            low = min(heights) - BAR_WIDTH / 2 - PLATE_BEYOND
+            high = max(heights) + BAR_WIDTH / 2 + PLATE_BEYOND
+            blocked = sorted((x - RISER / 2 - 0.3, x + RISER / 2 + 0.3) for x, bottom, top in drawn
+                             if bottom < high + 0.3 and top > low - 0.3)
+            pieces = []
+            start = -slice_.shield
+            for left_edge, right_edge in blocked + [(slice_.shield, slice_.shield)]:
+                if left_edge - start >= 0.4:
+                    pieces.append((start, left_edge))
+                start = max(start, right_edge)
+            below = next(channel for channel, _, _ in slice_.plan[1:]
+                         if channel.above is not None and channel.above[0].name == segment)
+            grounds = [heights_[0] for name_, heights_ in tracks[below.name][0].items()
+                       if name_.startswith("vss:")]
+            for piece_left, piece_right in pieces:
+                drawing.rect("met3", centre + piece_left, low, centre + piece_right, high)
+                if -slice_.shield in (piece_left, piece_right) or slice_.shield in (piece_left, piece_right):
+                    continue
+                if piece_left < 0 < piece_right and segment in ("switch", "load_top"):
+                    continue
+                if not grounds:
+                    raise SystemExit(f"no vss track below {segment} for its plate")
+                x = (piece_left + piece_right) / 2
+                riser(drawing, centre + x, max(grounds), low, [max(grounds)])
+
+        # vss screen between the output risers
+        outputs = [y for (net, x, segment), heights in attached.items()
+                   if net == "outn" and segment is None for y in heights]
+        riser(drawing, centre, min(outputs), max(outputs), [tracks["latch"][0]["screen"][0]])
 
         # matched loads, each over its own output's devices with the top plate to its riser
         for net, side in (("outn", -1), ("outp", 1)):
