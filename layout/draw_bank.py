@@ -391,7 +391,7 @@ RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
 # met4 bar over a row joins its two risers. The two bars of a pair are mirror images
 # at different heights, so only the height differs between the sides, where a met2
 # crossing left one net over the other.
-FAR_RISER_X = {"outn": 2.55, "b_left": 4.55, "a_left": 5.35}
+FAR_RISER_X = {"outn": 2.95, "b_left": 4.55, "a_left": 5.35}
 FAR_RISER_X.update({MIRROR[net]: x for net, x in list(FAR_RISER_X.items())})
 # the row under the bars that serve each channel, and the net whose bar lies lower
 BARS = {
@@ -845,7 +845,7 @@ def draw_bank(devices):
             pieces = []
             start = -slice_.shield
             for left_edge, right_edge in blocked + [(slice_.shield, slice_.shield)]:
-                if left_edge - start >= 0.4:
+                if left_edge - start >= 1.0:
                     pieces.append((start, left_edge))
                 start = max(start, right_edge)
             below = next(channel for channel, _, _ in slice_.plan[1:]
