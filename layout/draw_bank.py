@@ -835,6 +835,12 @@ def draw_bank(devices):
             riser(drawing, centre + x, low, high, heights)
             drawn.append((x, low - VIA2 / 2 - 0.1, high + VIA2 / 2 + 0.1))
 
+        # vss screen between the output risers
+        outputs = [y for (net, x, segment), heights in attached.items()
+                   if net == "outn" and segment is None for y in heights]
+        screen = (min(outputs), max(outputs))
+        riser(drawing, centre, *screen, [tracks["latch"][0]["screen"][0]])
+
         # vss plates under the bars, open around every riser that passes
         for segment in sorted({row_name for _, row_name in bars}):
             heights = [y for (_, row_name), y in bars.items() if row_name == segment]
@@ -842,6 +848,7 @@ def draw_bank(devices):
             high = max(heights) + BAR_WIDTH / 2 + PLATE_BEYOND
             blocked = sorted((x - RISER / 2 - 0.3, x + RISER / 2 + 0.3) for x, bottom, top in drawn
                              if bottom < high + 0.3 and top > low - 0.3)
+            # a piece narrower than 1 um between two risers is left out
             pieces = []
             start = -slice_.shield
             for left_edge, right_edge in blocked + [(slice_.shield, slice_.shield)]:
@@ -850,23 +857,19 @@ def draw_bank(devices):
                 start = max(start, right_edge)
             below = next(channel for channel, _, _ in slice_.plan[1:]
                          if channel.above is not None and channel.above[0].name == segment)
-            grounds = [heights_[0] for name_, heights_ in tracks[below.name][0].items()
-                       if name_.startswith("vss:")]
+            grounds = [group_heights[0] for group_name, group_heights in tracks[below.name][0].items()
+                       if group_name.startswith("vss:")]
             for piece_left, piece_right in pieces:
                 drawing.rect("met3", centre + piece_left, low, centre + piece_right, high)
-                if -slice_.shield in (piece_left, piece_right) or slice_.shield in (piece_left, piece_right):
+                if abs(piece_left) == slice_.shield or abs(piece_right) == slice_.shield:
                     continue
-                if piece_left < 0 < piece_right and segment in ("switch", "load_top"):
+                if piece_left < 0 < piece_right and screen[0] < low and high < screen[1]:
                     continue
+                # an inner piece reaches down to the vss track below its row
                 if not grounds:
                     raise SystemExit(f"no vss track below {segment} for its plate")
                 x = (piece_left + piece_right) / 2
                 riser(drawing, centre + x, max(grounds), low, [max(grounds)])
-
-        # vss screen between the output risers
-        outputs = [y for (net, x, segment), heights in attached.items()
-                   if net == "outn" and segment is None for y in heights]
-        riser(drawing, centre, min(outputs), max(outputs), [tracks["latch"][0]["screen"][0]])
 
         # matched loads, each over its own output's devices with the top plate to its riser
         for net, side in (("outn", -1), ("outp", 1)):
