@@ -393,11 +393,14 @@ RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
 # crossing left one net over the other.
 FAR_RISER_X = {"outn": 2.95, "b_left": 4.55, "a_left": 5.35}
 FAR_RISER_X.update({MIRROR[net]: x for net, x in list(FAR_RISER_X.items())})
-# the row under the bars that serve each channel, and the net whose bar lies lower
+# the row under the bars that serve each channel's far risers, the net whose bar lies
+# lower there, and the bars' offset from the row's middle. The outputs' bars over the
+# upper load row sit 0.6 um low, which took the outputs' difference in the extraction
+# from 0.035 to 0.025 fF.
 BARS = {
-    ("a_left", "a_right"): ({"node_a": "quad_top", "inputs": "quad_top"}, "a_left"),
-    ("b_left", "b_right"): ({"inputs": "latch", "outputs": "latch"}, "b_left"),
-    ("outn", "outp"): ({"outputs": "switch", "loads": "load_top"}, "outn"),
+    ("a_left", "a_right"): {"node_a": ("quad_top", "a_left", 0), "inputs": ("quad_top", "a_left", 0)},
+    ("b_left", "b_right"): {"inputs": ("latch", "b_left", 0), "outputs": ("latch", "b_left", 0)},
+    ("outn", "outp"): {"outputs": ("switch", "outn", 0), "loads": ("load_top", "outn", -0.6)},
 }
 BAR_WIDTH = 0.4
 BAR_PITCH = 1.0
@@ -418,8 +421,7 @@ def pair_of(net):
 
 def bar_row(net, channel):
     """Row of the bar that joins a net's far riser in channel, or None."""
-    rows, _ = BARS.get(pair_of(net), ({}, None))
-    return rows.get(channel)
+    return BARS.get(pair_of(net), {}).get(channel, (None,))[0]
 
 
 def riser_positions(net, channel):
@@ -811,8 +813,10 @@ def draw_bank(devices):
             if segment is not None:
                 pair = pair_of(net)
                 row = next(row for row in slice_.rows if row.name == segment)
-                middle = row_y[segment] + row.finger_width / 2
-                y = snap(middle + (-1 if net == BARS[pair][1] else 1) * BAR_PITCH / 2)
+                lower, offset = next((low_net, offset) for row_name, low_net, offset in BARS[pair].values()
+                                     if row_name == segment)
+                middle = row_y[segment] + row.finger_width / 2 + offset
+                y = snap(middle + (-1 if net == lower else 1) * BAR_PITCH / 2)
                 bars[(net, segment)] = y
                 own_x = OWN_SIDE[net] * RISER_X[net]
                 drawing.rect("met4", centre + min(own_x, x) - BAR_WIDTH / 2, y - BAR_WIDTH / 2,
