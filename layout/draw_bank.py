@@ -389,28 +389,28 @@ RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
 # A common centroid puts pins of each net of these pairs on both sides of the centre
 # line. No met2 track crosses it: each net has a second riser on the far side, and a
 # met4 bar over a row joins its two risers. The two bars of a pair are mirror images
-# at different heights, so only the height differs between the sides, where a met2
-# crossing left one net over the other.
+# at different heights, where a met2 crossing left one net over the other.
 FAR_RISER_X = {"outn": 2.95, "b_left": 4.55, "a_left": 5.35}
 FAR_RISER_X.update({MIRROR[net]: x for net, x in list(FAR_RISER_X.items())})
-# the row under the bars that serve each channel's far risers, the net whose bar lies
-# lower there, and the bars' offset from the row's middle. The outputs' bars over the
-# upper load row sit 0.6 um low, which took the outputs' difference in the extraction
-# from 0.035 to 0.025 fF.
+# the row under the bars that serve each channel's far risers, and the net whose bar
+# lies lower there
 BARS = {
-    ("a_left", "a_right"): {"node_a": ("quad_top", "a_left", 0), "inputs": ("quad_top", "a_left", 0)},
-    ("b_left", "b_right"): {"inputs": ("latch", "b_left", 0), "outputs": ("latch", "b_left", 0)},
-    ("outn", "outp"): {"outputs": ("switch", "outn", 0), "loads": ("load_top", "outn", -0.6)},
+    ("a_left", "a_right"): {"node_a": ("quad_top", "a_left"), "inputs": ("quad_top", "a_left")},
+    ("b_left", "b_right"): {"inputs": ("latch", "b_left"), "outputs": ("latch", "b_left")},
+    ("outn", "outp"): {"outputs": ("switch", "outn"), "loads": ("load_top", "outn")},
 }
 BAR_WIDTH = 0.4
 BAR_PITCH = 1.0
-# A vss plate of met3 under each pair of bars, open only where risers pass, gives
-# both bars the same surroundings. Over the bare rows the bars' heights alone moved
-# 0.22 fF between the outputs.
-PLATE_BEYOND = 0.5
+# Bars of different pairs couple across several microns of open met4, the higher bar
+# of one pair more to the lower bar of the next, which moved the threshold by 3.5 mV
+# when one pair's bars changed places. A vss guard of met4 below and above each pair
+# ends that coupling.
+GUARD_DISTANCE = 1.6
 
 RAILS = ("vss", "vdd")
 BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
+
+
 def mirror(net):
     return MIRROR.get(net, net)
 
@@ -421,7 +421,7 @@ def pair_of(net):
 
 def bar_row(net, channel):
     """Row of the bar that joins a net's far riser in channel, or None."""
-    return BARS.get(pair_of(net), {}).get(channel, (None,))[0]
+    return BARS.get(pair_of(net), {}).get(channel, (None, None))[0]
 
 
 def riser_positions(net, channel):
@@ -813,9 +813,8 @@ def draw_bank(devices):
             if segment is not None:
                 pair = pair_of(net)
                 row = next(row for row in slice_.rows if row.name == segment)
-                lower, offset = next((low_net, offset) for row_name, low_net, offset in BARS[pair].values()
-                                     if row_name == segment)
-                middle = row_y[segment] + row.finger_width / 2 + offset
+                lower = next(low_net for row_name, low_net in BARS[pair].values() if row_name == segment)
+                middle = row_y[segment] + row.finger_width / 2
                 y = snap(middle + (-1 if net == lower else 1) * BAR_PITCH / 2)
                 bars[(net, segment)] = y
                 own_x = OWN_SIDE[net] * RISER_X[net]
@@ -825,7 +824,6 @@ def draw_bank(devices):
                     drawing.square("via3", centre + end, y, VIA3)
 
         # risers, each of a pair reaching both bars of a row alike
-        drawn = []
         for (net, x, segment), heights in attached.items():
             heights = sorted(set(heights))
             pair = pair_of(net)
@@ -837,43 +835,20 @@ def draw_bank(devices):
                 heights.append(bus)
                 low = bus
             riser(drawing, centre + x, low, high, heights)
-            drawn.append((x, low - VIA2 / 2 - 0.1, high + VIA2 / 2 + 0.1))
 
         # vss screen between the output risers
         outputs = [y for (net, x, segment), heights in attached.items()
                    if net == "outn" and segment is None for y in heights]
-        screen = (min(outputs), max(outputs))
-        riser(drawing, centre, *screen, [tracks["latch"][0]["screen"][0]])
+        riser(drawing, centre, min(outputs), max(outputs), [tracks["latch"][0]["screen"][0]])
 
-        # vss plates under the bars, open around every riser that passes
+        # vss guards beside each pair of bars, from shield to shield
         for segment in sorted({row_name for _, row_name in bars}):
             heights = [y for (_, row_name), y in bars.items() if row_name == segment]
-            low = min(heights) - BAR_WIDTH / 2 - PLATE_BEYOND
-            high = max(heights) + BAR_WIDTH / 2 + PLATE_BEYOND
-            blocked = sorted((x - RISER / 2 - 0.3, x + RISER / 2 + 0.3) for x, bottom, top in drawn
-                             if bottom < high + 0.3 and top > low - 0.3)
-            # a piece narrower than 1 um between two risers is left out
-            pieces = []
-            start = -slice_.shield
-            for left_edge, right_edge in blocked + [(slice_.shield, slice_.shield)]:
-                if left_edge - start >= 1.0:
-                    pieces.append((start, left_edge))
-                start = max(start, right_edge)
-            below = next(channel for channel, _, _ in slice_.plan[1:]
-                         if channel.above is not None and channel.above[0].name == segment)
-            grounds = [group_heights[0] for group_name, group_heights in tracks[below.name][0].items()
-                       if group_name.startswith("vss:")]
-            for piece_left, piece_right in pieces:
-                drawing.rect("met3", centre + piece_left, low, centre + piece_right, high)
-                if abs(piece_left) == slice_.shield or abs(piece_right) == slice_.shield:
-                    continue
-                if piece_left < 0 < piece_right and screen[0] < low and high < screen[1]:
-                    continue
-                # an inner piece reaches down to the vss track below its row
-                if not grounds:
-                    raise SystemExit(f"no vss track below {segment} for its plate")
-                x = (piece_left + piece_right) / 2
-                riser(drawing, centre + x, max(grounds), low, [max(grounds)])
+            for y in (min(heights) - GUARD_DISTANCE, max(heights) + GUARD_DISTANCE):
+                drawing.rect("met4", centre - slice_.shield - SHIELD / 2, y - BAR_WIDTH / 2,
+                             centre + slice_.shield + SHIELD / 2, y + BAR_WIDTH / 2)
+                for side in (-1, 1):
+                    drawing.square("via3", centre + side * slice_.shield, y, VIA3)
 
         # matched loads, each over its own output's devices with the top plate to its riser
         for net, side in (("outn", -1), ("outp", 1)):
