@@ -406,6 +406,7 @@ BAR_PITCH = 1.0
 # when one pair's bars changed places. A vss guard of met4 below and above each pair
 # ends that coupling.
 GUARD_DISTANCE = 1.6
+GUARD_BEYOND = 0.65     # past the outermost riser
 
 RAILS = ("vss", "vdd")
 BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
@@ -839,12 +840,18 @@ def draw_bank(devices):
         # vss screen between the output risers
         outputs = [y for (net, x, segment), heights in attached.items()
                    if net == "outn" and segment is None for y in heights]
-        riser(drawing, centre, min(outputs), max(outputs), [tracks["latch"][0]["screen"][0]])
+        screen = (min(outputs), max(outputs))
+        riser(drawing, centre, *screen, [tracks["latch"][0]["screen"][0]])
 
-        # vss guards beside each pair of bars, from shield to shield
+        # vss guards beside each pair of bars, on the screen where it passes, else to the shields
         for segment in sorted({row_name for _, row_name in bars}):
             heights = [y for (_, row_name), y in bars.items() if row_name == segment]
+            reach = max(abs(x) for (_, x, row_name) in attached if row_name == segment) + GUARD_BEYOND
             for y in (min(heights) - GUARD_DISTANCE, max(heights) + GUARD_DISTANCE):
+                if screen[0] < y < screen[1]:
+                    drawing.rect("met4", centre - reach, y - BAR_WIDTH / 2, centre + reach, y + BAR_WIDTH / 2)
+                    drawing.square("via3", centre, y, VIA3)
+                    continue
                 drawing.rect("met4", centre - slice_.shield - SHIELD / 2, y - BAR_WIDTH / 2,
                              centre + slice_.shield + SHIELD / 2, y + BAR_WIDTH / 2)
                 for side in (-1, 1):
