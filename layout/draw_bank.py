@@ -402,7 +402,7 @@ BARS = {
 BAR_WIDTH = 0.4
 BAR_PITCH = 1.0
 # Bars of different pairs couple across several microns of open met4, the higher bar
-# of one pair more to the lower bar of the next, which moved the threshold by 3.5 mV
+# of one pair more to the lower bar of the next, which moved the threshold by 3.3 mV
 # when one pair's bars changed places. A vss guard of met4 below and above each pair
 # ends that coupling.
 GUARD_DISTANCE = 1.6
