@@ -125,7 +125,7 @@ The runs are ``delay --corner ss_hot`` (delay_ss_hot_before, delay_ss_hot_after 
 Fault
 ~~~~~
 
-The layout fault output_stub leaves a met4 spur of 1 x 20 um on the middle slice's outp, above its load. In our own extraction of the drawing with the spur, outp gains 1.90 fF and outn 0.10 fF. The guards above the outputs' upper bars stop 0.65 um past their far risers and land on the screen, so the spur passes beside them. The fault check runs the clean copy through every row of the configuration, which took more than 30 minutes on the first pass, so we ran only the patched drawing's delay bench, with the patch applied to a copy of the worktree (``signoff sim signoff/slicer.toml delay --corner tt``, fault_output_stub_delay_tt). The middle slice's two trials gave 5 ns against the delay row's 2 ns, the glitch margin fell to -0.739 V against 0.2 V, and the other slices gave 1.340 to 1.416 ns. The fault check itself was not run on this drawing.
+The layout fault output_stub leaves a met4 spur of 1 x 20 um on the middle slice's outp, above its load. In our own extraction of the drawing with the spur, outp gains 1.90 fF and outn 0.10 fF. Guards from shield to shield at first shorted the spur to vss, which the extraction refused, so the guards of the outputs' bars stop 0.65 um past their far risers and land on the screen, and the spur passes beside them. The fault check runs the clean copy through every row of the configuration, which took more than 30 minutes on the first pass, so we ran only the patched drawing's delay bench, with the patch applied to a copy of the worktree (``signoff sim signoff/slicer.toml delay --corner tt``, fault_output_stub_delay_tt). The middle slice's two trials gave 5 ns against the delay row's 2 ns, the glitch margin fell to -0.739 V against 0.2 V, and the other slices gave 1.340 to 1.416 ns. The fault check itself was not run on this drawing.
 
 Design failures
 ---------------
@@ -133,7 +133,7 @@ Design failures
 Node B crossing in two channels
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first compact drawing crossed node B once in the inputs channel and once in the outputs channel, with each net jumping once. Node B carried 9.1 fF and the outputs 17.6 fF, but the two crossings stood in different surroundings: the net that jumped near the outputs coupled 0.11 fF more to outn than its partner to outp. The threshold moved by 3.6 to 3.7 mV at tt on every slice, and by -4.6 mV with the jumpers exchanged (``threshold --corner tt``, threshold_tt_try1 to threshold_tt_try3). At ss_hot the middle and lower slices did not decide at 5 mV of overdrive, so ``delay --corner ss_hot`` gave no figure for them (its run folder was later reused). Node B now crosses twice side by side, and node A the same way. The threshold error at tt went to -0.75 mV on the middle slice, and node A and node B rose to 14.6 and 16.0 fF.
+The first compact drawing crossed node B once in the inputs channel and once in the outputs channel, with each net jumping once. Node B carried 9.1 fF and the outputs 17.6 fF, but the two crossings stood in different surroundings: the net that jumped near the outputs coupled 0.11 fF more to outn than its partner to outp. The threshold moved by 3.6 to 3.7 mV at tt on every slice, and by -4.6 mV with the jumpers exchanged (``threshold --corner tt``, threshold_tt_try1 to threshold_tt_try3). At ss_hot the middle and lower slices did not decide at 5 mV of overdrive, so ``delay --corner ss_hot`` gave no figure for them (its run folder was later reused). The first pass then crossed node B twice side by side, and node A the same way. The threshold error at tt went to -0.75 mV on the middle slice, and node A and node B rose to 14.6 and 16.0 fF.
 
 The outputs' two crossings still differed. Of the eight ways to draw them, the outputs' difference ran from -0.142 to 0.130 fF, and the threshold at tt followed it at about -20 mV per fF: 2.65, 0.89 and -0.75 mV on the middle slice at -0.126, -0.055 and 0.026 fF (threshold_tt_f0t, threshold_tt_f0t0 and threshold_tt_after). The first pass kept the way that met the plan's 0.03 fF, which left the upper slice beyond the threshold row's 1 mV, as the next note tells.
 
@@ -157,4 +157,4 @@ Two crossings in adjacent slots brought their met3 jumpers 0.2 um apart (m3.2 in
 Resized loads
 ~~~~~~~~~~~~~
 
-With M10 and M11 at 4.5/0.45 um the vdd straps of the reset row and the lower load row met at nearly the same x, and the track plan refused every order, because one net's straps from both rows had to land on one track. They may now land on separate tracks when the lower one lands lower, which keeps their met1 apart. The present drawing did not change.
+With M10 and M11 at 4.5/0.45 um the vdd straps of the reset row and the lower load row met at nearly the same x, and the track plan refused every order, because one net's straps from both rows had to land on one track. They may now land on separate tracks when the lower one lands lower, which keeps their met1 apart. The drawing of that time did not change.
