@@ -97,7 +97,7 @@ now         19.769 fF    -0.0043 fF      4.284 fF      11.762 fF      0.0139 fF 
 
 The outputs match within the plan's 0.03 fF, and every budget is exceeded:
 
-- Outputs, 19.8 fF against 12 fF. The drains' contact columns run beside the gates of every finger, and the output tracks over the n-well count 4.7 fF to vdd. The far risers, the bars and their guards add to vss, which the outputs' shielded crossings of the first pass did less.
+- Outputs, 19.8 fF against 12 fF. The drains' contact columns run beside the gates of every finger, and the output tracks over the n-well count 4.7 fF to vdd. It rose by 2.1 fF from the first pass, 1.3 fF of it in the coupling between the outputs and 0.3 fF to vss from the far risers, bars and guards.
 - Outputs to each other, 4.3 fF against 1 fF. Most of it lies in the rows of the cross-coupled M10 and M11, where each gate runs beside the other output's drain column. In the outputs channel and between the load rows each output's tracks now run beside its partner's with no vss track between, and each far riser stands 1.6 um from the partner's own riser. On an intermediate drawing a vss track between the tracks took 0.4 fF off the coupling and added 1.1 fF to each output.
 - Node A, 11.8 fF against 10 fF. Of it 4.7 fF go to vss, 2.7 fF to its partner, whose tracks run beside its own in the channel of node A and in the inputs channel, and 2.4 fF to node B, whose tracks the straps of M5 and M6 cross.
 - Node B, 13.2 fF against 6 fF. Its two nets couple by 3.8 fF: their tracks run side by side in the inputs and outputs channels, their risers stand 0.8 um apart over the M5 and M6 row, and their bars 1 um apart. It couples by 3.2 fF to the outputs, whose straps from M7 and M8 cross its tracks, and by 2.4 fF to node A. A far riser 1.6 um from the own riser took 1.1 fF off the coupling, but the vss between them gave it back.

@@ -389,7 +389,8 @@ RISER_X.update({MIRROR[net]: x for net, x in list(RISER_X.items())})
 # A common centroid puts pins of each net of these pairs on both sides of the centre
 # line. No met2 track crosses it: each net has a second riser on the far side, and a
 # met4 bar over a row joins its two risers. The two bars of a pair are mirror images
-# at different heights, where a met2 crossing left one net over the other.
+# at different heights, so only the heights differ between the sides, where a met2
+# crossing left one net over the other.
 FAR_RISER_X = {"outn": 2.95, "b_left": 4.55, "a_left": 5.35}
 FAR_RISER_X.update({MIRROR[net]: x for net, x in list(FAR_RISER_X.items())})
 # the row under the bars that serve each channel's far risers, and the net whose bar
