@@ -140,7 +140,7 @@ The outputs' two crossings still differed. Of the eight ways to draw them, the o
 Threshold shift of the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first pass crossed node A, node B and the outputs in met2 on the centre line, one net jumping the other in met3, and moved every slice's threshold by about -0.7 mV against the schematic: -1.10, -0.75 and -0.52 mV at tt and -1.22 mV on the upper slice at ss_hot, beyond the threshold row's 1 mV. The cause was the crossings' residual imbalance. We ran the tt deck of that run in ngspice with each slice's extracted capacitors averaged with their mirror images (under ``/tmp/runs/layout2/exp``): averaging all of them gave -0.28, -0.05 and 0.30 mV (sym_all), the outputs' alone 0.30 mV on the middle slice (sym_out), node A's alone -0.63 mV (sym_a) and node B's alone -0.40 mV (sym_b), so every crossing took part and the outputs' most.
+The first pass crossed node A, node B and the outputs in met2 on the centre line, one net jumping the other in met3, and moved every slice's threshold by about -0.7 mV against the schematic: -1.10, -0.75 and -0.52 mV at tt and -1.22 mV on the upper slice at ss_hot, beyond the threshold row's 1 mV. The cause was the crossings' residual imbalance. We ran the tt deck of ``threshold --corner tt`` on that drawing (threshold_tt_start, which repeats those figures) in ngspice with each slice's extracted capacitors averaged with their mirror images (under ``/tmp/runs/layout2/exp``): averaging all of them gave -0.28, -0.05 and 0.30 mV (sym_all), the outputs' alone 0.30 mV on the middle slice (sym_out), node A's alone -0.63 mV (sym_a) and node B's alone -0.40 mV (sym_b), so every crossing took part and the outputs' most.
 
 The fix joins each net's two risers with a met4 bar, so no net passes over its partner in a channel. Bare bars left the outputs 0.22 fF apart, and vss plates of met3 under them kept 0.13 fF between node A's nets to vss and 0.11 fF between a_left to b_right and a_right to b_left. Those came from the bars of one pair coupling to the bars of the next across several microns of open met4, the higher bar of one pair more to the lower bar of the other: exchanging node A's two bars moved the threshold at tt by about +3.3 mV and exchanging node B's by about -3.6 mV (threshold_tt_low_aswap and threshold_tt_low_bswap under ``/tmp/runs/layout2/exp2``, against threshold_tt_low on the drawing with plates). The vss guards beside every pair end that coupling, every mirrored pair of capacitors in a slice now agrees within 0.03 fF apart from node A's to the inputs (0.07 fF, 0.08 fF in the first pass), and the threshold error is the one that averaging gave.
 
