@@ -112,7 +112,7 @@ Figure                                       Before (ee4f887)      First pass (3
 ===========================================  ====================  ======================  ======================
 delay at ss_hot, six trials (``delay``)      1.837 to 1.933 ns     1.705 to 1.882 ns       1.749 to 1.860 ns
 glitch margin at ss_hot (``delay``)          0.285 V               0.279 V                 0.281 V
-offset sigma at tt, 30 samples (``offset``)  7.74, 10.87, 9.84 mV  12.55, 11.32, 13.07 mV  OFFSET_NOW
+offset sigma at tt, 30 samples (``offset``)  7.74, 10.87, 9.84 mV  12.55, 11.32, 13.07 mV  11.36, 10.04, 13.00 mV
 threshold error at tt (``threshold``)        not run               -1.10, -0.75, -0.52 mV  -0.28, -0.05, 0.30 mV
 threshold error at ss_hot (``threshold``)    not run               -1.22, -0.99, -0.75 mV  -0.28, -0.05, 0.19 mV
 threshold error at ss_cold (``threshold``)   not run               -0.99, -0.63, -0.28 mV  -0.40, -0.05, 0.30 mV
