@@ -37,20 +37,20 @@ XM6_3 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=2.1
 XM6_4 b_right outn a_right vss sky130_fd_pr__nfet_01v8 W=4.25 L=0.35 nf=1 AD=2.125 AS=2.125 PD=9.5 PS=9.5
 
 * latch switches
-* Their gates and the drawn latch line are most of the clock power. On the drawn bank
-* 14/0.15 um saved 0.17 ns at ss_hot and 0.11 mW against 14/0.5 um, and 10 um in place
-* of 14 um, with less drain on each output, another 0.03 ns and 0.04 mW (sweep on the
-* drawn bank, short_switches, short_latch and narrow_switches).
+* Their gates and the drawn latch line are most of the clock power, so they stay 10 um
+* wide. Length is for ss_hot, where their gain to the input doubles: 10/0.4 um gave 14.3,
+* 14.9 and 14.0 mV of sigma there against 16.5, 12.6 and 18.2 mV at 10/0.3 um, for 0.05 ns
+* (sweep on the compact drawing, fast_10_03 and fast_10_04). 0.5 um misses the delay row.
 * 10 um in four fingers in one row with M8, a pair that shares the output between two
 * single fingers.
-XM7_1 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM7_2 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM7_3 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
-XM7_4 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
-XM8_1 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM8_2 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
-XM8_3 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
-XM8_4 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
+XM7_1 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
+XM7_2 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
+XM7_3 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
+XM7_4 outn latch b_left vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
+XM8_1 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
+XM8_2 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=0.625 AS=1.25 PD=3 PS=6
+XM8_3 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
+XM8_4 outp latch b_right vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.4 nf=1 AD=1.25 AS=1.25 PD=6 PS=6
 
 * reset switches
 * Minimum length, sized with the output load. 4.5 um left 0.385 mV at the next clock

@@ -11,14 +11,15 @@
 XNS1 set_middle set_n vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
 XPS1 set_middle set_n vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
 * Weak pull-up in the second inverter, since only its falling output is on the decision
-* path. It lowers that inverter's trip and the first inverter's load.
-XNS2 set_buffered set_middle vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 AD=0.377 AS=0.377 PD=3.18 PS=3.18
+* path. It lowers that inverter's trip and the first inverter's load. The pull-down is
+* twice the first cut's for that edge (sweep, hold_fast).
+XNS2 set_buffered set_middle vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 nf=1 AD=0.754 AS=0.754 PD=5.78 PS=5.78
 XPS2 set_buffered set_middle vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * reset input buffer
 XNR1 reset_middle reset_n vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 AD=1.45 AS=1.45 PD=10.58 PS=10.58
 XPR1 reset_middle reset_n vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 AD=0.4872 AS=0.4872 PD=3.94 PS=3.94
-XNR2 reset_buffered reset_middle vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 nf=1 AD=0.377 AS=0.377 PD=3.18 PS=3.18
+XNR2 reset_buffered reset_middle vss vss sky130_fd_pr__nfet_01v8 W=2.6 L=0.15 nf=1 AD=0.754 AS=0.754 PD=5.78 PS=5.78
 XPR2 reset_buffered reset_middle vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * set side, q high on set_n low
