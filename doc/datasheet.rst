@@ -32,7 +32,7 @@ q_lower, q_n_lower          output     held decision of the -133 mV slice, q_low
 .. figure:: layout.png
    :width: 360
 
-   The drawn comparator bank, rendered by ``layout/plot_layout.py`` from the GDS that ``make layout`` draws. It measures 59.1 x 44.9 um, and the layout note gives its floorplan, matching and extraction (Results).
+   The drawn comparator bank, rendered by ``layout/plot_layout.py`` from the GDS that ``make layout`` draws. It measures 60.6 x 44.9 um, and the layout note gives its floorplan, matching and extraction (Results).
 
 Operating conditions
 --------------------

@@ -262,6 +262,27 @@ What the compact drawing shows:
 * fast_10_03 and fast_10_04 meet delay, power, the glitch margin and the reset residual. At tt they give 10.62, 8.04 and 12.04 mV and 9.93, 9.98 and 9.52 mV, against the present sizes' figures above on the same drawing. At ss_hot the 0.4 um switches give the lower rms over the slices, 14.42 against 15.96 mV, as the switches' share of the variance at ss_hot predicts (offset contribution note), but they leave 0.025 ns to the delay row.
 * No candidate that meets the delay row reaches the 7 mV of the offset rows at tt, and none with longer switches stays within 1.9 ns at ss_hot. Of those that meet these four rows, fast_10_04 gives the lowest offset at ss_hot. The offset rows stay in the pending list.
 
+Landed sizes on the guarded drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We landed fast_10_04, whose switches at 0.4 um gave the lowest offset at ss_hot of the candidates that meet delay, power, the glitch margin and the reset residual. The drawing then gained the far risers, bars and guards of the layout note, which brought each slice's threshold back to the schematic's, so the landed figures come from that drawing. The offset rows had four recorded attempts before the compact floorplan. The table gives the attempts since, each a 30-sample run at tt on the extracted bank with a delay and a power that meet their rows.
+
+=======  =======================  ===========  =====  ======  =====  ===========  ========
+Attempt  Drawing                  Sizes        Upper  Middle  Lower  ss_hot (ns)  Power mW
+=======  =======================  ===========  =====  ======  =====  ===========  ========
+5        compact                  light_clock  12.55  11.32   13.07  1.881        0.841
+6        compact                  fast_10_03   10.62  8.04    12.04  1.923        0.887
+7        compact                  fast_10_04   9.93   9.98    9.52   1.975        0.912
+8        guarded                  fast_10_04   8.94   8.17    7.69   1.960        0.914
+=======  =======================  ===========  =====  ======  =====  ===========  ========
+
+Attempt 5 is the layout note's run at the sizes before the sweep, 6 and 7 are the sweep on the compact drawing above, and 8 is the slicer's sign-off in the ``.ci/run`` named in the datasheet. On the guarded drawing with the sizes before the sweep the layout note's run gave 11.36, 10.04 and 13.00 mV. The power split of attempt 8 at tt, from ``signoff sim benches/sweeps.toml power_split --corner tt --out /tmp/runs/final/power_split``, is 0.544 mW in the bank, 0.245 mW in the clock buffer, 0.078 mW in the hold latches and 0.045 mW in the ladder.
+
+Offset against power on the guarded drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bound of the design review's R20 still holds in its form. For one device type a device's offset contribution squared times its capacitance is fixed by the kit's mismatch coefficient, and the bank's power is the charge of its output nodes, so offset squared times bank power is about constant at a given node A and wiring. Attempt 8 gives an rms of 8.28 mV over the three slices at 0.544 mW in the bank. At that product 7.0 mV needs about 0.76 mW in the bank and 1.13 mW in all, and the 6 mV at which one 30-sample run would pass 7 mV in every slice needs about 1.04 mW in the bank alone, against the 1.0 mW power row. The delay row leaves 0.04 ns at ss_hot, and the sweep's cheapest further step, M5 and M6 at 0.42 um, costs 0.09 ns. The levers that move the bound are the same as in R20, the gain from the latch devices to the input (node A at the slope instant) and the clock power, and the wiring that the floorplan still carries over its budget (layout note, Results). The offset rows therefore stay in the pending list with attempt 8's figures.
+
 Glitch margin at ss_cold
 ------------------------
 
@@ -419,6 +440,17 @@ ff_hot   7.27 mV                 -3.87 mV
 =======  ======================  ======================
 
 At an outer threshold the four quad devices see four different gates, and the threshold is independent of the common modes only while each device's current is linear in its gate voltage. Any curvature, from mobility falling with gate drive or from the device with the lowest gate nearing saturation, moves the threshold by about twice the common-mode difference times the threshold times the curvature over the slope, so 50 mV and 133 mV give 6 mV when that ratio is 0.45 per volt. The middle slice, whose references are equal, does not move. The sweep's base candidate (quad 5/0.8 um, latch devices of the first cut) gives 0.35 and 3.87 mV at tt and 0 and 3.40 mV at ff_hot on the schematic (a scratch copy with those sizes, ``signoff sim signoff/slicer.toml threshold --corner tt,ff_hot --schematic``). The wider latch devices that brought the offset down draw more current from node A, which rises closer to the edge of triode of the device with the lowest gate, so the move grows. Node A lower by a wider quad raises the offset (R14 in the design review), so the two rows pull against each other in this topology, and the common_mode_move rows stay in the pending list with these figures.
+
+At the landed sizes on the guarded drawing the slicer's sign-off in the ``.ci/run`` named in the datasheet gives these moves of the upper slice's threshold. The rows are met at tt, ss_cold and ss_hot and miss at ff_hot alone, so they stay in the pending list with the ff_hot figure.
+
+=======  ======================  ======================
+Corner   Input common mode 0.95  Input common mode 1.05
+=======  ======================  ======================
+tt       3.87 mV                 -0.23 mV
+ss_cold  4.69 mV                 0.12 mV
+ss_hot   -1.29 mV                2.58 mV
+ff_hot   5.98 mV                 -2.23 mV
+=======  ======================  ======================
 
 Offset of one drawing
 ---------------------

@@ -76,8 +76,8 @@ Check       Result
 ==========  ======================================================
 DRC         no violation in the kit's KLayout deck and in Magic
 LVS         126 devices and 14 ports match
-Extraction  397.1 fF of wiring capacitance, parasitics "c"
-Size        59.1 x 44.9 um, 2654.2 um^2
+Extraction  402.6 fF of wiring capacitance, parasitics "c"
+Size        60.6 x 44.9 um, 2721.5 um^2
 ==========  ======================================================
 
 The extracted source and drain areas and perimeters, summed per net, equal the schematic's: for the middle slice 9.625 um^2 and 45.5 um on each output, 11.0 um^2 and 50.0 um on each node A, and 11.375 um^2 and 52.5 um on each node B. On the first compact drawing, a scratch copy with M7 and M8 at L = 0.4 um, M5 and M6 at L = 0.5 um and M10 and M11 of 4.5/0.45 um, with AD to PS as the guard printed them, drew without a hand edit and passed DRC, LVS and extraction, with M10 and M11 as pfet_01v8_lvt and as pfet_01v8 (3623.4 um^2).
@@ -85,14 +85,15 @@ The extracted source and drain areas and perimeters, summed per net, equal the s
 Wiring
 ~~~~~~
 
-``python3 layout/imbalance.py`` reads the extraction and gives each node's wiring, the difference within each pair and the capacitance between a slice's outputs. It fails when a slice's outputs differ by 0.03 fF or more, or when a node exceeds the plan's wiring budget: 12 fF on each output, 1 fF between the outputs, 10 fF on node A and 6 fF on node B. Every slice gives the same figures to 0.002 fF, so the table gives the middle slice. Before is the extraction of the drawing with a strap channel under each of nine rows (commit ee4f887), the first pass is the first compact drawing with its crossings (commit 353d8b5), and now is the present drawing.
+``python3 layout/imbalance.py`` reads the extraction and gives each node's wiring, the difference within each pair and the capacitance between a slice's outputs. It fails when a slice's outputs differ by 0.03 fF or more, or when a node exceeds the plan's wiring budget: 12 fF on each output, 1 fF between the outputs, 10 fF on node A and 6 fF on node B. Every slice gives the same figures to 0.002 fF, so the table gives the middle slice. Before is the extraction of the drawing with a strap channel under each of nine rows (commit ee4f887), the first pass is the first compact drawing with its crossings (commit 353d8b5), guarded is the present drawing with the sizes before the sweep, and landed is the same drawing with the landed sizes, whose switches M7 and M8 are 0.4 um long.
 
 ==========  ===========  ==============  ============  =============  ===================  =============  ===================
 Drawing     outp wiring  outp less outn  outp to outn  a_left wiring  a_left less a_right  b_left wiring  b_left less b_right
 ==========  ===========  ==============  ============  =============  ===================  =============  ===================
 before      33.686 fF    -0.0022 fF      4.576 fF      20.253 fF      0.0178 fF            13.728 fF      0.0041 fF
 first pass  17.683 fF    0.0264 fF       3.030 fF      14.595 fF      0.0172 fF            15.986 fF      -0.0263 fF
-now         19.769 fF    -0.0043 fF      4.284 fF      11.762 fF      0.0139 fF            13.224 fF      0.0001 fF
+guarded     19.769 fF    -0.0043 fF      4.284 fF      11.762 fF      0.0139 fF            13.224 fF      0.0001 fF
+landed      19.595 fF    -0.0051 fF      4.285 fF      11.757 fF      0.0140 fF            13.182 fF      -0.0003 fF
 ==========  ===========  ==============  ============  =============  ===================  =============  ===================
 
 The outputs match within the plan's 0.03 fF, and every budget is exceeded:

@@ -50,3 +50,39 @@ Reading
 Written as single devices, the same sizes gave 2.19 mV per mV for M5 and M6, 0.65 for M7 and M8 and 0.61 for M10 and M11 at tt, and 3.91, 1.45 and 0.83 at ss_hot (design review, R27). Written as drawn fingers, M5 and M6 reach the input with 2.55 at tt and 4.40 at ss_hot, and M7 and M8 with 0.83 and 1.75, while the quad and the PMOS pair hardly move. The fingers carry less current than one wide device at the same bias (tool notes, ngspice), and node A sits lower at the slope instant, 209.1 against 225.1 mV in the middle slice at tt on the schematic (``signoff sim signoff/slicer.toml headroom --corner tt --schematic`` in this tree and in a copy at the single devices, --out /tmp/runs/model/headroom_drawn_schematic and headroom_before_schematic). The quad's Gm2 falls with node A, so every latch device's gain to the input rises. The narrow fingers of the switches also raise their Vt sigma from 3.99 to 4.75 mV through the kit's geometry factor. Together they take the estimate at tt from 8.23 to 10.06 mV.
 
 At ss_hot the latch devices reach the input with 1.4 to 2.1 times their tt gain, and the 2.5/0.15 um fingers of M7 and M8 become the largest group, close to half the variance. A longer switch of the same width lowers its Vt sigma, by its area and by the kit's factor for short fingers, at some cost in delay, so it remains the first candidate for the offset rows at both corners. The quad refers to the input with a gain close to 1 at both corners, as its triode operation predicts. The reset switches hardly matter, since they are off through the evaluation.
+
+At the landed sizes
+-------------------
+
+The landed sizes lengthen M7 and M8 to 10/0.4 um (design notes, Sizing). We ran the bench again on the schematic as drawn with those sizes, ``make contributions RUNS=/tmp/runs/final`` and ``make contributions CORNER=ss_hot RUNS=/tmp/runs/final``. The unaltered slice sits at +0.004 mV at tt and -0.001 mV at ss_hot. At ss_hot nine of the twelve searches ended at an undecided trial inside the last 0.1 mV, so the ss_hot shifts are known to about 0.1 mV per mV, and the reset switches read zero there.
+
+======  =============  =============  =============  ===================  ======================  =======================  ==========================
+Device  Type           Fingers (um)   Vt sigma (mV)  Shift at tt (mV/mV)  Input sigma at tt (mV)  Shift at ss_hot (mV/mV)  Input sigma at ss_hot (mV)
+======  =============  =============  =============  ===================  ======================  =======================  ==========================
+M1      nfet_01v8      2 x 2.5/0.8    1.96           +1.025               2.01                    +1.050                   2.06
+M2      nfet_01v8      2 x 2.5/0.8    1.96           +1.025               2.01                    +1.050                   2.06
+M3      nfet_01v8      2 x 2.5/0.8    1.96           -1.035               2.03                    -1.050                   2.06
+M4      nfet_01v8      2 x 2.5/0.8    1.96           -1.035               2.03                    -1.050                   2.06
+M5      nfet_01v8      4 x 4.25/0.35  1.71           +2.012               3.45                    +3.281                   5.62
+M6      nfet_01v8      4 x 4.25/0.35  1.71           -2.022               3.46                    -3.272                   5.61
+M7      nfet_01v8      4 x 2.5/0.4    2.17           +0.908               1.97                    +1.826                   3.96
+M8      nfet_01v8      4 x 2.5/0.4    2.17           -0.908               1.97                    -1.826                   3.96
+M9      pfet_01v8      4 x 2.25/0.15  5.04           +0.010               0.05                    0                        0
+M10     pfet_01v8_lvt  4 x 3.625/0.4  4.52           -0.586               2.65                    -0.859                   3.89
+M11     pfet_01v8_lvt  4 x 3.625/0.4  4.52           +0.576               2.61                    +0.859                   3.89
+M12     pfet_01v8      4 x 2.25/0.15  5.04           -0.010               0.05                    0                        0
+======  =============  =============  =============  ===================  ======================  =======================  ==========================
+
+The root sum of squares is 7.86 mV at tt and 11.90 mV at ss_hot, against 10.06 and 17.34 mV at the start sizes.
+
+========  ===========  ======================  ===============  ==========================
+Group     Share at tt  Group sigma at tt (mV)  Share at ss_hot  Group sigma at ss_hot (mV)
+========  ===========  ======================  ===============  ==========================
+M5, M6    38.6%        4.89                    44.5%            7.94
+M1 to M4  26.5%        4.05                    12.0%            4.12
+M10, M11  22.3%        3.72                    21.3%            5.50
+M7, M8    12.5%        2.78                    22.1%            5.60
+M9, M12   0.0%         0.07                    0.0%             0
+========  ===========  ======================  ===============  ==========================
+
+The longer switches cut their own Vt sigma from 4.75 to 2.17 mV and their share at ss_hot from 46% to 22%. They also lowered the gain of M5 and M6 to the input, from 2.55 to 2.01 at tt and from 4.40 to 3.28 at ss_hot. M5 and M6 are now the largest group at both corners, and the quad a quarter of the variance at tt, so the next step would be a longer M5 and M6, which the sweep found costs 0.09 ns at 0.42 um against the 0.04 ns left to the delay row at ss_hot.

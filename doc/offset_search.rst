@@ -29,7 +29,7 @@ A slower latch
 
 We repeated the runs on a scratch copy of the project with the quad at 5/0.8 um, M5 and M6 at 17/0.5 um and M10 and M11 at 14.5/0.5 um, close to the sizes at which the earlier search first lost samples. These sizes never landed. ``signoff sim benches/overdrive.toml overdrive --corner tt,ss_hot -j 2`` gave 2.250 ns for 0.1 mV at ss_hot against a 2.414 ns window, and left 30 uV undecided there. ``signoff sim signoff/slicer.toml offset --corner tt -j 2`` gave a value for every one of the 30 samples, with no undecided trial. ``signoff sim signoff/slicer.toml threshold --corner ss_hot -j 1`` met undecided trials and gave every figure, the middle slice ending at its first bisection trial, 10 uV above zero. The resolution therefore still holds at those sizes, with 0.16 ns to spare at ss_hot. A latch much slower than that would leave the checks at 0.1 mV undecided and fail the run, and the resolution would then have to rise.
 
-The extracted bank at the final sizes is that slower latch at ss_hot. In one ``.ci/run`` on a fresh clone the threshold bench stops there with an undecided trial further than the resolution, so the threshold rows have no figure at ss_hot and stand in the pending list. The offset rows run at tt, where 0.1 mV decides. The ripple bench searches to 0.4 mV for the same reason (design notes, Undecided trials in the ripple search).
+An earlier drawing of the bank, with earlier sizes, was that slower latch at ss_hot. In one ``.ci/run`` on a fresh clone of it the threshold bench stopped there with an undecided trial further than the resolution. On the guarded compact drawing with the landed sizes the threshold bench gives a figure at every corner in the ``.ci/run`` named in the datasheet, and the offset rows run at tt, where 0.1 mV decides. The ripple bench searches to 0.4 mV for the same reason (design notes, Undecided trials in the ripple search).
 
 Tests
 -----

@@ -32,36 +32,36 @@ q of a slice is high when inp - inn is above its threshold. comparator_bank is d
 
 The datasheet, doc/datasheet.rst, gives every row with its range over the corners, its limit and its view, the plots and the port from the published comparator.
 
-Figures from one `signoff run` of each configuration (the runs that `.ci/run` makes), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, clock buffer and hold latches simulated from their schematics, and the capmodel and loading_offset figures come from the model, read along the extracted bank's balanced trajectory.
+Figures from one `.ci/run` on a fresh clone of commit e04af3d with an empty HOME (1455 s), whose `signoff run` of each configuration gives them, at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, clock buffer and hold latches simulated from their schematics, and the capmodel and loading_offset figures come from the model, read along the extracted bank's balanced trajectory.
 
 | Row | Specification | Figure | Worst corner | Status |
 | --- | --- | --- | --- | --- |
 | function_typical | 300 correct decisions at tt | 300 | tt | met |
 | function_corners | 300 at every corner | 300 | all | met |
-| delay | at most 2.0 ns | 1.933 ns | ss_hot | met |
-| offset_sigma_upper | at most 7 mV | 7.74 mV | tt | pending |
-| offset_sigma_middle | at most 7 mV | 10.87 mV | tt | pending |
-| offset_sigma_lower | at most 7 mV | 9.84 mV | tt | pending |
+| delay | at most 2.0 ns | 1.960 ns | ss_hot | met |
+| offset_sigma_upper | at most 7 mV | 8.94 mV | tt | pending |
+| offset_sigma_middle | at most 7 mV | 8.17 mV | tt | pending |
+| offset_sigma_lower | at most 7 mV | 7.69 mV | tt | pending |
 | ripple | at most 4 mV | 0.25 mV | all | met |
-| power | at most 1.0 mW at tt | 0.906 mW | tt | met |
+| power | at most 1.0 mW at tt | 0.914 mW | tt | met |
 | ladder_current | at most 50 uA | 42.3 uA | ff_hot | met |
-| capmodel | within 25% | 32.0% | ff_hot | pending |
-| node_ranking (stretch) | same order | 0 | ss_hot | missed, printed |
-| bank_offset_sigma (bank configuration) | at most 7 mV | 10.87 mV | tt | pending |
+| capmodel | within 25% | 27.7% | ff_hot | pending |
+| node_ranking (stretch) | same order | none | ss_cold | not measured, printed |
+| bank_offset_sigma (bank configuration) | at most 7 mV | 8.17 mV | tt | pending |
 
 The project adds rows of its own.
 
 | Row | Limit | Figure | Worst corner | Status |
 | --- | --- | --- | --- | --- |
-| triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.80 | ff_hot | met |
-| threshold_error, each slice | within 1 mV with no mismatch | 0.30 mV | ss_cold | met |
-| common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 7.27 mV | ff_hot | pending |
-| loading_offset | model's offset of the middle slice for its own output load difference within 0.5 mV | -0.017 mV | ss_hot | met |
-| glitch_margin | at least 0.2 V | 0.215 V | ss_cold | met |
-| reset_residual | at most 0.1 mV | 0.06 mV | ss_hot | met |
+| triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.67 | ss_cold | met |
+| threshold_error, each slice | within 1 mV with no mismatch | -0.40 mV | ss_cold | met |
+| common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 5.98 mV | ff_hot | pending |
+| loading_offset | model's offset of the middle slice for its own output load difference within 0.5 mV | -0.054 mV | ss_hot | met |
+| glitch_margin | at least 0.2 V | 0.206 V | ss_cold | met |
+| reset_residual | at most 0.1 mV | 0.051 mV | ss_hot | met |
 | hysteresis | within 1 mV | 0.12 mV | tt | met |
 
-The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by 0.026 fF, within the plan's 0.03 fF, and the layout note lists the wiring budgets that the drawing still exceeds. The offset rows miss because the sizes that meet delay and power on the drawn bank leave M5, M6 and the latch switches with most of the variance, and the common-mode rows pull against the offset rows. The design notes give the sweeps and the analysis.
+The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by 0.026 fF, within the plan's 0.03 fF, and the layout note lists the wiring budgets that the drawing still exceeds. The offset rows miss because the offset squared times the bank's power is about fixed at this node A and wiring, and 7 mV would need about 1.13 mW in all, and the common-mode rows pull against the offset rows. node_ranking has no figure at ss_cold, where the capnodes bench's bracket of three times the model's figure did not hold one node's threshold. The design notes give the sweeps and the analysis.
 
 ## Use
 
