@@ -139,7 +139,7 @@ ss_hot     4249
 ff_hot     2266
 =========  ==========================================
 
-The figures come from ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1`` on the extracted bank.
+The figures come from ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1`` on the extracted bank., at the sizes before M7 and M8 went to 0.4 um and the compact drawing. At the landed sizes the same command (``--out /tmp/runs/final/symbol/noise``) gives 4543 uV at ss_cold, 4314 uV at ss_hot and 2276 uV at ff_hot, and at tt it stops at its balance check, since the extracted middle slice's outputs differ by more than 1 uV at the operating point.
 
 Symbol errors
 -------------
@@ -149,23 +149,19 @@ The error model adds, for each slice, its static offset from the 30-sample misma
 ==========  ======  ===========  ===========  =============  ===========  =============  ==========
 Corner      Slice   Errors       Margin mV    Margin sigmas  Static mV    Capacitive mV  Supply mV
 ==========  ======  ===========  ===========  =============  ===========  =============  ==========
-tt          upper   0            41.39        15.5           +24.36       0.169          0.750
-tt          middle  0            30.37        11.3           +34.91       0.131          1.250
-tt          lower   0            34.90        13.0           +30.90       0.115          0.750
-ss_cold     upper   0            40.66        9.2            +25.13       0.123          0.750
-ss_cold     middle  0            28.05        6.3            +37.27       0.091          1.250
-ss_cold     lower   0            30.12        6.8            +35.72       0.079          0.750
-ss_hot      upper   0            26.63        6.3            +39.08       0.205          0.750
-ss_hot      middle  18472        5.03         1.2            +60.23       0.155          1.250
-ss_hot      lower   7            16.31        3.8            +49.47       0.136          0.750
-ff_hot      upper   0            43.00        19.0           +22.72       0.194          0.750
-ff_hot      middle  0            34.87        15.4           +30.39       0.157          1.250
-ff_hot      lower   0            40.12        17.7           +25.66       0.139          0.750
+ss_hot      upper   0            25.79        6.0            -39.99       0.133          0.750
+ss_hot      middle  0            28.84        6.7            -37.44       0.132          0.250
+ss_hot      lower   0            31.21        7.2            +35.07       0.133          0.250
+ff_hot      upper   0            40.16        17.6           -25.64       0.119          0.750
+ff_hot      middle  0            43.28        19.0           +23.02       0.118          0.250
+ff_hot      lower   0            43.75        19.2           +22.55       0.119          0.250
 ==========  ======  ===========  ===========  =============  ===========  =============  ==========
 
-The table is the model's, from ``python3 benches/symbol_errors.py model`` at each corner on run folders of the extracted bank: ``signoff sim signoff/slicer.toml offset --samples 30`` at each corner, ``noise`` and ``ripple`` at the four corners, ``capnodes`` at the four corners, and ``signoff sim benches/symbol_errors.toml ripple --corner tt --samples 30 -j 2`` for the worst sample (sample 30 at every corner, whose middle slice sits 33 mV off at tt). ``make symbol_errors`` makes the same runs and records in one folder, and was not run whole for this table, since its offset and ripple runs take hours on two cores.
+The table is the model's, from ``python3 benches/symbol_errors.py model`` at each corner on run folders of the extracted bank at the landed sizes. The offset runs are ``make offset_corners RUNS=/tmp/runs/final``, the noise run is ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1``, the mismatch-free ripple and capnodes figures come from the slicer's sign-off in the ``.ci/run`` named above, and the worst sample's supply term from ``signoff sim benches/symbol_errors.toml ripple --corner tt --samples 4 -j 2`` (sample 4 is the worst at tt). ``make symbol_errors`` makes the same runs in one folder and was not run whole for this table.
 
-A chip at three sigma of the mismatch run decides every symbol at tt, ss_cold and ff_hot with at least 28 mV of margin, 6.3 noise sigmas or more. At ss_hot its middle slice sits 60 mV off, 5 mV from the nearest level, and errs on 1.8% of the symbols, and its lower slice on 7 in a million. That is the offset rows' miss seen in the records, since at ss_hot the offset sigma reaches 18.7 mV in the middle slice (extracted, ``signoff sim signoff/slicer.toml offset --corner ss_hot --samples 30 -j 2``). The noise figures behind the sigmas are estimates.
+The records at tt and ss_cold are missing at the landed sizes. At tt the noise bench stops because the extracted middle slice's outputs differ by more than its 1 uV balance check at the operating point, so there is no noise estimate. At ss_cold the capnodes bench's bracket, three times the model's figure, did not hold one node's loaded threshold, so there are no capacitive terms and the stretch row node_ranking has no figure there either. Neither bench has been changed for these drawings yet.
+
+A chip at three sigma of the mismatch run decides every symbol at ss_hot and ff_hot. At ss_hot, the corner that lost 1.8% of its symbols in the middle slice at the sizes before the longer switches, the smallest margin is now 25.8 mV, 6.0 noise sigmas, since the offset sigma there fell to 12.39, 12.25 and 11.28 mV (design notes, Offset at the other corners). The noise figures behind the sigmas are estimates.
 
 Porting from the published form
 -------------------------------
