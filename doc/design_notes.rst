@@ -327,6 +327,19 @@ ff_hot     7.09       9.38        8.22       -0.12 to 0
 
 At ss_hot the offset is 1.6 to 1.7 times its tt figure on the extracted bank, against 1.3 times on the schematic at the earlier sizes. The specification states offset at tt, so these are records, but at ss_hot the middle slice's sigma is a quarter of the 67 mV between a PAM4 level and its threshold. The contribution table at the present sizes, on the schematic as drawn, gives the cause: the latch devices reach the input with 1.4 to 2.1 times their tt gain at ss_hot, and the switches M7 and M8 take 46% of the variance there against 31% at tt (offset contribution note).
 
+At the landed sizes on the guarded drawing, ``make offset_corners RUNS=/tmp/runs/final`` gives the other three corners on the extracted bank, and the tt row is the slicer's sign-off in the ``.ci/run`` named in the datasheet. The target exits non-zero because each corner misses the 7 mV rows, which hold at tt alone.
+
+=========  =========  ==========  =========  ==================
+Corner     Upper mV   Middle mV   Lower mV   Hysteresis mV
+=========  =========  ==========  =========  ==================
+tt         8.94       8.17        7.69       -0.12 to 0
+ss_cold    9.82       8.60        7.96       0
+ss_hot     12.39      12.25       11.28      -0.35 to -0.23
+ff_hot     8.03       7.64        7.32       -0.12 to 0
+=========  =========  ==========  =========  ==================
+
+The ss_hot figures are 1.3 to 1.5 times those at tt, against 1.6 to 1.7 before, and the middle slice's ss_hot sigma fell from 18.74 to 12.25 mV, as the contribution table at the landed sizes predicts from the shorter share of M7 and M8.
+
 Undecided trials in the ripple search
 -------------------------------------
 
