@@ -81,26 +81,26 @@ The plots are made by ``make plots RUNS=FOLDER`` (``doc/plots.py``) from the run
 .. figure:: overdrive.png
    :width: 500
 
-   Decision time of the middle slice with no mismatch, from the latch line crossing 90% of vdd on its rise to the outputs parting by vdd/2, against the overdrive of each sign. Extracted bank at tt, from ``signoff sim benches/overdrive.toml overdrive --corner tt -j 1``.
+   Decision time of the middle slice with no mismatch, from the latch line crossing 90% of vdd on its rise to the outputs parting by vdd/2, against the overdrive of each sign. Extracted bank at tt, from ``signoff sim benches/overdrive.toml overdrive --corner tt -j 1`` at the sizes before M7 and M8 went to 0.4 um and the compact drawing, not rerun at the landed sizes.
 
 A 3 mV overdrive decides in 1.05 ns, and every trial down to 3 uV decides inside the window. The two signs part below 1 mV, and the slowest trial is +30 uV at 1.797 ns, not the smallest overdrive. The overdrive is counted from zero, so a threshold of the mismatch-free extracted middle slice some tens of microvolts above zero would give this shape. The bench does not print which way each trial decided, so the run does not show that threshold.
 
 .. figure:: ripple.png
    :width: 500
 
-   Move of each slice's band edges under 50 mV peak-to-peak ripple at 37 MHz on vdd, each edge less the ripple-free threshold after the same held state. Extracted bank at tt, from ``signoff sim signoff/slicer.toml ripple --corner tt -j 1``.
+   Move of each slice's band edges under 50 mV peak-to-peak ripple at 37 MHz on vdd, each edge less the ripple-free threshold after the same held state. Extracted bank at tt, from the slicer's sign-off in the ``.ci/run`` named in the table above.
 
 The ripple search resolves 0.25 mV, so a move of 0.25 mV means that the edge stays in the interval next to its ripple-free threshold. At tt both edges of the outer slices do, and the middle slice's high edge moved down by 0.25 mV, as its low edge did.
 
 .. figure:: offset_histogram.png
    :width: 600
 
-   Threshold of each slice less its nominal in the 30 fixed-seed mismatch samples at tt, extracted bank, from ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 2``. The sigmas are the offset rows' figures.
+   Threshold of each slice less its nominal in the 30 fixed-seed mismatch samples at tt, extracted bank, from the slicer's sign-off in the ``.ci/run`` named in the table above. The sigmas are the offset rows' figures.
 
 .. figure:: load_sweep.png
    :width: 500
 
-   Offset of the middle slice against capacitance added to one output, from the balanced-mode model and from bisection on the transistors, half the difference of the thresholds with the load on outp and on outn. Extracted bank at tt, from ``make capsweep CAPSWEEP_CORNERS=tt``.
+   Offset of the middle slice against capacitance added to one output, from the balanced-mode model and from bisection on the transistors, half the difference of the thresholds with the load on outp and on outn. Extracted bank at tt, from ``make capsweep CAPSWEEP_CORNERS=tt`` at the sizes before M7 and M8 went to 0.4 um and the compact drawing, not rerun at the landed sizes.
 
 The transistors move by 8.7 to 8.9 mV per fF over the sweep, so the offset is close to linear in the imbalance, and the model's 6.3 mV per fF is 27 to 29% low at every step.
 

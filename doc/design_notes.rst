@@ -338,7 +338,7 @@ ss_hot     12.39      12.25       11.28      -0.35 to -0.23
 ff_hot     8.03       7.64        7.32       -0.12 to 0
 =========  =========  ==========  =========  ==================
 
-The ss_hot figures are 1.3 to 1.5 times those at tt, against 1.6 to 1.7 before, and the middle slice's ss_hot sigma fell from 18.74 to 12.25 mV, as the contribution table at the landed sizes predicts from the shorter share of M7 and M8.
+The ss_hot figures are 1.3 to 1.5 times those at tt, against 1.6 to 1.7 before, and the middle slice's ss_hot sigma fell from 18.74 to 12.25 mV, as the contribution table at the landed sizes predicts from the smaller share of M7 and M8.
 
 Undecided trials in the ripple search
 -------------------------------------

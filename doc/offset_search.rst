@@ -11,7 +11,7 @@ A trial counts only when the outputs have parted by vdd/2 as latch falls back th
 Choice of resolution
 --------------------
 
-The resolution must be an overdrive that the comparator decides well inside the window at every corner. ``benches/overdrive.sp`` holds the middle slice without mismatch at a fixed input and prints the time from latch rising through 90% of vdd until the outputs part by vdd/2. The table comes from ``make overdrive`` on the schematic, with the sizes in ``circuits/`` at the commit that adds this note, and there both signs of each overdrive gave the same time to within 0.01 ps. The overdrive is measured from the nominal threshold, and on the extracted bank the middle slice's threshold sits 0.05 mV from it with no mismatch (threshold_error_middle), so there the two signs of the smallest overdrives decide in different times. We have not repeated the table on the extracted bank.
+The resolution must be an overdrive that the comparator decides well inside the window at every corner. ``benches/overdrive.sp`` holds the middle slice without mismatch at a fixed input and prints the time from latch rising through 90% of vdd until the outputs part by vdd/2. The table comes from ``make overdrive`` on the schematic, with the sizes in ``circuits/`` at the commit that adds this note, and there both signs of each overdrive gave the same time to within 0.01 ps. The overdrive is measured from the nominal threshold, and on the extracted bank the middle slice's threshold sits 0.05 mV from it with no mismatch (threshold_error_middle), so there the two signs decide in different times, and the datasheet's overdrive plot, an earlier run on the extracted bank at tt, shows them parting below 1 mV. We have not repeated the table on the extracted bank.
 
 =========  ========  ========  ========  ========  ========  ==========
 Corner     3 mV      1 mV      0.1 mV    10 uV     3 uV      Window
