@@ -283,6 +283,14 @@ Offset against power on the guarded drawing
 
 The bound of the design review's R20 still holds in its form. For one device type a device's offset contribution squared times its capacitance is fixed by the kit's mismatch coefficient, and the bank's power is the charge of its output nodes, so offset squared times bank power is about constant at a given node A and wiring. Attempt 8 gives an rms of 8.28 mV over the three slices at 0.544 mW in the bank. At that product 7.0 mV needs about 0.76 mW in the bank and 1.13 mW in all, and the 6 mV at which one 30-sample run would pass 7 mV in every slice needs about 1.04 mW in the bank alone, against the 1.0 mW power row. The delay row leaves 0.04 ns at ss_hot, and the sweep's cheapest further step, M5 and M6 at 0.42 um, costs 0.09 ns. The levers that move the bound are the same as in R20, the gain from the latch devices to the input (node A at the slope instant) and the clock power, and the wiring that the floorplan still carries over its budget (layout note, Results). The offset rows therefore stay in the pending list with attempt 8's figures.
 
+Benches that lost a corner at the landed sizes
+----------------------------------------------
+
+Two benches that fed the symbol-error records at earlier sizes give no figure at one corner on the guarded drawing with the landed sizes, and we have not changed either yet.
+
+* The noise bench at tt stops at its balance check, since the extracted middle slice's outputs differ by more than 1 uV with equal inputs at the middle threshold (``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out /tmp/runs/final/symbol/noise``). The cause is the drawing's residual offset, 0.05 mV at that slice, against which the balanced point must be found by a search rather than set at the nominal threshold.
+* The capnodes bench at ss_cold finds decisions of +1 at both ends of one node's bracket of plus and minus 4.36 mV, three times the model's figure, in the slicer's sign-off of the ``.ci/run`` named in the datasheet, so the stretch row node_ranking has no figure there. The model under-predicts that node by more than the factor that the bracket allows, and the bracket needs the transistors' own figure or a wider factor.
+
 Glitch margin at ss_cold
 ------------------------
 
