@@ -288,7 +288,7 @@ Benches that lost a corner at the landed sizes
 
 Two benches that fed the symbol-error records at earlier sizes give no figure at one corner on the guarded drawing with the landed sizes, and we have not changed either yet.
 
-* The noise bench at tt stops at its balance check, since the extracted middle slice's outputs differ by more than 1 uV with equal inputs at the middle threshold (``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out /tmp/runs/final/symbol/noise``). The cause is the drawing's residual offset, 0.05 mV at that slice, against which the balanced point must be found by a search rather than set at the nominal threshold.
+* The noise bench at tt stops at its balance check, since the extracted middle slice's outputs differ by more than 1 uV with equal inputs at the middle threshold (``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out /tmp/runs/final/symbol/noise``). The likely cause, not yet checked by a run, is the drawing's residual offset, 0.05 mV at that slice, so that the balanced point would have to be found by a search rather than set at the nominal threshold.
 * The capnodes bench at ss_cold finds decisions of +1 at both ends of one node's bracket of plus and minus 4.36 mV, three times the model's figure, in the slicer's sign-off of the ``.ci/run`` named in the datasheet, so the stretch row node_ranking has no figure there. The model under-predicts that node by more than the factor that the bracket allows, and the bracket needs the transistors' own figure or a wider factor.
 
 Glitch margin at ss_cold
