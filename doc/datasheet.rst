@@ -207,4 +207,4 @@ Load sizing
 
 The published comparator has no added output load. Section III of the paper derives, in equation 20, the offset that a capacitance imbalance between the outputs causes: the extra capacitance draws its share of current at the output slope, KCL at node A passes that current on through the ratio of the node-A capacitances to the gate-source capacitance of M5, and the input must return it through the quad's transconductance. The offset is therefore proportional to the imbalance and to the output slope at the latch edge, and Section IV proposes matched capacitors on the outputs, where speed allows, to slow that slope. Each output carries a 3 x 3 um cap_mim_m3_1, 19.8 fF by hand with the kit's edge growth, on top of about 18 fF of extracted wiring (layout note, Results).
 
-The capmodel bench adds 2 fF to one output, then to the other, and bisects the threshold on the transistors. At tt on the extracted bank the threshold moves by 17.3 mV, a sensitivity of 8.67 mV per fF (``signoff sim signoff/slicer.toml capmodel --corner tt``), well inside the 60 mV per fF that the design review budgeted at tt (R1). Equation 20 alone predicts 88.4 mV. The model weighs the load's current and the input's current along the balanced trajectory by the latch's regeneration and predicts 13.5 mV, 22.1% low, with its replicas rebuilt from the drawn fingers (``--out /tmp/runs/model/capmodel_tt``), and its ``capmodel`` row meets 25% at tt, ss_cold and ss_hot and misses by 27.0% at ff_hot (design notes, Third form with the drawn fingers). At that sensitivity the drawn imbalance of 0.026 fF between a slice's outputs (layout note, Results) gives about 0.23 mV. By hand from the kit's MIM mismatch of 0.47% um, each 3 x 3 um load has a sigma of about 0.16%, so a pair differs by about 0.044 fF in sigma, which adds about 0.4 mV of offset sigma at that sensitivity. Larger loads would lower the sensitivity further, but every femtofarad on an output adds to the delay, which binds at ss_hot (``delay`` row), and to the charge of each decision, so the loads stay at the specification's 20 fF or so.
+The capmodel bench adds 2 fF to one output, then to the other, and bisects the threshold on the transistors. At tt on the extracted bank at the landed sizes the threshold moves by 20.8 mV, a sensitivity of 10.4 mV per fF (the slicer's sign-off in the ``.ci/run`` named above), well inside the 60 mV per fF that the design review budgeted at tt (R1). Equation 20 alone predicts 127.9 mV. The model weighs the load's current and the input's current along the balanced trajectory by the latch's regeneration, with its replicas rebuilt from the drawn fingers, and predicts 16.0 mV, 22.9% low. Its ``capmodel`` row meets 25% at tt, ss_cold and ss_hot and misses by 27.7% at ff_hot (design notes, Third form with the drawn fingers). At that sensitivity the drawn imbalance of 0.005 fF between a slice's outputs (layout note, Results) gives about 0.05 mV. By hand from the kit's MIM mismatch of 0.47% um, each 3 x 3 um load has a sigma of about 0.16%, so a pair differs by about 0.044 fF in sigma, which adds about 0.5 mV of offset sigma at that sensitivity. Larger loads would lower the sensitivity further, but every femtofarad on an output adds to the delay, which binds at ss_hot (``delay`` row), and to the charge of each decision, so the loads stay at the specification's 20 fF or so.

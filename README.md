@@ -61,7 +61,7 @@ The project adds rows of its own.
 | reset_residual | at most 0.1 mV | 0.051 mV | ss_hot | met |
 | hysteresis | within 1 mV | 0.12 mV | tt | met |
 
-The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by 0.026 fF, within the plan's 0.03 fF, and the layout note lists the wiring budgets that the drawing still exceeds. The offset rows miss because the offset squared times the bank's power is about fixed at this node A and wiring, and 7 mV would need about 1.13 mW in all, and the common-mode rows pull against the offset rows. node_ranking has no figure at ss_cold, where the capnodes bench's bracket of three times the model's figure did not hold one node's threshold. The design notes give the sweeps and the analysis.
+The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by 0.005 fF, within the plan's 0.03 fF, and the layout note lists the wiring budgets that the drawing still exceeds. The offset rows miss because the offset squared times the bank's power is about fixed at this node A and wiring, and 7 mV would need about 1.13 mW in all, and the common-mode rows pull against the offset rows. node_ranking has no figure at ss_cold, where the capnodes bench's bracket of three times the model's figure did not hold one node's threshold. The design notes give the sweeps and the analysis.
 
 ## Use
 
