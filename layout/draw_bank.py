@@ -229,9 +229,8 @@ class Row:
         self.flip = flip
         self.finger_width = snap(device.finger_width)
         self.pitch = device.length + SOURCE_DRAIN
-        self.gaps = [ISLAND_GAP] * (len(islands) - 1)
         widths = [len(island.owners) * self.pitch + SOURCE_DRAIN for island in islands]
-        self.diffusion_width = sum(widths) + sum(self.gaps)
+        self.diffusion_width = sum(widths) + ISLAND_GAP * (len(islands) - 1)
         self.tap_x = self.diffusion_width / 2 + ISLAND_GAP + TAP_WIDTH / 2
         self.half_width = self.tap_x + TAP_WIDTH / 2
 
@@ -239,7 +238,7 @@ class Row:
         """Each source, drain and gate as (kind, net, x, island, index), x from the centre line."""
         items = []
         x = -self.diffusion_width / 2
-        for number, island in enumerate(self.islands):
+        for island in self.islands:
             for index, net in enumerate(island.nets):
                 if index % 2 == 0:
                     items.append(("diffusion", net, x + SOURCE_DRAIN / 2, island, index))
@@ -247,7 +246,7 @@ class Row:
                 else:
                     items.append(("gate", net, x + self.device.length / 2, island, index))
                     x += self.device.length
-            x += self.gaps[number] if number < len(self.gaps) else 0
+            x += ISLAND_GAP
         return items
 
     def centroid(self, owner):
