@@ -11,10 +11,10 @@ Floorplan
 
 The three slices stand in one row, upper on the left, and every slice is drawn from one plan, 18.7 um wide between the centres of its shields. Rows face each other in pairs across one channel of met2 tracks, so each channel carries the straps of the row below and of the row above. The two quad rows share the channel of node A, M5 and M6 stand in one row whose sources and drains face the quad, and the output devices stand together above them: M7 and M8 in one row, the reset switches, and the two rows of M10 and M11. Each MIM load lies over the reset row and the lower load row on its own output's side, next to the drains of M9 and M10 or of M12 and M11, and its met3 bottom plate, vss, covers the tracks below it.
 
-===============  =============================================================================================
+===============  ====================================================================================================
 From the bottom  Contents
-===============  =============================================================================================
-buses            inp, inn, tap_p, tap_c, tap_n and vss through the bank, where the lower quad row's gates land
+===============  ====================================================================================================
+buses            inp, inn and vss through the bank, refp and refn under each slice, where the lower quad row's gates land
 quad rows        M1 to M4, gates outward, sources and drains facing one channel with node A
 inputs channel   gates of the upper quad row, sources and drains of M5 and M6, node A and node B
 M5, M6           one row
@@ -25,7 +25,7 @@ M9, M12          one row, gates down
 drains channel   drains of M9, M12 and the lower load row, vdd through the bank
 M10, M11         two rows, with the lower row's gates, the upper row's drains and vdd between them
 top channel      gates of the upper load row
-===============  =============================================================================================
+===============  ====================================================================================================
 
 Each net of a mirrored pair has a met3 riser on its own side, left for outn, a_left and b_left. The outputs' risers stand 1.35 um from the centre line, and each load's capm begins 1.4 um beyond its riser's edge, where capm.11 asks 1.34 um. A vss riser on the centre line screens the two output risers over their whole run, from the outputs channel to the top channel.
 
@@ -60,11 +60,17 @@ Every port is labelled on metal in the top cell.
 ==================================  =====  ===================================================================
 Port                                Layer  Place
 ==================================  =====  ===================================================================
-inp, inn, tap_p, tap_c, tap_n, vss  met2   buses below the slices
+inp, inn, vss                       met2   buses below the slices
+refp_upper to refn_lower            met2   each slice's own reference buses, below its quad
 latch                               met2   bus through the latch channel
 vdd                                 met2   buses through the drains and load channels, joined beyond both ends
 outp_upper to outn_lower            met4   top plate of each output's MIM load
 ==================================  =====  ===================================================================
+
+Reference pins
+~~~~~~~~~~~~~~
+
+Each slice's two reference gates are nets of their own, so that a trim outside the bank can move one slice's threshold alone. Under each slice run its refp and refn buses, 4.7 um long from its outermost gate strap to its met3 riser, the same in every slice. Both quad rows' M4 gates land on refp and their M1 gates on refn, where the three shared taps ran under the whole bank before, and the stack of buses below the quad is one track shorter. In the extraction (``signoff extract signoff/bank.toml comparator_bank``) each refp carries 4.99 fF of wiring and each refn 5.06 fF. A slice's refp couples 1.65 fF to inn and its refn 1.19 fF to inp, which the trim's multiplexers see, where inn coupled 6.57 fF to tap_p along the whole bank. The outputs, node A and node B move by 0.001 fF at most (split, under Wiring).
 
 Results
 -------
@@ -75,9 +81,9 @@ Results
 Check       Result
 ==========  ======================================================
 DRC         no violation in the kit's KLayout deck and in Magic
-LVS         126 devices and 14 ports match
-Extraction  402.6 fF of wiring capacitance, parasitics "c"
-Size        60.6 x 44.9 um, 2721.5 um^2
+LVS         126 devices and 17 ports match
+Extraction  384.6 fF of wiring capacitance, parasitics "c"
+Size        60.6 x 44.3 um, 2685.2 um^2
 ==========  ======================================================
 
 The extracted source and drain areas and perimeters, summed per net, equal the schematic's: for the middle slice 9.625 um^2 and 45.5 um on each output, 11.0 um^2 and 50.0 um on each node A, and 11.375 um^2 and 52.5 um on each node B. On the first compact drawing, a scratch copy with M7 and M8 at L = 0.4 um, M5 and M6 at L = 0.5 um and M10 and M11 of 4.5/0.45 um, with AD to PS as the guard printed them, drew without a hand edit and passed DRC, LVS and extraction, with M10 and M11 as pfet_01v8_lvt and as pfet_01v8 (3623.4 um^2).
@@ -85,7 +91,7 @@ The extracted source and drain areas and perimeters, summed per net, equal the s
 Wiring
 ~~~~~~
 
-``python3 layout/imbalance.py`` reads the extraction and gives each node's wiring, the difference within each pair and the capacitance between a slice's outputs. It fails when a slice's outputs differ by 0.03 fF or more, or when a node exceeds the plan's wiring budget: 12 fF on each output, 1 fF between the outputs, 10 fF on node A and 6 fF on node B. Every slice gives the same figures to 0.002 fF, so the table gives the middle slice. Before is the extraction of the drawing with a strap channel under each of nine rows (commit ee4f887), the first pass is the first compact drawing with its crossings (commit 353d8b5), guarded is the present drawing with the sizes before the sweep, and landed is the same drawing with the landed sizes, whose switches M7 and M8 are 0.4 um long.
+``python3 layout/imbalance.py`` reads the extraction and gives each node's wiring, the difference within each pair and the capacitance between a slice's outputs. It fails when a slice's outputs differ by 0.03 fF or more, or when a node exceeds the plan's wiring budget: 12 fF on each output, 1 fF between the outputs, 10 fF on node A and 6 fF on node B. Every slice gives the same figures to 0.002 fF, so the table gives the middle slice. Before is the extraction of the drawing with a strap channel under each of nine rows (commit ee4f887), the first pass is the first compact drawing with its crossings (commit 353d8b5), guarded is the present drawing with the sizes before the sweep, landed is the same drawing with the landed sizes, whose switches M7 and M8 are 0.4 um long, and split is the landed drawing with each slice's own reference buses.
 
 ==========  ===========  ==============  ============  =============  ===================  =============  ===================
 Drawing     outp wiring  outp less outn  outp to outn  a_left wiring  a_left less a_right  b_left wiring  b_left less b_right
@@ -94,6 +100,7 @@ before      33.686 fF    -0.0022 fF      4.576 fF      20.253 fF      0.0178 fF 
 first pass  17.683 fF    0.0264 fF       3.030 fF      14.595 fF      0.0172 fF            15.986 fF      -0.0263 fF
 guarded     19.769 fF    -0.0043 fF      4.284 fF      11.762 fF      0.0139 fF            13.224 fF      0.0001 fF
 landed      19.595 fF    -0.0051 fF      4.285 fF      11.757 fF      0.0140 fF            13.182 fF      -0.0003 fF
+split       19.595 fF    -0.0051 fF      4.285 fF      11.758 fF      0.0140 fF            13.181 fF      -0.0004 fF
 ==========  ===========  ==============  ============  =============  ===================  =============  ===================
 
 The outputs match within the plan's 0.03 fF, and every budget is exceeded:
@@ -106,7 +113,7 @@ The outputs match within the plan's 0.03 fF, and every budget is exceeded:
 Simulation
 ~~~~~~~~~~
 
-The figures come from the extracted bank, each from one ``signoff sim signoff/slicer.toml`` command with its ``--out`` folder, under ``/tmp/runs/layout`` for the drawings before and of the first pass and under ``/tmp/runs/layout2`` for the present one. Offsets and threshold errors are for the upper, middle and lower slices.
+The figures come from the extracted bank, each from one ``signoff sim signoff/slicer.toml`` command with its ``--out`` folder, under ``/tmp/runs/layout`` for the drawings before and of the first pass and under ``/tmp/runs/layout2`` for the present one. Offsets and threshold errors are for the upper, middle and lower slices. The present drawing here is the landed one with the shared taps, and the drawing with each slice's own references has not been simulated.
 
 ===========================================  ====================  ======================  ======================
 Figure                                       Before (ee4f887)      First pass (353d8b5)    Now

@@ -409,7 +409,10 @@ GUARD_DISTANCE = 1.6
 GUARD_BEYOND = 0.65     # past the outermost riser
 
 RAILS = ("vss", "vdd")
-BOTTOM_BUSES = ["inp", "inn", "tap_p", "tap_c", "tap_n", "vss"]
+BOTTOM_BUSES = ["inp", "inn", "refp", "refn", "vss"]
+# Each slice has its own reference buses, under its quad only, so that a trim can
+# move one slice's references alone. Their ports are named refp_upper and so on.
+SLICE_BUSES = ("refp", "refn")
 
 
 def mirror(net):
@@ -710,11 +713,7 @@ def mim(drawing, x0, y0, width, length, plate):
             drawing.square("via3", x_first + column * 0.4, y_first + row * 0.4, VIA3)
 
 
-SLICES = [
-    ("upper", {"refp": "tap_p", "refn": "tap_n"}),
-    ("middle", {"refp": "tap_c", "refn": "tap_c"}),
-    ("lower", {"refp": "tap_n", "refn": "tap_p"}),
-]
+SLICES = ["upper", "middle", "lower"]
 SHIELD = 0.6
 
 
@@ -762,7 +761,7 @@ def draw_bank(devices):
                   - capacitor.length / 2)
     bank_tracks = []
 
-    for (name, references), centre in zip(SLICES, centres):
+    for name, centre in zip(SLICES, centres):
         attached = {}
         # rows, each strap finding its track by net and x
         for channel, order, slots in slice_.plan[1:]:
@@ -798,7 +797,7 @@ def draw_bank(devices):
                 return find
 
             def bus_lookup(net, x):
-                return bus_y[references.get(net, net)]
+                return bus_y[net]
 
             strap_from_below = row.flip
             strap_track = lookup(strap_channel, strap_from_below)
@@ -832,7 +831,7 @@ def draw_bank(devices):
                        if pair_of(bar_net) == pair and segment in (None, bar_row_name)]
             low, high = min(heights + reaches), max(heights + reaches)
             if net in ("inp", "inn", "refp", "refn"):
-                bus = bus_y[references.get(net, net)]
+                bus = bus_y[net]
                 heights.append(bus)
                 low = bus
             riser(drawing, centre + x, low, high, heights)
@@ -870,8 +869,16 @@ def draw_bank(devices):
                          middle + 0.3)
             drawing.label("met4", f"{net}_{name}", x0 + capacitor.width / 2, middle)
 
-    # buses through the bank
+    # buses through the bank, and each slice's own references from its gates to its risers
+    quad_bottom = slice_.rows[0]
+    reach = max([abs(x) for net, x in quad_bottom.gate_pins() if net in SLICE_BUSES]
+                + [RISER_X[net] for net in SLICE_BUSES]) + MARGIN
     for net, y in bus_y.items():
+        if net in SLICE_BUSES:
+            for name, centre in zip(SLICES, centres):
+                drawing.rect("met2", centre - reach, y - TRACK / 2, centre + reach, y + TRACK / 2)
+                drawing.label("met2", f"{net}_{name}", centre, y)
+            continue
         drawing.rect("met2", left - 1.0, y - TRACK / 2, right + 1.0, y + TRACK / 2)
         drawing.label("met2", net, left - 0.5, y)
     bank_tracks = sorted(set(bank_tracks))

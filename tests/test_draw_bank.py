@@ -1,5 +1,6 @@
 import pathlib
 
+import klayout.db as db
 import pytest
 
 from layout import draw_bank
@@ -88,3 +89,75 @@ def test_resized_schematic_plans_without_hand_edits(tmp_path):
     # the junctions still follow the old widths, so the drawing refuses the schematic
     with pytest.raises(SystemExit, match="M10 is drawn as"):
         draw_bank.check_junctions(devices, plan.rows)
+
+
+BANK = ROOT / "circuits" / "comparator_bank.spice"
+
+
+def bank_ports():
+    for line in BANK.read_text().splitlines():
+        if line.startswith(".subckt comparator_bank "):
+            return line.split()[2:]
+    raise AssertionError("no comparator_bank in the schematic")
+
+
+def drawn_bank():
+    return draw_bank.draw_bank(draw_bank.read_devices(SCHEMATIC))
+
+
+def labels(drawing):
+    """(text, metal, x, y) of every label in the top cell."""
+    found = []
+    for metal, (layer, datatype) in draw_bank.LABELS.items():
+        index = drawing.layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for shape in drawing.cell.shapes(index).each():
+            text = shape.dtext
+            found.append((text.string, metal, text.x, text.y))
+    return found
+
+
+def shape_under(drawing, metal, x, y):
+    """Bounding box of the merged shape of metal under a point, or None."""
+    region = db.Region(drawing.cell.begin_shapes_rec(drawing.index[metal])).merged()
+    point = db.Point(round(x / drawing.layout.dbu), round(y / drawing.layout.dbu))
+    for polygon in region.each():
+        if polygon.inside(point):
+            return polygon.bbox().to_dtype(drawing.layout.dbu)
+    return None
+
+
+def test_every_port_is_labelled_once_on_its_metal():
+    ports = bank_ports()
+    assert len(ports) == 17
+    drawing = drawn_bank()
+    found = labels(drawing)
+    assert sorted(text for text, _, _, _ in found) == sorted(ports)
+    for text, metal, x, y in found:
+        assert shape_under(drawing, metal, x, y) is not None, text
+
+
+def test_each_slice_has_its_own_reference_buses():
+    drawing = drawn_bank()
+    devices = draw_bank.read_devices(SCHEMATIC)
+    shield = draw_bank.Slice(devices).shield
+    found = {text: (x, y) for text, metal, x, y in labels(drawing) if metal == "met2"}
+    boxes = {}
+    for index, name in enumerate(draw_bank.SLICES):
+        centre = (index - 1) * 2 * shield
+        for net in ("refp", "refn"):
+            x, y = found[f"{net}_{name}"]
+            assert x == pytest.approx(centre, abs=1e-6)
+            box = shape_under(drawing, "met2", x, y)
+            # under its own slice only, between the shields
+            assert centre - shield < box.left < box.right < centre + shield, f"{net}_{name}"
+            boxes[(net, name)] = (round(box.left - centre, 4), round(box.right - centre, 4),
+                                  round(box.bottom, 4), round(box.top, 4))
+    for net in ("refp", "refn"):
+        drawn = {boxes[(net, name)] for name in draw_bank.SLICES}
+        assert len(drawn) == 1, net
+        left, right, _, _ = drawn.pop()
+        assert left == pytest.approx(-right)
+    # the two references of a slice on separate tracks
+    assert boxes[("refp", "upper")][2:] != boxes[("refn", "upper")][2:]

@@ -1,5 +1,5 @@
 * comparator_bank, hand-written extraction within the wiring budget
-.subckt comparator_bank inp inn tap_p tap_c tap_n latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd vss
+.subckt comparator_bank inp inn refp_upper refn_upper refp_middle refn_middle refp_lower refn_lower latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd vss
 X1 outp_upper vss sky130_fd_pr__cap_mim_m3_1 l=3 w=3
 Cw0 outp_upper vss 10.5f
 Cw1 outn_upper vss 10.51f

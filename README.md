@@ -18,7 +18,7 @@ clk 200 MHz --> clock_buffer --> latch ---+               sr_latch x 3 --> q_upp
 | --- | --- | --- |
 | threshold_ladder | circuits/threshold_ladder.spice | vref tap_p tap_c tap_n vss |
 | lg_comparator | circuits/lg_comparator.spice | inp inn refp refn latch outp outn vdd vss |
-| comparator_bank | circuits/comparator_bank.spice | inp inn tap_p tap_c tap_n latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd vss |
+| comparator_bank | circuits/comparator_bank.spice | inp inn refp_upper refn_upper refp_middle refn_middle refp_lower refn_lower latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd vss |
 | nand2 | circuits/nand2.spice | a b y vdd vss |
 | sr_latch | circuits/sr_latch.spice | set_n reset_n q q_n vdd vss |
 | clock_buffer | circuits/clock_buffer.spice | clk latch vdd vss |
