@@ -32,9 +32,9 @@ rinp inp_source inp 50
 rinn inn_source inn 50
 
 * the bank with its neighbours
-xladder vref tap_p tap_c tap_n 0 threshold_ladder
+xladder vref ladder_67 ladder_68 ladder_69 tap_n ladder_71 ladder_72 ladder_73 ladder_74 tap_c ladder_76 ladder_77 ladder_78 ladder_79 tap_p ladder_81 ladder_82 ladder_83 ladder_84 0 threshold_ladder
 xclock clk latch vdd 0 clock_buffer
-xbank inp inn tap_p tap_c tap_n latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd 0 comparator_bank
+xbank inp inn tap_p tap_n tap_c tap_c tap_n tap_p latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd 0 comparator_bank
 
 * hold latches as the outputs' load, outn sets and outp resets
 xhold_upper outn_upper outp_upper q_upper q_n_upper vdd 0 sr_latch

@@ -1,6 +1,7 @@
 * noise: input-referred noise of the middle slice at its balanced point, an estimate from .noise
 
 .include benches/output_load.spice
+.include benches/trim_code.spice
 
 .param common = 1.0
 
@@ -26,8 +27,9 @@ rinp inp_source inp 50 noisy=0
 rinn inn_source inn 50 noisy=0
 
 * blocks with their next stages
-xladder vref tap_p tap_c tap_n 0 threshold_ladder
-xbank inp inn tap_p tap_c tap_n latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd 0 comparator_bank
+xladder vref ladder_67 ladder_68 ladder_69 tap_n ladder_71 ladder_72 ladder_73 ladder_74 tap_c ladder_76 ladder_77 ladder_78 ladder_79 tap_p ladder_81 ladder_82 ladder_83 ladder_84 0 threshold_ladder
+xtrim calibrate code_upper_5 code_upper_4 code_upper_3 code_upper_2 code_upper_1 code_upper_0 code_middle_5 code_middle_4 code_middle_3 code_middle_2 code_middle_1 code_middle_0 code_lower_5 code_lower_4 code_lower_3 code_lower_2 code_lower_1 code_lower_0 ladder_67 ladder_68 ladder_69 tap_n ladder_71 ladder_72 ladder_73 ladder_74 tap_c ladder_76 ladder_77 ladder_78 ladder_79 tap_p ladder_81 ladder_82 ladder_83 ladder_84 refp_upper refn_upper refp_middle refn_middle refp_lower refn_lower vdd 0 reference_trim
+xbank inp inn refp_upper refn_upper refp_middle refn_middle refp_lower refn_lower latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd 0 comparator_bank
 xhold_upper outn_upper outp_upper q_upper q_n_upper vdd 0 sr_latch
 xhold_middle outn_middle outp_middle q_middle q_n_middle vdd 0 sr_latch
 xhold_lower outn_lower outp_lower q_lower q_n_lower vdd 0 sr_latch

@@ -1,6 +1,7 @@
 * overdrive: decision time of the middle slice against overdrive, and the output kick above vdd, no mismatch
 
 .include circuits/pam4_slicer.spice
+.include benches/trim_code.spice
 
 .include benches/output_load.spice
 
@@ -27,7 +28,7 @@ vinn inn_source 0 {1-vd/2}
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer
+x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower calibrate code_upper_5 code_upper_4 code_upper_3 code_upper_2 code_upper_1 code_upper_0 code_middle_5 code_middle_4 code_middle_3 code_middle_2 code_middle_1 code_middle_0 code_lower_5 code_lower_4 code_lower_3 code_lower_2 code_lower_1 code_lower_0 pam4_slicer
 
 * held output loads
 xload1 q_upper vdd 0 output_load

@@ -1,6 +1,7 @@
 * pam4 bench: 100-symbol PAM4 pattern through the three slices
 
 .include circuits/pam4_slicer.spice
+.include benches/trim_code.spice
 
 .include benches/output_load.spice
 
@@ -18,7 +19,7 @@ rinn inn_source inn 50
 vclk_source clk_source 0 pulse(0 {vdd} 3.4n 200p 200p 2.3n 5n)
 rclk clk_source clk 50
 
-x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer
+x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower calibrate code_upper_5 code_upper_4 code_upper_3 code_upper_2 code_upper_1 code_upper_0 code_middle_5 code_middle_4 code_middle_3 code_middle_2 code_middle_1 code_middle_0 code_lower_5 code_lower_4 code_lower_3 code_lower_2 code_lower_1 code_lower_0 pam4_slicer
 
 xload1 q_upper vdd 0 output_load
 xload2 q_n_upper vdd 0 output_load

@@ -1,6 +1,7 @@
 * Threshold movement of the three slices under supply ripple
 
 .include circuits/pam4_slicer.spice
+.include benches/trim_code.spice
 
 * trial inputs
 * vp is the preset symbol before the test symbols at vd.
@@ -33,7 +34,7 @@ vinn inn_source 0 pwl(0 {1-vp/2} 4.9n {1-vp/2} 5.1n {1-vd/2})
 rinp inp_source inp 50
 rinn inn_source inn 50
 
-x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer
+x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower calibrate code_upper_5 code_upper_4 code_upper_3 code_upper_2 code_upper_1 code_upper_0 code_middle_5 code_middle_4 code_middle_3 code_middle_2 code_middle_1 code_middle_0 code_lower_5 code_lower_4 code_lower_3 code_lower_2 code_lower_1 code_lower_0 pam4_slicer
 
 * held output loads
 xload1 q_upper vdd 0 output_load

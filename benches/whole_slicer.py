@@ -20,8 +20,8 @@ set ngbehavior=hsa
 """
 
 # the slicer's instance line, read by the probe resolver too
-INSTANCE = "x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower pam4_slicer"
-SCHEMATIC = ["circuits/pam4_slicer.spice", "circuits/comparator_bank.spice",
+INSTANCE = "x1 vdd 0 vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower calibrate code_upper_5 code_upper_4 code_upper_3 code_upper_2 code_upper_1 code_upper_0 code_middle_5 code_middle_4 code_middle_3 code_middle_2 code_middle_1 code_middle_0 code_lower_5 code_lower_4 code_lower_3 code_lower_2 code_lower_1 code_lower_0 pam4_slicer"
+SCHEMATIC = ["circuits/pam4_slicer.spice", "circuits/comparator_bank.spice", "circuits/reference_trim.spice",
              "circuits/lg_comparator.spice", "circuits/sr_latch.spice", "circuits/nand2.spice"]
 
 
@@ -42,6 +42,7 @@ def deck(vdd, vd, extra, vectors, stop):
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT / 'circuits/pam4_slicer.spice'}",
+        f".include {ROOT / 'benches/trim_code.spice'}",
         f".include {ROOT / 'benches/output_load.spice'}",
         f"vdd_source vdd 0 {vdd}",
         "vref_source vref_source 0 1.2",
