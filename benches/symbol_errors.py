@@ -39,13 +39,14 @@ STAMP = "symbol_errors.stamp"
 SOURCES = ["circuits", "benches", "layout", "signoff", "measure"]
 
 
-def slice_terms(folders, corner, sample_corner=None):
+def slice_terms(folders, corner, sample_corner=None, residual_mv=None):
     """Each slice's error terms at corner from the run folders of that corner.
 
     folders maps offset, noise, ripple, ripple_sample and capnodes to `signoff sim`
     output folders. The ripple run on the worst mismatch sample is made once, at
     sample_corner (corner unless given), where folders["sample_offset"] holds the
-    offset run that picks that sample.
+    offset run that picks that sample. With residual_mv, the trimmed part's residual
+    takes the place of the static offset, at the worse sign.
     """
     # static offset
     offsets = runs.offset_samples(folders["offset"], corner, SAMPLES)
@@ -73,6 +74,8 @@ def slice_terms(folders, corner, sample_corner=None):
     for name in runs.SLICES:
         static = symbol_errors.static_offset_at_worse_sign(
             statistics.mean(offsets[name]), statistics.stdev(offsets[name]), SPREAD)
+        if residual_mv is not None:
+            static = abs(residual_mv) if static >= 0 else -abs(residual_mv)
         capacitive = symbol_errors.capacitive_offset(sensitivities, table[name])
         supply = symbol_errors.supply_sensitivity_mv_per_v(
             [*edges_free[name], *edges_worst[name]], RIPPLE_AMPLITUDE)
@@ -223,8 +226,8 @@ def run_corner(base, corner, cores, state):
     return {**folders, "ripple_sample": sample / "ripple", "sample_offset": sample / "offset"}
 
 
-def model_stage(folders, corner, sample_corner=None):
-    terms, noise_mv, worst = slice_terms(folders, corner, sample_corner)
+def model_stage(folders, corner, sample_corner=None, residual_mv=None):
+    terms, noise_mv, worst = slice_terms(folders, corner, sample_corner, residual_mv)
     return table_rows(corner, terms, noise_mv, worst, records(terms, noise_mv))
 
 
@@ -244,6 +247,8 @@ def main():
     model.add_argument("--sample-corner", help="corner of --ripple-sample, if not --corner")
     model.add_argument("--sample-offset", type=Path,
                        help="offset run of --sample-corner, if that is not --corner")
+    model.add_argument("--residual-mv", type=float,
+                       help="a trimmed part: this residual in mV in place of the static offset")
     arguments = parser.parse_args()
 
     rows, failures = [], []
@@ -276,7 +281,8 @@ def main():
                 and arguments.sample_offset is None:
             parser.error("--sample-corner needs --sample-offset")
         try:
-            rows = model_stage(folders, arguments.corner, arguments.sample_corner)
+            rows = model_stage(folders, arguments.corner, arguments.sample_corner,
+                               arguments.residual_mv)
         except MeasurementError as error:
             failures.append(f"{arguments.corner}: {error}")
 

@@ -14,7 +14,7 @@ Block diagram and pins
                                              ^                           |
    clk 200 MHz --> clock_buffer --> latch ---+               sr_latch x 3 --> q_upper, q_middle, q_lower
 
-The top cell is ``pam4_slicer`` in ``circuits/pam4_slicer.spice``. The upper slice compares the input with tap_p - tap_n, the middle slice with zero and the lower slice with tap_n - tap_p. The README lists the blocks and their ports.
+The top cell is ``pam4_slicer`` in ``circuits/pam4_slicer.spice``. The upper slice compares the input with tap_p - tap_n, the middle slice with zero and the lower slice with tap_n - tap_p, each moved by its trim code (Offset trim, below). The README lists the blocks and their ports.
 
 ==========================  =========  ==========================================================================
 Pin                         Direction  Function
@@ -27,6 +27,10 @@ clk                         input      clock, a decision on each rising edge
 q_upper, q_n_upper          output     held decision of the +133 mV slice, q_upper high when inp - inn > +133 mV
 q_middle, q_n_middle        output     held decision of the 0 mV slice, q_middle high when inp - inn > 0
 q_lower, q_n_lower          output     held decision of the -133 mV slice, q_lower high when inp - inn > -133 mV
+calibrate                   input      high puts both references of the outer slices on tap_c, for the trim search
+code_upper_5 to _0          input      trim code of the +133 mV slice, bit 5 first, 32 in normal use
+code_middle_5 to _0         input      trim code of the 0 mV slice
+code_lower_5 to _0          input      trim code of the -133 mV slice
 ==========================  =========  ==========================================================================
 
 .. figure:: layout.png

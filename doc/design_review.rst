@@ -170,30 +170,30 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R29
      - A trim calibrated at zero threshold cannot see the ladder, but the residual is judged at the real threshold.
      - serious
-     - The trim is not built yet. The residual is to be judged against each sample's own tap difference.
-     - the trim's residual row, not built yet.
+     - The trim bench judges each slice's bisected threshold against that sample's own tap difference. The outer slices calibrate on taps half a fine step below the normal ones, so the code that the search ends on is centred within half a step. The middle slice's references never move, and its residual lies within one step below zero.
+     - the trim_residual rows, 30 samples at tt.
    * - R30
      - The trim logic's clock power has no budget, and co-simulation draws no supply current.
      - serious
-     - The trim is not built yet. The logic's clock is to be gated after the search and its power added to the power row.
+     - The search logic is not built yet. Its clock is to be gated after the search and its power added to the power row. The reference trim itself draws only leakage at a fixed code, and the power row includes it.
      - the power row with the logic in place, not built yet.
    * - R31
      - No majority count reaches one step under the noise estimate within CI's time.
      - serious
-     - The trim is not built yet. The count is to be a register, short in the transistor-level run and long in the logic bench.
-     - the trim's logic bench, not built yet.
+     - The transistor-level trim bench uses a majority of three on a noiseless transient. The count as a register and the noise belong to the logic bench, which is not built yet.
+     - the trim bench's CI time, the logic bench (not built yet).
    * - R32
      - The model under-predicts node A by about half, so a row on its trim step would fail.
      - serious
-     - The trim is not built yet. The trim cell is to be sized from the transistors' step, with the model's step printed as a record.
-     - the trim bench's printed steps, not built yet.
+     - The trim moved to the references, where the step is the ladder's and loads no latch node. The trim bench prints the transistors' step beside the ladder's, as a record.
+     - the trim bench's printed steps.
    * - R33
      - A capacitive trim on node A loads the node whose capacitance raises the offset.
      - serious
-     - The trim is not built yet. The floorplan's 10 fF budget for node A is to hold the array and its wiring together, or the trim moves to the references.
-     - the untrimmed offset and delay rows with the trim in place and the imbalance table, not built yet.
+     - A trial of PMOS cells on node A (design notes, Trim element trial) and node A's drawn wiring of 11.76 fF, already over the 10 fF budget, moved the trim to the references: PMOS trees pick each slice's references from the ladder, and nothing is added to node A.
+     - the untrimmed rows on the extracted bank with the trim in place at code 32, the imbalance table.
    * - R34
      - A trim code that changes during an evaluation disturbs the vote being counted.
      - minor
-     - The trim is not built yet. The code is to change in the reset phase and the first vote after a change is dropped.
-     - the trim's logic bench, not built yet.
+     - In the trim bench each step of the search is its own transient from its operating point, so a code never changes inside an evaluation, and the first vote of each is dropped. The logic's timing belongs to the logic bench, not built yet.
+     - the trim bench, the logic bench (not built yet).

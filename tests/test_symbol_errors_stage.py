@@ -167,3 +167,23 @@ def test_slice_terms_refuse_a_sample_corner_without_its_run(tmp_path, two_sample
         stage.slice_terms({**folders, "sample_offset": tmp_path / "none"}, "ss_hot", "tt")
     with pytest.raises(MeasurementError):
         stage.slice_terms(folders, "ss_hot", "ff_hot")
+
+
+@pytest.mark.parametrize("residual", [1.5, -1.5])
+def test_slice_terms_put_the_residual_in_place_of_the_static_offset(tmp_path, two_samples, residual):
+    terms, _, _ = stage.slice_terms(case_runs(tmp_path), "tt", residual_mv=residual)
+    for name, expected in EXPECTED.items():
+        # the static offset's own sign stays, its size is the residual's
+        assert terms[name]["static"] == pytest.approx(1.5), name
+        assert terms[name]["capacitive"] == pytest.approx(expected["capacitive"], rel=1e-9)
+        assert terms[name]["supply"] == pytest.approx(expected["supply"], rel=1e-9)
+
+
+def test_residual_widens_the_margin_by_what_the_static_offset_took(tmp_path, two_samples):
+    untrimmed, noise_mv, _ = stage.slice_terms(case_runs(tmp_path), "tt")
+    trimmed, _, _ = stage.slice_terms(case_runs(tmp_path), "tt", residual_mv=0.75)
+    before = stage.records(untrimmed, noise_mv)
+    after = stage.records(trimmed, noise_mv)
+    for name, expected in EXPECTED.items():
+        gained = after[name]["margin"] - before[name]["margin"]
+        assert gained == pytest.approx(expected["static"] - 0.75, rel=1e-9), name

@@ -5,7 +5,9 @@ anoffset-slicer is the PAM4 decision stage of a 200 MBd optical-link receiver on
 The comparator is the Lewis-Gray structure with a triode NMOS input quad, carried from its published 0.6 um, 3 V form to 1.8 V. Its outputs carry matched 20 fF MIM loads, and a balanced-mode model predicts the offset that an imbalance between them causes (J. He, D. Chen and R. Geiger, "Detailed Analyses in Prediction of Capacitive-Mismatch-Induced Offset in Dynamic Comparators", Sections II and III).
 
 ```
-vref 1.2 V --> threshold_ladder --> tap_p 1.0667 V, tap_c 1.0000 V, tap_n 0.9333 V
+vref 1.2 V --> threshold_ladder --> tap_p 1.0667 V, tap_c 1.0000 V, tap_n 0.9333 V and the nodes around them
+                                          |
+calibrate, code_k[5:0] --> reference_trim --> refp_k, refn_k
                                           |
 inp, inn (CM 1.0 V) --> comparator_bank (3 x lg_comparator) --> outp_k, outn_k
                                           ^                           |
@@ -16,15 +18,16 @@ clk 200 MHz --> clock_buffer --> latch ---+               sr_latch x 3 --> q_upp
 
 | Cell | File | Ports |
 | --- | --- | --- |
-| threshold_ladder | circuits/threshold_ladder.spice | vref tap_p tap_c tap_n vss |
+| threshold_ladder | circuits/threshold_ladder.spice | vref ladder_67 to ladder_84 (tap_n is 70, tap_c 75, tap_p 80) vss |
+| reference_trim | circuits/reference_trim.spice | calibrate code_upper_5 to code_lower_0, ladder_67 to ladder_84, refp_upper refn_upper refp_middle refn_middle refp_lower refn_lower vdd vss |
 | lg_comparator | circuits/lg_comparator.spice | inp inn refp refn latch outp outn vdd vss |
 | comparator_bank | circuits/comparator_bank.spice | inp inn refp_upper refn_upper refp_middle refn_middle refp_lower refn_lower latch outp_upper outn_upper outp_middle outn_middle outp_lower outn_lower vdd vss |
 | nand2 | circuits/nand2.spice | a b y vdd vss |
 | sr_latch | circuits/sr_latch.spice | set_n reset_n q q_n vdd vss |
 | clock_buffer | circuits/clock_buffer.spice | clk latch vdd vss |
-| pam4_slicer | circuits/pam4_slicer.spice | vdd vss vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower |
+| pam4_slicer | circuits/pam4_slicer.spice | vdd vss vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower calibrate code_upper_5 ... code_upper_0 code_middle_5 ... code_middle_0 code_lower_5 ... code_lower_0 |
 
-q of a slice is high when inp - inn is above its threshold. comparator_bank is drawn by ``layout/draw_bank.py`` (below), and every row of the slicer's configuration simulates its extracted netlist with the ladder, clock buffer and hold latches as schematics.
+q of a slice is high when inp - inn is above its threshold. Each slice's threshold moves by its 6-bit trim code less 32, in steps of about 1.67 mV, and calibrate puts both references of the outer slices on tap_c for the trim search (datasheet, Offset trim). circuits/reference_trim.py writes the ladder and the trim, which repeat one device many times. comparator_bank is drawn by ``layout/draw_bank.py`` (below), and every row of the slicer's configuration simulates its extracted netlist with the ladder, clock buffer and hold latches as schematics.
 
 ![Drawn comparator bank](doc/layout.png)
 
