@@ -45,23 +45,32 @@ def slice_terms(folders, corner, sample_corner=None, residual_mv=None):
     folders maps offset, noise, ripple, ripple_sample and capnodes to `signoff sim`
     output folders. The ripple run on the worst mismatch sample is made once, at
     sample_corner (corner unless given), where folders["sample_offset"] holds the
-    offset run that picks that sample. With residual_mv, the trimmed part's residual
-    takes the place of the static offset, at the worse sign.
+    offset run that picks that sample. With residual_mv, a trimmed part's residual
+    takes the place of the static offset, and the offset run gives only the drawn
+    imbalance.
     """
-    # static offset
-    offsets = runs.offset_samples(folders["offset"], corner, SAMPLES)
-    sample_corner = sample_corner or corner
-    sample_offsets = offsets if sample_corner == corner else runs.offset_samples(
-        folders["sample_offset"], sample_corner, SAMPLES)
-    worst = runs.worst_sample(sample_offsets)
-
-    # supply, without mismatch and on the worst sample
+    # supply, without mismatch
     edges_free = runs.from_log(runs.band_edges, runs.bench_log(folders["ripple"], "ripple", corner))
-    sample = runs.bench_log(folders["ripple_sample"], "ripple", f"{sample_corner}_sample_{worst}")
-    edges_worst = runs.from_log(runs.band_edges, sample)
-    runs.check_same_draw(runs.from_log(runs.ripple_free_thresholds, sample),
-                         {name: values[worst - 1] for name, values in sample_offsets.items()},
-                         SAME_DRAW_MV)
+
+    if residual_mv is None:
+        # static offset
+        offsets = runs.offset_samples(folders["offset"], corner, SAMPLES)
+        sample_corner = sample_corner or corner
+        sample_offsets = offsets if sample_corner == corner else runs.offset_samples(
+            folders["sample_offset"], sample_corner, SAMPLES)
+        worst = runs.worst_sample(sample_offsets)
+
+        # supply on the worst sample
+        sample = runs.bench_log(folders["ripple_sample"], "ripple", f"{sample_corner}_sample_{worst}")
+        edges_worst = runs.from_log(runs.band_edges, sample)
+        runs.check_same_draw(runs.from_log(runs.ripple_free_thresholds, sample),
+                             {name: values[worst - 1] for name, values in sample_offsets.items()},
+                             SAME_DRAW_MV)
+    else:
+        # A trimmed part has no worst sample of its own, so its supply term is the
+        # mismatch-free one, and the offset run serves only for the drawn imbalance.
+        worst = "none"
+        edges_worst = {name: [] for name in runs.SLICES}
 
     # capacitive sensitivity and the drawn imbalance
     figures = runs.from_log(runs.capnodes, runs.command_log(folders["capnodes"], "capnodes", corner))
@@ -72,10 +81,11 @@ def slice_terms(folders, corner, sample_corner=None, residual_mv=None):
     noise_mv = runs.from_log(runs.noise_estimate, runs.bench_log(folders["noise"], "noise", corner)) / 1000
     terms = {}
     for name in runs.SLICES:
-        static = symbol_errors.static_offset_at_worse_sign(
-            statistics.mean(offsets[name]), statistics.stdev(offsets[name]), SPREAD)
-        if residual_mv is not None:
-            static = abs(residual_mv) if static >= 0 else -abs(residual_mv)
+        if residual_mv is None:
+            static = symbol_errors.static_offset_at_worse_sign(
+                statistics.mean(offsets[name]), statistics.stdev(offsets[name]), SPREAD)
+        else:
+            static = abs(residual_mv)
         capacitive = symbol_errors.capacitive_offset(sensitivities, table[name])
         supply = symbol_errors.supply_sensitivity_mv_per_v(
             [*edges_free[name], *edges_worst[name]], RIPPLE_AMPLITUDE)

@@ -169,21 +169,31 @@ def test_slice_terms_refuse_a_sample_corner_without_its_run(tmp_path, two_sample
         stage.slice_terms(folders, "ss_hot", "ff_hot")
 
 
+# the mismatch-free ripple run alone: upper 0.75, middle 1.25, lower 0.25 mV at 25 mV
+FREE_SUPPLY = {"upper": 30.0, "middle": 50.0, "lower": 10.0}
+
+
 @pytest.mark.parametrize("residual", [1.5, -1.5])
-def test_slice_terms_put_the_residual_in_place_of_the_static_offset(tmp_path, two_samples, residual):
-    terms, _, _ = stage.slice_terms(case_runs(tmp_path), "tt", residual_mv=residual)
+def test_trimmed_terms_take_the_residual_and_the_mismatch_free_supply(tmp_path, two_samples, residual):
+    terms, _, worst = stage.slice_terms(case_runs(tmp_path), "tt", residual_mv=residual)
+    assert worst == "none"
     for name, expected in EXPECTED.items():
-        # the static offset's own sign stays, its size is the residual's
         assert terms[name]["static"] == pytest.approx(1.5), name
         assert terms[name]["capacitive"] == pytest.approx(expected["capacitive"], rel=1e-9)
-        assert terms[name]["supply"] == pytest.approx(expected["supply"], rel=1e-9)
+        assert terms[name]["supply"] == pytest.approx(FREE_SUPPLY[name], rel=1e-9), name
 
 
-def test_residual_widens_the_margin_by_what_the_static_offset_took(tmp_path, two_samples):
-    untrimmed, noise_mv, _ = stage.slice_terms(case_runs(tmp_path), "tt")
-    trimmed, _, _ = stage.slice_terms(case_runs(tmp_path), "tt", residual_mv=0.75)
-    before = stage.records(untrimmed, noise_mv)
-    after = stage.records(trimmed, noise_mv)
+def test_trimmed_margins_known_answer(tmp_path, two_samples):
+    terms, noise_mv, _ = stage.slice_terms(case_runs(tmp_path), "tt", residual_mv=0.75)
+    result = stage.records(terms, noise_mv)
     for name, expected in EXPECTED.items():
-        gained = after[name]["margin"] - before[name]["margin"]
-        assert gained == pytest.approx(expected["static"] - 0.75, rel=1e-9), name
+        margin = GAP - 0.75 - expected["capacitive"] - FREE_SUPPLY[name] * 0.025
+        assert result[name]["margin"] == pytest.approx(margin, rel=1e-9), name
+        assert result[name]["errors"] == 0
+
+
+def test_trimmed_terms_refuse_a_missing_ripple_run(tmp_path, two_samples):
+    folders = case_runs(tmp_path)
+    (folders["ripple"] / "spec/ripple/tt/run.log").unlink()
+    with pytest.raises(MeasurementError):
+        stage.slice_terms(folders, "tt", residual_mv=0.75)
