@@ -1,0 +1,1 @@
+* No cells: the stand-in slicer holds every net that the trim bench probes.
