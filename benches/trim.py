@@ -33,12 +33,20 @@ DELAY = 3e-9
 COUNT = 3
 
 # bisection
-# The bracket holds a code at either end of the range, about 53 mV, plus an offset of
-# four times the largest untrimmed sigma, and sits 10 uV off centre as in the offset bench.
-BRACKET = 0.12
+# A slice trimmed to a code inside the range sits within a few steps of its nominal
+# threshold (or of the held input in calibration), and its threshold at the next code
+# one step above, so narrow brackets serve and a threshold outside them fails the run.
+# A code at either end takes the wide bracket, which holds the end of the range, about
+# 53 mV, plus four times the largest untrimmed offset sigma. Each bracket sits 10 uV off
+# centre as in the offset bench.
+NARROW = 0.01
+WIDE = 0.12
 RESOLUTION = 1e-4
 # one evaluation, latch falling by 4.0 ns at every corner
 TRIAL_STOP = "4.4n"
+# At tt on the extracted bank, 20 ps steps gave the middle slice's threshold the same
+# trial for trial as the offset bench's 10 ps, in half the time.
+TIME_STEP = "20p"
 
 # Four times the largest untrimmed extracted offset sigma, 12.39 mV at ss_hot.
 RANGE_BOUND = 0.04956
@@ -78,7 +86,7 @@ def search_block(count):
         "let midpoint_lower = 32",
         *code_sources("midpoint"),
         "while trim_done = 0",
-        f"  tran 10p {stop:.4g}",
+        f"  tran {TIME_STEP} {stop:.4g}",
         f".include {ROOT / 'benches/trim_search.inc'}",
         "end",
         "if trim_steps <> 6",
@@ -88,19 +96,29 @@ def search_block(count):
     ]
 
 
-def bisection_block(name, code_set, nominal):
-    """Threshold of one slice by the shared search, printed as threshold_<set>_<slice>."""
+def bisection_block(name, code_set, centre):
+    """Threshold of one slice by the shared search, printed as threshold_<set>_<slice>.
+
+    centre is the expected threshold at the low codes, and the high codes' bracket
+    sits one model step above the low codes' threshold.
+    """
+    if code_set == "high":
+        centre = f"threshold_low_{name} + {1.2 / 90 / STEPS_PER_UNIT:.6g}"
     return [
         f"* {name} slice at the {code_set} codes",
-        f"let nominal = {nominal}",
-        f"let lo = nominal - {BRACKET} + 1e-5",
-        f"let hi = nominal + {BRACKET} + 1e-5",
+        f"let nominal = {centre}",
+        f"let half_width = {NARROW}",
+        f"if trim_code_{name} = 0 | trim_code_{name} = 63",
+        f"  let half_width = {WIDE}",
+        "end",
+        "let lo = nominal - half_width + 1e-5",
+        "let hi = nominal + half_width + 1e-5",
         "let vtest = lo",
         "let search_phase = 0",
         "while search_phase < 5",
         "  alter vinp_source dc = 1 + vtest / 2",
         "  alter vinn_source dc = 1 - vtest / 2",
-        f"  tran 10p {TRIAL_STOP}",
+        f"  tran {TIME_STEP} {TRIAL_STOP}",
         "  let held_level = 999",
         f"  meas tran held_level find v(q_{name}) when v(x1.latch)=$&latch_level rise=1 > /dev/null",
         "  if held_level = 999",
@@ -174,7 +192,7 @@ def deck(header, netlist, top, codes, load, vdd, held, calibrating, count):
              "trim_code_upper", "trim_code_middle", "trim_code_lower",
              "trim_code", "trim_level", "trim_bit_weight", "trim_end",
              "low_upper", "low_middle", "low_lower", "high_upper", "high_middle", "high_lower",
-             "midpoint_upper", "midpoint_middle", "midpoint_lower", "tap_difference"]
+             "midpoint_upper", "midpoint_middle", "midpoint_lower", "tap_difference", "half_width"]
     state += [f"threshold_{code_set}_{name}" for code_set in ("low", "high") for name in SLICES]
     state += list(TAPS)
     lines += [".control", "set numdgt=12", "* state, kept in the constants plot"]
@@ -224,13 +242,15 @@ def deck(header, netlist, top, codes, load, vdd, held, calibrating, count):
         lines += [f"print {net}" for net in TAPS]
         lines += ["let tap_difference = tap_p - tap_n"]
         for name in SLICES:
-            if calibrating or name == "middle":
-                nominal = "0"
+            if calibrating:
+                centre = "held_input"
+            elif name == "middle":
+                centre = "0"
             elif name == "upper":
-                nominal = "tap_difference"
+                centre = "tap_difference"
             else:
-                nominal = "-tap_difference"
-            lines += bisection_block(name, code_set, nominal)
+                centre = "-tap_difference"
+            lines += bisection_block(name, code_set, centre)
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -30,18 +30,19 @@ STEP_TOLERANCE = 0.15e-3
 OFFSETS = {"upper": 12.345e-3, "middle": -20.5e-3, "lower": 3.1e-3}
 
 
-def parameters(offsets, steps=None, signs=None, flip=(0.0, 0.0), stuck=0):
+def parameters(offsets, steps=None, signs=None, flip=(0.0, 0.0), stuck=0, shift=0.0):
     steps = steps or {}
     signs = signs or {}
     lines = [f".param vdd={VDD}"]
     for name in SLICES:
         lines.append(f".param offset_{name}={offsets[name]:.12g} step_{name}={steps.get(name, STEP):.12g}"
                      f" sign_{name}={signs.get(name, 1)}")
-    lines.append(f".param flip_start={flip[0]:.12g} flip_stop={flip[1]:.12g} stuck_upper={stuck}")
+    lines.append(f".param flip_start={flip[0]:.12g} flip_stop={flip[1]:.12g} stuck_upper={stuck}"
+                 f" shift_upper={shift:.12g}")
     return "\n".join(lines) + "\n"
 
 
-def bench(folder, header, *arguments, codes=CASES / "trim_code_stand_in.spice"):
+def bench(folder, header, *arguments, codes=ROOT / "benches/trim_code.spice"):
     """Exit status, output and figures of the trim bench on the stand-in slicer."""
     (folder / "header.spice").write_text(header)
     environment = dict(os.environ, SIGNOFF_VDD=str(VDD), SIGNOFF_DIR=str(folder),
@@ -141,6 +142,26 @@ def test_swapped_code_sign_ends_the_code_and_says_so(offset, code, tmp_path):
     assert abs(one(found, "residual_mv_upper")) > 50
 
 
+@pytest.mark.parametrize("shift", [2.5e-3, -2.5e-3])
+def test_residual_is_read_in_normal_operation(shift, tmp_path):
+    # A threshold that moves only once calibrate is low shows in the residual.
+    status, output, found = bench(tmp_path, parameters(OFFSETS, shift=shift))
+    assert status == 0, output[-3000:]
+    code = expected_code(OFFSETS["upper"])
+    assert one(found, "code_upper") == code
+    residual = threshold(OFFSETS["upper"], STEP, 1, code) + shift
+    assert one(found, "residual_mv_upper") == pytest.approx(residual * 1e3, abs=0.1)
+    assert one(found, "residual_mv_middle") == pytest.approx(
+        threshold(OFFSETS["middle"], STEP, 1, expected_code(OFFSETS["middle"])) * 1e3, abs=0.1)
+
+
+def test_threshold_outside_the_narrow_bracket_fails(tmp_path):
+    status, output, _ = bench(tmp_path, parameters(OFFSETS, shift=15e-3))
+    assert status != 0
+    assert "bracket does not decide" in output
+    assert "residual" not in output
+
+
 # votes
 
 
@@ -197,7 +218,7 @@ def search_deck(folder, line, anchor="while trim_done = 0\n"):
     """The bench's deck on the stand-in with one line added before an anchor of the search."""
     (folder / "header.spice").write_text(parameters(OFFSETS))
     text = trim.deck(folder / "header.spice", CASES / "no_cells.spice", CASES / "slicer_stand_in.spice",
-                     CASES / "trim_code_stand_in.spice", CASES / "output_load_stand_in.spice",
+                     ROOT / "benches/trim_code.spice", CASES / "output_load_stand_in.spice",
                      VDD, 0.0, False, 3)
     assert text.count(anchor) == 1
     return text.replace(anchor, line + "\n" + anchor)

@@ -10,6 +10,7 @@
 * sign_<slice>                  +1, or -1 for a code whose sign is swapped
 * flip_start, flip_stop         decisions of every slice in calibration inverted on edges inside this window
 * stuck_upper                   1 holds q_upper and q_n_upper halfway
+* shift_upper                   added to the upper threshold in normal operation only
 
 .subckt pam4_slicer vdd vss vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower
 + calibrate code_upper_5 code_upper_4 code_upper_3 code_upper_2 code_upper_1 code_upper_0
@@ -45,7 +46,7 @@ blower code_value_lower vss v = 32 * (v(code_lower_5) > v(vdd) / 2) + 16 * (v(co
 bnormal normal vss v = v(calibrate) > v(vdd) / 2 ? 0 : 1
 
 * thresholds
-bthreshold_upper threshold_upper vss v = v(normal) * (v(tap_p) - v(tap_n)) + {offset_upper}
+bthreshold_upper threshold_upper vss v = v(normal) * (v(tap_p) - v(tap_n) + {shift_upper}) + {offset_upper}
 + + {sign_upper} * (v(code_value_upper) - 32) * {step_upper}
 bthreshold_middle threshold_middle vss v = {offset_middle} + {sign_middle} * (v(code_value_middle) - 32) * {step_middle}
 bthreshold_lower threshold_lower vss v = v(normal) * (v(tap_n) - v(tap_p)) + {offset_lower}
