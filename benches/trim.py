@@ -42,7 +42,7 @@ COUNT = 3
 NARROW = 0.01
 WIDE = 0.12
 RESOLUTION = 1e-4
-# one evaluation, latch falling by 4.0 ns at every corner
+# One evaluation. A latch that has not fallen by the end fails the trial's measure.
 TRIAL_STOP = "4.4n"
 # At tt on the extracted bank, 20 ps steps gave the middle slice's threshold the same
 # trial for trial as the offset bench's 10 ps, in half the time.
@@ -85,6 +85,8 @@ def search_block(count):
         "let midpoint_middle = 32",
         "let midpoint_lower = 32",
         *code_sources("midpoint"),
+        "* Each step's codes are set before its transient, which starts from its operating",
+        "* point, so a code never changes inside an evaluation.",
         "while trim_done = 0",
         f"  tran {TIME_STEP} {stop:.4g}",
         f".include {ROOT / 'benches/trim_search.inc'}",
