@@ -7,9 +7,10 @@
 * caller makes supply, trim_count (N), trim_delay, trim_weight, trim_code_upper,
 * trim_code_middle, trim_code_lower, trim_done and trim_steps before its first
 * simulation, so that they live in the constants plot, sets trim_weight = 32,
-* each code to 32, trim_done = 0 and trim_steps = 0 for each search, and loops
-* while trim_done = 0. The transient must hold v(clk), v(calibrate), v(q_upper),
-* v(q_middle), v(q_lower) and the 18 code pins v(code_upper_5) to v(code_lower_0).
+* each code and its sources to 32, trim_done = 0 and trim_steps = 0 for each
+* search, and loops while trim_done = 0. The transient must hold v(clk),
+* v(calibrate), v(q_upper), v(q_middle), v(q_lower) and the 18 code pins
+* v(code_upper_5) to v(code_lower_0).
 * The step destroys the trial's plot and sets the code sources vcode_upper_5 to
 * vcode_lower_0 to the next trial codes, or to the final codes after bit 0.
 *
