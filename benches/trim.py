@@ -41,7 +41,8 @@ COUNT = 3
 # centre as in the offset bench.
 NARROW = 0.01
 WIDE = 0.12
-RESOLUTION = 1e-4
+# 25 uV puts the step, a difference of two thresholds, within about 3% of itself.
+RESOLUTION = 2.5e-5
 # One evaluation. A latch that has not fallen by the end fails the trial's measure.
 TRIAL_STOP = "4.4n"
 # At tt on the extracted bank, 20 ps steps gave the middle slice's threshold the same
