@@ -3,7 +3,7 @@ CONFIG = signoff/slicer.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS ?= build/runs
 
-.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive capsweep crossings symbol_errors layout plots datasheet_table clean
+.PHONY: all sim test pytest signoff stimulus contributions sizing offset_corners overdrive capsweep crossings symbol_errors trim_trial layout plots datasheet_table clean
 
 all: test
 
@@ -82,6 +82,12 @@ datasheet_table:
 # million-symbol error records of the model from block runs at every corner, not part of CI
 symbol_errors: layout
 	$(PYTHON) benches/symbol_errors.py run --runs $(RUNS)/symbol_errors --cores 2
+
+# capacitive trim cells on node A, on scratch copies of the schematic, not part of CI
+TRIAL_RUNS ?= /tmp/runs/trial
+
+trim_trial:
+	$(PYTHON) benches/trim_trial.py --scratch $(TRIAL_RUNS)
 
 # drawn comparator bank
 layout:
