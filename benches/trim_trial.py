@@ -47,11 +47,12 @@ def fet(name, drain, gate, source, body, model, width, length):
             f"nf=1 AD={area:g} AS={area:g} PD={perimeter:g} PS={perimeter:g}\n")
 
 
-def bit(tag, node, count, size, state):
+def bit(tag, node, count, size, state, scaled=False):
     """One bit: count cells on node, their inverter and its DC input.
 
     state 1 drives the sources and drains to vdd, which inverts the channel under
-    node A (cell on). state 0 drives them to vss (cell off).
+    node A (cell on). state 0 drives them to vss (cell off). A scaled inverter is
+    count times the minimum.
     """
     if state not in (0, 1):
         raise ValueError(f"a bit's state is 0 or 1, not {state}")
@@ -61,14 +62,18 @@ def bit(tag, node, count, size, state):
     lines = [f"* trim bit {tag}, {count} cells on {node}, gate on node A and well at vdd\n"]
     for number in range(1, count + 1):
         lines.append(fet(f"XTRIM_{tag}_{number}", drive, node, drive, "vdd", "pfet_01v8", *size))
-    lines.append(f"* its inverter at the kit's minimum, input {'low' if state else 'high'}\n")
-    lines.append(fet(f"XTRIM_{tag}_N", drive, level, "vss", "vss", "nfet_01v8", *DRIVER))
-    lines.append(fet(f"XTRIM_{tag}_P", drive, level, "vdd", "vdd", "pfet_01v8", *DRIVER))
+    width, length = DRIVER
+    if scaled:
+        width = round(width * count, 3)
+    lines.append(f"* its inverter, {'scaled with the bit' if scaled else 'the kit minimum'}, "
+                 f"input {'low' if state else 'high'}\n")
+    lines.append(fet(f"XTRIM_{tag}_N", drive, level, "vss", "vss", "nfet_01v8", width, length))
+    lines.append(fet(f"XTRIM_{tag}_P", drive, level, "vdd", "vdd", "pfet_01v8", width, length))
     lines.append(f"VTRIM_{tag} {level} vss {'0' if state else '{vdd}'}\n")
     return lines
 
 
-def array(code_left, code_right=None, bits=ARRAY_BITS, size=MINIMUM):
+def array(code_left, code_right=None, bits=ARRAY_BITS, size=MINIMUM, scaled=False):
     """Binary-weighted cells on each node A; a code's bit k switches 2**k cells on.
 
     With code_right None the array is on a_left alone.
@@ -80,7 +85,7 @@ def array(code_left, code_right=None, bits=ARRAY_BITS, size=MINIMUM):
             raise ValueError(f"code {code} is outside {bits} bits")
         for power in range(bits):
             side = node.split("_")[1]
-            lines += bit(f"{side}{power}", node, 2 ** power, size, (code >> power) & 1)
+            lines += bit(f"{side}{power}", node, 2 ** power, size, (code >> power) & 1, scaled)
     return lines
 
 
@@ -107,6 +112,11 @@ VARIANTS = {
     # the two codes either side of the top bit's carry
     "array_lower": ("the array with every a_left bit but the top one on", array(FULL >> 1, 0)),
     "array_top": ("the array with the top a_left bit alone on", array((FULL >> 1) + 1, 0)),
+    "array_full": ("the array with every a_left bit on", array(FULL, 0)),
+    # the same two codes with each bit's inverter scaled with its cell count
+    "array_midpoint_scaled": ("array_midpoint with scaled inverters", array(0, 0, scaled=True)),
+    "array_lower_scaled": ("array_lower with scaled inverters", array(FULL >> 1, 0, scaled=True)),
+    "array_top_scaled": ("array_top with scaled inverters", array((FULL >> 1) + 1, 0, scaled=True)),
 }
 
 # Steps in the order they run: (name, variant, configuration, bench, corners, extra arguments)
@@ -119,7 +129,10 @@ STEPS = [
     *((f"threshold_{variant}", variant, "signoff/bank.toml", "bank_offset", "tt,ss_cold",
        ("--samples", "0", "-j", "2"))
       for variant in ("long_on", "long_off", "array_left", "array_midpoint", "array_lower",
-                      "array_top")),
+                      "array_top", "array_lower_scaled", "array_top_scaled", "array_midpoint_scaled")),
+    # The full code moves the threshold beyond the bench's 60 mV bracket at tt.
+    ("threshold_array_full", "array_full", "signoff/bank.toml", "bank_offset", "ss_cold",
+     ("--samples", "0")),
     *((f"delay_{variant}", variant, "signoff/slicer.toml", "delay", "tt,ss_cold", ("-j", "2"))
       for variant in ("reference", "array_midpoint")),
     *((f"offset_{variant}_{corner}", variant, "signoff/slicer.toml", "offset", corner,
@@ -255,10 +268,18 @@ def report(scratch):
         if midpoint is not None:
             lines.append(f"{corner} array midpoint threshold less the reference's "
                          f"{midpoint - reference:+.3f} mV")
-            for variant in ("array_lower", "array_top"):
+            for variant in ("array_lower", "array_top", "array_lower_scaled", "array_top_scaled",
+                            "array_full"):
                 if marks.get(variant) is not None:
                     lines.append(f"{corner} {variant} shift from the midpoint "
                                  f"{marks[variant] - midpoint:+.3f} mV")
+        scaled = marks.get("array_midpoint_scaled")
+        if scaled is not None:
+            lines.append(f"{corner} scaled midpoint less the reference's {scaled - reference:+.3f} mV")
+            for variant in ("array_lower_scaled", "array_top_scaled"):
+                if marks.get(variant) is not None:
+                    lines.append(f"{corner} {variant} shift from the scaled midpoint "
+                                 f"{marks[variant] - scaled:+.3f} mV")
         left = marks.get("array_left")
         if left is not None:
             lines.append(f"{corner} array fixed load on one node A from the transistors "

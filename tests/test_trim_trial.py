@@ -148,3 +148,11 @@ def test_add_to_comparator_once_before_ends():
         trim_trial.add_to_comparator(added, ["CTRIM a_left vss 1f\n"])
     with pytest.raises(ValueError):
         trim_trial.add_to_comparator("XM1 a\n", [])
+
+
+def test_scaled_inverter_follows_the_cell_count():
+    lines = trim_trial.bit("top", "a_left", 32, trim_trial.MINIMUM, 1, scaled=True)
+    drivers = [line for line in lines if line.startswith(("XTRIM_top_N", "XTRIM_top_P"))]
+    assert len(drivers) == 2 and all("W=13.44 L=0.15 " in line for line in drivers)
+    lines = trim_trial.bit("top", "a_left", 32, trim_trial.MINIMUM, 1)
+    assert all("W=0.42 L=0.15 " in line for line in lines if line.startswith("XTRIM_top_N"))
