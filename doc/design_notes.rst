@@ -494,3 +494,82 @@ Extracted bank               1.933                 7.74        10.87        9.84
 The first view ran in a copy of the project at commit 9e070cb, the other two at the commit that adds this note. Each delay is ``signoff sim signoff/slicer.toml delay --corner ss_hot`` and each offset ``signoff sim signoff/slicer.toml offset --corner tt --samples 30 -j 1``, both with ``--schematic`` for the schematic views, written to /tmp/runs/model/delay_before, delay_drawn and delay_extracted and to offset_before, offset_drawn and offset_extracted. The samples have fixed seeds, and the first and third views repeat the figures of the design review's R26 to the digit. The review's scratch copy, with its own writing of the fingers, gave 1.648 ns and other samples for the middle view. Every writing of the fingers draws its own mismatch, so its samples differ.
 
 Of the 0.359 ns between the schematic as written and the extracted bank, the devices take 0.046 ns and the wiring 0.313 ns, so the drawn wiring is still the delay's problem (design review, R28). For the offset the shares are the other way round. The fingers alone take the rms of the three slices from 7.68 to 10.10 mV, and the extracted bank's 9.57 mV lies within what one 30-sample run knows of a sigma, about 13%, so the devices carry the whole rise and the wiring's share cannot be told from these runs. The contribution table agrees: its estimate at tt rises by 22% from single devices to drawn fingers (offset contribution note), and the measured rms by 31%. Sizing from the schematic now starts from the devices that the extraction has.
+
+Trim element trial, capacitive cells on node A
+----------------------------------------------
+
+The offset trim (architecture, Offset trim) has two candidate elements, and each gets a short trial on the schematic written as drawn before anything is drawn. This note records the capacitive one. Each cell is a pfet_01v8 whose gate is node A (a_left or a_right of lg_comparator), whose source and drain are tied and driven between vdd and vss by an inverter of two transistors with a DC source at its input, and whose well is at vdd. Node A sits between 0 and 0.25 V, so the channel under the gate is inverted when the source and drain are at vdd (the cell is on) and absent when they are at vss (off).
+
+``benches/trim_trial.py`` (``make trim_trial``) writes each variant of lg_comparator, with its cells in every slice, into its own scratch copy of the project under /tmp/runs/trial, and runs each bench there through ``signoff sim ... --schematic`` with its own --out, so the product's files do not change. Every figure of this note comes from the schematic written as drawn, which has no wiring, and the runs are listed at the end with their commands. Thresholds come from the bank_offset bench with no mismatch, the cheapest bench that prints the middle slice's threshold: it bisects that slice alone, to 29 uV. The capnodes figures for node A (2.26 mV/fF at ss_cold, 5.2 mV/fF at ff_hot) belong to the extracted bank, whose node A carries 11.76 fF of wiring, so we calibrated the schematic's node A with an ideal 1 fF capacitor on a_left in the same bench.
+
+We tried one cell on a_left of every slice at the kit's minimum, 0.42/0.15 um, and one of 0.42/0.5 um, which keeps the width and with it the overlap and fringe. A cell's step is the middle slice's threshold with the cell on less its threshold with the cell off, and a negative step means that a load on a_left lowers the threshold. The array puts six binary-weighted bits of minimum cells on each node A of every slice: bit k is 2^k cells that share one inverter at the kit's minimum, 63 cells a node, and the midpoint code has every cell off. Six bits is the least that covers 39 mV at ss_cold with the minimum cell's step. We set codes on a_left alone, since a_right gives the same moves with the sign turned.
+
+=========================================  ==============  ==============  ========  ====
+Figure                                     tt              ss_cold         ff_hot    Run
+=========================================  ==============  ==============  ========  ====
+Step of one 0.42/0.15 um cell, mV          -1.523          -1.055          -2.109    A
+Range, code 63 on a_left, mV               not run         -51.33          not run   C
+Fixed load of the array on one node A, fF  12.69           12.22           not run   C
+Upper slice sigma, without the array, mV   7.17            not run         not run   E
+Upper slice sigma, with the array, mV      7.92            not run         not run   E
+Middle slice sigma, without the array, mV  7.05            not run         not run   E
+Middle slice sigma, with the array, mV     9.80            not run         not run   E
+Lower slice sigma, without the array, mV   10.30           not run         not run   E
+Lower slice sigma, with the array, mV      10.27           not run         not run   E
+Delay without the array, ns                1.323           1.621           not run   D
+Delay with the array, ns                   1.302           1.615           not run   D
+=========================================  ==============  ==============  ========  ====
+
+The sigmas are over 30 mismatch samples with fixed seeds, and the delay is the worst of the delay bench's six edges. With every cell off the array leaves the middle slice's threshold where it was without cells, to the bench's resolution, at tt and at ss_cold (run C). At ss_hot, where the delay row binds, the worst edge is 1.732 ns without the array and 1.723 ns with it (run D).
+
+The switched capacitance of a cell is its step over the shift that 1 fF gives, and a load when off is the shift from the slice without cells to the slice with them off, over the same shift.
+
+===================================  ========  ========  ====
+Figure                               tt        ss_cold   Run
+===================================  ========  ========  ====
+Shift for 1 fF on a_left, mV         -4.219    -2.695    A
+0.42/0.15 um cell, switched, fF      0.361     0.391     A
+0.42/0.15 um cell, off, fF           0.194     0.174     A
+0.42/0.5 um cell, step, mV           -5.742    -3.633    A
+0.42/0.5 um cell, switched, fF       1.361     1.348     A
+0.42/0.5 um cell, off, fF            0.306     0.304     A
+===================================  ========  ========  ====
+
+At ff_hot the 1 fF load shifts the threshold by -5.625 mV and the minimum cell switches 0.375 fF and leaves 0.187 fF when off (run A). The kit's model gives the same capacitances. The trim_cell bench (run B) reads a cell's gate capacitance from the imaginary part of its gate current at 1 MHz, with the gate at 0, 0.125 and 0.25 V, the source and drain at vss or vdd and the well at vdd. Each entry is the range over the three gate levels, in fF.
+
+===================  ==============  ==============
+Cell                 tt              ss_cold
+===================  ==============  ==============
+0.42/0.15 um, off    0.186 to 0.189  0.180 to 0.185
+0.42/0.15 um, on     0.565 to 0.568  0.556 to 0.563
+0.42/0.5 um, off     0.297 to 0.309  0.304 to 0.320
+0.42/0.5 um, on      1.654 to 1.675  1.622 to 1.663
+===================  ==============  ==============
+
+A cell when off keeps close to twice the 0.1 fF that the plan assumed. The longer cell switches 3.5 to 3.8 times the capacitance of the minimum one for 1.6 to 1.75 times its load when off, so coarse bits of long cells would carry less fixed load for their range.
+
+At tt the full code was not run, since codes 31 and 32, either side of the top bit's carry, already move the threshold by more than the bench's 60 mV bracket together. Those two codes are where a binary array is least monotonic. We ran them with the inverters at the kit's minimum and again with each bit's inverter scaled with its cell count (run C), and give the threshold's move from the midpoint code in mV.
+
+=====================  ==========  ==========  ===============  ===============
+Inverters              31 at tt    32 at tt    31 at ss_cold    32 at ss_cold
+=====================  ==========  ==========  ===============  ===============
+kit minimum            -44.53      -35.27      -28.24           -22.03
+scaled with the bit    -57.07      -58.95      -37.38           -38.67
+=====================  ==========  ==========  ===============  ===============
+
+With minimum inverters code 32 lies 9.26 mV at tt and 6.21 mV at ss_cold above code 31, so the code steps backwards at the carry by several times the 2 mV bound. The 31 cells of the lower bits move the threshold by 1.44 mV a cell at tt and the 32 cells of the top bit, which share one minimum inverter, by 1.10 mV a cell. With scaled inverters code 32 lies 1.88 mV at tt and 1.29 mV at ss_cold below code 31, the direction of a cell's step, and both codes move the threshold further. The cells' source and drain therefore follow node A through a minimum inverter, more so as the bit grows, and an array needs inverters sized with their bits. The midpoint code with scaled inverters leaves the threshold where it was without cells, as with minimum ones, so the scaled rows hold from either midpoint.
+
+What the figures say against each bound:
+
+* Step, at most 2 mV at every corner and monotonic. The kit's minimum cell, the smallest the kit allows, meets the bound at tt and ss_cold and misses it at ff_hot on the schematic. The schematic's node A has no wiring and moves more for 1 fF than the extracted bank's, and with the cell's switched capacitance at ff_hot the extracted bank would sit just under 2 mV, which no run here has checked. With minimum inverters the array is not monotonic at the top bit's carry, and with inverters scaled with their bits it is, at both corners.
+* Range, at least 39 mV at ss_cold. The full code on a_left, with minimum inverters, meets 39 mV on the schematic at ss_cold with 12 mV to spare. The extracted node A, with its wiring, moves less for 1 fF than the schematic's, and the array's own fixed load lowers what each cell gives (0.91 mV a cell for code 31 at ss_cold, against the lone cell's step), so the drawn bank's range would be smaller, and whether it still covers 39 mV needs the extracted run.
+* Fixed load, node A's wiring and cells within 10 fF. The array's 63 cells alone add more than 10 fF to one node A before any wiring, and with node A's drawn wiring the node would carry about 24 fF. The bound is missed by more than twice, and node A's wiring already misses it without cells.
+* Untrimmed rows no worse at the midpoint code. The array does not slow the delay bench at tt, ss_cold or ss_hot, where the worst edge is 0.021, 0.006 and 0.009 ns faster with it (run D), and the same runs give a glitch margin at ss_cold of 0.2071 V without the array and 0.2078 V with it. At tt the array raises the middle slice's sigma by 2.75 mV and the upper slice's by 0.75 mV, and leaves the lower slice's where it was. One 30-sample sigma is known to about 13% (Schematic as drawn against the extracted bank), and the added devices change every device's draws, so the two runs are different samples. The middle slice's rise is a little under twice the standard error of the difference of two such runs, so it points the way that node A's load is expected to push the offset (design review, R33) without settling it, and on these runs the rule that the untrimmed offset be no worse is not shown to hold. The ss_cold offset runs, with and without the array, were not run.
+
+The runs, each in its variant's copy /tmp/runs/trial/VARIANT/project and each a step of ``python3 benches/trim_trial.py --only STEP``, whose ``--report`` prints every figure above from the folders:
+
+* A, ``signoff sim signoff/bank.toml bank_offset --corner tt,ss_cold,ff_hot --schematic --out /tmp/runs/trial/VARIANT/bank_offset_tt_ss_cold_ff_hot --samples 0 -j 2`` for the variants reference (no cells), known_load (1 fF), minimum_on and minimum_off, and the same at tt,ss_cold into bank_offset_tt_ss_cold for long_on and long_off.
+* B, ``signoff sim benches/trim.toml trim_cell --corner tt,ss_cold --schematic --out /tmp/runs/trial/reference/trim_cell_tt_ss_cold -j 2``.
+* C, bank_offset as in A at tt,ss_cold for array_left (the array on a_left alone, all off), array_midpoint, array_lower (code 31), array_top (code 32), array_midpoint_scaled, array_lower_scaled and array_top_scaled, and at ss_cold alone, without -j, for array_full (code 63).
+* D, ``signoff sim signoff/slicer.toml delay --corner tt,ss_cold --schematic --out /tmp/runs/trial/VARIANT/delay_tt_ss_cold -j 2`` for reference and array_midpoint, and the same at ss_hot alone into delay_ss_hot.
+* E, ``signoff sim signoff/slicer.toml offset --corner tt --schematic --out /tmp/runs/trial/VARIANT/offset_tt --samples 30 -j 2`` for reference and array_midpoint.
