@@ -566,7 +566,7 @@ What the figures say against each bound:
 * Fixed load, node A's wiring and cells within 10 fF. The array's 63 cells alone add more than 10 fF to one node A before any wiring, and with node A's drawn wiring the node would carry about 24 fF. The bound is missed by more than twice, and node A's wiring already misses it without cells.
 * Untrimmed rows no worse at the midpoint code. The array does not slow the delay bench at tt, ss_cold or ss_hot, where the worst edge is 0.021, 0.006 and 0.009 ns faster with it (run D), and the same runs give a glitch margin at ss_cold of 0.2071 V without the array and 0.2078 V with it. At tt the array raises the middle slice's sigma by 2.75 mV and the upper slice's by 0.75 mV, and leaves the lower slice's where it was. One 30-sample sigma is known to about 13% (Schematic as drawn against the extracted bank), and the added devices change every device's draws, so the two runs are different samples. The middle slice's rise is a little under twice the standard error of the difference of two such runs, so it points the way that node A's load is expected to push the offset (design review, R33) without settling it, and on these runs the rule that the untrimmed offset be no worse is not shown to hold. The ss_cold offset runs, with and without the array, were not run.
 
-The runs, each in its variant's copy /tmp/runs/trial/VARIANT/project and each a step of ``python3 benches/trim_trial.py --only STEP``, whose ``--report`` prints every figure above from the folders:
+The runs, each in its variant's copy /tmp/runs/trial/VARIANT/project and each the command of one step of ``python3 benches/trim_trial.py``, whose ``--report`` prints every figure above from the folders:
 
 * A, ``signoff sim signoff/bank.toml bank_offset --corner tt,ss_cold,ff_hot --schematic --out /tmp/runs/trial/VARIANT/bank_offset_tt_ss_cold_ff_hot --samples 0 -j 2`` for the variants reference (no cells), known_load (1 fF), minimum_on and minimum_off, and the same at tt,ss_cold into bank_offset_tt_ss_cold for long_on and long_off.
 * B, ``signoff sim benches/trim.toml trim_cell --corner tt,ss_cold --schematic --out /tmp/runs/trial/reference/trim_cell_tt_ss_cold -j 2``.
