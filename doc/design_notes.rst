@@ -495,33 +495,6 @@ The first view ran in a copy of the project at commit 9e070cb, the other two at 
 
 Of the 0.359 ns between the schematic as written and the extracted bank, the devices take 0.046 ns and the wiring 0.313 ns, so the drawn wiring is still the delay's problem (design review, R28). For the offset the shares are the other way round. The fingers alone take the rms of the three slices from 7.68 to 10.10 mV, and the extracted bank's 9.57 mV lies within what one 30-sample run knows of a sigma, about 13%, so the devices carry the whole rise and the wiring's share cannot be told from these runs. The contribution table agrees: its estimate at tt rises by 22% from single devices to drawn fingers (offset contribution note), and the measured rms by 31%. Sizing from the schematic now starts from the devices that the extraction has.
 
-Figure                                             tt              ss_cold
-=================================================  ==============  ==============
-Step, code 32 to 33, middle slice, mV              1.758           1.641
-Range from code 32, codes 0 and 63, mV             -53.32, +51.80  -53.09, +51.33
-Load added to a latch node                         none            none
-Upper, middle, lower sigma at code 32, mV          8.11, 7.81, 6.69  not run
-Delay at code 32, worst of six edges, ns           1.328           1.622
-Glitch margin at code 32, V                        0.372           0.206
-=================================================  ==============  ==============
-
-Without the trim the same schematic gives 7.17, 7.05 and 10.30 mV and 1.323 and 1.621 ns (the capacitive trial above, runs E and D). The trim adds devices that draw mismatch of their own, so the samples of the bank differ from those without it: the rms of the three sigmas is 7.56 mV with the trim and 8.31 mV without, within what one 30-sample run knows. The offset at ss_cold with the trim was not run, for time.
-
-Choice of the trim element
---------------------------
-
-We chose the reference trim. Its step is a ratio of the ladder's resistors and so the same at every corner, 1.64 to 1.76 mV on the transistors, and its range of -53.3 to +51.7 mV covers four times the largest untrimmed sigma, 49.6 mV at ss_hot, at every corner. It adds nothing to the latch's nodes, so the delay and offset at code 32 are those of the bank without it. The node A cells miss three bounds in their own trial: the minimum cell steps 2.1 mV at ff_hot, and an array for 39 mV at ss_cold leaves about 12 fF on a node A whose drawn wiring, 11.76 fF, already exceeds its 10 fF budget (design review, R33).
-
-The reference trim has two costs. Each reference now sits behind a tree of switches, through which a decision's kickback moves it, and the trim adds 224 transistors to the slicer, which triples the time of every transient of the whole slicer (below).
-
-Trim design failures
---------------------
-
-* With 1 um switches and 0.2 pF on each reference, the threshold bench on the extracted bank gave the outer slices +0.89 and -0.99 mV of threshold error at tt, against the 1 mV row. The outer slices' two references sit 133 mV apart and take unequal kickback, and the trees' resistance turns that into a shift. 4 um switches gave +0.54 and -0.63 mV, and 0.5 pF on each reference -0.17 and +0.07 mV. At 1 pF it turned to -0.52 and +0.42 mV, since the slower recovery carries one decision's kick into the next.
-* With 4 um switches and 10 kOhm fine units, a reference moved by about 0.9 mV after each decision, so a clocked slice's threshold followed its last decisions. The search, which counts votes over clocked periods, then stopped about a code short of the threshold that the single-evaluation bisection finds, and every trim row missed at tt. 16 um switches and 2.5 kOhm fine units let a reference recover within a period. The lower strings draw more current around their sub-units, so those sub-units are lengthened until every ladder node sits where it would with no string.
-* The outer slices calibrate on a string whose taps lie half a fine step below the normal fine taps, so a search that ends just below zero leaves the code centred in normal use. The middle slice's references never move, so its residual lies within one step below zero.
-* The trim's 148 switches and 76 inverter transistors make each transient of the whole slicer about 3.2 times as long per time point: the delay bench's last transient at tt on the schematic took 36.4 s against 11.5 s with the same 9364 time points (ngspice's rusage). The switches take about 18 s of the 25 s added and the inverters about 7 s.
-=======
 Trim element trial, capacitive cells on node A
 ----------------------------------------------
 
@@ -606,4 +579,30 @@ Trim element trial, reference trim
 
 The second candidate moves each slice's references instead of loading a latch node. The ladder is cut into 90 equal sub-units of 13.33 mV, with tap_n, tap_c and tap_p on nodes 70, 75 and 80. Each slice's refp is picked from eight fine taps, 1.667 mV apart, on a string across the sub-unit above its tap, and its refn from eight ladder nodes, 13.33 mV apart, from 53.3 mV above its tap to 40 mV below. PMOS trees make both picks, and a slice's threshold then moves by its 6-bit code less 32 in fine steps. The trees carry no current, so at code 32 the references sit on their taps. The trial ran the middle slice's threshold at codes 0, 32, 33 and 63 with ``signoff sim signoff/slicer.toml threshold --corner C --schematic -j 1 --at code_middle=0,32,33,63``, the offset with ``offset --corner tt --schematic --samples 30 -j 2`` and the delay with ``delay --corner tt,ss_cold --schematic -j 1``, all on the schematic written as drawn, in /tmp/runs/ref. The tt runs used the first cut (commit 79fec14, 4 um switches, 0.2 pF on each reference, 10 kOhm fine units), and the ss_cold threshold run the cut after it (commit 5205fe1, 0.5 pF).
 
-=================================================  ==============  =======
+=================================================  ==============  ==============
+Figure                                             tt              ss_cold
+=================================================  ==============  ==============
+Step, code 32 to 33, middle slice, mV              1.758           1.641
+Range from code 32, codes 0 and 63, mV             -53.32, +51.80  -53.09, +51.33
+Load added to a latch node                         none            none
+Upper, middle, lower sigma at code 32, mV          8.11, 7.81, 6.69  not run
+Delay at code 32, worst of six edges, ns           1.328           1.622
+Glitch margin at code 32, V                        0.372           0.206
+=================================================  ==============  ==============
+
+Without the trim the same schematic gives 7.17, 7.05 and 10.30 mV and 1.323 and 1.621 ns (the capacitive trial above, runs E and D). The trim adds devices that draw mismatch of their own, so the samples of the bank differ from those without it: the rms of the three sigmas is 7.56 mV with the trim and 8.31 mV without, within what one 30-sample run knows. The offset at ss_cold with the trim was not run, for time.
+
+Choice of the trim element
+--------------------------
+
+We chose the reference trim. Its step is a ratio of the ladder's resistors and so the same at every corner, 1.64 to 1.76 mV on the transistors, and its range of -53.3 to +51.7 mV covers four times the largest untrimmed sigma, 49.6 mV at ss_hot, at every corner. It adds nothing to the latch's nodes, so the delay and offset at code 32 are those of the bank without it. The node A cells miss three bounds in their own trial: the minimum cell steps 2.1 mV at ff_hot, and an array for 39 mV at ss_cold leaves about 12 fF on a node A whose drawn wiring, 11.76 fF, already exceeds its 10 fF budget (design review, R33).
+
+The reference trim has two costs. Each reference now sits behind a tree of switches, through which a decision's kickback moves it, and the trim adds 224 transistors to the slicer, which triples the time of every transient of the whole slicer (below).
+
+Trim design failures
+--------------------
+
+* With 1 um switches and 0.2 pF on each reference, the threshold bench on the extracted bank gave the outer slices +0.89 and -0.99 mV of threshold error at tt, against the 1 mV row. The outer slices' two references sit 133 mV apart and take unequal kickback, and the trees' resistance turns that into a shift. 4 um switches gave +0.54 and -0.63 mV, and 0.5 pF on each reference -0.17 and +0.07 mV. At 1 pF it turned to -0.52 and +0.42 mV, since the slower recovery carries one decision's kick into the next.
+* With 4 um switches and 10 kOhm fine units, a reference moved by about 0.9 mV after each decision, so a clocked slice's threshold followed its last decisions. The search, which counts votes over clocked periods, then stopped about a code short of the threshold that the single-evaluation bisection finds, and every trim row missed at tt. 16 um switches and 2.5 kOhm fine units let a reference recover within a period. The lower strings draw more current around their sub-units, so those sub-units are lengthened until every ladder node sits where it would with no string.
+* The outer slices calibrate on a string whose taps lie half a fine step below the normal fine taps, so a search that ends just below zero leaves the code centred in normal use. The middle slice's references never move, so its residual lies within one step below zero.
+* The trim's 148 switches and 76 inverter transistors make each transient of the whole slicer about 3.2 times as long per time point: the delay bench's last transient at tt on the schematic took 36.4 s against 11.5 s with the same 9364 time points (ngspice's rusage). The switches take about 18 s of the 25 s added and the inverters about 7 s.
