@@ -167,6 +167,25 @@ The records at tt and ss_cold are missing at the landed sizes. At tt the noise b
 
 A chip at three sigma of the mismatch run decides every symbol at ss_hot and ff_hot. At ss_hot, the corner that lost 1.8% of its symbols in the middle slice at the sizes before the longer switches, the smallest margin is now 25.8 mV, 6.0 noise sigmas, since the offset sigma there fell to 12.39, 12.25 and 11.28 mV (design notes, Offset at the other corners). The noise figures behind the sigmas are estimates.
 
+Offset trim
+-----------
+
+The specification judges offset before trim, and the rows above are untrimmed. The trim is a mode that we add so that a part far out in the mismatch run still decides every symbol. Each slice picks its references from the ladder through PMOS trees: refp from eight fine taps 1.667 mV apart above its tap, refn from eight ladder nodes 13.33 mV apart, so that its threshold moves by its 6-bit code less 32 in fine steps, from -53.3 to +51.7 mV. The references carry no current, so at code 32 they sit on their taps, and the trim adds no load to any node of the latch. A trial of capacitive cells on node A missed the step bound at ff_hot and left about 12 fF on a node A that is already over its wiring budget (design notes, Trim element trial and Choice of the trim element).
+
+The calibration runs with the receiver's front end muted, inp and inn at the common mode.
+
+=====  ==========================================================================================
+Step   Action
+=====  ==========================================================================================
+1      calibrate high: both references of the outer slices move to the set around tap_c, whose fine taps lie half a step below the normal ones, so every slice compares a zero input with its own trim
+2      each slice's code from 32, a successive approximation from bit 5 to bit 0, each bit kept when most of the counted decisions are 1; the first decision after a code change is not counted
+3      the final codes frozen, calibrate low, the references back on their taps
+=====  ==========================================================================================
+
+The half step puts the outer slices' final code within half a step of the threshold that they had at zero, and the middle slice, whose references do not move, ends within one step below it. The search here runs in the trim bench; the logic that will run it on the chip is not built yet.
+
+TRIM_TABLE
+
 Porting from the published form
 -------------------------------
 
