@@ -184,7 +184,35 @@ Step   Action
 
 The half step puts the outer slices' final code within half a step of the threshold that they had at zero, and the middle slice, whose references do not move, ends within one step below it. The search here runs in the trim bench; the logic that will run it on the chip is not built yet.
 
-TRIM_TABLE
+The figures below come from the extracted bank with the ladder, the trim, the clock buffer and the hold latches as schematics, in the slicer's sign-off of the first ``.ci/run`` on a fresh clone of commit af6e9e0 (folder build/signoff/slicer). The trim bench runs the search and then bisects each slice's threshold with the frozen code, calibrate low, and judges the residual against that sample's own tap difference. The step is the threshold at the final code plus one less that at the final code. The range runs hold the input at plus and then minus 49.56 mV, four times the largest untrimmed sigma, during calibration, and give the distance from the held input to the slice's threshold at the code that the search found, with no mismatch.
+
+=========  ===============  ====================  =====================  ========================
+Corner     Step, mV         Range codes (+, -)    Range distance, steps  Residual, steps
+=========  ===============  ====================  =====================  ========================
+tt         1.66 to 1.70     62, 2                 0.81                   -1.16 to +0.62 (30 samples)
+ss_cold    1.66 to 1.70     62, 2                 0.76                   not run
+ss_hot     1.66 to 1.68     61 to 62, 1 to 2      0.88                   not run
+ff_hot     1.66 to 1.70     62, 2 to 3            0.63                   not run
+=========  ===============  ====================  =====================  ========================
+
+The steps in the table are the range runs' own, with no mismatch. Across the 30 mismatch samples at tt the step measured at each sample's final code runs from 1.11 to 2.05 mV: the reference of a slice still moves a little with its last decisions, and one upper-slice sample measured above the 2 mV bound. The ladder's step, one sub-unit over eight, is 1.688 mV at tt (the model's figure, printed beside the transistors' as a record). No search ended at code 0 or 63. By slice, the tt residuals are -0.93 to +0.55 steps (upper), -1.16 to +0.02 (middle) and -0.97 to +0.62 (lower). Six middle-slice samples fall between -1.02 and -1.16 steps, so trim_residual_middle is open. The middle slice's references do not move in calibration, so its code gets no half step. The residual at the other corners with mismatch was not run, since 30 samples take about 16 minutes of CI on 8 cores at one corner.
+
+With the residual in place of the static offset, at one step (1.70 mV) and at the worse sign, and the other terms as for the untrimmed table except the supply term, which is the mismatch-free one, the model's million-symbol records are:
+
+==========  ======  ===========  ===========  =============  ===========  =============  ==========
+Corner      Slice   Errors       Margin mV    Margin sigmas  Static mV    Capacitive mV  Supply mV
+==========  ======  ===========  ===========  =============  ===========  =============  ==========
+ss_hot      upper   0            63.08        14.6           +1.70        0.133          1.750
+ss_hot      middle  0            64.58        15.0           +1.70        0.133          0.250
+ss_hot      lower   0            63.08        14.6           +1.70        0.134          1.750
+ff_hot      upper   0            63.60        28.0           +1.70        0.119          1.250
+ff_hot      middle  0            64.60        28.5           +1.70        0.119          0.250
+ff_hot      lower   0            63.10        27.8           +1.70        0.120          1.750
+==========  ======  ===========  ===========  =============  ===========  =============  ==========
+
+The records come from ``python3 benches/symbol_errors.py model --corner C --offset F --noise N --ripple F --capnodes F --residual-mv 1.70``, with F the sign-off folder named above and N the noise run ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out /tmp/runs/ref/noise`` at commit 5205fe1, whose trim differs from the sign-off's only in its switch and string sizes. tt and ss_cold have no record, as for the untrimmed table: the noise bench stops at its balance check at tt, and the capnodes bracket does not hold at ss_cold. A trimmed part keeps more than 63 mV of margin at ss_hot and ff_hot, against 25.8 mV for an untrimmed part at three sigma.
+
+The trim has costs. The ripple row's shift rose from 0.25 to 2.25 mV (limit 4 mV): the switches' wells sit at vdd and couple supply ripple into the references. The offset rows read 10.57, 7.89 and 9.17 mV at tt against 8.94, 8.17 and 7.69 mV before; the redrawn bank draws new mismatch, and the bank's own offset row, which has no trim, moved from 8.17 to 10.31 mV with it. Every transient of the whole slicer takes about three times as long, so the ``.ci/run`` that made these figures took TRIM_CI_TIME.
 
 Porting from the published form
 -------------------------------

@@ -605,4 +605,6 @@ Trim design failures
 * With 1 um switches and 0.2 pF on each reference, the threshold bench on the extracted bank gave the outer slices +0.89 and -0.99 mV of threshold error at tt, against the 1 mV row. The outer slices' two references sit 133 mV apart and take unequal kickback, and the trees' resistance turns that into a shift. 4 um switches gave +0.54 and -0.63 mV, and 0.5 pF on each reference -0.17 and +0.07 mV. At 1 pF it turned to -0.52 and +0.42 mV, since the slower recovery carries one decision's kick into the next.
 * With 4 um switches and 10 kOhm fine units, a reference moved by about 0.9 mV after each decision, so a clocked slice's threshold followed its last decisions. The search, which counts votes over clocked periods, then stopped about a code short of the threshold that the single-evaluation bisection finds, and every trim row missed at tt. 16 um switches and 2.5 kOhm fine units let a reference recover within a period. The lower strings draw more current around their sub-units, so those sub-units are lengthened until every ladder node sits where it would with no string.
 * The outer slices calibrate on a string whose taps lie half a fine step below the normal fine taps, so a search that ends just below zero leaves the code centred in normal use. The middle slice's references never move, so its residual lies within one step below zero.
+* The ripple row's shift rose from 0.25 to 2.25 mV at tt and ss_cold with the trim in place (the slicer's sign-off of the first ``.ci/run`` on commit af6e9e0), within its 4 mV limit. We have not run a bench that separates the path. The likeliest is the switches' wells, which sit at vdd and reach the references through the 16 um switches' junctions. NMOS switches would need a gate above vdd at ss_cold, and smaller switches bring back the kickback's memory (above).
+* The middle slice's trim residual misses in 6 of 30 samples at tt, by up to 0.16 step (same run). Its references never move, so calibration gives its code no half step, and the little that its references still move with each decision takes its residual past one step below zero. A half-step set for its fine taps in calibration, 16 more switches, is the next attempt and has not been tried.
 * The trim's 148 switches and 76 inverter transistors make each transient of the whole slicer about 3.2 times as long per time point: the delay bench's last transient at tt on the schematic took 36.4 s against 11.5 s with the same 9364 time points (ngspice's rusage). The switches take about 18 s of the 25 s added and the inverters about 7 s.

@@ -41,28 +41,30 @@ Figures from one `.ci/run` on a fresh clone of commit e04af3d with an empty HOME
 | --- | --- | --- | --- | --- |
 | function_typical | 300 correct decisions at tt | 300 | tt | met |
 | function_corners | 300 at every corner | 300 | all | met |
-| delay | at most 2.0 ns | 1.960 ns | ss_hot | met |
-| offset_sigma_upper | at most 7 mV | 8.94 mV | tt | pending |
-| offset_sigma_middle | at most 7 mV | 8.17 mV | tt | pending |
-| offset_sigma_lower | at most 7 mV | 7.69 mV | tt | pending |
-| ripple | at most 4 mV | 0.25 mV | all | met |
+| delay | at most 2.0 ns | 1.953 ns | ss_hot | met |
+| offset_sigma_upper | at most 7 mV | 10.57 mV | tt | pending |
+| offset_sigma_middle | at most 7 mV | 7.89 mV | tt | pending |
+| offset_sigma_lower | at most 7 mV | 9.17 mV | tt | pending |
+| ripple | at most 4 mV | 2.25 mV | tt, ss_cold | met |
 | power | at most 1.0 mW at tt | 0.914 mW | tt | met |
-| ladder_current | at most 50 uA | 42.3 uA | ff_hot | met |
-| capmodel | within 25% | 27.7% | ff_hot | pending |
+| ladder_current | at most 50 uA | 42.6 uA | ff_hot | met |
+| capmodel | within 25% | 27.8% | ff_hot | pending |
 | node_ranking (stretch) | same order | none | ss_cold | not measured, printed |
-| bank_offset_sigma (bank configuration) | at most 7 mV | 8.17 mV | tt | pending |
+| bank_offset_sigma (bank configuration) | at most 7 mV | 10.31 mV | tt | pending |
 
 The project adds rows of its own.
 
 | Row | Limit | Figure | Worst corner | Status |
 | --- | --- | --- | --- | --- |
-| triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.67 | ss_cold | met |
-| threshold_error, each slice | within 1 mV with no mismatch | -0.40 mV | ss_cold | met |
-| common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 5.98 mV | ff_hot | pending |
+| triode_edge | node A below the smallest quad overdrive (ratio at most 1) | 0.66 | ss_cold | met |
+| threshold_error, each slice | within 1 mV with no mismatch | -0.40 mV | ss_hot | met |
+| common_mode_move, outer slices | within 5 mV for input common mode 0.95 and 1.05 V | 5.86 mV | ff_hot | pending |
 | loading_offset | model's offset of the middle slice for its own output load difference within 0.5 mV | -0.054 mV | ss_hot | met |
-| glitch_margin | at least 0.2 V | 0.206 V | ss_cold | met |
+| glitch_margin | at least 0.2 V | 0.204 V | ss_cold | met |
 | reset_residual | at most 0.1 mV | 0.051 mV | ss_hot | met |
-| hysteresis | within 1 mV | 0.12 mV | tt | met |
+| hysteresis | within 1 mV | 0.35 mV | tt | met |
+| trim_residual, each slice | each slice's threshold at its trimmed code within one step of its own taps, every one of 30 samples at tt | -1.16 steps | tt (middle) | pending for the middle slice, met for the outer ones |
+| trim_range, each slice | search ends within one step of an input held at 49.56 mV of either sign | 0.88 steps | ss_hot | met |
 
 The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by 0.005 fF, within the plan's 0.03 fF, and the layout note lists the wiring budgets that the drawing still exceeds. The offset rows miss because the offset squared times the bank's power is about fixed at this node A and wiring, and 7 mV would need about 1.13 mW in all, and the common-mode rows pull against the offset rows. node_ranking has no figure at ss_cold, where the capnodes bench's bracket of three times the model's figure did not hold one node's threshold. The design notes give the sweeps and the analysis.
 
