@@ -73,7 +73,7 @@ ff_hot     ff       1.98 V  85 C         low
 Specification
 -------------
 
-The table holds every row of the specification, as locked for the slicer and bank configurations, and the rows that the project adds, with the figures of one whole sign-off run of each configuration. Extracted means the comparator bank from its extracted layout with parasitic capacitance. In the slicer configuration the ladder, clock buffer and hold latches are simulated from their schematics, and the bank configuration simulates the extracted bank alone. A row that misses its limit is listed with its figures and reason in ``signoff/pending``.
+The table holds every row of the specification, as locked for the slicer and bank configurations, and the rows that the project adds, with the figures of one whole sign-off run of each configuration. Extracted means the comparator bank from its extracted layout with parasitic capacitance. In the slicer configuration the ladder, the reference trim, the clock buffer and the hold latches are simulated from their schematics, and the bank configuration simulates the extracted bank alone. A row that misses its limit is listed with its figures and reason in ``signoff/pending``.
 
 .. include:: datasheet_table.rst
 
@@ -94,7 +94,7 @@ A 3 mV overdrive decides in 1.05 ns, and every trial down to 3 uV decides inside
 
    Move of each slice's band edges under 50 mV peak-to-peak ripple at 37 MHz on vdd, each edge less the ripple-free threshold after the same held state. Extracted bank at tt, from the slicer's sign-off in the ``.ci/run`` named in the table above.
 
-The ripple search resolves 0.25 mV, so a move of 0.25 mV means that the edge stays in the interval next to its ripple-free threshold. At tt both edges of the outer slices do, and the middle slice's high edge moved down by 0.25 mV, as its low edge did.
+The ripple search resolves 0.25 mV, so a move of 0.25 mV means that the edge stays in the interval next to its ripple-free threshold. The middle slice's edges do so at every corner. The outer slices' edges move by up to 2.25 mV at tt and ss_cold and 1.75 mV at ss_hot and ff_hot, against 0.25 mV before the trim: their two references come through different trees from different parts of the ladder, and the ripple reaches them unequally (design notes, Trim design failures).
 
 .. figure:: offset_histogram.png
    :width: 600
@@ -212,7 +212,7 @@ ff_hot      lower   0            63.10        27.8           +1.70        0.120 
 
 The records come from ``python3 benches/symbol_errors.py model --corner C --offset F --noise N --ripple F --capnodes F --residual-mv 1.70``, with F the sign-off folder named above and N the noise run ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out /tmp/runs/ref/noise`` at commit 5205fe1, whose trim differs from the sign-off's only in its switch and string sizes. tt and ss_cold have no record, as for the untrimmed table: the noise bench stops at its balance check at tt, and the capnodes bracket does not hold at ss_cold. A trimmed part keeps more than 63 mV of margin at ss_hot and ff_hot, against 25.8 mV for an untrimmed part at three sigma.
 
-The trim has costs. The ripple row's shift rose from 0.25 to 2.25 mV (limit 4 mV): the switches' wells sit at vdd and couple supply ripple into the references. The offset rows read 10.57, 7.89 and 9.17 mV at tt against 8.94, 8.17 and 7.69 mV before; the redrawn bank draws new mismatch, and the bank's own offset row, which has no trim, moved from 8.17 to 10.31 mV with it. Every transient of the whole slicer takes about three times as long, so the ``.ci/run`` that made these figures took TRIM_CI_TIME.
+The trim has costs. The ripple row's shift rose from 0.25 to 2.25 mV (limit 4 mV), in the outer slices only, whose references come through the trees; no bench has yet separated the path. The offset rows read 10.57, 7.89 and 9.17 mV at tt against 8.94, 8.17 and 7.69 mV before; the redrawn bank draws new mismatch, and the bank's own offset row, which has no trim, moved from 8.17 to 10.31 mV with it. Every transient of the whole slicer takes about three times as long, so the ``.ci/run`` that made these figures took 4929 s on 8 cores, against about 950 s before the trim and the 30 minutes that CI aims at. Of those, the trim bench's 30 samples took about 16 minutes and the range runs about 7, by their own runs' wall times.
 
 Porting from the published form
 -------------------------------

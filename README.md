@@ -27,7 +27,7 @@ clk 200 MHz --> clock_buffer --> latch ---+               sr_latch x 3 --> q_upp
 | clock_buffer | circuits/clock_buffer.spice | clk latch vdd vss |
 | pam4_slicer | circuits/pam4_slicer.spice | vdd vss vref inp inn clk q_upper q_n_upper q_middle q_n_middle q_lower q_n_lower calibrate code_upper_5 ... code_upper_0 code_middle_5 ... code_middle_0 code_lower_5 ... code_lower_0 |
 
-q of a slice is high when inp - inn is above its threshold. Each slice's threshold moves by its 6-bit trim code less 32, in steps of about 1.67 mV, and calibrate puts both references of the outer slices on tap_c for the trim search (datasheet, Offset trim). circuits/reference_trim.py writes the ladder and the trim, which repeat one device many times. comparator_bank is drawn by ``layout/draw_bank.py`` (below), and every row of the slicer's configuration simulates its extracted netlist with the ladder, clock buffer and hold latches as schematics.
+q of a slice is high when inp - inn is above its threshold. Each slice's threshold moves by its 6-bit trim code less 32, in steps of about 1.67 mV, and calibrate puts both references of the outer slices on tap_c for the trim search (datasheet, Offset trim). circuits/reference_trim.py writes the ladder and the trim, which repeat one device many times. comparator_bank is drawn by ``layout/draw_bank.py`` (below), and every row of the slicer's configuration simulates its extracted netlist with the ladder, the reference trim, the clock buffer and the hold latches as schematics.
 
 ![Drawn comparator bank](doc/layout.png)
 
@@ -35,7 +35,7 @@ q of a slice is high when inp - inn is above its threshold. Each slice's thresho
 
 The datasheet, doc/datasheet.rst, gives every row with its range over the corners, its limit and its view, the plots and the port from the published comparator.
 
-Figures from one `.ci/run` on a fresh clone of commit e04af3d with an empty HOME (1455 s), whose `signoff run` of each configuration gives them, at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, clock buffer and hold latches simulated from their schematics, and the capmodel and loading_offset figures come from the model, read along the extracted bank's balanced trajectory.
+Figures from one `.ci/run` on a fresh clone of commit af6e9e0 with an empty HOME (4929 s), whose `signoff run` of each configuration gives them (that run failed only on its pending list and on a planted fault's patch that no longer applied, both mended since), at the worst of the four corners (tt, ss_cold at 1.62 V and -40 C, ss_hot at 1.62 V and 85 C, ff_hot at 1.98 V and 85 C). Mismatch rows use 30 fixed-seed samples at tt. Every figure comes from the extracted bank, with the ladder, the reference trim, the clock buffer and the hold latches simulated from their schematics, and the capmodel and loading_offset figures come from the model, read along the extracted bank's balanced trajectory.
 
 | Row | Specification | Figure | Worst corner | Status |
 | --- | --- | --- | --- | --- |
