@@ -212,7 +212,7 @@ ff_hot      lower   0            63.10        27.8           +1.70        0.120 
 
 The records come from ``python3 benches/symbol_errors.py model --corner C --offset F --noise N --ripple F --capnodes F --residual-mv 1.70``, with F the sign-off folder named above and N the noise run ``signoff sim signoff/slicer.toml noise --corner tt,ss_cold,ss_hot,ff_hot -j 1 --out /tmp/runs/ref/noise`` at commit 5205fe1, whose trim differs from the sign-off's only in its switch and string sizes. tt and ss_cold have no record, as for the untrimmed table: the noise bench stops at its balance check at tt, and the capnodes bracket does not hold at ss_cold. A trimmed part keeps more than 63 mV of margin at ss_hot and ff_hot, against 25.8 mV for an untrimmed part at three sigma.
 
-The trim has costs. The ripple row's shift rose from 0.25 to 2.25 mV (limit 4 mV), in the outer slices only, whose references come through the trees; no bench has yet separated the path. The offset rows read 10.57, 7.89 and 9.17 mV at tt against 8.94, 8.17 and 7.69 mV before; the redrawn bank draws new mismatch, and the bank's own offset row, which has no trim, moved from 8.17 to 10.31 mV with it. Every transient of the whole slicer takes about three times as long, so the ``.ci/run`` that made these figures took 4929 s on 8 cores, against about 950 s before the trim and the 30 minutes that CI aims at. In that run the trim bench's 30 samples ran from 13:14 to 13:31 and the range runs ended 7 minutes later, by their folders' times, while the ripple bench's four corners took 26 minutes against about 8 before.
+The trim has costs. The ripple row's shift rose from 0.25 to 2.25 mV (limit 4 mV), in the outer slices only, whose references come through the trees; no bench has yet separated the path. The offset rows read 10.57, 7.89 and 9.17 mV at tt against 8.94, 8.17 and 7.69 mV before; the redrawn bank draws new mismatch, and the bank's own offset row, which has no trim, moved from 8.17 to 10.31 mV with it. Every transient of the whole slicer takes about three times as long, so the ``.ci/run`` that made these figures took 4929 s on 8 cores, against about 950 s before the trim and the 30 minutes that CI aims at. In that run the trim bench's 30 samples took about 17 minutes of wall time and the range runs about 7 more, by the times of their run folders, and the ripple bench's four corners, run side by side, about 26 minutes.
 
 Porting from the published form
 -------------------------------
