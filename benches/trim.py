@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import whole_slicer  # noqa: E402
+from circuits import reference_trim  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.printed import figures  # noqa: E402
 
@@ -56,7 +57,9 @@ RANGE_BOUND = 0.04956
 HELD = {"upper": 0, "middle": 0, "lower": 1}
 
 # model's step, one ladder sub-unit over the trim's eight steps a sub-unit
-STEPS_PER_UNIT = 8
+STEPS_PER_UNIT = reference_trim.FINE_TAPS
+# the ladder's fine step, nominal
+FINE_STEP = reference_trim.VREF / reference_trim.SUB_UNITS / STEPS_PER_UNIT
 
 
 def code_sources(vector):
@@ -106,7 +109,7 @@ def bisection_block(name, code_set, centre):
     sits one model step above the low codes' threshold.
     """
     if code_set == "high":
-        centre = f"threshold_low_{name} + {1.2 / 90 / STEPS_PER_UNIT:.6g}"
+        centre = f"threshold_low_{name} + {FINE_STEP:.6g}"
     return [
         f"* {name} slice at the {code_set} codes",
         f"let nominal = {centre}",
