@@ -57,6 +57,9 @@ Threshold ladder                18 res_high_po units of 1.41 x 6.5 um, 32 kOhm a
                                 resistance, so 37.5 uA from vref by design (ladder_current row for the measured
                                 current, at most 50 uA by the specification)
 Load on each held output        two inverter inputs (0.65/0.15 um NMOS, 1/0.15 um PMOS) and 5 fF
+Start-up                        decisions are valid once the references have settled after vdd rises. At ss and
+                                -40 C the outer slices' references charge through the trim's PMOS switches for
+                                microseconds, and decisions made before then fail
 ==============================  ======================================================================================
 
 The sign-off corners pair slow process with low supply and fast process with high supply, and move the passives with the process.
@@ -182,7 +185,7 @@ Step   Action
 3      the final codes frozen, calibrate low, the references back on their taps
 =====  ==========================================================================================
 
-The half step puts the outer slices' final code within half a step of the threshold that they had at zero, and the middle slice, whose references do not move, ends within one step below it. The search here runs in the trim bench; the logic that will run it on the chip is not built yet.
+The half step puts the outer slices' final code within half a step of the threshold that they had at zero, and the middle slice, whose references do not move, ends within one step below it. The trim bench counts three decisions a bit and starts each step from a settled operating point, so its references never follow a code change. On a chip they do, through the trim's PMOS switches, and at ss and -40 C that takes far longer than a period. A search that discards only the first decision after a code change therefore fails there and ends many steps from the threshold. The logic that will run the search on the chip is not built yet, and the wait that it needs after a code change at the cold corners is not established.
 
 The figures below come from the extracted bank with the ladder, the trim, the clock buffer and the hold latches as schematics, in the slicer's sign-off of the first ``.ci/run`` on a fresh clone of commit af6e9e0 (folder build/signoff/slicer). The trim bench runs the search and then bisects each slice's threshold with the frozen code, calibrate low, and judges the residual against that sample's own tap difference. The step is the threshold at the final code plus one less that at the final code. The range runs hold the input at plus and then minus 49.56 mV, four times the largest untrimmed sigma, during calibration, and give the distance from the held input to the slice's threshold at the code that the search found, with no mismatch.
 
@@ -190,12 +193,12 @@ The figures below come from the extracted bank with the ladder, the trim, the cl
 Corner     Step, mV         Range codes (+, -)    Range distance, steps  Residual, steps
 =========  ===============  ====================  =====================  ========================
 tt         1.66 to 1.70     62, 2                 0.81                   -1.16 to +0.62 (30 samples)
-ss_cold    1.66 to 1.70     62, 2                 0.76                   not run
+ss_cold    1.66 to 1.70     62, 2                 0.76                   fails (search as above)
 ss_hot     1.66 to 1.68     61 to 62, 1 to 2      0.88                   not run
 ff_hot     1.66 to 1.70     62, 2 to 3            0.63                   not run
 =========  ===============  ====================  =====================  ========================
 
-The steps in the table are the range runs' own, with no mismatch. Across the 30 mismatch samples at tt the step measured at each sample's final code runs from 1.11 to 2.05 mV: the reference of a slice still moves a little with its last decisions, and one upper-slice sample measured above the 2 mV bound. The ladder's step, one sub-unit over eight, is 1.688 mV at tt (the model's figure, printed beside the transistors' as a record). No search ended at code 0 or 63. By slice, the tt residuals are -0.93 to +0.55 steps (upper), -1.16 to +0.02 (middle) and -0.97 to +0.62 (lower). Six middle-slice samples fall between -1.02 and -1.16 steps, so trim_residual_middle is open. The middle slice's references do not move in calibration, so its code gets no half step. The residual at the other corners with mismatch was not run, since 30 samples take about 16 minutes of CI on 8 cores at one corner.
+The steps in the table are the range runs' own, with no mismatch. Across the 30 mismatch samples at tt the step measured at each sample's final code runs from 1.11 to 2.05 mV: the reference of a slice still moves a little with its last decisions, and one upper-slice sample measured above the 2 mV bound. The ladder's step, one sub-unit over eight, is 1.688 mV at tt (the model's figure, printed beside the transistors' as a record). No search ended at code 0 or 63. By slice, the tt residuals are -0.93 to +0.55 steps (upper), -1.16 to +0.02 (middle) and -0.97 to +0.62 (lower). Six middle-slice samples fall between -1.02 and -1.16 steps, so trim_residual_middle is open. The middle slice's references do not move in calibration, so its code gets no half step. The trim bench's residual at the other corners with mismatch was not run, since 30 samples take about 16 minutes of CI on 8 cores at one corner.
 
 With the residual in place of the static offset, at one step (1.70 mV) and at the worse sign, and the other terms as for the untrimmed table except the supply term, which is the mismatch-free one, the model's million-symbol records are:
 

@@ -197,3 +197,8 @@ The first landing was run whole and bench by bench, and trials on scratch copies
      - minor
      - In the trim bench each step of the search is its own transient from its operating point, so a code never changes inside an evaluation, and the first vote of each is dropped. The logic's timing belongs to the logic bench, not built yet.
      - the trim bench, the logic bench (not built yet).
+   * - R39
+     - At ss and -40 C the outer references settle through the trim's PMOS switches for microseconds, so start-up and a search that drops one vote fail.
+     - serious
+     - None yet. The datasheet states both limits.
+     - no bench yet.
