@@ -273,7 +273,7 @@ def main(arguments):
                                          point["cgs5"], point["gm2"], DELTA_C, point["slope"])
     model = forms[MODEL_ATTEMPT]
 
-    # transistors, 2 fF on outp then on outn
+    # transistors, 2 fF on outp and on outn
     window = WINDOW_FACTOR * max([clock_instant, *forms.values()])
     thresholds = whole_slicer.load_thresholds(here, vdd, NODES, DELTA_C, window, STEPS,
                                               RESOLUTION)

@@ -32,8 +32,10 @@ TOP_LEVEL = set(HELD_PAIR["d"])
 # figure holds its loaded thresholds. The model gives node D no offset, so D takes
 # the widest bracket. A threshold outside its bracket fails the bisection. B and C
 # lie within 4 to 9% of each other on the transistors at ss_cold and ss_hot, so they
-# take the most steps. The steps cost 83 transients and hold each pair offset within
-# 3/512 of its model figure for B and C, 3/64 for A and 3/128 of the largest for D.
+# take the most steps. The steps cost at most 84 transients and hold each pair offset
+# within 3/1024 of its model figure for B and C, 3/128 for A and 3/128 of the largest
+# for D. The eight bisections run four at a time (whole_slicer.RUNS_AT_ONCE), each in
+# its own folder.
 WINDOW_FACTOR = 3
 STEPS = {"a": 7, "b": 10, "c": 10, "d": 7}
 
@@ -60,15 +62,19 @@ def brackets(model_figures):
 
 
 def pair_offsets(folder, vdd, pairs, farads, windows, steps):
-    """Each pair's offset, with farads on its first node and then on its second."""
+    """Each pair's offset, with farads on its first node and on its second.
+
+    The bisections of every pair and node run side by side, as many at once as
+    whole_slicer.worker_count allows.
+    """
     nodes = pair_nodes(pairs)
-    offsets = {}
-    for name, (first, second) in pairs.items():
-        thresholds = whole_slicer.load_thresholds(
-            folder, vdd, {first: nodes[first], second: nodes[second]}, farads,
-            windows[name], steps[name], capmodel.RESOLUTION)
-        offsets[name] = trial.pair_offset(thresholds[first], thresholds[second])
-    return offsets
+    searches = {net: (nodes[net], windows[name], steps[name])
+                for name, pair in pairs.items() for net in pair}
+    if len(searches) != 2 * len(pairs):
+        raise MeasurementError(f"the node pairs {pairs} share a net")
+    thresholds = whole_slicer.load_searches(folder, vdd, searches, farads, capmodel.RESOLUTION)
+    return {name: trial.pair_offset(thresholds[first], thresholds[second])
+            for name, (first, second) in pairs.items()}
 
 
 def check_output_direction(offset):

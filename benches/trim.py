@@ -3,7 +3,6 @@
 import argparse
 import math
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -263,19 +262,7 @@ def deck(header, netlist, top, codes, load, vdd, held, calibrating, count):
 
 def simulate(folder, text):
     """ngspice on text in folder, failing with the deck's own message; returns the log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(whole_slicer.SPICEINIT)
-    (folder / "run.sp").write_text(text)
-    (folder / "run.log").unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    lines = output.splitlines()
-    messages = [line for line in lines if line.startswith(("trim:", "search:"))
-                and not line.startswith("trim: step")]
-    errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise MeasurementError(f"ngspice failed in {folder}: {(messages + errors)[:3]}")
+    whole_slicer.run(folder, text, ("trim:", "search:"), ("trim: step",))
     return folder / "run.log"
 
 

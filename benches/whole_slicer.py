@@ -1,5 +1,7 @@
 """Runs of the whole slicer for the command benches, through signoff's header and netlist."""
 
+import concurrent.futures
+import functools
 import itertools
 import os
 import pathlib
@@ -73,19 +75,26 @@ def deck(vdd, vd, extra, vectors, stop):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, text):
-    """ngspice on text in folder, failing on any error; returns its output."""
+def run(folder, text, messages=(), ignored=(), spiceinit=SPICEINIT):
+    """ngspice on text in folder, failing on any error; returns its output.
+
+    A failure quotes the deck's own lines that start with one of messages, less
+    those that start with one of ignored, before ngspice's errors.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / "run.sp").write_text(text)
+    (folder / "run.log").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    errors = [line for line in output.splitlines()
-              if line.lower().startswith("error") or "fatal" in line.lower()]
+    lines = output.splitlines()
+    said = [line for line in lines if messages and line.startswith(tuple(messages))
+            and not (ignored and line.startswith(tuple(ignored)))]
+    errors = [line for line in lines if line.lower().startswith("error") or "fatal" in line.lower()]
     if result.returncode != 0 or errors:
-        raise MeasurementError(f"ngspice failed in {folder}: {errors[:3]}")
+        raise MeasurementError(f"ngspice failed in {folder}: {(said + errors)[:3]}")
     return output
 
 
@@ -168,17 +177,78 @@ def decision(folder, vdd, vd, load):
                         data["v(x1.latch)"], vdd, start=0.0)
 
 
+# whole-slicer runs of one bench at once
+# One run holds about 380 MB, and signoff runs the corners of several benches side by
+# side, so four corners of capnodes and of ripple together stay within the memory.
+RUNS_AT_ONCE = 4
+
+
+def worker_count(tasks, most=None):
+    """Threads for tasks run side by side, at most one a task, one a core that we may use and most."""
+    cores = os.cpu_count() or 1
+    if hasattr(os, "sched_getaffinity"):
+        cores = min(cores, len(os.sched_getaffinity(0)))
+    return max(1, min(tasks, cores, RUNS_AT_ONCE if most is None else most))
+
+
+def side_by_side(tasks, workers=None):
+    """Each task's result by its name, the tasks run side by side on threads.
+
+    tasks maps a name to a function of no arguments. Every task runs to its end.
+    A measurement that fails in any task fails the call with the message of each
+    failed task, in the order of the names, and any other exception is raised as it is.
+    """
+    if not tasks:
+        return {}
+    count = worker_count(len(tasks)) if workers is None else workers
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+    results, failures = {}, []
+    for name, future in futures.items():
+        error = future.exception()
+        if error is None:
+            results[name] = future.result()
+        elif isinstance(error, MeasurementError):
+            failures.append(f"{name}: {error}")
+        else:
+            raise error
+    if failures:
+        raise MeasurementError("; ".join(failures))
+    return results
+
+
+def load_folder(name):
+    """The run folder of the bisection named name, one folder for each worker."""
+    if not name or name in (".", "..") or pathlib.PurePath(name).name != name:
+        raise ValueError(f"{name!r} cannot name a run folder")
+    return f"load_{name}"
+
+
+def load_threshold(folder, vdd, node, farads, window, steps, resolution=0.0):
+    """The middle slice's bisected threshold with farads added on node, its trials in folder."""
+    count = itertools.count()
+    return trial.bisect(
+        lambda vd: decision(folder / f"trial_{next(count)}", vdd, vd, (node, farads)),
+        -window, window, steps, resolution)
+
+
+def load_searches(folder, vdd, searches, farads, resolution=0.0):
+    """The bisected threshold of each search, all run side by side.
+
+    searches maps a name, used for the run folders, to the node that takes the
+    load, the bracket's half-width and the steps.
+    """
+    return side_by_side({
+        name: functools.partial(load_threshold, folder / load_folder(name), vdd, node, farads,
+                                window, steps, resolution)
+        for name, (node, window, steps) in searches.items()})
+
+
 def load_thresholds(folder, vdd, nodes, farads, window, steps, resolution=0.0):
-    """The middle slice's bisected threshold with farads added on each node in turn.
+    """The middle slice's bisected threshold with farads added on each node, side by side.
 
     nodes maps a name, used for the run folders, to the node that takes the load.
     An undecided trial ends a search once its interval is within resolution.
     """
-    count = itertools.count()
-    thresholds = {}
-    for name, node in nodes.items():
-        thresholds[name] = trial.bisect(
-            lambda vd, node=node, name=name: decision(
-                folder / f"{name}_{next(count)}", vdd, vd, (node, farads)),
-            -window, window, steps, resolution)
-    return thresholds
+    return load_searches(folder, vdd, {name: (node, window, steps) for name, node in nodes.items()},
+                         farads, resolution)
