@@ -50,7 +50,7 @@ def slice_terms(folders, corner, sample_corner=None, residual_mv=None):
     imbalance.
     """
     # supply, without mismatch
-    edges_free = runs.from_log(runs.band_edges, runs.bench_log(folders["ripple"], "ripple", corner))
+    edges_free = runs.from_log(runs.band_edges, runs.command_log(folders["ripple"], "ripple", corner))
 
     if residual_mv is None:
         # static offset
@@ -61,7 +61,7 @@ def slice_terms(folders, corner, sample_corner=None, residual_mv=None):
         worst = runs.worst_sample(sample_offsets)
 
         # supply on the worst sample
-        sample = runs.bench_log(folders["ripple_sample"], "ripple", f"{sample_corner}_sample_{worst}")
+        sample = runs.command_log(folders["ripple_sample"], "ripple", f"{sample_corner}_sample_{worst}")
         edges_worst = runs.from_log(runs.band_edges, sample)
         runs.check_same_draw(runs.from_log(runs.ripple_free_thresholds, sample),
                              {name: values[worst - 1] for name, values in sample_offsets.items()},
@@ -218,8 +218,8 @@ def run_corner(base, corner, cores, state):
     worst = runs.worst_sample(runs.offset_samples(folders["offset"], corner, SAMPLES))
 
     def ripple_runs(out):
-        runs.from_log(runs.band_edges, runs.bench_log(out, "ripple", corner))
-        runs.from_log(runs.band_edges, runs.bench_log(out, "ripple", f"{corner}_sample_{worst}"))
+        runs.from_log(runs.band_edges, runs.command_log(out, "ripple", corner))
+        runs.from_log(runs.band_edges, runs.command_log(out, "ripple", f"{corner}_sample_{worst}"))
 
     if corner == SAMPLE_CORNER:
         ensure(folders["ripple"],
@@ -228,7 +228,7 @@ def run_corner(base, corner, cores, state):
                ripple_runs, state)
     else:
         ensure(folders["ripple"], sim("signoff/slicer.toml", "ripple"),
-               lambda out: runs.from_log(runs.band_edges, runs.bench_log(out, "ripple", corner)),
+               lambda out: runs.from_log(runs.band_edges, runs.command_log(out, "ripple", corner)),
                state)
     ensure(folders["capnodes"], sim("signoff/slicer.toml", "capnodes"),
            lambda out: runs.from_log(runs.capnodes, runs.command_log(out, "capnodes", corner)), state)

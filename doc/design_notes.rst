@@ -370,6 +370,24 @@ ff_hot     0.25 mV
 
 At tt, ss_cold and ff_hot every band edge of every slice lies in the interval next to its ripple-free threshold, so the ripple moves it by less than the search resolves. At ss_hot the middle slice's edges move by 0.75 mV and the outer slices' by the table's figure, each edge as far out as the other, so the row is met at every corner. The comparator bank is the extracted one and the ladder, clock buffer and SR latches are simulated from their schematics. The run took 15.6 minutes on two cores, about 8 minutes a corner, where the same command with 0.1 mV had taken about 10 minutes a corner until it stopped.
 
+Runs side by side
+-----------------
+
+With the trim in place one ripple run took about 26 minutes a corner, one serial series of searches over three slices and both band edges, and under CI's load three of its four corners passed signoff's 30-minute limit for one run. The ripple bench is now ``benches/ripple.py``, a command bench that runs ``benches/ripple_part.sp`` once for each slice and held state, six ngspice runs side by side, each in its own folder. A part searches the ripple-free threshold after its held state and then the band edge of that history, with the same search, resolution and brackets as before, and the command prints the lines that the single deck printed. ``tests/test_ripple_bench.py`` checks the deck that selects each part, the reading of a part's log, the assembly of the low and high edges and the largest move, and the runs side by side with a stand-in for ngspice.
+
+=========  ==================  ========  ====================================
+Corner     Largest move        Minutes   Run
+=========  ==================  ========  ====================================
+tt         2.25 mV             11.5      on 4 cores beside other simulations
+ss_hot     1.75 mV             5.7       on 8 cores
+=========  ==================  ========  ====================================
+
+Both come from ``signoff sim signoff/slicer.toml ripple --corner C`` on the extracted bank with the ladder, trim, clock buffer and latches from their schematics, and both equal the earlier serial figures at those corners. The six parts at ss_hot took 34.3 minutes of ngspice time in all, by the share table of ``measure/share.py``.
+
+The capnodes bench runs its eight bisections the same way, four at a time (``whole_slicer.RUNS_AT_ONCE``), since one whole-slicer run holds about 380 MB and signoff runs the corners of several benches at once. At tt on 4 cores its run took 475 s, and its printed figures equal those that the serial code gives on the same simulator output. capmodel's two bisections run side by side too.
+
+The planted fault that exchanges bit 5's select lines in the upper slice's refn tree was caught by the trim_range row, which reruns two calibrations at every corner and took most of the faults' wall time. It is now caught by the references bench, one operating point that gives each reference's distance from its tap at code 32. ``signoff sim signoff/slicer.toml references --corner tt,ss_cold,ss_hot,ff_hot`` gives at most 0.0029 mV (ss_cold), against the project's bound of 0.1 mV, and on a patched copy 53.2 to 53.3 mV at every corner.
+
 Drawn bank
 ----------
 
@@ -579,16 +597,16 @@ Trim element trial, reference trim
 
 The second candidate moves each slice's references instead of loading a latch node. The ladder is cut into 90 equal sub-units of 13.33 mV, with tap_n, tap_c and tap_p on nodes 70, 75 and 80. Each slice's refp is picked from eight fine taps, 1.667 mV apart, on a string across the sub-unit above its tap, and its refn from eight ladder nodes, 13.33 mV apart, from 53.3 mV above its tap to 40 mV below. PMOS trees make both picks, and a slice's threshold then moves by its 6-bit code less 32 in fine steps. The trees carry no current, so at code 32 the references sit on their taps. The trial ran the middle slice's threshold at codes 0, 32, 33 and 63 with ``signoff sim signoff/slicer.toml threshold --corner C --schematic -j 1 --at code_middle=0,32,33,63``, the offset with ``offset --corner tt --schematic --samples 30 -j 2`` and the delay with ``delay --corner tt,ss_cold --schematic -j 1``, all on the schematic written as drawn, in /tmp/runs/ref. The tt runs used the first cut (commit 79fec14, 4 um switches, 0.2 pF on each reference, 10 kOhm fine units), and the ss_cold threshold run the cut after it (commit 5205fe1, 0.5 pF).
 
-=================================================  ==============  ==============
-Figure                                             tt              ss_cold
-=================================================  ==============  ==============
-Step, code 32 to 33, middle slice, mV              1.758           1.641
-Range from code 32, codes 0 and 63, mV             -53.32, +51.80  -53.09, +51.33
-Load added to a latch node                         none            none
-Upper, middle, lower sigma at code 32, mV          8.11, 7.81, 6.69  not run
-Delay at code 32, worst of six edges, ns           1.328           1.622
-Glitch margin at code 32, V                        0.372           0.206
-=================================================  ==============  ==============
+=================================================  ==================  ==============
+Figure                                             tt                  ss_cold
+=================================================  ==================  ==============
+Step, code 32 to 33, middle slice, mV              1.758               1.641
+Range from code 32, codes 0 and 63, mV             -53.32, +51.80      -53.09, +51.33
+Load added to a latch node                         none                none
+Upper, middle, lower sigma at code 32, mV          8.11, 7.81, 6.69    not run
+Delay at code 32, worst of six edges, ns           1.328               1.622
+Glitch margin at code 32, V                        0.372               0.206
+=================================================  ==================  ==============
 
 Without the trim the same schematic gives 7.17, 7.05 and 10.30 mV and 1.323 and 1.621 ns (the capacitive trial above, runs E and D). The trim adds devices that draw mismatch of their own, so the samples of the bank differ from those without it: the rms of the three sigmas is 7.56 mV with the trim and 8.31 mV without, within what one 30-sample run knows. The offset at ss_cold with the trim was not run, for time.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by reading and hand calculation. Each finding below was shown with a concrete failing case. The table gives the case, its severity, what the plan or the design now does about it, and the test or run that covers it. Cases marked open are in ``signoff/pending``. R29 to R34 concern the offset trim, which is not built yet.
+The plan was read against the specification before any design work, by reading and hand calculation. Each finding below was shown with a concrete failing case. The table gives the case, its severity, what the plan or the design now does about it, and the test or run that covers it. Cases marked open are in ``signoff/pending``. R29 to R34 concern the offset trim.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ The first landing was run whole and bench by bench, and trials on scratch copies
      - serious
      - None yet. The datasheet states both limits.
      - no bench yet.
+   * - R46
+     - The ripple bench searched both band edges of three slices in one serial run per corner, which sat at signoff's 30-minute limit for one run, so CI failed there under load.
+     - serious
+     - Each slice and held state of the ripple bench is its own ngspice run, and the six run side by side. The capnodes bench runs its eight bisections four at a time, and the trim fault is aimed at the references bench, one operating point. CI as a whole still takes longer than the 30 minutes that it aims at.
+     - ``tests/test_ripple_bench.py``, ``tests/test_load_searches.py``, the share table that ``.ci/run`` prints.

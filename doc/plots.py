@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
-from measure.printed import bench_log, figures, one, printed  # noqa: E402
+from measure.printed import bench_log, command_log, figures, one, printed  # noqa: E402
 
 SLICES = ["upper", "middle", "lower"]
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -103,7 +103,7 @@ def read_ripple(run):
         raise MeasurementError(f"no ripple runs in {folder}")
     result = {}
     for corner in corners:
-        log = bench_log(run, "ripple", corner)
+        log = command_log(run, "ripple", corner)
         text = read_log(log)
         edges = {}
         for line in text.splitlines():

@@ -9,10 +9,10 @@ from measure.errors import MeasurementError
 CASES = Path(__file__).parent / "cases" / "plots"
 
 
-def bad_run(tmp_path, bench, where, log):
+def bad_run(tmp_path, bench, where, log, name="run.log"):
     folder = tmp_path / "run" / "spec" / bench / where
     folder.mkdir(parents=True)
-    shutil.copy(log, folder / "run.log")
+    shutil.copy(log, folder / name)
     return tmp_path / "run"
 
 
@@ -107,7 +107,7 @@ def test_ripple_edges_in_order():
 
 @pytest.mark.parametrize("case", sorted(path.name for path in (CASES / "ripple_bad").glob("*.log")))
 def test_ripple_bad_logs_fail(tmp_path, case):
-    run = bad_run(tmp_path, "ripple", "tt", CASES / "ripple_bad" / case)
+    run = bad_run(tmp_path, "ripple", "tt", CASES / "ripple_bad" / case, "command.log")
     with pytest.raises(MeasurementError):
         plots.read_ripple(run)
 

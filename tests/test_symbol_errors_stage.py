@@ -25,8 +25,8 @@ def case_runs(tmp_path, ripple_sample="ripple_sample_run.log"):
               folders["offset"] / f"spec/offset/tt_sample_{k}/run.log")
     place(CASES / "extracted_bank.spice", folders["offset"] / "netlists/comparator_bank.spice")
     place(CASES / "runs/noise_run.log", folders["noise"] / "spec/noise/tt/run.log")
-    place(CASES / "runs/ripple_run.log", folders["ripple"] / "spec/ripple/tt/run.log")
-    place(CASES / f"runs/{ripple_sample}", folders["ripple"] / "spec/ripple/tt_sample_1/run.log")
+    place(CASES / "runs/ripple_run.log", folders["ripple"] / "spec/ripple/tt/command.log")
+    place(CASES / f"runs/{ripple_sample}", folders["ripple"] / "spec/ripple/tt_sample_1/command.log")
     place(CASES / "runs/capnodes_run.log", folders["capnodes"] / "spec/capnodes/tt/command.log")
     return {**folders, "ripple_sample": folders["ripple"]}
 
@@ -76,8 +76,8 @@ def test_slice_terms_refuse_a_ripple_sample_of_another_draw(tmp_path, two_sample
 
 
 @pytest.mark.parametrize("remove", ["capnodes/spec/capnodes/tt/command.log", "noise/spec/noise/tt/run.log",
-                                    "ripple/spec/ripple/tt/run.log",
-                                    "ripple/spec/ripple/tt_sample_1/run.log",
+                                    "ripple/spec/ripple/tt/command.log",
+                                    "ripple/spec/ripple/tt_sample_1/command.log",
                                     "offset/spec/offset/tt_sample_2/run.log",
                                     "offset/netlists/comparator_bank.spice"])
 def test_slice_terms_refuse_a_missing_run(tmp_path, two_samples, remove):
@@ -194,6 +194,6 @@ def test_trimmed_margins_known_answer(tmp_path, two_samples):
 
 def test_trimmed_terms_refuse_a_missing_ripple_run(tmp_path, two_samples):
     folders = case_runs(tmp_path)
-    (folders["ripple"] / "spec/ripple/tt/run.log").unlink()
+    (folders["ripple"] / "spec/ripple/tt/command.log").unlink()
     with pytest.raises(MeasurementError):
         stage.slice_terms(folders, "tt", residual_mv=0.75)

@@ -66,6 +66,8 @@ The project adds rows of its own.
 | trim_residual, each slice | each slice's threshold at its trimmed code within one step of its own taps, every one of 30 samples at tt | -1.16 steps | tt (middle) | pending for the middle slice, met for the outer ones |
 | trim_range, each slice | search ends within one step of an input held at 49.56 mV of either sign | 0.88 steps | ss_hot | met |
 
+One project row came after that run. reference_error bounds each reference's distance from its tap at code 32 to 0.1 mV in one operating point, so that a planted fault in the trim's decoder is caught without a calibration. `signoff sim signoff/slicer.toml references --corner tt,ss_cold,ss_hot,ff_hot` gives 0.0029 mV at worst (ss_cold), with the ladder and trim from their schematics.
+
 The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's extracted outputs differ by 0.005 fF, within the plan's 0.03 fF, and the layout note lists the wiring budgets that the drawing still exceeds. The offset rows miss because the offset squared times the bank's power is about fixed at this node A and wiring, and 7 mV would need about 1.13 mW in all, and the common-mode rows pull against the offset rows. node_ranking has no figure at ss_cold, where the capnodes bench's bracket of three times the model's figure did not hold one node's threshold. The design notes give the sweeps and the analysis.
 
 ## Use
