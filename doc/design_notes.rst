@@ -375,18 +375,22 @@ Runs side by side
 
 With the trim in place one ripple run took about 26 minutes a corner, one serial series of searches over three slices and both band edges, and under CI's load three of its four corners passed signoff's 30-minute limit for one run. The ripple bench is now ``benches/ripple.py``, a command bench that runs ``benches/ripple_part.sp`` once for each slice and held state, six ngspice runs side by side, each in its own folder. A part searches the ripple-free threshold after its held state and then the band edge of that history, with the same search, resolution and brackets as before, and the command prints the lines that the single deck printed. ``tests/test_ripple_bench.py`` checks the deck that selects each part, the reading of a part's log, the assembly of the low and high edges and the largest move, and the runs side by side with a stand-in for ngspice.
 
-=========  ==================  ========  ====================================
-Corner     Largest move        Minutes   Run
-=========  ==================  ========  ====================================
-tt         2.25 mV             11.5      on 4 cores beside other simulations
-ss_hot     1.75 mV             5.7       on 8 cores
-=========  ==================  ========  ====================================
+The capnodes bench runs its eight bisections the same way, four at a time (``whole_slicer.RUNS_AT_ONCE``), since one whole-slicer run holds about 380 MB and signoff runs the corners of several benches at once, and capmodel runs its two side by side. At tt on 4 cores the capnodes run took 475 s, and its printed figures equal those that the serial code gives on the same simulator output.
 
-Both come from ``signoff sim signoff/slicer.toml ripple --corner C`` on the extracted bank with the ladder, trim, clock buffer and latches from their schematics, and both equal the earlier serial figures at those corners. The six parts at ss_hot took 34.3 minutes of ngspice time in all, by the share table of ``measure/share.py``.
+The planted fault that exchanges bit 5's select lines in the upper slice's refn tree was caught by the trim_range row, which reruns two calibrations at every corner. It is now caught by the references bench, one operating point that gives each reference's distance from its tap at code 32. ``signoff sim signoff/slicer.toml references --corner tt,ss_cold,ss_hot,ff_hot`` gives at most 0.0029 mV (ss_cold), against the project's bound of 0.1 mV, and on a patched copy 53.2 to 53.3 mV at every corner.
 
-The capnodes bench runs its eight bisections the same way, four at a time (``whole_slicer.RUNS_AT_ONCE``), since one whole-slicer run holds about 380 MB and signoff runs the corners of several benches at once. At tt on 4 cores its run took 475 s, and its printed figures equal those that the serial code gives on the same simulator output. capmodel's two bisections run side by side too.
+A fresh-clone ``.ci/run`` of commit 8178db3 with an empty HOME passed in 6902 s. Its ripple runs gave the earlier figures and took these times, by the share table that it printed.
 
-The planted fault that exchanges bit 5's select lines in the upper slice's refn tree was caught by the trim_range row, which reruns two calibrations at every corner and took most of the faults' wall time. It is now caught by the references bench, one operating point that gives each reference's distance from its tap at code 32. ``signoff sim signoff/slicer.toml references --corner tt,ss_cold,ss_hot,ff_hot`` gives at most 0.0029 mV (ss_cold), against the project's bound of 0.1 mV, and on a patched copy 53.2 to 53.3 mV at every corner.
+=========  ============  ============================================
+Corner     Largest move  Minutes of the run
+=========  ============  ============================================
+tt         2.25 mV       22.2
+ss_cold    2.25 mV       24.3
+ss_hot     1.75 mV       29.0
+ff_hot     1.75 mV       28.8
+=========  ============  ============================================
+
+Alone at ss_hot on 8 cores the same run took 5.7 minutes. In CI the six parts of four corners ran beside capmodel's and capnodes' corners, up to about 40 ngspice runs on 8 cores, so the split gained little against the limit, and the whole run took 6902 s against 5730 s for the serial benches of commit dd15988, whose ripple runs were stopped at the limit. capmodel took 25.3 and capnodes 28.0 minutes at tt in the same run. Two changes followed that run. The ripple parts use the KLU solver, which ran one part at ss_hot in 4.8 minutes against 5.8 beside the same simulations, with the same figures. The layout fault, a stub on the middle slice's outp, is aimed at the loading row, whose bench reads it as 13.06 mV at tt and 14.15 mV at ss_cold (``signoff sim signoff/slicer.toml loading --corner tt,ss_cold`` on a patched copy), where the delay row had rerun four delay transients one after another and taken 13.6 of the faults' 13.7 minutes. Both came after the run above and are not in its times. The sign-off's cost still far exceeds the 30 minutes that CI aims at, and a run under 15 minutes needs less work in each whole-slicer transient, not more runs side by side.
 
 Drawn bank
 ----------
