@@ -311,3 +311,200 @@ def test_birth_time_of_a_new_file(tmp_path):
     os.utime(path, ns=(ORIGIN, ORIGIN))
     # coarse file clocks may stamp a few milliseconds early
     assert before - 10**9 <= share.birth_time(path) <= time.time_ns() + 10**9
+
+
+# signoff's own wording of a run that it stopped, from a finished CI run
+WORDS = ("stretch row node_ranking, not measured: 2 of 4 runs gave no value: at tt, the command of "
+         "bench capnodes had not finished after 30 minutes (patience = 3 triples every time-out); "
+         "see build/signoff/slicer/spec/capnodes/tt/command.log")
+
+
+def stopped_command(spec, births, bench, where, start, finished=(), unfinished=(), last=None):
+    """A command that signoff stopped, its log empty and the last file written at last."""
+    folder = spec / bench / where
+    write(folder / "command.log.cmd", at(start - 0.5))
+    births[write(folder / "command.log", at(start), "")] = at(start)
+    write(folder / "header.spice", at(start - 1))
+    for k, (part_start, part_end) in enumerate(finished):
+        nested(folder / f"trial_{k}", part_start, part_end)
+    for k, part_start in enumerate(unfinished, start=len(finished)):
+        write(folder / f"trial_{k}" / "run.sp", at(part_start))
+    if last is not None:
+        write(folder / "figures.txt", at(last))
+    return folder
+
+
+def stopped(log, minutes=30, bench="capnodes", where="tt"):
+    return (f"at {where}, the command of bench {bench} had not finished after {minutes} minutes "
+            f"(patience = 3 triples every time-out); see build/signoff/slicer/{log}")
+
+
+def report(folder, notes=(), items=()):
+    (folder / "report.json").write_text(json.dumps({"checks": {
+        "spec": {"status": "open", "seconds": 1800.0,
+                 "items": [{"name": f"row_{k}", "status": "fail", "text": text} for k, text in enumerate(items)],
+                 "notes": ["stretch row trim_step, not measured"] + list(notes)},
+        "faults": {"status": "pass", "seconds": 120.0, "items": [], "notes": []}}}))
+
+
+def capnodes(tmp_path, births):
+    """A stopped capnodes run of 25.5 minutes to its last file, and a trim run of 8.5 minutes."""
+    folder = configuration(tmp_path)
+    spec = folder / "spec"
+    stopped_command(spec, births, "capnodes", "tt", 2, finished=[(3, 10), (4, 12)],
+                    unfinished=[20, 26.5], last=27.5)
+    command_run(spec, births, "trim", "tt", 0, 8.5)
+    return folder
+
+
+def test_stopped_command_run_known_answer(tmp_path, births):
+    folder = capnodes(tmp_path, births)
+    report(folder, notes=[stopped("spec/capnodes/tt/command.log")])
+    [found] = share.configurations(tmp_path)
+    [bench, trim] = found.benches
+    [run] = bench.runs
+    # from the log's birth to figures.txt, not to the last run.sp or run.log
+    assert run.minutes == pytest.approx(25.5)
+    assert run.ngspice_minutes == pytest.approx(15.0)
+    assert (run.stopped, run.unfinished) == (30.0, 2)
+    assert trim.runs[0].stopped is None
+    lines = share.table([found]).splitlines()
+    assert lines[2].split() == ["capnodes", "1", "25.50", "15.00", "25.50", "tt,", "stopped", "75.0"]
+    assert lines[3].split() == ["trim", "1", "8.50", "none", "8.50", "tt", "25.0"]
+    assert lines[6] == ("signoff stopped spec/capnodes/tt after 30 minutes at its time-out. Its minutes "
+                        "run to the last file written in its folder and are a lower bound. Of its nested "
+                        "ngspice runs, 2 had not ended and are left out of the ngspice minutes.")
+
+
+@pytest.mark.parametrize("where, other, end, longest, label", [
+    ("tt", "ss_cold", 9, 25.5, "tt, stopped"),
+    ("ss_cold", "tt", 9, 25.5, "ss_cold, stopped"),
+    ("tt", "ss_cold", 31, 31.0, "ss_cold"),
+    ("ss_cold", "tt", 31, 31.0, "tt"),
+])
+def test_stopped_run_longest_or_not_in_both_orders(tmp_path, births, where, other, end, longest, label):
+    folder = configuration(tmp_path)
+    spec = folder / "spec"
+    stopped_command(spec, births, "capnodes", where, 2, finished=[(3, 10)], unfinished=[20], last=27.5)
+    command_run(spec, births, "capnodes", other, 0, end, parts=[(1, 5)])
+    report(folder, notes=[stopped(f"spec/capnodes/{where}/command.log", where=where)])
+    [found] = share.configurations(tmp_path)
+    [row] = found.benches
+    assert [run.stopped for run in row.runs] == [30.0 if run.where == where else None for run in row.runs]
+    assert row.longest.label == label
+    assert row.longest.minutes == pytest.approx(longest)
+    assert row.minutes == pytest.approx(25.5 + end)
+    assert row.ngspice_minutes == pytest.approx(11.0)
+
+
+def test_stopped_run_of_a_fault(tmp_path, births):
+    # the same bench and corner also ran unstopped in the spec folder
+    folder = capnodes(tmp_path, births)
+    command_run(folder / "spec", births, "loading", "tt", 0, 3)
+    inside = folder / "faults" / "hold_input_skew" / "run" / "spec"
+    stopped_command(inside, births, "loading", "tt", 1, unfinished=[40], last=46)
+    command_run(inside, births, "loading", "ff_hot", 0, 2)
+    report(folder, notes=[stopped("spec/capnodes/tt/command.log"),
+                          stopped("faults/hold_input_skew/run/spec/loading/tt/command.log", 45, "loading")])
+    [found] = share.configurations(tmp_path)
+    assert [run.stopped for row in found.benches for run in row.runs] == [30.0, None, None]
+    [fault] = found.faults
+    assert fault.minutes == pytest.approx(47.0)
+    assert fault.longest.label == "loading/tt, stopped"
+    lines = share.table([found]).splitlines()
+    assert lines[5].split() == ["fault", "hold_input_skew", "2", "47.00", "none", "45.00",
+                                "loading/tt,", "stopped", "56.0"]
+    assert lines[8] == ("signoff stopped spec/capnodes/tt after 30 minutes and "
+                        "faults/hold_input_skew/run/spec/loading/tt after 45 minutes at its time-out. "
+                        "Their minutes run to the last file written in their folders and are lower bounds. "
+                        "Of their nested ngspice runs, 3 had not ended and are left out of the ngspice minutes.")
+
+
+def test_stopped_deck_named_in_an_item(tmp_path, births):
+    # a gating row gives the words in its item's text, and a deck names run.log
+    folder = configuration(tmp_path)
+    deck = deck_run(folder / "spec", births, "pam4", "ss_cold", 0, 8)
+    write(deck / "run.raw", at(9.25))
+    report(folder, items=[stopped("spec/pam4/ss_cold/run.log", 40, "pam4", "ss_cold")])
+    [found] = share.configurations(tmp_path)
+    [run] = found.benches[0].runs
+    assert (run.minutes, run.stopped, run.unfinished) == (pytest.approx(9.25), 40.0, 0)
+    assert run.ngspice_minutes is None
+    assert share.table([found]).splitlines()[5] == (
+        "signoff stopped spec/pam4/ss_cold after 40 minutes at its time-out. Its minutes run to the "
+        "last file written in its folder and are a lower bound. No nested ngspice run in it was left unfinished.")
+
+
+def test_stopped_run_in_signoff_wording(tmp_path, births):
+    folder = configuration(tmp_path)
+    spec = folder / "spec"
+    stopped_command(spec, births, "capnodes", "tt", 0, finished=[(1, 14.5)], unfinished=[29.75])
+    command_run(spec, births, "capnodes", "ss_cold", 0, 28)
+    report(folder, notes=["stretch row node_ranking_corners, not measured", WORDS])
+    [found] = share.configurations(tmp_path)
+    [row] = found.benches
+    assert [(run.where, run.stopped, run.unfinished) for run in row.runs] == [
+        ("ss_cold", None, 0), ("tt", 30.0, 1)]
+    assert row.longest.label == "tt, stopped"
+    assert row.longest.minutes == pytest.approx(29.75)
+    assert row.ngspice_minutes == pytest.approx(13.5)
+    assert "signoff stopped spec/capnodes/tt after 30 minutes at its time-out." in share.table([found])
+
+
+@pytest.mark.parametrize("change, match", [
+    ("unfinished", "never ended"),
+    ("empty", "never written"),
+])
+def test_run_not_named_stopped_still_fails(tmp_path, births, change, match):
+    folder = capnodes(tmp_path, births)
+    report(folder, notes=[stopped("spec/capnodes/tt/command.log")])
+    if change == "unfinished":
+        command_run(folder / "spec", births, "ripple", "tt", 0, 12, parts=[(1, 6)])
+        (folder / "spec" / "ripple" / "tt" / "part_0" / "run.log").unlink()
+    else:
+        command_run(folder / "spec", births, "capnodes", "ss_cold", 3, 3)
+    with pytest.raises(MeasurementError, match=match):
+        share.configurations(tmp_path)
+
+
+@pytest.mark.parametrize("text, match", [
+    (stopped("spec/capnodes/ff_hot/command.log", where="ff_hot"), "does not exist"),
+    (stopped("faults/output_stub/run/spec/capnodes/tt/command.log"), "does not exist"),
+    ("at tt, the command of bench capnodes had not finished after 30 minutes", "see PATH"),
+    (stopped("spec/capnodes/tt/command.log", "thirty"), "no minutes"),
+    (stopped("spec/capnodes/tt/command.log").replace("minutes", "min"), "no minutes"),
+    (stopped("spec/capnodes/command.log"), "no run folder"),
+    (stopped("spec/capnodes/tt/post.log"), "neither command.log nor run.log"),
+    (stopped("spec/capnodes/tt/run.log"), "processes that signoff started"),
+    (stopped("spec/capnodes/tt/command.log").replace("signoff/slicer", "signoff/bank"), "not in configuration"),
+])
+def test_unreadable_stopped_run_fails(tmp_path, births, text, match):
+    folder = capnodes(tmp_path, births)
+    report(folder, notes=[text])
+    with pytest.raises(MeasurementError, match=match):
+        share.configurations(tmp_path)
+
+
+def test_stopped_run_twice_with_other_minutes_fails(tmp_path, births):
+    folder = capnodes(tmp_path, births)
+    report(folder, notes=[stopped("spec/capnodes/tt/command.log")],
+           items=[stopped("spec/capnodes/tt/command.log", 45)])
+    with pytest.raises(MeasurementError, match="stopped both"):
+        share.configurations(tmp_path)
+
+
+def test_stopped_run_with_nothing_written_fails(tmp_path, births):
+    folder = configuration(tmp_path)
+    stopped_command(folder / "spec", births, "capnodes", "tt", 2)
+    report(folder, notes=[stopped("spec/capnodes/tt/command.log")])
+    with pytest.raises(MeasurementError, match="never written"):
+        share.configurations(tmp_path)
+
+
+def test_unfinished_run_without_a_readable_report_fails(tmp_path, births):
+    folder = capnodes(tmp_path, births)
+    with pytest.raises(MeasurementError, match="never ended"):
+        share.configurations(tmp_path)
+    (folder / "report.json").write_text('{"checks": {"spec": {"notes": ["' + WORDS[:80])
+    with pytest.raises(MeasurementError, match="unreadable"):
+        share.configurations(tmp_path)
