@@ -87,7 +87,10 @@ let free_mv = 0
 let edge_mv = 0
 let stop = 0
 let search = 0
-set time_step = 10p
+* The print step is also ngspice's largest step. At 50 ps one part at tt ran in 1.6
+* minutes against 5.1 at 10 ps, and each corner's largest move stayed the same (design
+* notes, Runs side by side).
+set time_step = 50p
 
 * search resolution
 * On the extracted bank at ss_hot two trials 0.1 mV apart next to the threshold both

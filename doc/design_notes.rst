@@ -392,6 +392,8 @@ ff_hot     1.75 mV       28.8
 
 Alone at ss_hot on 8 cores the same run took 5.7 minutes. In CI the six parts of four corners ran beside capmodel's and capnodes' corners, up to about 40 ngspice runs on 8 cores, so the split gained little against the limit, and the whole run took 6902 s against 5730 s for the serial benches of commit dd15988, whose ripple runs were stopped at the limit. capmodel took 25.3 and capnodes 28.0 minutes at tt in the same run. Two changes followed that run. The ripple parts use the KLU solver, which ran one part at ss_hot in 4.8 minutes against 5.8 beside the same simulations, with the same figures. The layout fault, a stub on the middle slice's outp, is aimed at the loading row, whose bench reads it as 13.06 mV at tt and 14.15 mV at ss_cold (``signoff sim signoff/slicer.toml loading --corner tt,ss_cold`` on a patched copy), where the delay row had rerun four delay transients one after another and taken 13.6 of the faults' 13.7 minutes. Both came after the run above and are not in its times. The sign-off's cost still far exceeds the 30 minutes that CI aims at, and a run under 15 minutes needs less work in each whole-slicer transient, not more runs side by side.
 
+The ripple parts' print step of 10 ps was also ngspice's largest step, and it set 6192 time points in one trial of 11 periods, where a step of 50 ps leaves 1462 and the time step control places the rest. At 50 ps one part (the upper slice after a held 1) at tt ran in 1.6 minutes against 5.1 on an otherwise idle machine, with the same printed lines. ``signoff sim signoff/slicer.toml ripple --corner tt,ss_cold,ss_hot,ff_hot -j 2`` then gave the largest move of each corner as before, and each part took 3.5 to 4.2 minutes beside four offset samples. 23 of the 24 parts printed the lines of the CI run of 0028b21 byte for byte. The lower slice after a held 1 at ss_hot found its threshold without ripple one search step higher (0.479 against 0.244 mV) and its band edge 0.5 mV closer to it (1.25 against 1.75 mV), one step of each search. The offset bench keeps 10 ps. At 20 ps three of four mismatch samples at tt (``--samples 4``) moved one slice's offset by one step of its search, 0.117 mV, and at 50 ps three of four moved by up to three steps, so its figures would no longer be those of the runs that the documents quote.
+
 Drawn bank
 ----------
 
