@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, by reading and hand calculation. Each finding below was shown with a concrete failing case. The table gives the case, its severity, what the plan or the design now does about it, and the test or run that covers it. Cases marked open are in ``signoff/pending``. R29 to R34 concern the offset trim.
+The plan was read against the specification before any design work, by reading and hand calculation. Each finding below was shown with a concrete failing case. The table gives the case, its severity, what the plan or the design now does about it, and the test or run that covers it. Cases marked open are in ``signoff/pending``. R29 to R34 and R36 to R40 concern the offset trim, and R41 to R45 the eye monitor.
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +197,61 @@ The first landing was run whole and bench by bench, and trials on scratch copies
      - minor
      - In the trim bench each step of the search is its own transient from its operating point, so a code never changes inside an evaluation, and the first vote of each is dropped. The logic's timing belongs to the logic bench, not built yet.
      - the trim bench, the logic bench (not built yet).
+   * - R35
+     - The trim's 224 transistors triple the cost of every whole-slicer transient, and CI fills most of its 120-minute limit.
+     - serious
+     - ``.ci/run`` prints each bench's share of the run minutes. The ripple parts run side by side and take 50 ps steps. Open: the trim keeps its device count, no bisection trial stops once the latch has decided, and CI takes far longer than the 30 minutes that it aims at.
+     - the share table that ``.ci/run`` prints.
+   * - R36
+     - Supply ripple reaches the outer slices' references through the trim's switches, and the ripple row moved from 0.25 to 2.25 mV.
+     - serious
+     - None yet. No run has separated the path, and the row holds its limit of 4 mV.
+     - the ripple row at every corner.
+   * - R37
+     - The middle slice's trim has no half step, so its residual reaches -1.16 steps in 6 of 30 samples.
+     - serious
+     - None yet. A half-step set for the middle slice is the next attempt, and trim_residual_middle is open.
+     - trim_residual_middle over 30 samples.
+   * - R38
+     - At the redrawn bank's sizes the noise bench stops at its balance check at tt and the capnodes bracket fails at ss_cold, so the symbol-error records and node_ranking lack two corners.
+     - serious
+     - None yet. Both benches are unchanged, and the datasheet says which records are missing.
+     - the symbol-error records, node_ranking at four corners.
    * - R39
      - At ss and -40 C the outer references settle through the trim's PMOS switches for microseconds, so start-up and a search that drops one vote fail.
      - serious
      - None yet. The datasheet states both limits.
      - no bench yet.
+   * - R40
+     - No trim with a calibration set per slice meets the aim of 1.5 times the untrimmed cost of a transient.
+     - serious
+     - None yet. Each candidate is priced by its device count before it is built, and the design notes give the trim's cost.
+     - the share table that ``.ci/run`` prints.
+   * - R41
+     - An eye scan on transistors takes about 10 CPU hours a corner and cannot run in CI.
+     - serious
+     - The eye monitor is not built and is listed as such in ``signoff/pending``.
+     - nothing yet.
+   * - R42
+     - A monitor at a quarter of the symbol rate, with its divider and counters, takes the power row to about 1.1 mW.
+     - serious
+     - The eye monitor is not built.
+     - nothing yet.
+   * - R43
+     - A monitor with one reference fixed near tap_c takes the quad out of triode at the ends of its range.
+     - serious
+     - The eye monitor is not built.
+     - nothing yet.
+   * - R44
+     - A clock gate in the monitor's branch skews its sample behind the data slices'.
+     - minor
+     - The eye monitor is not built.
+     - nothing yet.
+   * - R45
+     - The trim's range must also carry the eye monitor's adaptive move of the thresholds.
+     - minor
+     - The eye monitor is not built.
+     - nothing yet.
    * - R46
      - The ripple bench searched both band edges of three slices in one serial run per corner, which sat at signoff's 30-minute limit for one run, so CI failed there under load.
      - serious
