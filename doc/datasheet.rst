@@ -114,18 +114,18 @@ The transistors move by 8.7 to 8.9 mV per fF over the sweep, so the offset is cl
 Nodes A to D
 ------------
 
-The capnodes bench adds 2 fF to each node pair of the middle slice in turn, first on the left node and then on the right, and bisects the threshold on the transistors. The model weighs the current that each load draws along the balanced trajectory by the latch's regeneration, as for the outputs, and passes a load on node A or node B to the output through the branch. Node D, the held outputs, moves only after the decision. The table gives the offset in mV for 2 fF, extracted bank, from ``signoff sim signoff/slicer.toml capnodes --corner tt,ss_hot -j 2`` and the same at ss_cold and ff_hot. Equation 21 of the paper, which reads the slopes of nodes A and B at the latch reaching 0.9 vdd, is printed beside it as a record.
+The capnodes bench adds 2 fF to each node pair of the middle slice in turn, first on the left node and then on the right, and bisects the threshold on the transistors. The model weighs the current that each load draws along the balanced trajectory by the latch's regeneration, as for the outputs, and passes a load on node A or node B to the output through the branch. Node D, the held outputs, moves only after the decision. The table gives the offset in mV for 2 fF, extracted bank, from the slicer's sign-off in a fresh-clone ``.ci/run`` of commit eba1796 with an empty HOME. Equation 21 of the paper, which reads the slopes of nodes A and B at the latch reaching 0.9 vdd, is printed beside it as a record.
 
 =========  ======================  ======================  ======================  ===========  ==========
 Corner     Node A model / trans.   Node B model / trans.   Outputs model / trans.  Node D       rank_match
 =========  ======================  ======================  ======================  ===========  ==========
-tt         3.81 / 7.68             13.62 / 21.31           12.60 / 17.35           0 / 0        1
-ss_cold    1.57 / 4.51             10.58 / 15.96           12.74 / 16.54           0 / 0        1
-ss_hot     4.04 / 8.61             16.02 / 25.88           16.49 / 23.77           0 / 0        0
-ff_hot     5.92 / 10.40            14.42 / 23.62           10.17 / 14.98           0 / 0        1
+tt         3.74 / 7.71             14.21 / 20.15           16.11 / 20.95           0 / 0        1
+ss_cold    no figure               no figure               no figure               no figure    none
+ss_hot     3.86 / 8.24             16.91 / 23.88           21.34 / 28.26           0 / 0        1
+ff_hot     5.92 / 10.13            13.78 / 20.67           12.82 / 17.76           0 / 0        1
 =========  ======================  ======================  ======================  ===========  ==========
 
-On the transistors node B is the most sensitive pair at tt, ss_hot and ff_hot, and the outputs only at ss_cold, while the paper found the outputs the most sensitive in its 0.6 um example. Node B sits between M5 and the switch M7, where a load draws current that reaches the output almost whole, and it rises at 4.5 to 9.6 V/ns while the outputs fall. The model orders the four nodes as the transistors do at three corners and misses at ss_hot, where it puts the outputs 0.47 mV above node B. It under-predicts every node, by 23 to 32% at the outputs, 34 to 39% at node B and 43 to 65% at node A.
+At ss_cold node A's bracket, three times the model's 1.46 mV, does not hold its loaded thresholds, so the bench stops and the stretch row node_ranking has no figure there (design review, R38). On the transistors the outputs are the most sensitive pair at tt and ss_hot, as the paper found in its 0.6 um example, and node B at ff_hot. Node B sits between M5 and the switch M7, where a load draws current that reaches the output almost whole, and it rises at 2.6 to 5.3 V/ns while the outputs fall. The model orders the four nodes as the transistors do at the three corners with figures. It under-predicts every node, by 23 to 28% at the outputs, 29 to 33% at node B and 42 to 53% at node A.
 
 Output kick above vdd
 ---------------------

@@ -394,6 +394,8 @@ Alone at ss_hot on 8 cores the same run took 5.7 minutes. In CI the six parts of
 
 The ripple parts' print step of 10 ps was also ngspice's largest step, and it set 6192 time points in one trial of 11 periods, where a step of 50 ps leaves 1462 and the time step control places the rest. At 50 ps one part (the upper slice after a held 1) at tt ran in 1.6 minutes against 5.1 on an otherwise idle machine, with the same printed lines. ``signoff sim signoff/slicer.toml ripple --corner tt,ss_cold,ss_hot,ff_hot -j 2`` then gave the largest move of each corner as before, and each part took 3.5 to 4.2 minutes beside four offset samples. 23 of the 24 parts printed the lines of the CI run of 0028b21 byte for byte. The lower slice after a held 1 at ss_hot found its threshold without ripple one search step higher (0.479 against 0.244 mV) and its band edge 0.5 mV closer to it (1.25 against 1.75 mV), one step of each search. The offset bench keeps 10 ps. At 20 ps three of four mismatch samples at tt (``--samples 4``) moved one slice's offset by one step of its search, 0.117 mV, and at 50 ps three of four moved by up to three steps, so its figures would no longer be those of the runs that the documents quote.
 
+A fresh-clone ``.ci/run`` of commit eba1796 with an empty HOME then passed in 5431 s, with both configurations SIGNOFF OPEN and 5 of 5 faults caught. By the share table that it printed, the ripple bench took 17.06 run minutes, 4.55 at the longest corner, against 96.16 and 27.90 in the run of 0028b21. capnodes is now the longest run, about 28.3 minutes at each of its four corners, close to signoff's limit for one run, and capmodel follows with 19.39 minutes. offset's 30 samples took 180.63 run minutes and trim's 127.28.
+
 Drawn bank
 ----------
 

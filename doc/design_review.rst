@@ -255,5 +255,5 @@ The first landing was run whole and bench by bench, and trials on scratch copies
    * - R46
      - The ripple bench searched both band edges of three slices in one serial run per corner, which sat at signoff's 30-minute limit for one run, so CI failed there under load.
      - serious
-     - Each slice and held state of the ripple bench is its own ngspice run, and the six run side by side. The trim fault is aimed at the references bench, one operating point, and the layout fault at the loading row. The ripple parts take a 50 ps step, about 4 minutes a part beside other runs. Open: CI far exceeds the 30 minutes that it aims at.
+     - Each slice and held state of the ripple bench is its own ngspice run, and the six run side by side. The trim fault is aimed at the references bench, one operating point, and the layout fault at the loading row. The ripple parts take a 50 ps step, about 4 minutes a part beside other runs. Open: each capnodes run takes about 28 minutes, close to the limit, and CI (5431 s at eba1796) far exceeds the 30 minutes that it aims at.
      - ``tests/test_ripple_bench.py``, ``tests/test_load_searches.py``, the share table that ``.ci/run`` prints.
