@@ -76,7 +76,7 @@ The bank passes DRC in KLayout and Magic and matches in LVS, and each slice's ex
 
 The project needs `signoff`, its sign-off tool, installed on the machine along with ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built.
 
-`.ci/run` installs the packages it uses, prints `signoff/pending`, runs `make test`, prints each bench's share of the sign-off's run minutes from build/signoff (`python3 -m measure.share build/signoff`) whether or not make test passed, accepts only a PASS or OPEN verdict from every configuration, and prints its own wall time.
+`.ci/run` installs the packages it uses, prints `signoff/pending`, runs `make test`, prints each bench's share of the sign-off's run minutes from build/signoff (`python3 -m measure.share build/signoff`) whether or not make test passed, and fails when that table cannot be made, accepts only a PASS or OPEN verdict from every configuration, and prints its own wall time.
 
 ## Layout of the repository
 
