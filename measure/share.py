@@ -89,7 +89,12 @@ class Configuration:
     benches: list
     faults: list | None
     check_seconds: dict | None
-    stopped: list = dataclasses.field(default_factory=list)
+
+    @property
+    def stopped(self):
+        """The runs that signoff stopped at its time-out, benches first and then faults."""
+        return [run for row in self.benches + (self.faults or []) for run in row.runs
+                if run.stopped is not None]
 
     @property
     def minutes(self):
@@ -187,13 +192,14 @@ def read_run(folder, stopped=None):
                                    f"but the processes that signoff started here are {', '.join(started)}")
         nested, unfinished = nested_runs(folder, stopped=True)
         minutes = process_minutes(folder, log, stopped=True)
-        return Run(folder.name, minutes, sum(spent for spent, _ in nested) if nested else None,
-                   folder, timeout, unfinished)
-    nested, _ = nested_runs(folder)
-    latest = max((end for _, end in nested), default=None)
-    minutes = sum(process_minutes(folder, log, latest if log == "command.log" else None)
-                  for log in started)
-    return Run(folder.name, minutes, sum(spent for spent, _ in nested) if nested else None, folder)
+    else:
+        timeout = None
+        nested, unfinished = nested_runs(folder)
+        latest = max((end for _, end in nested), default=None)
+        minutes = sum(process_minutes(folder, log, latest if log == "command.log" else None)
+                      for log in started)
+    return Run(folder.name, minutes, sum(spent for spent, _ in nested) if nested else None,
+               folder, timeout, unfinished)
 
 
 def read_spec(folder, stopped=None):
@@ -314,12 +320,12 @@ def read_configuration(folder):
     seconds, stopped = read_report(folder)
     benches = read_spec(folder / "spec", stopped)
     faults = read_faults(folder / "faults", stopped)
-    read = [run for row in benches + (faults or []) for run in row.runs if run.stopped is not None]
-    missing = sorted(stopped.keys() - {run.folder for run in read})
+    found = Configuration(folder.name, folder, benches, faults, seconds)
+    missing = sorted(stopped.keys() - {run.folder for run in found.stopped})
     if missing:
         raise MeasurementError(f"{folder / 'report.json'}: names a stopped run in {missing[0]}, "
                                "which is not a run folder of a bench")
-    return Configuration(folder.name, folder, benches, faults, seconds, read)
+    return found
 
 
 def configurations(folder):
